@@ -1,0 +1,174 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -euo pipefail -c
+.ONESHELL:
+.DELETE_ON_ERROR:
+.DEFAULT_GOAL := all
+
+CELLS = clad_tspcdff_1
+TOOLS = signoff ngspice klayout magic netgen
+
+# set PYTHON to a Python 3.11 interpreter to skip the search
+PYTHON ?=
+VENV = .venv
+PY = $(VENV)/bin/python
+INSTALLED = $(VENV)/installed
+BUILD = build
+SIGNOFF_CONFIG = signoff/clad.toml
+PENDING = signoff/pending
+
+SOURCES := $(wildcard clad/*.py clad/*/*.py clad/*/*/*.py)
+GDS = $(CELLS:%=$(BUILD)/gds/%.gds)
+LEF = $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/clad_site.lef
+VERILOG = $(CELLS:%=$(BUILD)/verilog/%.v)
+
+# Each recipe runs as one bash script. begin prints the stage's wall time when the
+# script exits, and removes the scratch folder that the stage writes into.
+define begin
+echo "== $(1)"
+started=$$(date +%s)
+scratch=""
+trap 'status=$$?; [ -z "$$scratch" ] || rm -rf "$$scratch"; echo "== $(1): $$(( $$(date +%s) - started )) s$$( [ $$status -eq 0 ] || echo ", failed" )"' EXIT
+endef
+
+define need_module
+if ! $(PY) -c 'import importlib.util, sys; sys.exit(importlib.util.find_spec("$(1)") is None)' 2>/dev/null; then
+  echo "make: module $(1) ($(subst .,/,$(1)).py) is missing; it writes $(2)" >&2
+  exit 1
+fi
+endef
+
+.PHONY: all install gds lef verilog views test check tools clean
+
+all: gds lef verilog
+
+install: $(INSTALLED)
+
+gds: $(GDS)
+lef: $(LEF)
+verilog: $(VERILOG)
+
+# interpreter and packages
+
+$(INSTALLED): pyproject.toml
+	@$(call begin,install)
+	if [ -n "$(PYTHON)" ]; then
+	  candidates="$(PYTHON)"
+	else
+	  # A pyenv shim may fail where HOME is empty, so each candidate is run and
+	  # the venv is made from the interpreter it reports, never from the shim.
+	  candidates="$$(type -ap python3.11 || true) $$(echo /root/.pyenv/versions/*/bin/python3.11)"
+	fi
+	python=""
+	for candidate in $$candidates; do
+	  [ -x "$$candidate" ] || continue
+	  if real=$$("$$candidate" -c 'import sys; assert sys.version_info[:2] == (3, 11); print(sys.executable)' 2>/dev/null); then
+	    python=$$real
+	    break
+	  fi
+	done
+	if [ -z "$$python" ]; then
+	  echo "make: no Python 3.11 found (looked for $(if $(PYTHON),$(PYTHON),python3.11 on PATH and /root/.pyenv/versions/*/bin/python3.11)); set PYTHON to a Python 3.11 interpreter" >&2
+	  exit 1
+	fi
+	if ! [ -x $(PY) ] || ! $(PY) -c 'import sys; assert sys.version_info[:2] == (3, 11)' 2>/dev/null; then
+	  echo "creating $(VENV) with $$python"
+	  rm -rf $(VENV)
+	  "$$python" -m venv $(VENV) || { rm -rf $(VENV); exit 1; }
+	fi
+	$(PY) -m pip install --quiet --disable-pip-version-check --no-input -e '.[test]'
+	$(PY) -m pip freeze --disable-pip-version-check --exclude-editable > $@.tmp
+	mv $@.tmp $@
+	echo "installed $$(wc -l < $@) packages into $(VENV)"
+
+# views
+
+$(GDS) &: $(SOURCES) $(INSTALLED)
+	@$(call begin,gds)
+	$(call need_module,clad.gds,$(BUILD)/gds)
+	mkdir -p $(BUILD)/gds
+	scratch=$$(mktemp -d $(BUILD)/gds.XXXXXX)
+	$(PY) -m clad.gds "$$scratch"
+	for cell in $(CELLS); do
+	  [ -s "$$scratch/$$cell.gds" ] || { echo "make: clad.gds wrote no $$cell.gds" >&2; exit 1; }
+	done
+	mv "$$scratch"/*.gds $(BUILD)/gds/
+	echo "gds: cells written: $(words $(CELLS))"
+
+$(LEF) &: $(GDS) $(SOURCES)
+	@$(call begin,lef)
+	$(call need_module,clad.abstract,$(BUILD)/lef)
+	mkdir -p $(BUILD)/lef
+	scratch=$$(mktemp -d $(BUILD)/lef.XXXXXX)
+	$(PY) -m clad.abstract $(BUILD)/gds "$$scratch"
+	for view in $(notdir $(LEF)); do
+	  [ -s "$$scratch/$$view" ] || { echo "make: clad.abstract wrote no $$view" >&2; exit 1; }
+	done
+	mv "$$scratch"/*.lef $(BUILD)/lef/
+	echo "lef: cells written: $(words $(CELLS)), and the site"
+
+$(VERILOG) &: $(SOURCES) $(INSTALLED)
+	@$(call begin,verilog)
+	$(call need_module,clad.verilog,$(BUILD)/verilog)
+	mkdir -p $(BUILD)/verilog
+	scratch=$$(mktemp -d $(BUILD)/verilog.XXXXXX)
+	$(PY) -m clad.verilog "$$scratch"
+	for view in $(notdir $(VERILOG)); do
+	  [ -s "$$scratch/$$view" ] || { echo "make: clad.verilog wrote no $$view" >&2; exit 1; }
+	done
+	mv "$$scratch"/*.v $(BUILD)/verilog/
+	echo "verilog: cells written: $(words $(CELLS))"
+
+# committed views
+
+views: $(LEF) $(VERILOG)
+	@$(call begin,views)
+	mkdir -p lef verilog
+	copied=0
+	for view in $(BUILD)/lef/*.lef $(BUILD)/verilog/*.v; do
+	  folder=$$(basename "$$(dirname "$$view")")
+	  name=$$(basename "$$view")
+	  cp "$$view" "$$folder/.$$name.tmp"
+	  mv "$$folder/.$$name.tmp" "$$folder/$$name"
+	  copied=$$((copied + 1))
+	done
+	echo "views: $$copied files copied to lef/ and verilog/"
+
+# checks
+
+tools:
+	@missing=""
+	for tool in $(TOOLS); do
+	  command -v $$tool > /dev/null || missing="$$missing $$tool"
+	done
+	if [ -n "$$missing" ]; then
+	  echo "make: not on PATH:$$missing" >&2
+	  exit 1
+	fi
+
+test: $(INSTALLED)
+	@$(call begin,pytest)
+	status=0
+	$(PY) -m pytest -q tests || status=$$?
+	if [ $$status -eq 5 ]; then
+	  echo "make: pytest collected no tests" >&2
+	fi
+	exit $$status
+
+check: tools all
+	@$(MAKE) --no-print-directory test
+	$(call begin,signoff)
+	[ -f $(SIGNOFF_CONFIG) ] || { echo "make: $(SIGNOFF_CONFIG) is missing" >&2; exit 1; }
+	mkdir -p $(BUILD)/check
+	status=0
+	signoff run $(SIGNOFF_CONFIG) 2>&1 | tee $(BUILD)/check/signoff.out.tmp || status=$$?
+	mv $(BUILD)/check/signoff.out.tmp $(BUILD)/check/signoff.out
+	echo "== $(PENDING)"
+	if [ -f $(PENDING) ]; then cat $(PENDING); else echo "(no $(PENDING))"; fi
+	verdict=$$(grep -Eo 'SIGNOFF (PASS|OPEN|PARTIAL|FAIL|ERROR)' $(BUILD)/check/signoff.out | tail -n 1 || true)
+	echo "signoff verdict: $${verdict:-none}, exit $$status"
+	if [ $$status -ne 0 ] || [ -z "$$verdict" ] || grep -Eq 'SIGNOFF (FAIL|ERROR)' $(BUILD)/check/signoff.out; then
+	  exit 1
+	fi
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,235 @@
+Design review
+=============
+
+The plan of clad-prescale (the row template, the cells, the benches and the
+CI budget) was reviewed against the requirements before any cell was drawn.
+The reviews worked concrete cases: test rows drawn with the template's numbers
+and run through the kit's main and maximal DRC decks, and short ngspice probes
+on the kit's models. Each finding below gives the case that fails, its
+severity, the fix taken into the plan, and the test or run that covers it.
+Where that test does not exist yet, the entry says "not built yet" and names
+its row of ``signoff/pending``. The row stays there until the test exists and
+passes.
+
+Findings of the first review
+----------------------------
+
+Finding 12 came from the first run of the corrected template frame through
+signoff, after findings 1 to 11 had been fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A lone cell fails the kit's DRC. With rail taps 0.36 um wide and NWell
+       0.40 um above the top edge, NWell encloses the VDD tap by 0.22 um
+       against 0.24 um (NW.e), NMOS gates lie 0.27 um from the VSS tap's pSD
+       against 0.30 um (pSD.j), and pSD.i fails in the same way at the top of
+       the PMOS band. Two reviews found it independently with a drawn row.
+     - blocker
+     - Rail taps 0.30 um wide, NWell 0.42 um above the top edge and 0.24 um
+       beyond both sides, and pSD beyond the sides as finding 12 gives. The
+       redrawn row was clean in both decks.
+     - The template frame case in ``tests/cases/`` through
+       ``signoff run --only drc,abutment``, and the drc item of every cell in
+       ``signoff run signoff/clad.toml``. The template itself refuses values
+       that break NW.e or pSD.j.
+   * - 2
+     - A one-site filler with two 0.15 um edge columns leaves 0.18 um of
+       Activ between them against 0.21 um (Act.b), and 0.12 um between their
+       pSD against 0.31 um (pSD.b).
+     - major
+     - A one-site cell draws one solid 0.48 um column in each band.
+     - ``signoff run --only drc,abutment,routed`` with clad_fill_1 in the
+       block. Not built yet: ``clad-project:cell:clad_fill_1``.
+   * - 3
+     - The end cap stopped NWell and pSD at its outer side, so its outer edge
+       columns broke NW.e and pSD.c1 at the end of every row.
+     - blocker
+     - Every cell, the tap cell included, draws NWell 0.24 um and pSD 0.16 um
+       beyond both of its sides.
+     - The template frame case and the drc item of every cell. The row ends
+       of the routed block are not built yet:
+       ``clad-project:cell:clad_tap_1`` and ``clad:routed``.
+   * - 4
+     - A stopped chain leaves later dividers with their clock high, because a
+       stopped divider output is high in half of its states. The TSPC nodes
+       that float while CLK is high then drift. At 125 C, 0.19 nA of PMOS
+       leakage moves 2.5 fF by 0.5 V in about 7 us, which draws crowbar
+       current and can flip the stored state. The first standby bench held
+       CLK low only and could not see this.
+     - major
+     - Every TSPC cell is static at both clock levels. Its keepers are
+       overwritten by the evaluating stage at the slow corner and fight no
+       driver once the clock has settled, so division holds down to DC.
+     - Partly covered. The flip-flop's conditional keepers (MN2, MN3 and MN4
+       on X, MN7 with MP6 and MP7 on Y, MN12 with MP10 and MP11 on QB) are
+       in ``cells/clad_tspcdff_1.spice``, and lvs holds the layout to them.
+       Not built yet: the chain bench held 100 us at the slow corner
+       (``clad-project:bench:chain``, ``clad:spec:chain_floating_gates``)
+       and the patch that removes one keeper,
+       which must fail the standby row
+       (``clad-project:fault:missing-keeper``).
+   * - 5
+     - PMOS loads with their gates at VSS cannot give 0.30 V of swing at both
+       corners. A 0.2/0.2 um load drops 0.32 V at 20 uA at the typical
+       corner but passes only 16.1 uA at 1.08 V and 125 C. A 0.15/0.13 um
+       load drops 0.51 V at the slow corner and 0.17 V at the typical one.
+       Scaling the width with the current does not help.
+     - blocker
+     - Poly resistor loads (rhigh, or rppd where area allows), the swing
+       window of rows ``cml_swing_min`` and ``cml_swing_max`` at every
+       corner, and a print of the stack's operating point.
+     - The swing bench on the extracted CML cell at both corners. Not built
+       yet: ``clad-project:cell:clad_cmldiv2_1``,
+       ``clad-project:bench:swing``, ``clad:spec:cml_swing_min`` and
+       ``clad:spec:cml_swing_max``.
+   * - 6
+     - The critical charge study struck mid-phase and missed the sampling
+       window. A TSPC probe struck mid-phase did not slip at 100 fC, but
+       slipped at 20, 10 and 5 fC when struck 150, 80 and 30 ps before the
+       edge. A phase-slip criterion cannot see a flip-flop upset, and a
+       reference run that failed to divide counted as no upset.
+     - major
+     - A trial charge at six strike times packed before the active edge,
+       then 7 bisection steps at the worst of them. Upset criteria for each
+       kind of cell, runts included. A reference run that does not divide
+       fails the bench. A node that survives 100 fC is listed as such.
+     - The probe as a case in ``tests/cases/``, and a reference that does
+       not divide, which must fail. Not built yet: ``clad-project:qcrit``.
+   * - 7
+     - The hand checks took wiring capacitance only. The extracted netlist
+       carries the wiring, while gate and junction capacitance sit in the
+       device models. An AC run gave 2.6 fF to 2.85 fF of device capacitance
+       on a small node, so the wiring capacitance times VDD/2 came out 3 to
+       10 times low. The energy check had the same fault.
+     - major
+     - C_node from an AC run on the extracted netlist and V_trip from the
+       driven stage's DC transfer curve. A 1 ps strike must upset at C_node
+       times the distance to V_trip within the limit of row
+       ``qcrit_hand_check``.
+     - That comparison at one node, the same with half the charge (which
+       must fail), and a case with a known lumped capacitor. Not built yet:
+       ``clad-project:qcrit`` and ``clad:spec:qcrit_hand_check``.
+   * - 8
+     - The standby bench's mid-rail flag tripped on correct cells. The kit's
+       sg13g2_dfrbpq_1 holds net3 at 16% of VDD with CLK low and D high, a
+       TSPC stack node sits at 84% to 86%, and the CML common-source node
+       with IB open at 75% to 80%. None of these nets drives a gate.
+     - major
+     - Only nets that drive a gate are flagged.
+     - The kit flip-flop must pass the standby bench, and a planted floating
+       gate must fail it. Not built yet: ``clad-project:bench:standby``,
+       ``clad-project:fault:missing-keeper`` and
+       ``clad:spec:standby_floating_gates``.
+   * - 9
+     - signoff's ``start`` key gives one power-up state per configuration, so
+       the logic check starting from state 00 never reaches the unused state
+       11. A prescaler stuck in that state would pass.
+     - major
+     - A recovery bench starts the extracted prescaler in each of its four
+       states by ``.ic``, at both MC levels, and prints the cycles it takes
+       to reach the division loop, held to row ``dmp23_recovery``.
+     - That bench, and a patch that makes one unused state map to itself,
+       which must fail it. Not built yet: ``clad-project:bench:recovery``,
+       ``clad-project:fault:prescaler-self-loop`` and
+       ``clad:spec:dmp23_recovery``.
+   * - 10
+     - signoff drives every Liberty input that ``bias`` does not name from a
+       voltage source. The 20 uA fixture alone would leave IB at 0 V or VDD,
+       and logic and arcs would fail on the CML cell.
+     - minor
+     - ``bias = {IB = "open"}`` with the fixture, no timing arc on IB, and a
+       Verilog model that divides with IB at z.
+     - ``signoff run --only logic,arcs`` on clad_cmldiv2_1 at both corners.
+       Not built yet: ``clad-project:cell:clad_cmldiv2_1``.
+   * - 11
+     - The CI budget did not close. The stages planned for 8 cores came to 54
+       minutes, about 138 minutes on 2 cores. Critical charge was
+       undercounted: the kit flip-flop adds 16 nets, every protected pair
+       adds runs, and the CML cell has 18 to 20 nets, which made about 7,000
+       runs of 0.6 s to 0.9 s each.
+     - blocker
+     - The budget is kept in core-minutes and held to 50 minutes of wall
+       time on 2 cores. Critical charge runs at the slow corner only, with 13
+       runs per node and state, characterisation takes about 2,000
+       transients, and counts are cut in a stated order that drops no node,
+       cell or check.
+     - ``taskset -c 0,1 bash .ci/run`` on a fresh clone, which prints each
+       stage's run count and wall time. The measured wall time is recorded
+       in the README, section Getting started.
+   * - 12
+     - With pSD only 0.03 um beyond the cell sides, a lone p+ edge column's
+       pSD is 0.21 um wide against 0.31 um (pSD.a). It fails on every cell
+       and at both ends of every row.
+     - blocker
+     - pSD 0.16 um beyond both sides over the p+ columns, and transistor
+       diffusion at least 0.36 um from either side, so that a neighbour's
+       side pSD stays 0.20 um away (pSD.d needs 0.18 um). The two-site frame
+       then passed drc and abutment, and its lef and lvs items passed.
+     - The template frame case through ``signoff run --only drc,abutment``,
+       and the drc and abutment items of every cell.
+
+The reviews also confirmed the template's height and site, the 2.19 um
+minimum between NMOS and PMOS drains, Cnt.e at both gate rows, the middle
+strips, the CML stack at 1.08 V with a full-swing clock (about 0.3 V to 0.41 V
+left across the tail at 20 uA), an NMOS-input converter reaching 0.26 V,
+OpenSTA and Yosys reading a statetable, and a TSPC flip-flop of about 12 sites
+and 36 um2 against 48.99 um2 for the kit's sg13g2_dfrbpq_1.
+
+Findings of the second reading
+------------------------------
+
+A second reading of the plan found three cases that the standby and chain
+benches, as first planned, would pass or could not judge. None of the three is
+built yet. Their rules are folded into the Standby leakage and Chain sections of
+Studies and benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 26 28
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The floating-gate test passes a node that has leaked all the way to
+       the wrong rail. An operating point gives the end state at once, and
+       an unkept node rests about 25 mV from a rail, outside the window of
+       10% to 90% of VDD. The stored state is lost, and both floating-gate
+       rows still pass.
+     - major
+     - The bench clocks the cell to a known state, stops the clock and holds
+       for 100 us in a transient. It counts every gate-driving net that moves
+       from its settled level by more than 10% of VDD, then restarts the
+       clock and checks that division resumes from the held state.
+     - Not built yet: ``clad-project:case:leaked-node``.
+   * - 14
+     - The standby benches never visit most stored states of the dividers.
+       An operating point gives one solution per clock level, and a chain
+       stopped after one to four edges shows the prescaler one rising edge
+       at most.
+     - major
+     - Each cell is clocked into every register state and stopped at both
+       clock levels before it is measured. The chain is stopped after each
+       of 24 consecutive edges with MC high and after each of 16 with MC
+       low.
+     - Not built yet: ``clad-project:case:unvisited-states``.
+   * - 15
+     - The chain's standby bias is undefined. With 20 uA still in IB, the CML
+       outputs sit at 49% to 72% of VDD and drive gates. With IB open, I and
+       Q park at a rail that nothing states.
+     - major
+     - Standby means that the clock stops first and IB opens after it. The
+       chain bench states the levels at which I and Q park, and further
+       chain runs drive the TSPC divide-by-2 directly and stop its clock at
+       each level.
+     - Not built yet: ``clad-project:case:chain-bias``.

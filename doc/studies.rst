@@ -1,0 +1,260 @@
+Studies and benches
+===================
+
+These benches judge the cells on their extracted netlists, at the typical
+corner typ_1p20V_25C and the slow corner slow_1p08V_125C unless a section says
+otherwise. Each runs as a signoff ``[[bench]]`` of ``signoff/clad.toml`` and
+prints the figures that the specification's rows read. Every limit below is
+the specification's, from ``signoff/clad.limits.toml``. Wherever the CML
+divide-by-2 runs clocked, its bias is 20 uA fed from VDD into IB. None of
+these benches is built yet, so every row named here stands in
+``signoff/pending``.
+
+Speed and energy
+----------------
+
+Not built yet (``clad-project:bench:speed``).
+
+The bench finds the highest input frequency at which each divider divides
+correctly, by bisection on frequency with a fixed number of steps, and
+measures the supply energy per input cycle at 1 GHz. A divide-by-2 made of the
+kit's sg13g2_dfrbp_1, with Q_N fed back to D, runs on the same bench as a
+reference. Simulated from the kit's own netlist, it divided up to about
+3.7 GHz at the typical corner and 2.26 GHz at the slow one, and the TSPC
+divide-by-2 must beat it at every corner. One energy figure is compared with
+the switched capacitance, from an AC run on the extracted netlist with the
+devices included, times VDD squared. Division down to DC is shown by the
+standby bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Condition
+   * - ``fmax_tspcdiv2``
+     - ``speed.tspcdiv2_fmax_ghz``
+     - at least 2.5 GHz
+     -
+   * - ``fmax_dmp23``
+     - ``speed.dmp23_fmax_ghz``
+     - at least 2.0 GHz
+     - dividing by 3
+   * - ``fmax_cmldiv2``
+     - ``speed.cmldiv2_fmax_ghz``
+     - at least 4.0 GHz
+     - at the nominal bias
+
+CML swing
+---------
+
+Not built yet (``clad-project:bench:swing``, with the cell
+``clad-project:cell:clad_cmldiv2_1``).
+
+The bench clocks the extracted clad_cmldiv2_1 at its nominal bias with a
+full-swing CLK, and measures the single-ended swing of each of the
+four latch outputs. It prints the least and the greatest of the four, and the
+operating point of the tail, clock, input and load devices, which shows the
+headroom left across the tail at the slow corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``cml_swing_min``
+     - ``swing.swing_min_v``
+     - at least 0.30 V
+   * - ``cml_swing_max``
+     - ``swing.swing_max_v``
+     - at most 0.55 V
+
+Standby leakage
+---------------
+
+Not built yet (``clad-project:bench:standby``, with its fault
+``clad-project:fault:missing-keeper`` and the cases
+``clad-project:case:leaked-node`` and ``clad-project:case:unvisited-states``).
+
+The bench shows that each cell draws only leakage with its clock stopped at
+either level, and that it keeps its state while stopped. It runs on every cell
+and on the kit's sg13g2_dfrbpq_1. For every combination of the following, it
+runs one transient:
+
+- each register state of the cell, reached by clocking the cell into it
+  rather than by an operating point, which gives only one solution per clock
+  level,
+- the clock stopped high and stopped low,
+- each other input at each static level, with IB left open for the CML cell.
+
+Each run clocks the cell into its state, stops the clock, and holds it for
+100 us. A net that drives a gate counts as floating when it sits between 10%
+and 90% of VDD at the end of the hold, or when it has moved from the level at
+which it settled after the clock stopped by more than 10% of VDD. The second
+test catches a node that has leaked all the way to the wrong rail, which the
+window alone passes. Stack and common-source nodes that drive no gate are not
+counted, so a correct cell passes even where such a node sits near VDD minus a
+threshold. The supply current is read at the end of the hold. The clock then
+restarts, and the run fails unless division, or for the flip-flop the stored
+value, resumes from the held state.
+
+The kit flip-flop must pass the bench, and its typical supply current must lie
+within a factor of 1.35 of the kit Liberty's leakage for that cell, which
+checks the bench itself. The report gives each cell's standby current beside
+the kit flip-flop's at both corners. A planted patch that removes one keeper
+from clad_tspcdff_1 must fail row ``standby_floating_gates``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+   * - ``standby_floating_gates``
+     - ``standby.floating_gates``
+     - 0 nets
+     - both
+   * - ``standby_tspcdff``
+     - ``standby.tspcdff_pa``
+     - at most 4,400 pA
+     - slow
+   * - ``standby_tspcdiv2``
+     - ``standby.tspcdiv2_pa``
+     - at most 4,400 pA
+     - slow
+   * - ``standby_dmp23``
+     - ``standby.dmp23_pa``
+     - at most 8,800 pA
+     - slow
+   * - ``standby_cmldiv2``
+     - ``standby.cmldiv2_pa``
+     - at most 8,800 pA, IB open
+     - slow
+
+Chain
+-----
+
+Not built yet (``clad-project:bench:chain``, with the cases
+``clad-project:case:unvisited-states`` and ``clad-project:case:chain-bias``).
+
+A stopped divider output is high in half of its states, so a cell further down
+a chain can be held with its clock high while the chain's input clock is
+stopped low. The chain bench runs the extracted CML divide-by-2, TSPC
+divide-by-2 and 2/3 prescaler in series at the slow corner to catch such a
+cell.
+
+Standby in the chain means that the input clock stops first and IB opens after
+it. The bench states the levels at which the CML outputs I and Q park once IB
+is open. With MC high the chain divides by 12 and with MC low by 8, so the
+bench stops the input clock after each of 24 consecutive edges with MC high
+and after each of 16 with MC low, which takes every stage through every state
+it passes in division. Because I and Q park at fixed levels, further runs
+drive the TSPC divide-by-2 directly and stop its clock at each level, with the
+prescaler behind it.
+
+Every run holds the stopped chain as long as the standby bench holds a cell,
+reads the supply current, and counts the floating gate-driving nets by the
+same two tests.
+The clock then restarts, and the run fails unless the chain resumes division
+from the held state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+   * - ``chain_floating_gates``
+     - ``chain.floating_gates``
+     - 0 nets
+     - slow
+
+Prescaler recovery
+------------------
+
+Not built yet (``clad-project:bench:recovery``, with the cell
+``clad-project:cell:clad_dmp23_1`` and the fault
+``clad-project:fault:prescaler-self-loop``).
+
+signoff's ``start`` key gives the logic check one power-up state, which never
+reaches the prescaler's unused register state. The bench therefore starts the
+extracted clad_dmp23_1 in each of its four register states by ``.ic``, at both
+MC levels, and prints the clock cycles each start takes to reach its division
+loop. The figure is the largest of the eight. A planted patch that makes one
+unused state map to itself must fail the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - ``dmp23_recovery``
+     - ``recovery.cycles_max``
+     - at most 3 cycles
+
+Critical charge
+---------------
+
+Not built yet (``clad-project:qcrit``).
+
+The study injects a double-exponential current
+
+.. math::
+
+   I(t) = \frac{Q}{t_f - t_r}\left(e^{-t/t_f} - e^{-t/t_r}\right),
+   \qquad t_r = 5\ \mathrm{ps},\quad t_f = 50\ \mathrm{ps}
+
+into every node of a cell on its extracted netlist. A high node is struck with
+current leaving it, as by an NMOS drain hit, and a low node with current
+entering it, as by a PMOS drain hit. It runs as a signoff bench with
+``command``, once per cell, at the slow corner only, where restoring currents
+are weakest.
+
+A node is most sensitive just before the active clock edge, while it is being
+sampled. For each node and state the study strikes a fixed trial charge at six
+times packed before the active edge, then bisects the charge at the worst of
+them in 7 steps on a logarithmic scale from 0.1 fC to 100 fC, a resolution of
+5.5%. That is 13 runs per node and state, with the ngspice maximum step set
+explicitly.
+
+Each struck run is judged against an unstruck reference run, and the bench
+fails when the reference does not divide correctly. A divider is upset when
+its count of output edges over four output periods differs from the
+reference's, or when its output has a runt crossing VDD/2 that the reference
+lacks. The flip-flop is upset when Q differs from the reference before the
+next active edge, or shows a runt. A node that is not upset at 100 fC is
+listed as such, never as a critical charge of 100 fC.
+
+The study prints ``qcrit_NODE_STATE_fC`` for every node and state, and the
+same bench runs on the kit's sg13g2_dfrbpq_1 so that each figure stands beside
+the kit flip-flop's. These figures carry no limit. For every protected pair of
+a cell the charge is split equally between the two nodes, and the study prints
+``qcrit_pair_A_B_fC``. The protected-pair lists in the generator modules are
+brought into line with these results. The strike spacing rule STRIKE.1 and its
+2.0 um value are not validated here, because SPICE cannot relate charge
+sharing to distance (``clad-project:strike-rule``).
+
+The extracted netlist holds wiring capacitance only, while gate and junction
+capacitance sit in the device models. The hand check therefore takes C_node
+from a small-signal AC run on the extracted netlist and the trip voltage
+V_trip from the DC transfer curve of the stage the node drives. At one node, a
+1 ps strike, too short for any restoring current, must upset at C_node times
+the distance from the node's level to V_trip. The same check with half that
+charge must fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Corners
+   * - ``qcrit_hand_check``
+     - ``qcrit.hand_check_error_pct``
+     - at most 30%
+     - slow

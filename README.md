@@ -1,0 +1,77 @@
+# clad-prescale
+
+clad-prescale is a radiation-hardened clock-divider cell library for the IHP SG13G2 kit at 1.2 V, made for a detector read-out ASIC. Each divider keeps dividing after a particle strike or recovers within a bounded number of cycles, and draws only leakage while its clock is stopped. Every cell is drawn by the project's own Python generator on one guard-ringed row template, checked with the kit's DRC and LVS through `signoff`, and characterised from its extracted netlist with ngspice. The first release is judged at the corners typ_1p20V_25C and slow_1p08V_125C.
+
+## Cells
+
+Every cell also has VDD and VSS.
+
+| cell | function | ports | state |
+|---|---|---|---|
+| clad_tspcdff_1 | TSPC D flip-flop, rising edge, static at either clock level | D, CLK, Q | schematic, layout, LEF and Verilog model built; no Liberty yet |
+| clad_tspcdiv2_1 | TSPC divide-by-2 | CLK, Q | not built |
+| clad_cmldiv2_1 | static CML master-slave divide-by-2 with full-swing I and Q | CLK, IB, I, Q | not built |
+| clad_dmp23_1 | TSPC 2/3 dual-modulus prescaler, divides by 3 while MC is high | CLK, MC, Q | not built |
+| clad_inv_1 | inverter | A, Y | not built |
+| clad_buf_2 | buffer, also the block's clock driver | A, X | not built |
+| clad_tie_1 | tie-high and tie-low outputs | HI, LO | not built |
+| clad_tap_1 | well tap and guard-ring closure, also the row end cap | none | not built |
+| clad_fill_1, clad_fill_2 | filler of one and two sites | none | not built |
+| clad_div3_1 | fixed divide-by-3 | CLK, Q | later release |
+
+The flip-flop is a positive-edge TSPC register of 25 transistors. The classic nine-transistor register leaves node X floating while CLK is high and D is low, node Y while CLK is high and X is low, and node QB while CLK is low. Here each of these nodes has a conditional keeper, whose series devices switch it off whenever a driver pulls the node the other way, so no keeper fights a driver. With the clock stopped at either level every gate-driving node is driven or kept, the cell draws only leakage, and it divides down to DC.
+
+## Row template
+
+Every cell sits on the site `CladSite`, 0.48 um wide and 15 tracks of 0.42 um high, and is a whole number of sites wide. Its values are written once, in `clad/template.py`, and the generator and the LEF writer read them from there. Metal1 rails run along the bottom (VSS) and top (VDD) edges over contacted rail taps. The NMOS band is enclosed by p+ substrate ties (the VSS rail tap, a middle p+ strip and the edge columns) and the PMOS band likewise by n+ NWell ties, so a row of abutted cells forms a continuous ladder of guard rings. Poly never crosses a strip, so the NMOS and PMOS gates of a column are joined by a Metal1 jumper between the two gate rows.
+
+## Getting started
+
+On a fresh machine, from the repository's root:
+
+| command | does |
+|---|---|
+| `make` | installs the Python dependencies into `.venv` and builds every view into `build/` |
+| `make check` | runs the tests and `signoff run signoff/clad.toml`, then prints the pending list |
+
+The kit is looked for under `$PDK_ROOT/ihp-sg13g2`. `make views` copies the built LEF and Verilog views over the committed ones.
+
+`make check` ends with signoff's verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in `signoff/pending`. CI runs `.ci/run`, which calls `make check`. It must end within 60 minutes on a machine of 2 cores, and the plan holds it to 50 minutes, measured with `taskset -c 0,1 bash .ci/run` on a fresh clone.
+
+CI wall time: (measured figure goes here)
+
+## Layout tools
+
+Devices, contacts and nets are placed with PDKMaster (pdkmaster 0.12.1) on the c4m-pdk-ihpsg13g2 technology (0.1.3), whose technology object supplies every enclosure and spacing. The template frame, the pin labels and the GDS are drawn with klayout.db (0.30.12) through pdkmaster-io-klayout.
+
+c4m-flexcell is not used. Its canvas has no guard bands and runs gate poly straight from NMOS to PMOS across the place where this template's middle strips lie, and poly over Activ would form a transistor there, so it cannot carry the template. Its computed minimum dimensions are not needed either, because the technology object gives the rules.
+
+## Repository layout
+
+| path | holds |
+|---|---|
+| `clad/` | the Python package: row template, kit access, layout generator, cells, LEF writer, Verilog writer |
+| `cells/` | hand-written SPICE schematics, one per cell |
+| `lef/`, `verilog/` | committed views, generated |
+| `signoff/` | signoff configuration, the copy of the locked limits, the pending list |
+| `tests/` | pytest; `tests/cases/` for inputs the project writes, `tests/faults/` for deliberate test bugs |
+| `doc/` | reference manual in reStructuredText, including the design review and the studies still to be built |
+| `.ci/run` | CI: installs, builds, tests, runs signoff, prints the pending list |
+| `build/` | everything built, not committed |
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| signoff | judging the library; preinstalled on the project's machines and must be on PATH |
+| ngspice | simulation |
+| KLayout | the kit's DRC deck |
+| Magic, Netgen | extraction and LVS |
+| Yosys | reading the Verilog models and the Liberty files |
+| Icarus Verilog | simulating the Verilog models |
+| make | the build |
+| Python 3.11 | the generator and the tests; `make` finds it and creates `.venv` |
+
+## Pending list
+
+`signoff/pending` holds one row for each item that is not met yet, as a key followed by a plain reason. Rows with signoff's own keys (`clad:CHECK` or `clad:CHECK:ITEM`) cover checks that fail in `signoff run`. Rows whose keys begin with `clad-project:` cover the cells, benches, faults and studies of the plan that are not built yet. A row is removed as soon as nothing under it fails. A reason that begins with `tool:` says what signoff did wrong and names the project's own check that stands in.
