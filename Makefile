@@ -14,6 +14,10 @@ PY = $(VENV)/bin/python
 INSTALLED = $(VENV)/installed
 BUILD = build
 SIGNOFF_CONFIG = signoff/clad.toml
+FRAME_PLAN = tests/cases/clad_frame_4.py
+FRAME_CONFIG = tests/cases/clad_frame.toml
+FRAME_GDS = $(BUILD)/frame/gds/clad_frame_4.gds
+FRAME_LEF = $(BUILD)/frame/lef/clad_frame_4.lef
 PENDING = signoff/pending
 
 SOURCES := $(wildcard clad/*.py clad/*/*.py clad/*/*/*.py)
@@ -37,9 +41,9 @@ if ! $(PY) -c 'import importlib.util, sys; sys.exit(importlib.util.find_spec("$(
 fi
 endef
 
-.PHONY: all install gds lef verilog views test check tools clean
+.PHONY: all install kit gds lef verilog views frame test check check-frame tools clean
 
-all: gds lef verilog
+all: kit gds lef verilog
 
 install: $(INSTALLED)
 
@@ -118,6 +122,24 @@ $(VERILOG) &: $(SOURCES) $(INSTALLED)
 	mv "$$scratch"/*.v $(BUILD)/verilog/
 	echo "verilog: cells written: $(words $(CELLS))"
 
+# template frame case
+
+frame: $(FRAME_LEF)
+
+$(FRAME_GDS): $(FRAME_PLAN) $(SOURCES) $(INSTALLED)
+	@$(call begin,frame gds)
+	mkdir -p $(dir $@)
+	scratch=$$(mktemp -d $(BUILD)/frame.XXXXXX)
+	$(PY) -m clad.gds --plan $(FRAME_PLAN) "$$scratch"
+	mv "$$scratch"/clad_frame_4.gds $@
+
+$(FRAME_LEF): $(FRAME_GDS)
+	@$(call begin,frame lef)
+	mkdir -p $(dir $@)
+	scratch=$$(mktemp -d $(BUILD)/frame.XXXXXX)
+	$(PY) -m clad.abstract $(dir $(FRAME_GDS)) "$$scratch"
+	mv "$$scratch"/*.lef $(dir $@)
+
 # committed views
 
 views: $(LEF) $(VERILOG)
@@ -134,6 +156,9 @@ views: $(LEF) $(VERILOG)
 	echo "views: $$copied files copied to lef/ and verilog/"
 
 # checks
+
+kit: $(INSTALLED)
+	@$(PY) -m clad.kit
 
 tools:
 	@missing=""
@@ -154,8 +179,22 @@ test: $(INSTALLED)
 	fi
 	exit $$status
 
+# The frame goes through the kit's DRC alone and beside itself, as the plan asks
+# before any cell is drawn on the template.
+check-frame: tools frame
+	@$(call begin,frame signoff)
+	status=0
+	signoff run $(FRAME_CONFIG) --only drc,abutment 2>&1 | tee $(BUILD)/frame/signoff.out.tmp || status=$$?
+	mv $(BUILD)/frame/signoff.out.tmp $(BUILD)/frame/signoff.out
+	if [ $$status -ne 0 ] || ! grep -q 'SIGNOFF PARTIAL' $(BUILD)/frame/signoff.out \
+	   || grep -Eq '^(FAIL|ERROR|OPEN) ' $(BUILD)/frame/signoff.out; then
+	  echo "make: the template frame did not pass drc and abutment" >&2
+	  exit 1
+	fi
+
 check: tools all
 	@$(MAKE) --no-print-directory test
+	$(MAKE) --no-print-directory check-frame
 	$(call begin,signoff)
 	[ -f $(SIGNOFF_CONFIG) ] || { echo "make: $(SIGNOFF_CONFIG) is missing" >&2; exit 1; }
 	mkdir -p $(BUILD)/check

@@ -54,3 +54,20 @@ def require_tool(name: str) -> str:
     if path is None:
         raise KitError(f"tool '{name}' is not on PATH")
     return path
+
+
+def main() -> int:
+    import sys
+    try:
+        root = kit_root()
+        for path in (technology_lef(), ngspice_models(), klayout_technology()):
+            print(f"found {path}")
+    except KitError as error:
+        print(f"clad.kit: error: {error}", file=sys.stderr)
+        return 1
+    print(f"kit {KIT_NAME} at {root}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

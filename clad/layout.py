@@ -93,6 +93,12 @@ class Pin:
     rects: tuple
 
 
+# least Metal1 around a Via1: 0.01 um across and 0.05 um along (V1.c, V1.c1)
+ACCESS_ACROSS = 0.21
+ACCESS_ALONG = 0.29
+PIN_CROSSINGS = 2
+
+
 def _snap(value: float) -> float:
     return round(round(value / 0.005) * 0.005, 3)
 
@@ -143,6 +149,38 @@ class Cell:
             for (_, right), (left, _) in zip(spans, spans[1:]):
                 if left - right < 0.21 - 1e-9:
                     raise LayoutError(f"{self.name}: two {band} chains are {left - right:.3f} um apart (Act.b 0.21)")
+
+    def pin_access(self, pin: Pin, wires: dict | None = None) -> list:
+        """Crossings of the block flow's tracks where a router can land a Via1 on the pin."""
+        t = self.t
+        blocked = []
+        for y, (left, right) in (wires or {}).values():
+            blocked.append((left - METAL2_SPACE, y - METAL2_WIDTH / 2 - METAL2_SPACE,
+                            right + METAL2_SPACE, y + METAL2_WIDTH / 2 + METAL2_SPACE))
+        found = []
+        for x in t.vertical_tracks(self.width):
+            for y in t.horizontal_tracks():
+                for half_x, half_y in ((ACCESS_ALONG / 2, ACCESS_ACROSS / 2), (ACCESS_ACROSS / 2, ACCESS_ALONG / 2)):
+                    via = (x - half_x, y - half_y, x + half_x, y + half_y)
+                    inside = any(r[0] <= via[0] + 1e-9 and r[1] <= via[1] + 1e-9 and via[2] <= r[2] + 1e-9
+                                 and via[3] <= r[3] + 1e-9 for r in pin.rects)
+                    pad = (x - ACCESS_ALONG / 2, y - METAL2_WIDTH / 2, x + ACCESS_ALONG / 2, y + METAL2_WIDTH / 2)
+                    clear = not any(pad[0] < b[2] and b[0] < pad[2] and pad[1] < b[3] and b[1] < pad[3]
+                                    for b in blocked)
+                    if inside and clear:
+                        found.append((x, y))
+                        break
+        return found
+
+    def check_pins(self, wires: dict):
+        for pin in self.pins:
+            found = self.pin_access(pin, wires)
+            if len(found) < PIN_CROSSINGS:
+                raise LayoutError(f"{self.name}: pin {pin.net} offers {len(found)} track crossings for a via,"
+                                  f" fewer than {PIN_CROSSINGS}")
+            for left, bottom, right, top in pin.rects:
+                if left < 1e-9 or right > self.width - 1e-9:
+                    raise LayoutError(f"{self.name}: pin {pin.net} reaches a side of the cell")
 
     # geometry of a chain
     def _device_activ(self, chain):
@@ -407,6 +445,7 @@ class Cell:
 
         # stubs, vias and channel wires
         stubs, wires = self.route()
+        self.check_pins(wires)
         for terminal, low, high in stubs:
             layouter.add_wire(net=nets[terminal.net], wire=metal1,
                               shape=rect(terminal.x - STUB_WIDTH / 2, low, terminal.x + STUB_WIDTH / 2, high))

@@ -155,11 +155,11 @@ def test_library_from_the_command_line(tmp_path):
     gds_dir, lef_dir = tmp_path / "gds", tmp_path / "lef"
     gds_dir.mkdir()
     write_gds(probe_layout("clad_tspcdff_1", FLOP_LABELS)[0], gds_dir, "clad_tspcdff_1")
-    write_gds(probe_layout("clad_frame_2", {})[0], gds_dir, "clad_frame_2")
+    write_gds(probe_layout("clad_frame_4", {})[0], gds_dir, "clad_frame_4")
 
     result = run_cli(gds_dir, lef_dir)
     assert result.returncode == 0, result.stderr
-    assert sorted(path.name for path in lef_dir.iterdir()) == ["clad_frame_2.lef", SITE_FILE, "clad_tspcdff_1.lef"]
+    assert sorted(path.name for path in lef_dir.iterdir()) == ["clad_frame_4.lef", SITE_FILE, "clad_tspcdff_1.lef"]
     assert (lef_dir / SITE_FILE).read_text() == site_lef()
 
     flop = parse_lef((lef_dir / "clad_tspcdff_1.lef").read_text())
@@ -171,7 +171,7 @@ def test_library_from_the_command_line(tmp_path):
     assert area(pins["CLK"]["rects"]) == pytest.approx(0.2 * 1.5 + 0.3 * 0.2)
     assert flop["obs"]["Metal1"] == [(0.3, 5.0, 0.5, TEMPLATE.vdd_rail[0])]
 
-    frame = parse_lef((lef_dir / "clad_frame_2.lef").read_text())
+    frame = parse_lef((lef_dir / "clad_frame_4.lef").read_text())
     assert set(frame["pins"]) == {"VDD", "VSS"}
     assert len(frame["obs"]["Metal1"]) == 5
 
@@ -270,7 +270,7 @@ def test_garbled_gds_is_refused_and_leaves_no_lef(tmp_path):
     gds_dir, lef_dir = tmp_path / "gds", tmp_path / "lef"
     gds_dir.mkdir()
     lef_dir.mkdir()
-    write_gds(probe_layout("clad_frame_2", {})[0], gds_dir, "clad_frame_2")
+    write_gds(probe_layout("clad_frame_4", {})[0], gds_dir, "clad_frame_4")
     garbled = gds_dir / "clad_tspcdff_1.gds"
     garbled.write_bytes(random.Random(1).randbytes(4096))
 

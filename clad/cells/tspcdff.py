@@ -46,7 +46,7 @@ STAGE3_PMOS = [
 
 # output stage placed so that Q falls on a Metal2 track of the block flow
 STAGE3_QB = 9.03
-PIN_BAR = (4.33, 4.49)
+PIN_BAR = (4.30, 4.52)
 
 CELL = Cell(
     name=NAME,
@@ -63,8 +63,8 @@ CELL = Cell(
     # CLK runs on Metal2 above the NMOS devices, which keeps the channel for the data nets
     tracks={"CLK": 1.56},
     pins=[
-        Pin("D", ((1.125, PIN_BAR[0], 2.025, PIN_BAR[1]), (1.81, 3.62, 2.02, PIN_BAR[1]))),
-        Pin("CLK", ((5.35, PIN_BAR[0], 6.32, PIN_BAR[1]), (5.35, 3.62, 5.56, PIN_BAR[1]))),
+        Pin("D", ((1.05, PIN_BAR[0], 2.025, PIN_BAR[1]), (1.81, 3.62, 2.02, PIN_BAR[1]))),
+        Pin("CLK", ((5.35, PIN_BAR[0], 6.39, PIN_BAR[1]), (5.35, 3.62, 5.56, PIN_BAR[1]))),
         Pin("Q", ((10.695, 0.70, 10.905, 5.70),)),
     ],
 )
