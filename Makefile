@@ -41,7 +41,7 @@ if ! $(PY) -c 'import importlib.util, sys; sys.exit(importlib.util.find_spec("$(
 fi
 endef
 
-.PHONY: all install kit gds lef verilog views frame test check check-frame tools clean
+.PHONY: all install kit gds lef verilog views frame test check check-frame probe-leaked-node tools clean
 
 all: kit gds lef verilog
 
@@ -208,6 +208,23 @@ check: tools all
 	if [ $$status -ne 0 ] || [ -z "$$verdict" ] || grep -Eq 'SIGNOFF (FAIL|ERROR)' $(BUILD)/check/signoff.out; then
 	  exit 1
 	fi
+
+# Review case on a leaked node: the classic register loses X while the clock is
+# stopped high, and the flip-flop keeps it. Not part of check.
+probe-leaked-node: tools gds
+	@$(call begin,probe leaked node)
+	signoff extract $(SIGNOFF_CONFIG) clad_tspcdff_1
+	folder=$(BUILD)/probes/leaked_node
+	mkdir -p $$folder
+	cp "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" $$folder/
+	cp tests/cases/leaked_node/*.sp $$folder/
+	for deck in tests/cases/leaked_node/*.sp; do
+	  name=$$(basename $$deck .sp)
+	  (cd $$folder && PDK=ihp-sg13g2 ngspice -b $$name.sp > $$name.out 2>&1)
+	  if grep -qiE '^error|failed' $$folder/$$name.out; then echo "make: $$name failed, see $$folder/$$name.out" >&2; exit 1; fi
+	  echo "-- $$name"
+	  grep -E '^[a-z_]+ += ' $$folder/$$name.out
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -15,7 +15,8 @@ Findings of the first review
 ----------------------------
 
 Finding 12 came from the first run of the corrected template frame through
-signoff, after findings 1 to 11 had been fixed in the plan.
+signoff, after findings 1 to 11 had been fixed in the plan. Finding 13 came in
+the same way from the first run of the flip-flop, clad_tspcdff_1.
 
 .. list-table::
    :header-rows: 1
@@ -69,12 +70,14 @@ signoff, after findings 1 to 11 had been fixed in the plan.
        overwritten by the evaluating stage at the slow corner and fight no
        driver once the clock has settled, so division holds down to DC.
      - Partly covered. The flip-flop's conditional keepers (MN2, MN3 and MN4
-       on X, MN7 with MP6 and MP7 on Y, MN12 with MP10 and MP11 on QB) are
-       in ``cells/clad_tspcdff_1.spice``, and lvs holds the layout to them.
-       Not built yet: the chain bench held 100 us at the slow corner
-       (``clad-project:bench:chain``, ``clad:spec:chain_floating_gates``)
-       and the patch that removes one keeper,
-       which must fail the standby row
+       on X, MN7 and MN8B with MP6 and MP7 on Y, MN11B and MN12 with MP10
+       and MP11 on QB) are in the schematic ``cells/clad_tspcdff_1.spice``
+       and in the layout, and lvs, which passes, holds the layout to them.
+       A bench of the keeper margins is being added as
+       ``benches/tspcdff_keepers.sp``. Not built yet: the chain bench held
+       100 us at the slow corner (``clad-project:bench:chain``,
+       ``clad:spec:chain_floating_gates``) and the patch that removes one
+       keeper, which must fail the standby row
        (``clad-project:fault:missing-keeper``).
    * - 5
      - PMOS loads with their gates at VSS cannot give 0.30 V of swing at both
@@ -175,6 +178,21 @@ signoff, after findings 1 to 11 had been fixed in the plan.
        then passed drc and abutment, and its lef and lvs items passed.
      - The template frame case through ``signoff run --only drc,abutment``,
        and the drc and abutment items of every cell.
+   * - 13
+     - In the flip-flop, 11.52 um wide, the kit's LU.d and LU.d1 (at most
+       6 um of tie diffusion beyond a contact) failed at the centres of the
+       n+ and p+ middle strips, at (5.76, 3.30) and (5.76, 2.45) um. The
+       strips reached a contact only through the edge columns and the rail
+       taps.
+     - blocker for any cell wider than about 9 um
+     - Every cell contacts each middle strip 0.17 um from both of its sides,
+       under a Metal1 patch 0.16 um wide and 0.58 um high. A one-site cell
+       takes one contact at its centre. The inset keeps the patches of
+       abutted cells 0.18 um apart (M1.b), and the patch meets M1.d
+       (0.09 um2). A cell wider than about 12 um needs more strip contacts.
+     - The drc item of every cell, and clad_tspcdff_1's drc in
+       ``signoff run signoff/clad.toml``, which passes. The template refuses
+       an inset or a patch that breaks M1.b or M1.d.
 
 The reviews also confirmed the template's height and site, the 2.19 um
 minimum between NMOS and PMOS drains, Cnt.e at both gate rows, the middle
@@ -187,9 +205,11 @@ Findings of the second reading
 ------------------------------
 
 A second reading of the plan found three cases that the standby and chain
-benches, as first planned, would pass or could not judge. None of the three is
-built yet. Their rules are folded into the Standby leakage and Chain sections of
-Studies and benches.
+benches, as first planned, would pass or could not judge. None of the three
+benches is built yet. Their rules are folded into the Standby leakage and Chain
+sections of Studies and benches. Finding 14 was shown by a short simulation.
+Findings 15 and 16 concern the dividers and the CML cell, which are not drawn
+yet, so no simulation was run for them and they stand on the plan's text.
 
 .. list-table::
    :header-rows: 1
@@ -200,19 +220,27 @@ Studies and benches.
      - Severity
      - Fix
      - Covered by
-   * - 13
+   * - 14
      - The floating-gate test passes a node that has leaked all the way to
        the wrong rail. An operating point gives the end state at once, and
-       an unkept node rests about 25 mV from a rail, outside the window of
-       10% to 90% of VDD. The stored state is lost, and both floating-gate
-       rows still pass.
+       an unkept node rests near a rail, outside the window of 10% to 90% of
+       VDD. The stored state is lost, and both floating-gate rows still
+       pass. ``make probe-leaked-node`` showed it at the slow corner on the
+       classic nine-transistor register with X stored low, D falling after
+       the edge and CLK stopped high. X leaked up to 1.035 V, Y fell through
+       half of VDD after 2.3 us, and Q fell from 1.04 V to 0 V. After
+       100 us X, Y and Q all lay outside the window, so the state was lost
+       where an operating-point bench sees nothing. clad_tspcdff_1,
+       extracted, held X at 0.03 mV and Q at 1.08 V through the same
+       100 us.
      - major
      - The bench clocks the cell to a known state, stops the clock and holds
        for 100 us in a transient. It counts every gate-driving net that moves
        from its settled level by more than 10% of VDD, then restarts the
        clock and checks that division resumes from the held state.
-     - Not built yet: ``clad-project:case:leaked-node``.
-   * - 14
+     - The probe decks in ``tests/cases/leaked_node``. The bench rule is
+       not built yet: ``clad-project:case:leaked-node``.
+   * - 15
      - The standby benches never visit most stored states of the dividers.
        An operating point gives one solution per clock level, and a chain
        stopped after one to four edges shows the prescaler one rising edge
@@ -223,7 +251,7 @@ Studies and benches.
        of 24 consecutive edges with MC high and after each of 16 with MC
        low.
      - Not built yet: ``clad-project:case:unvisited-states``.
-   * - 15
+   * - 16
      - The chain's standby bias is undefined. With 20 uA still in IB, the CML
        outputs sit at 49% to 72% of VDD and drive gates. With IB open, I and
        Q park at a rail that nothing states.

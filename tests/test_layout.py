@@ -228,3 +228,34 @@ def test_flip_flop_protected_pairs_name_its_nets():
     for first, second, reason in tspcdff.PROTECTED_PAIRS:
         assert first in nets and second in nets
         assert reason
+
+
+# failed steps
+
+
+def run_generator(tmp_path, edit):
+    import shutil
+    import subprocess
+    import sys
+    package = tmp_path / "clad"
+    shutil.copytree(ROOT / "clad", package, ignore=shutil.ignore_patterns("__pycache__"))
+    template = package / "template.py"
+    template.write_text(edit(template.read_text()))
+    out = tmp_path / "gds"
+    result = subprocess.run([sys.executable, "-m", "clad.gds", str(out)], cwd=tmp_path,
+                            capture_output=True, text=True, env={"PYTHONPATH": str(tmp_path), "PATH": "/usr/bin:/bin"})
+    return result, out
+
+
+def test_garbled_template_value_stops_the_generator(tmp_path):
+    result, out = run_generator(tmp_path, lambda text: text.replace('"nwell_edge": 2.91,', '"nwell_edge": "2.91",'))
+    assert result.returncode == 1
+    assert "clad/template.py" in result.stderr and "nwell_edge" in result.stderr
+    assert not out.exists() or not list(out.iterdir())
+
+
+def test_missing_template_value_stops_the_generator(tmp_path):
+    result, out = run_generator(tmp_path, lambda text: text.replace('    "rail_width": 0.60,\n', ''))
+    assert result.returncode == 1
+    assert "clad/template.py" in result.stderr and "rail_width" in result.stderr
+    assert not out.exists() or not list(out.iterdir())

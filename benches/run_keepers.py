@@ -1,0 +1,158 @@
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from clad import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "tspcdff_keepers.sp"
+LIMITS = ROOT / "signoff" / "clad.limits.toml"
+RUNS = ROOT / "build" / "benches" / "keepers"
+CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
+SPICEINIT = "libs.tech/ngspice/.spiceinit"
+
+# figure of each keeper's switching level, its margin, and what the deck holds and sweeps
+KEEPERS = [
+    ("keeper_x_clk_v", "keeper_x_margin_v", "X low by MN2-MN3-MN4", "CLK falling"),
+    ("keeper_y_low_clk_v", "keeper_y_low_margin_v", "Y low by MN8B-MN7", "CLK falling"),
+    ("keeper_y_high_x_v", "keeper_y_high_margin_v", "Y high by MP7-MP6", "X rising"),
+    ("keeper_qb_high_clk_v", "keeper_qb_high_margin_v", "QB high by MP11-MP10", "CLK rising"),
+    ("keeper_qb_low_y_v", "keeper_qb_low_margin_v", "QB low by MN12-MN11B", "Y falling"),
+]
+REFERENCE = "inverter_threshold_v"
+MARGINS = [margin for _, margin, _, _ in KEEPERS]
+FIGURES = [name for level, margin, _, _ in KEEPERS for name in (level, margin)] + [REFERENCE]
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in FIGURES:
+            continue
+        name, value = match.groups()
+        if name in figures:
+            raise BenchError(f"{name} is printed twice")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            raise BenchError(f"{name} has no readable value: {value!r}")
+        figures[name] = number
+    missing = [name for name in FIGURES if name not in figures]
+    if missing:
+        raise BenchError(f"figures missing from the log: {', '.join(missing)}")
+    return figures
+
+
+def check_margins(figures):
+    failing = [f"{name} = {figures[name]:.3f}" for name in MARGINS if not figures[name] > 0]
+    if failing:
+        raise BenchError(f"keeper margins not positive: {', '.join(failing)}")
+
+
+def check_log(text):
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            raise BenchError(f"ngspice reported an error: {line.strip()}")
+
+
+def corner_settings(name):
+    corners = {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+    if name not in corners:
+        raise BenchError(f"corner {name} is not in {LIMITS.relative_to(ROOT)}")
+    return corners[name]
+
+
+def corner_include(name):
+    corner = corner_settings(name)
+    return (
+        f".lib cornerMOSlv.lib mos_{corner['process']}\n"
+        f".param supply = {corner['vdd']}\n"
+        f".temp {corner['temp']}\n"
+    )
+
+
+def prepare(folder, corner):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit.kit_path(SPICEINIT), folder / ".spiceinit")
+    (folder / "corner.sp").write_text(corner_include(corner))
+
+
+def simulate(folder, deck):
+    try:
+        ngspice = kit.require_tool("ngspice")
+    except kit.KitError as error:
+        raise BenchError(str(error)) from None
+    environment = dict(os.environ, PDK=kit.KIT_NAME, OMP_NUM_THREADS="1")
+    log = folder / (Path(deck).stem + ".log")
+    with log.open("w") as output:
+        result = subprocess.run(
+            [ngspice, "-b", deck], cwd=folder, env=environment,
+            stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT,
+        )
+    text = log.read_text()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
+    check_log(text)
+    return text
+
+
+def run_corner(corner, folder=None):
+    folder = RUNS / corner if folder is None else folder
+    if folder.exists():
+        shutil.rmtree(folder)
+    prepare(folder, corner)
+    shutil.copyfile(DECK, folder / DECK.name)
+    figures = parse_figures(simulate(folder, DECK.name))
+    check_margins(figures)
+    return figures
+
+
+def table(results):
+    corners = list(results)
+    lines = [
+        "| keeper holding | swept input | " + " | ".join(f"{corner} level, margin (V)" for corner in corners) + " |",
+        "|---|---|" + "---|" * len(corners),
+    ]
+    for level, margin, holding, swept in KEEPERS:
+        cells = [f"{results[corner][level]:.3f}, {results[corner][margin]:.3f}" for corner in corners]
+        lines.append(f"| {holding} | {swept} | " + " | ".join(cells) + " |")
+    cells = [f"{results[corner][REFERENCE]:.3f}" for corner in corners]
+    lines.append("| reference inverter MP12/MN13 | QB rising | " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="keeper switching levels and margins of clad_tspcdff_1")
+    parser.add_argument("--corner", action="append", choices=CORNERS, help="run only this corner (repeatable)")
+    arguments = parser.parse_args(argv)
+    results = {}
+    try:
+        for corner in arguments.corner or CORNERS:
+            results[corner] = run_corner(corner)
+    except (BenchError, kit.KitError) as error:
+        print(f"run_keepers: error: {error}", file=sys.stderr)
+        return 1
+    text = table(results)
+    (RUNS / "table.md").write_text(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

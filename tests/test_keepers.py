@@ -1,0 +1,135 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "cells" / "clad_tspcdff_1.spice"
+
+spec = importlib.util.spec_from_file_location("run_keepers", ROOT / "benches" / "run_keepers.py")
+run_keepers = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run_keepers)
+
+GOOD_LOG = """\
+Circuit: clad_tspcdff_1 keepers against the drivers that overwrite them, dc sweeps
+Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
+keeper_x_clk_v      =  5.881168e-01
+keeper_x_margin_v = 5.881168e-01
+keeper_y_low_clk_v  =  5.679197e-01
+keeper_y_low_margin_v = 5.679197e-01
+keeper_y_high_x_v   =  4.849779e-01
+keeper_y_high_margin_v = 5.950221e-01
+keeper_qb_high_clk_v=  4.849796e-01
+keeper_qb_high_margin_v = 5.950204e-01
+keeper_qb_low_y_v   =  5.862218e-01
+keeper_qb_low_margin_v = 5.862218e-01
+inverter_threshold_v=  5.466384e-01
+Note: Simulation executed from .control section
+"""
+
+# slow ramp for the cross-check: 1 us from 0 V to VDD, 1 ns steps, about 1 mV of CLK per step
+TRANSIENT = """\
+clad_tspcdff_1 QB kept high, CLK ramped slowly
+.include corner.sp
+.csparam supply = {{supply}}
+{stage3}
+Vsupply vdd 0 {{supply}}
+Xkeep_qb_high qb_high vdd clk 0 vdd 0 stage3
+Vclk clk 0 pwl(0 0 1u {{supply}})
+.control
+set num_threads=1
+let half = supply / 2
+tran 1n 1u 0 1n
+meas tran transient_qb_high_clk_v find v(clk) when v(qb_high)=$&half
+.endc
+.end
+"""
+
+
+def replace_line(text, name, value):
+    return re.sub(rf"^{name}\s*=.*$", f"{name} = {value}", text, flags=re.MULTILINE)
+
+
+def device_lines(text):
+    devices = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].upper().startswith("XM"):
+            devices[words[0].upper()] = " ".join(words[1:])
+    return devices
+
+
+def test_good_log_parses():
+    figures = run_keepers.parse_figures(GOOD_LOG)
+    assert set(figures) == set(run_keepers.FIGURES)
+    assert figures["keeper_qb_high_clk_v"] == pytest.approx(0.4849796)
+    assert figures["inverter_threshold_v"] == pytest.approx(0.5466384)
+    run_keepers.check_margins(figures)
+
+
+def test_missing_figure_fails():
+    text = GOOD_LOG.replace("keeper_y_low_margin_v = 5.679197e-01\n", "")
+    with pytest.raises(run_keepers.BenchError, match="missing from the log: keeper_y_low_margin_v"):
+        run_keepers.parse_figures(text)
+
+
+@pytest.mark.parametrize("value", ["5.88l168e-01", "nan", ""])
+def test_garbled_value_fails(value):
+    text = replace_line(GOOD_LOG, "keeper_x_clk_v", value)
+    with pytest.raises(run_keepers.BenchError, match="keeper_x_clk_v has no readable value"):
+        run_keepers.parse_figures(text)
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(run_keepers.BenchError, match="inverter_threshold_v is printed twice"):
+        run_keepers.parse_figures(GOOD_LOG + "inverter_threshold_v = 0.5\n")
+
+
+@pytest.mark.parametrize("margin, passes", [("0", False), ("-0.001", False), ("0.001", True)])
+def test_margin_limit(margin, passes):
+    figures = run_keepers.parse_figures(replace_line(GOOD_LOG, "keeper_qb_low_margin_v", margin))
+    if passes:
+        run_keepers.check_margins(figures)
+    else:
+        with pytest.raises(run_keepers.BenchError, match="keeper_qb_low_margin_v"):
+            run_keepers.check_margins(figures)
+
+
+def test_error_line_in_log_fails():
+    text = GOOD_LOG + "Error: measure  keeper_x_clk_v  when(WHEN) : out of interval\n"
+    with pytest.raises(run_keepers.BenchError, match="out of interval"):
+        run_keepers.check_log(text)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(run_keepers.BenchError, match="'ngspice' is not on PATH"):
+        run_keepers.simulate(tmp_path, "deck.sp")
+    monkeypatch.setattr(run_keepers, "RUNS", tmp_path / "runs")
+    assert run_keepers.main(["--corner", "slow_1p08V_125C"]) != 0
+    assert "ngspice" in capsys.readouterr().err
+
+
+def test_deck_copies_the_schematic_devices():
+    schematic = device_lines(SCHEMATIC.read_text())
+    deck = device_lines(run_keepers.DECK.read_text())
+    assert deck
+    for name, line in deck.items():
+        assert line == schematic[name], name
+
+
+def test_slow_corner_against_a_slow_ramp(tmp_path):
+    corner = "slow_1p08V_125C"
+    figures = run_keepers.run_corner(corner, tmp_path / "dc")
+
+    deck_text = run_keepers.DECK.read_text()
+    stage3 = re.search(r"^\.subckt stage3 .*?^\.ends$", deck_text, re.MULTILINE | re.DOTALL).group(0)
+    folder = tmp_path / "transient"
+    run_keepers.prepare(folder, corner)
+    (folder / "ramp.sp").write_text(TRANSIENT.format(stage3=stage3))
+    log = run_keepers.simulate(folder, "ramp.sp")
+    match = re.search(r"^transient_qb_high_clk_v\s*=\s*(\S+)", log, re.MULTILINE)
+    assert match, log
+
+    assert float(match.group(1)) == pytest.approx(figures["keeper_qb_high_clk_v"], abs=0.020)

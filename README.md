@@ -1,6 +1,6 @@
 # clad-prescale
 
-clad-prescale is a radiation-hardened clock-divider cell library for the IHP SG13G2 kit at 1.2 V, made for a detector read-out ASIC. Each divider keeps dividing after a particle strike or recovers within a bounded number of cycles, and draws only leakage while its clock is stopped. Every cell is drawn by the project's own Python generator on one guard-ringed row template, checked with the kit's DRC and LVS through `signoff`, and characterised from its extracted netlist with ngspice. The first release is judged at the corners typ_1p20V_25C and slow_1p08V_125C.
+clad-prescale is a radiation-hardened clock-divider cell library for the IHP SG13G2 kit at 1.2 V, made for a detector read-out ASIC. Each divider is meant to keep dividing after a particle strike or to recover within a bounded number of cycles, and to draw only leakage while its clock is stopped. Every cell is drawn by the project's own Python generator on one guard-ringed row template, checked with the kit's DRC and LVS through `signoff`, and characterised from its extracted netlist with ngspice. The first release is judged at the corners typ_1p20V_25C and slow_1p08V_125C.
 
 ## Cells
 
@@ -8,7 +8,7 @@ Every cell also has VDD and VSS.
 
 | cell | function | ports | state |
 |---|---|---|---|
-| clad_tspcdff_1 | TSPC D flip-flop, rising edge, static at either clock level | D, CLK, Q | schematic, layout, LEF and Verilog model built; no Liberty yet |
+| clad_tspcdff_1 | TSPC D flip-flop, rising edge, static at either clock level | D, CLK, Q | drawn, and passes drc, abutment, lvs, pex, lef and original. No Liberty yet |
 | clad_tspcdiv2_1 | TSPC divide-by-2 | CLK, Q | not built |
 | clad_cmldiv2_1 | static CML master-slave divide-by-2 with full-swing I and Q | CLK, IB, I, Q | not built |
 | clad_dmp23_1 | TSPC 2/3 dual-modulus prescaler, divides by 3 while MC is high | CLK, MC, Q | not built |
@@ -19,11 +19,11 @@ Every cell also has VDD and VSS.
 | clad_fill_1, clad_fill_2 | filler of one and two sites | none | not built |
 | clad_div3_1 | fixed divide-by-3 | CLK, Q | later release |
 
-The flip-flop is a positive-edge TSPC register of 25 transistors. The classic nine-transistor register leaves node X floating while CLK is high and D is low, node Y while CLK is high and X is low, and node QB while CLK is low. Here each of these nodes has a conditional keeper, whose series devices switch it off whenever a driver pulls the node the other way, so no keeper fights a driver. With the clock stopped at either level every gate-driving node is driven or kept, the cell draws only leakage, and it divides down to DC.
+The flip-flop is a positive-edge TSPC register of 28 transistors. The classic nine-transistor register leaves node X floating while CLK is high and D is low, node Y while CLK is high and X is low, and node QB while CLK is low. Here each of these nodes has a conditional keeper, whose series devices switch it off whenever a driver pulls the node the other way, so no keeper fights a driver. With the clock stopped at either level every gate-driving node is driven or kept, so the cell holds its state down to DC. The standby bench that is to measure its current with the clock stopped is not built yet. `doc/clad_tspcdff_1.rst` describes the cell.
 
 ## Row template
 
-Every cell sits on the site `CladSite`, 0.48 um wide and 15 tracks of 0.42 um high, and is a whole number of sites wide. Its values are written once, in `clad/template.py`, and the generator and the LEF writer read them from there. Metal1 rails run along the bottom (VSS) and top (VDD) edges over contacted rail taps. The NMOS band is enclosed by p+ substrate ties (the VSS rail tap, a middle p+ strip and the edge columns) and the PMOS band likewise by n+ NWell ties, so a row of abutted cells forms a continuous ladder of guard rings. Poly never crosses a strip, so the NMOS and PMOS gates of a column are joined by a Metal1 jumper between the two gate rows.
+Every cell sits on the site `CladSite`, 0.48 um wide and 15 tracks of 0.42 um high, and is a whole number of sites wide. Its values are written once, in `clad/template.py`, and the generator and the LEF writer read them from there. Metal1 rails run along the bottom (VSS) and top (VDD) edges over contacted rail taps. The NMOS band is enclosed by p+ substrate ties (the VSS rail tap, a middle p+ strip and the edge columns) and the PMOS band likewise by n+ NWell ties, so a row of abutted cells forms a continuous ladder of guard rings. Each cell contacts both middle strips near its sides. Poly never crosses a strip, so the NMOS and PMOS gates of a column are joined by a Metal1 jumper between the two gate rows. `doc/template.rst` lists every template value with the kit rule it is budgeted against, the tool that draws each feature, and the routing inside a cell.
 
 ## Getting started
 
@@ -32,7 +32,9 @@ On a fresh machine, from the repository's root:
 | command | does |
 |---|---|
 | `make` | installs the Python dependencies into `.venv` and builds every view into `build/` |
-| `make check` | runs the tests and `signoff run signoff/clad.toml`, then prints the pending list |
+| `make check-frame` | draws the template frame case and runs `signoff run tests/cases/clad_frame.toml --only drc,abutment` |
+| `make check` | runs the tests, `make check-frame` and `signoff run signoff/clad.toml`, then prints the pending list |
+| `make probe-leaked-node` | runs the two decks of `tests/cases/leaked_node` at the slow corner (design review, finding 14); not part of `make check` |
 
 The kit is looked for under `$PDK_ROOT/ihp-sg13g2`. `make views` copies the built LEF and Verilog views over the committed ones.
 
@@ -42,9 +44,9 @@ CI wall time: (measured figure goes here)
 
 ## Layout tools
 
-Devices, contacts and nets are placed with PDKMaster (pdkmaster 0.12.1) on the c4m-pdk-ihpsg13g2 technology (0.1.3), whose technology object supplies every enclosure and spacing. The template frame, the pin labels and the GDS are drawn with klayout.db (0.30.12) through pdkmaster-io-klayout.
+The devices and the wiring inside a cell (diffusion, gate poly, contacts, Metal1, Via1 and Metal2) are drawn with PDKMaster (pdkmaster 0.12.1) on the c4m-pdk-ihpsg13g2 technology (0.1.3), whose technology object supplies the enclosures and spacings. pdkmaster-io-klayout exports that layout to klayout.db (0.30.12), which draws the template frame, NWell, the pSD over the PMOS band and the pin shapes and labels, and writes the GDS. `doc/template.rst`, section Drawing tools, gives the tool for each feature and the reason for each one that klayout.db draws.
 
-c4m-flexcell is not used. Its canvas has no guard bands and runs gate poly straight from NMOS to PMOS across the place where this template's middle strips lie, and poly over Activ would form a transistor there, so it cannot carry the template. Its computed minimum dimensions are not needed either, because the technology object gives the rules.
+c4m-flexcell is installed only because c4m-pdk-ihpsg13g2 0.1.3 depends on it. The project does not import it. Its canvas has no guard bands and runs gate poly straight from NMOS to PMOS across the place where this template's middle strips lie, so it could not carry the template.
 
 ## Repository layout
 
@@ -54,8 +56,8 @@ c4m-flexcell is not used. Its canvas has no guard bands and runs gate poly strai
 | `cells/` | hand-written SPICE schematics, one per cell |
 | `lef/`, `verilog/` | committed views, generated |
 | `signoff/` | signoff configuration, the copy of the locked limits, the pending list |
-| `tests/` | pytest; `tests/cases/` for inputs the project writes, `tests/faults/` for deliberate test bugs |
-| `doc/` | reference manual in reStructuredText, including the design review and the studies still to be built |
+| `tests/` | pytest; `tests/cases/` for inputs the project writes, such as the template frame case, `tests/faults/` for deliberate test bugs |
+| `doc/` | reference manual in reStructuredText, with the row template, the cell documents, the design review and the studies still to be built |
 | `.ci/run` | CI: installs, builds, tests, runs signoff, prints the pending list |
 | `build/` | everything built, not committed |
 
