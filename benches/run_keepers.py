@@ -17,7 +17,7 @@ RUNS = ROOT / "build" / "benches" / "keepers"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
-# figure of each keeper's switching level, its margin, and what the deck holds and sweeps
+# level, margin and table labels
 KEEPERS = [
     ("keeper_x_clk_v", "keeper_x_margin_v", "X low by MN2-MN3-MN4", "CLK falling"),
     ("keeper_y_low_clk_v", "keeper_y_low_margin_v", "Y low by MN8B-MN7", "CLK falling"),
@@ -107,7 +107,9 @@ def simulate(folder, deck):
         )
     text = log.read_text()
     if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode}, see {log}")
+        errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+        reason = f" ({errors[0]})" if errors else ""
+        raise BenchError(f"ngspice exited with {result.returncode}{reason}, see {log}")
     check_log(text)
     return text
 

@@ -29,10 +29,11 @@ XMP7 p2 YB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMP6 Y X p2 VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 .ends
 
-.subckt stage3 QB Y CLK Q VDD VSS
+.subckt stage3 QB Y CLK Q XB VDD VSS
 XMP9 QB Y VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
 XMN10 QB CLK n3a VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMN11A n3a Y VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMN11A n3a Y n3c VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMN14 n3c XB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 XMN12 QB Q n3b VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMN11B n3b Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMP11 p3 Q VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
@@ -58,12 +59,12 @@ Vclk_y_low clk_y_low 0 {supply}
 Xkeep_y_high y_high x_y_high vdd 0 vdd 0 stage2
 Vx_y_high x_y_high 0 0
 
-* QB kept high by MP11-MP10, Y high, CLK rising
-Xkeep_qb_high qb_high vdd clk_qb_high 0 vdd 0 stage3
+* QB kept high by MP11-MP10, Y and XB high, CLK rising
+Xkeep_qb_high qb_high vdd clk_qb_high 0 vdd vdd 0 stage3
 Vclk_qb_high clk_qb_high 0 0
 
 * QB kept low by MN12-MN11B, CLK low, Y falling
-Xkeep_qb_low qb_low y_qb_low 0 vdd vdd 0 stage3
+Xkeep_qb_low qb_low y_qb_low 0 vdd vdd vdd 0 stage3
 Vy_qb_low y_qb_low 0 {supply}
 
 * reference, the output inverter MP12/MN13

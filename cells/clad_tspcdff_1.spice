@@ -26,8 +26,10 @@ XMP8 YB Y VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMN9 YB Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 * stage 3, QB is not Y while CLK is high
 XMP9 QB Y VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+* MN14 opens the stack while X is high, so QB does not dip before Y has fallen
 XMN10 QB CLK n3a VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMN11A n3a Y VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMN11A n3a Y n3c VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMN14 n3c XB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 * keepers holding QB while CLK is low
 XMN12 QB Q n3b VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMN11B n3b Y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1

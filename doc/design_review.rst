@@ -231,7 +231,7 @@ yet, so no simulation was run for them and they stand on the plan's text.
        half of VDD after 2.3 us, and Q fell from 1.04 V to 0 V. After
        100 us X, Y and Q all lay outside the window, so the state was lost
        where an operating-point bench sees nothing. clad_tspcdff_1,
-       extracted, held X at 0.03 mV and Q at 1.08 V through the same
+       extracted, held X below 0.03 mV and Q at 1.08 V through the same
        100 us.
      - major
      - The bench clocks the cell to a known state, stops the clock and holds

@@ -28,14 +28,14 @@ inverter_threshold_v=  5.466384e-01
 Note: Simulation executed from .control section
 """
 
-# slow ramp for the cross-check: 1 us from 0 V to VDD, 1 ns steps, about 1 mV of CLK per step
+# CLK ramps to VDD over 1 us in 1 ns steps, about 1 mV a step
 TRANSIENT = """\
 clad_tspcdff_1 QB kept high, CLK ramped slowly
 .include corner.sp
 .csparam supply = {{supply}}
 {stage3}
 Vsupply vdd 0 {{supply}}
-Xkeep_qb_high qb_high vdd clk 0 vdd 0 stage3
+Xkeep_qb_high qb_high vdd clk 0 vdd vdd 0 stage3
 Vclk clk 0 pwl(0 0 1u {{supply}})
 .control
 set num_threads=1

@@ -34,7 +34,8 @@ STAGE2_PMOS = [
 ]
 # stage 3 and the output inverter
 STAGE3_NMOS = [
-    Node("VSS", "rail"), Gate("Y", 0.6, "MN11A"), Node("n3a"), Gate("CLK", 0.6, "MN10"), Node("QB", "drain"),
+    Node("VSS", "rail"), Gate("XB", 0.6, "MN14"), Node("n3c"), Gate("Y", 0.6, "MN11A"), Node("n3a"),
+    Gate("CLK", 0.6, "MN10"), Node("QB", "drain"),
     Gate("Q", 0.3, "MN12"), Node("n3b"), Gate("Y", 0.3, "MN11B"), Node("VSS", "rail"), Gate("QB", 0.6, "MN13"),
     Node("Q", "drain"),
 ]
@@ -57,7 +58,7 @@ CELL = Cell(
         Chain("P", 0.535, STAGE1_PMOS),
         Chain("N", 3.295, STAGE2_NMOS),
         Chain("P", 3.295, STAGE2_PMOS),
-        Chain("N", STAGE3_QB - 1.125, STAGE3_NMOS),
+        Chain("N", STAGE3_QB - 1.605, STAGE3_NMOS),
         Chain("P", STAGE3_QB - 1.525, STAGE3_PMOS),
     ],
     # CLK runs on Metal2 above the NMOS devices, which keeps the channel for the data nets

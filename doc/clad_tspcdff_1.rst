@@ -1,0 +1,391 @@
+clad_tspcdff_1
+==============
+
+clad_tspcdff_1 is a positive-edge D flip-flop built as a true single-phase
+clock (TSPC) register. Q takes the value of D at each rising edge of CLK. The
+cell stays static at either clock level, so it holds its state and draws only
+leakage while the clock is stopped high or low.
+
+Design
+------
+
+The cell follows the nine-transistor TSPC register of the overview
+Low-Power Silicon-Based Frequency Dividers: An Overview (section 4,
+Figure 13), with a positive-edge input stage, an output inverter and a keeper
+on every node that the classic register leaves floating. It has 29
+transistors, all of them the kit's 1.2 V devices ``sg13_lv_nmos`` and
+``sg13_lv_pmos`` at the minimum length of 0.13 um. The schematic is
+``cells/clad_tspcdff_1.spice``.
+
+The register has three stages in a row. Stage 1 drives X, the inverse of D,
+while CLK is low. Stage 2 precharges Y high while CLK is low and evaluates it
+at the rising edge, pulling it low when X is high. Stage 3 drives QB, the
+inverse of Y, while CLK is high, and the output inverter drives Q from QB.
+Q therefore equals D as sampled at the rising edge.
+
+Two small inverters make XB from X and YB from Y for the keepers. Every
+keeper is a stack with at least one series device that is switched off
+whenever a driver of its node pulls the other way. A keeper therefore meets a
+driver only during a clock or input transition, and never once the clock has
+settled.
+
+Normal operation
+~~~~~~~~~~~~~~~~
+
+While CLK is low, MP1A with MP2 and MN1 drive X to the inverse of D, and MP5
+holds Y high. MN10 is off and MP9 turns off once Y is high, so stage 3 holds
+QB through its keepers. When CLK rises, MP2 and MP5 turn off and MN8A turns on. If X is
+high, MN6 and MN8A pull Y low and MP9 then pulls QB high, so Q falls. If X is
+low, Y stays high and MN10, MN11A and MN14 pull QB low, so Q rises.
+
+While CLK is high, stage 1 can still pull X low through MN1 if D rises, and
+once Y has fallen MP1B and MP3 pull X high while D is low. Neither change
+reaches Y, because X can rise in this phase only after Y has fallen, and Y
+stays low once it has.
+
+MN14, gated by XB, opens the QB pull-down stack while X is high. Without it,
+MN10 and MN11A would pull QB down at a rising edge with X high for the short
+time before Y falls, so Q would show a runt at every edge while D is low and Q
+holds 0. The deck ``tests/cases/qb_dip.sp``, run on a copy of the schematic
+without MN14 at slow_1p08V_125C, showed QB falling to 0.43 V and Q rising to
+0.17 V with 1 fF of load. With MN14, ``tests/test_tspcdff_circuit.py`` holds
+QB above 90% of VDD and Q below 10% of VDD through the same edges at both
+corners.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - D
+     - input
+     - data, sampled at the rising edge of CLK
+   * - CLK
+     - input
+     - clock
+   * - Q
+     - output
+     - stored value
+   * - VDD
+     - supply
+     - 1.2 V
+   * - VSS
+     - ground
+     - 0 V
+
+Devices
+~~~~~~~
+
+Every device has L = 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W (um)
+     - Gate
+     - Role
+   * - MP1A
+     - sg13_lv_pmos
+     - 0.9
+     - D
+     - stage 1 pull-up, D device
+   * - MP2
+     - sg13_lv_pmos
+     - 0.9
+     - CLK
+     - stage 1 pull-up, clock device
+   * - MP1B
+     - sg13_lv_pmos
+     - 0.3
+     - D
+     - X pull-up while CLK is high, D device
+   * - MP3
+     - sg13_lv_pmos
+     - 0.3
+     - Y
+     - X pull-up while CLK is high, on once Y has fallen
+   * - MN1
+     - sg13_lv_nmos
+     - 0.6
+     - D
+     - stage 1 pull-down
+   * - MN2
+     - sg13_lv_nmos
+     - 0.3
+     - CLK
+     - X keeper, clock device
+   * - MN3
+     - sg13_lv_nmos
+     - 0.3
+     - Y
+     - X keeper, Y device
+   * - MN4
+     - sg13_lv_nmos
+     - 0.3
+     - XB
+     - X keeper, feedback device
+   * - MP4
+     - sg13_lv_pmos
+     - 0.3
+     - X
+     - XB inverter
+   * - MN5
+     - sg13_lv_nmos
+     - 0.3
+     - X
+     - XB inverter
+   * - MP5
+     - sg13_lv_pmos
+     - 0.6
+     - CLK
+     - Y precharge
+   * - MN6
+     - sg13_lv_nmos
+     - 0.6
+     - X
+     - Y evaluation, X device
+   * - MN8A
+     - sg13_lv_nmos
+     - 0.6
+     - CLK
+     - Y evaluation, clock device
+   * - MN8B
+     - sg13_lv_nmos
+     - 0.3
+     - CLK
+     - Y low keeper, clock device
+   * - MN7
+     - sg13_lv_nmos
+     - 0.3
+     - YB
+     - Y low keeper, feedback device
+   * - MP7
+     - sg13_lv_pmos
+     - 0.3
+     - YB
+     - Y high keeper, feedback device
+   * - MP6
+     - sg13_lv_pmos
+     - 0.3
+     - X
+     - Y high keeper, X device
+   * - MP8
+     - sg13_lv_pmos
+     - 0.3
+     - Y
+     - YB inverter
+   * - MN9
+     - sg13_lv_nmos
+     - 0.3
+     - Y
+     - YB inverter
+   * - MP9
+     - sg13_lv_pmos
+     - 0.9
+     - Y
+     - QB pull-up
+   * - MN10
+     - sg13_lv_nmos
+     - 0.6
+     - CLK
+     - QB pull-down, clock device
+   * - MN11A
+     - sg13_lv_nmos
+     - 0.6
+     - Y
+     - QB pull-down, Y device
+   * - MN14
+     - sg13_lv_nmos
+     - 0.6
+     - XB
+     - QB pull-down, open while X is high
+   * - MN12
+     - sg13_lv_nmos
+     - 0.3
+     - Q
+     - QB low keeper, feedback device
+   * - MN11B
+     - sg13_lv_nmos
+     - 0.3
+     - Y
+     - QB low keeper, Y device
+   * - MP11
+     - sg13_lv_pmos
+     - 0.3
+     - Q
+     - QB high keeper, feedback device
+   * - MP10
+     - sg13_lv_pmos
+     - 0.3
+     - CLK
+     - QB high keeper, clock device
+   * - MP12
+     - sg13_lv_pmos
+     - 0.9
+     - QB
+     - output inverter
+   * - MN13
+     - sg13_lv_nmos
+     - 0.6
+     - QB
+     - output inverter
+
+Stopped clock
+-------------
+
+The classic register leaves X, Y and QB floating in some states, and a
+floating gate node drifts towards mid-rail while the clock is stopped. The
+table below lists each such node and level with the device that keeps it
+here, the driver that overwrites that device when the register moves on, and
+the margin by which that driver wins at the slow corner slow_1p08V_125C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Level
+     - Floats in the classic register while
+     - Kept by
+     - Overwritten by
+     - Slow-corner margin (V)
+   * - X
+     - low
+     - CLK is high and D is low, with Y high
+     - MN2, MN3 and MN4
+     - MP1A and MP2 as CLK falls
+     - 0.588
+   * - X
+     - high
+     - CLK is high and D is low, with Y low
+     - MP1B and MP3, which drive X rather than keep it
+     - MN1 as D rises
+     - no contention, D turns MP1B off as it turns MN1 on
+   * - Y
+     - low
+     - CLK is high and X is low
+     - MN8B and MN7
+     - MP5 as CLK falls
+     - 0.568
+   * - Y
+     - high
+     - CLK is high and X is low
+     - MP7 and MP6
+     - MN6 and MN8A as X rises
+     - 0.595
+   * - QB
+     - high
+     - CLK is low
+     - MP11 and MP10
+     - MN10, MN11A and MN14 as CLK rises, with Y and XB high
+     - 0.592
+   * - QB
+     - low
+     - CLK is low
+     - MN12 and MN11B
+     - MP9 as Y falls
+     - 0.586
+
+The margins come from ``python benches/run_keepers.py``, which runs the deck
+``benches/tspcdff_keepers.sp`` on copies of the schematic's device lines at
+both corners. Each case drives the keeper's feedback gate (XB, YB or Q) from
+a source, which breaks its loop and holds the keeper on, and sweeps the
+driver's input in 1 mV steps. The switching level is the input voltage at
+which the kept node crosses VDD/2. The margin is the distance from that level
+to the rail that the swept input settles at, VSS for a falling input and VDD
+for a rising one. A keeper that the driver could not overwrite within the
+input's swing would leave a margin of zero or less, and the script fails on
+it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Keeper
+     - Swept input
+     - Switching level, typ_1p20V_25C (V)
+     - Switching level, slow_1p08V_125C (V)
+   * - X low, MN2, MN3 and MN4
+     - CLK falling
+     - 0.650
+     - 0.588
+   * - Y low, MN8B and MN7
+     - CLK falling
+     - 0.628
+     - 0.568
+   * - Y high, MP7 and MP6
+     - X rising
+     - 0.537
+     - 0.485
+   * - QB high, MP11 and MP10
+     - CLK rising
+     - 0.541
+     - 0.488
+   * - QB low, MN12 and MN11B
+     - Y falling
+     - 0.646
+     - 0.586
+   * - reference, the output inverter MP12 and MN13
+     - QB rising
+     - 0.606
+     - 0.547
+
+Each keeper stack holds a device gated by the same input as the driver, so
+the keeper weakens as the driver strengthens, and every switching level lies
+within 0.07 V of the reference inverter's threshold. The Y-high and QB-high
+cases are alike, two 0.3 um PMOS devices against a stack of 0.6 um NMOS
+devices with the swept input on the device at the node, and the third NMOS in
+the QB stack, MN14, raises its level by 3 mV. ``tests/test_keepers.py`` repeats the QB-high case at the slow
+corner as a transient with CLK ramped over 1 us, and requires the CLK level
+at which QB crosses VDD/2 to agree with the DC sweep within 20 mV.
+
+Protected pairs
+---------------
+
+These are the pairs listed in ``clad/cells/tspcdff.py``, for the strike
+spacing rule STRIKE.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nodes
+     - Reason
+   * - X, XB
+     - X and its inverter XB close the keeper loop that holds X low while CLK
+       and Y are high.
+   * - Y, YB
+     - Y and its inverter YB close the keeper loop that holds Y at either
+       level while CLK is high.
+   * - QB, Q
+     - QB and the output Q close the keeper loop that stores the state while
+       CLK is low.
+   * - X, Y
+     - A strike that raises X and lowers Y while CLK is high passes a wrong
+       value to the output stage.
+
+Layout
+------
+
+The cell is 24 sites wide on the row template, 11.52 um by 6.30 um, and its
+area is 72.576 um2, the lvs figure ``clad_tspcdff_1.area_um2`` of
+``signoff run signoff/clad.toml``. The kit's sg13g2_dfrbpq_1 is 12.96 um by
+3.78 um in the kit's standard-cell LEF, 48.99 um2, so this cell takes about
+1.5 times its area without a reset. The extra height of the row carries the
+template's guard bands.
+The devices stand in three columns of stacks: stage 1 with its keeper, stage 2
+with the XB and YB inverters, and stage 3 with the output inverter. CLK runs
+on Metal2 above the NMOS devices.
+
+Not yet run
+-----------
+
+The cell has no Liberty yet, so there is no timing characterisation, no
+setup, hold or delay figure, and no logic or arcs check against a model. The
+critical charge study and the strike spacing check STRIKE.1 are not written.
+The standby bench, which would show the leakage-only current with the clock
+stopped, is not written either. The keeper bench above runs on the schematic's
+devices without wiring, not on the extracted netlist.

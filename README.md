@@ -19,7 +19,7 @@ Every cell also has VDD and VSS.
 | clad_fill_1, clad_fill_2 | filler of one and two sites | none | not built |
 | clad_div3_1 | fixed divide-by-3 | CLK, Q | later release |
 
-The flip-flop is a positive-edge TSPC register of 28 transistors. The classic nine-transistor register leaves node X floating while CLK is high and D is low, node Y while CLK is high and X is low, and node QB while CLK is low. Here each of these nodes has a conditional keeper, whose series devices switch it off whenever a driver pulls the node the other way, so no keeper fights a driver. With the clock stopped at either level every gate-driving node is driven or kept, so the cell holds its state down to DC. The standby bench that is to measure its current with the clock stopped is not built yet. `doc/clad_tspcdff_1.rst` describes the cell.
+The flip-flop is a positive-edge TSPC register of 29 transistors. The classic nine-transistor register leaves node X floating while CLK is high and D is low, node Y while CLK is high and X is low, and node QB while CLK is low. Here each of these nodes has a conditional keeper, whose series devices switch it off whenever a driver pulls the node the other way, so no keeper fights a driver once the clock has settled. A device gated by XB keeps the output stage from pulling QB down before Y has fallen, so Q shows no runt at a rising edge. With the clock stopped at either level every gate-driving node is driven or kept, so the cell holds its state down to DC. The standby bench that is to measure its current with the clock stopped is not built yet. `doc/clad_tspcdff_1.rst` describes the cell.
 
 ## Row template
 
