@@ -482,14 +482,9 @@ class Cell:
             cell.shapes(layer(name)).insert(kdb.Box(int(round(left * NM)), int(round(bottom * NM)),
                                                     int(round(right * NM)), int(round(top * NM))))
 
-        # implants and wells come from the template, not from the device layouts
-        for name in ("pSD", "NWell"):
+        # implants, wells and the outline come from the template, not from the device layouts
+        for name in ("pSD", "NWell", "prBoundary"):
             cell.shapes(layer(name)).clear()
-        for name in ("prBoundary",):
-            cell.shapes(layer(name)).clear()
-        for info in list(layout.layer_infos()):
-            if (info.layer, info.datatype) == (189, 0):
-                cell.shapes(layout.layer(info)).clear()
 
         column = t.edge_column_width
         # rails and rail taps
@@ -550,7 +545,7 @@ class Cell:
         # merge each layer so that the GDS holds one polygon set per layer
         for index in layout.layer_indexes():
             info = layout.get_info(index)
-            if info.datatype in (0,) and (info.layer, info.datatype) != LAYERS["prBoundary"]:
+            if info.datatype == 0:
                 region = kdb.Region(cell.shapes(index))
                 region.merge()
                 cell.shapes(index).clear()

@@ -1,10 +1,3 @@
-"""The guard-ringed row template that every clad-prescale cell is drawn on.
-
-All lengths are in micrometres and lie on the kit's 5 nm grid.  The LEF site,
-the layout generator, the LEF writer and the block flow read the values from
-here; no other file repeats them.
-"""
-
 from __future__ import annotations
 
 import dataclasses
@@ -132,19 +125,19 @@ class Template:
 
     @property
     def vss_tap(self) -> tuple[float, float]:
-        return (round(-self.rail_tap_width / 2, 3), round(self.rail_tap_width / 2, 3))
+        return _span(0.0, self.rail_tap_width)
 
     @property
     def vdd_tap(self) -> tuple[float, float]:
-        return (round(self.height - self.rail_tap_width / 2, 3), round(self.height + self.rail_tap_width / 2, 3))
+        return _span(self.height, self.rail_tap_width)
 
     @property
     def vss_rail(self) -> tuple[float, float]:
-        return (round(-self.rail_width / 2, 3), round(self.rail_width / 2, 3))
+        return _span(0.0, self.rail_width)
 
     @property
     def vdd_rail(self) -> tuple[float, float]:
-        return (round(self.height - self.rail_width / 2, 3), round(self.height + self.rail_width / 2, 3))
+        return _span(self.height, self.rail_width)
 
     @property
     def nwell_top(self) -> float:
@@ -244,6 +237,10 @@ class Template:
                        f"gives a Metal1 patch smaller than {METAL1_AREA} um2 (M1.d)")
         if not _on_grid(self.site_width / 2):
             self._fail("site_width", self.site_width, "has its centre off the grid")
+
+
+def _span(centre: float, width: float) -> tuple[float, float]:
+    return (round(centre - width / 2, 3), round(centre + width / 2, 3))
 
 
 def _as_tuple(value):
