@@ -6,31 +6,28 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from clad.template import LAYERS, TEMPLATE, Template
+from clad.template import (ACTIV_SPACE, CONTACT_ENCLOSURE, CONTACT_SIZE, GATE_TO_PSD, LAYERS, METAL1_AREA,
+                           METAL1_SPACE, PSD_ENCLOSURE_PACTIV, TEMPLATE, Template)
 
 # half gate pitch beside each kind of diffusion node
 HALF_PITCH = {"open": 0.24, "rail": 0.255, "contact": 0.255, "drain": 0.39}
 # contact column centre to the end of the diffusion
 END_EXTENSION = 0.15
-CONTACT = 0.16
+CONTACT = CONTACT_SIZE
 CONTACT_SPACE = 0.18
-CONTACT_ENCLOSURE = 0.07
+# Metal1 beyond a contact at a line end, M1.c1
+METAL1_ENDCAP = 0.05
 GATE_LENGTH = 0.13
 PAD = 0.30
 # every stub is wide enough to enclose a Via1 (0.19 um plus 0.01 um each side, V1.c)
 STUB_WIDTH = 0.21
 VIA = 0.19
 VIA_END = 0.145
-METAL1_SPACE = 0.18
-METAL1_AREA = 0.09
 METAL2_WIDTH = 0.20
 METAL2_SPACE = 0.21
 METAL2_AREA = 0.144
-# channel tracks for the cell's own Metal2, from the lower to the upper gate row
-CHANNEL_TRACKS = (2.00, 2.44, 2.875, 3.31, 3.75)
-# pSD beyond the PMOS band, pSD.i; beside the PMOS devices, pSD.c
-PSD_GATE_ENCLOSURE = 0.30
-PSD_ACTIV_ENCLOSURE = 0.18
+# the cell's own Metal2 tracks, evenly spaced from the lower to the upper gate row
+CHANNEL_TRACK_COUNT = 5
 NM = 1000
 
 
@@ -103,6 +100,13 @@ def _snap(value: float) -> float:
     return round(round(value / 0.005) * 0.005, 3)
 
 
+def channel_tracks(template: Template = TEMPLATE) -> tuple:
+    low = sum(template.lower_gate_row) / 2
+    high = sum(template.upper_gate_row) / 2
+    step = (high - low) / (CHANNEL_TRACK_COUNT - 1)
+    return tuple(_snap(low + k * step) for k in range(CHANNEL_TRACK_COUNT))
+
+
 class Cell:
     """One cell drawn on the template: devices with PDKMaster, frame with klayout.db."""
 
@@ -147,8 +151,9 @@ class Cell:
         for band, spans in by_band.items():
             spans.sort()
             for (_, right), (left, _) in zip(spans, spans[1:]):
-                if left - right < 0.21 - 1e-9:
-                    raise LayoutError(f"{self.name}: two {band} chains are {left - right:.3f} um apart (Act.b 0.21)")
+                if left - right < ACTIV_SPACE - 1e-9:
+                    raise LayoutError(f"{self.name}: two {band} chains are {left - right:.3f} um apart"
+                                      f" (Act.b {ACTIV_SPACE})")
 
     def pin_access(self, pin: Pin, wires: dict | None = None) -> list:
         """Crossings of the block flow's tracks where a router can land a Via1 on the pin."""
@@ -246,14 +251,17 @@ class Cell:
                     if item.linked:
                         continue
                     if chain.band == "N":
-                        found.append(Terminal(item.net, "N", "gate", x, lower_pad - PAD / 2 + 0.02, lower_pad + PAD / 2 - 0.02))
+                        found.append(Terminal(item.net, "N", "gate", x, lower_pad - CONTACT / 2 - METAL1_ENDCAP,
+                                              lower_pad + CONTACT / 2 + METAL1_ENDCAP))
                     else:
-                        found.append(Terminal(item.net, "P", "gate", x, upper_pad - PAD / 2 + 0.02, upper_pad + PAD / 2 - 0.02))
+                        found.append(Terminal(item.net, "P", "gate", x, upper_pad - CONTACT / 2 - METAL1_ENDCAP,
+                                              upper_pad + CONTACT / 2 + METAL1_ENDCAP))
                 elif item.kind == "drain":
                     bottom, top = self._node_height(chain, index)
                     ys = self._contacts(bottom, top)
                     found.append(Terminal(item.net, chain.band, "drain", x,
-                                          round(ys[0] - CONTACT / 2 - 0.05, 3), round(ys[-1] + CONTACT / 2 + 0.05, 3)))
+                                          round(ys[0] - CONTACT / 2 - METAL1_ENDCAP, 3),
+                                          round(ys[-1] + CONTACT / 2 + METAL1_ENDCAP, 3)))
         return found
 
     # channel tracks, one per net
@@ -327,7 +335,7 @@ class Cell:
             if k == len(order):
                 return True
             net = order[k]
-            candidates = [self.fixed_tracks[net]] if net in self.fixed_tracks else list(CHANNEL_TRACKS)
+            candidates = [self.fixed_tracks[net]] if net in self.fixed_tracks else list(channel_tracks(self.t))
             for y in candidates:
                 if fits(net, y):
                     choice[net] = y
@@ -431,12 +439,12 @@ class Cell:
                     else:
                         layouter.add_wire(net=nets[item.net], wire=cont, bottom=activ, x=x, y=y,
                                           bottom_implant=psd, bottom_well=nwell, well_net=vdd)
-                low, high = ys[0] - CONTACT / 2 - 0.05, ys[-1] + CONTACT / 2 + 0.05
+                low, high = ys[0] - CONTACT / 2 - METAL1_ENDCAP, ys[-1] + CONTACT / 2 + METAL1_ENDCAP
                 if item.kind == "rail":
                     if chain.band == "N":
-                        low = t.vss_rail[1] - 0.05
+                        low = t.vss_rail[1] - METAL1_ENDCAP
                     else:
-                        high = t.vdd_rail[0] + 0.05
+                        high = t.vdd_rail[0] + METAL1_ENDCAP
                     layouter.add_wire(net=nets[item.net], wire=metal1,
                                       shape=rect(x - CONTACT / 2, low, x + CONTACT / 2, high))
                 elif item.kind == "contact":
@@ -530,8 +538,8 @@ class Cell:
             box("pSD", w - column - over, t.vss_tap[0] - over, w + side, t.p_strip[1] + over)
         # pSD over the PMOS band
         if any(chain.band == "P" for chain in self.chains):
-            box("pSD", t.device_side_clearance - PSD_ACTIV_ENCLOSURE, t.pmos_band[0] - PSD_GATE_ENCLOSURE,
-                w - t.device_side_clearance + PSD_ACTIV_ENCLOSURE, t.pmos_band[1] + PSD_GATE_ENCLOSURE)
+            box("pSD", t.device_side_clearance - PSD_ENCLOSURE_PACTIV, t.pmos_band[0] - GATE_TO_PSD,
+                w - t.device_side_clearance + PSD_ENCLOSURE_PACTIV, t.pmos_band[1] + GATE_TO_PSD)
         # NWell
         box("NWell", -t.nwell_side_extension, t.nwell_edge, w + t.nwell_side_extension, t.nwell_top)
         box("prBoundary", 0, 0, w, t.height)
