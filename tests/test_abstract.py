@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from clad.abstract import HEADER, METAL2, SITE_FILE, AbstractError, macro_lef, write_library
+from clad.abstract import HEADER, SITE_FILE, AbstractError, macro_lef, write_library
 from clad.template import KIT_TRACKS, LAYERS, TEMPLATE, root, site_lef
 
 DBU = 0.001
@@ -43,7 +43,7 @@ def probe_layout(name=PROBE, signal_labels=PROBE_LABELS):
     shapes["Metal1"].insert(box(1.20, 1.00, 1.40, 4.00))
     shapes["Metal1"].insert(box(0.50, 3.00, 0.70, 4.50))
     shapes["Metal1"].insert(box(0.50, 4.30, 1.00, 4.50))
-    cell.shapes(layout.layer(*METAL2)).insert(box(0.24, 2.00, 1.68, 2.20))
+    cell.shapes(layout.layer(*LAYERS["Metal2"])).insert(box(0.24, 2.00, 1.68, 2.20))
     for text, (x, y) in signal_labels.items():
         shapes["Metal1.label"].insert(label(text, x, y))
     return layout, cell
