@@ -60,7 +60,7 @@ $(INSTALLED): pyproject.toml
 	else
 	  # A pyenv shim may fail where HOME is empty, so each candidate is run and
 	  # the venv is made from the interpreter it reports, never from the shim.
-	  candidates="$$(type -ap python3.11 || true) $$(echo /root/.pyenv/versions/*/bin/python3.11)"
+	  candidates="$$(type -ap python3.11 || true)"
 	fi
 	python=""
 	for candidate in $$candidates; do
@@ -71,7 +71,7 @@ $(INSTALLED): pyproject.toml
 	  fi
 	done
 	if [ -z "$$python" ]; then
-	  echo "make: no Python 3.11 found (looked for $(if $(PYTHON),$(PYTHON),python3.11 on PATH and /root/.pyenv/versions/*/bin/python3.11)); set PYTHON to a Python 3.11 interpreter" >&2
+	  echo "make: no Python 3.11 found (looked for $(if $(PYTHON),$(PYTHON),python3.11 on PATH)); set PYTHON to a Python 3.11 interpreter" >&2
 	  exit 1
 	fi
 	if ! [ -x $(PY) ] || ! $(PY) -c 'import sys; assert sys.version_info[:2] == (3, 11)' 2>/dev/null; then
