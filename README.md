@@ -40,7 +40,7 @@ The kit is looked for under `$PDK_ROOT/ihp-sg13g2`. `make views` copies the buil
 
 `make check` ends with signoff's verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in `signoff/pending`. CI runs `.ci/run`, which calls `make check`. It must end within 60 minutes on a machine of 2 cores, and the plan holds it to 50 minutes, measured with `taskset -c 0,1 bash .ci/run` on a fresh clone.
 
-CI wall time: 158 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 508b231 with an empty HOME, on this project's machine. Of that, the Python install took 53 s, pytest 33 s, the frame case through signoff 28 s and `signoff run signoff/clad.toml` 34 s.
+CI wall time: 144 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 27c4279 with an empty HOME, on this project's machine. Of that, the Python install took 37 s, pytest 32 s, the frame case through signoff 29 s and `signoff run signoff/clad.toml` 37 s.
 
 ## Layout tools
 
@@ -72,7 +72,7 @@ c4m-flexcell is installed only because c4m-pdk-ihpsg13g2 0.1.3 depends on it. Th
 | Yosys | reading the Verilog models and the Liberty files |
 | Icarus Verilog | simulating the Verilog models |
 | make | the build |
-| Python 3.11 | the generator and the tests; `make` finds it and creates `.venv` |
+| Python 3.11 | the generator and the tests; `make` takes the first `python3.11` on PATH, or `PYTHON=`, and creates `.venv`. `.ci/run` installs Debian's python3.11 and python3.11-venv where they are missing |
 
 ## Pending list
 
