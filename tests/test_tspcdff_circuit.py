@@ -1,7 +1,6 @@
-import os
+import importlib.util
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -9,30 +8,24 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "tests" / "cases" / "qb_dip.sp"
 SCHEMATIC = ROOT / "cells" / "clad_tspcdff_1.spice"
-CORNERS = {"typ_1p20V_25C": ("tt", 1.20, 25), "slow_1p08V_125C": ("ss", 1.08, 125)}
+
+spec = importlib.util.spec_from_file_location("run_keepers", ROOT / "benches" / "run_keepers.py")
+run_keepers = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(run_keepers)
 
 
 def run_dip(folder: Path, corner: str, schematic: Path = SCHEMATIC) -> dict:
-    process, supply, temperature = CORNERS[corner]
-    ngspice = shutil.which("ngspice")
-    assert ngspice, "ngspice is not on PATH"
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    deck = DECK.read_text()
-    for key, value in (("CORNER", process), ("SCHEMATIC", str(schematic)), ("TEMPERATURE", str(temperature)),
-                       ("SUPPLY", str(supply))):
-        deck = deck.replace(key, value)
-    (folder / "qb_dip.sp").write_text(deck)
-    result = subprocess.run([ngspice, "-b", "qb_dip.sp"], cwd=folder, capture_output=True, text=True,
-                            env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=300)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    figures = dict(re.findall(r"^(qb_min|q_max)\s+=\s+(\S+)", result.stdout, re.MULTILINE))
-    assert set(figures) == {"qb_min", "q_max"}, result.stdout[-2000:]
+    run_keepers.prepare(folder, corner)
+    shutil.copyfile(DECK, folder / DECK.name)
+    shutil.copyfile(schematic, folder / "schematic.spice")
+    text = run_keepers.simulate(folder, DECK.name)
+    figures = dict(re.findall(r"^(qb_min|q_max)\s+=\s+(\S+)", text, re.MULTILINE))
+    assert set(figures) == {"qb_min", "q_max"}, text[-2000:]
+    supply = run_keepers.corner_settings(corner)["vdd"]
     return {name: float(value) for name, value in figures.items()} | {"supply": supply}
 
 
-@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("corner", run_keepers.CORNERS)
 def test_no_runt_on_q_while_it_holds_zero(tmp_path, corner):
     figures = run_dip(tmp_path, corner)
     assert figures["qb_min"] > 0.9 * figures["supply"]
