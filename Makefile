@@ -5,6 +5,8 @@ SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
 CELLS = clad_tspcdff_1
+LIB_CORNERS = typ_1p20V_25C slow_1p08V_125C
+TYPICAL = typ_1p20V_25C
 TOOLS = signoff ngspice klayout magic netgen
 
 # set PYTHON to a Python 3.11 interpreter to skip the search
@@ -21,7 +23,11 @@ FRAME_LEF = $(BUILD)/frame/lef/clad_frame_4.lef
 PENDING = signoff/pending
 
 SOURCES := $(wildcard clad/*.py clad/*/*.py clad/*/*/*.py)
+CHARACTERISER := $(wildcard clad/characterise/*.py) clad/spice.py clad/kit.py clad/files.py
+LAYOUT_SOURCES := $(filter-out $(CHARACTERISER) clad/verilog.py,$(SOURCES))
 GDS = $(CELLS:%=$(BUILD)/gds/%.gds)
+EXTRACTED = $(CELLS:%=$(BUILD)/extracted/%.spice)
+LIB = $(LIB_CORNERS:%=$(BUILD)/lib/clad_%.lib)
 LEF = $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/clad_site.lef
 VERILOG = $(CELLS:%=$(BUILD)/verilog/%.v)
 
@@ -41,14 +47,16 @@ if ! $(PY) -c 'import importlib.util, sys; sys.exit(importlib.util.find_spec("$(
 fi
 endef
 
-.PHONY: all install kit gds lef verilog views frame test check check-frame probe-leaked-node tools clean
+.PHONY: all install kit gds extract lef lib verilog views frame test check check-frame probe-leaked-node tools clean
 
-all: kit gds lef verilog
+all: kit gds extract lef lib verilog
 
 install: $(INSTALLED)
 
 gds: $(GDS)
+extract: $(EXTRACTED)
 lef: $(LEF)
+lib: $(LIB)
 verilog: $(VERILOG)
 
 # interpreter and packages
@@ -86,7 +94,7 @@ $(INSTALLED): pyproject.toml
 
 # views
 
-$(GDS) &: $(SOURCES) $(INSTALLED)
+$(GDS) &: $(LAYOUT_SOURCES) $(INSTALLED)
 	@$(call begin,gds)
 	$(call need_module,clad.gds,$(BUILD)/gds)
 	mkdir -p $(BUILD)/gds
@@ -98,7 +106,7 @@ $(GDS) &: $(SOURCES) $(INSTALLED)
 	mv "$$scratch"/*.gds $(BUILD)/gds/
 	echo "gds: cells written: $(words $(CELLS))"
 
-$(LEF) &: $(GDS) $(SOURCES)
+$(LEF) &: $(GDS) $(LAYOUT_SOURCES)
 	@$(call begin,lef)
 	$(call need_module,clad.abstract,$(BUILD)/lef)
 	mkdir -p $(BUILD)/lef
@@ -110,12 +118,35 @@ $(LEF) &: $(GDS) $(SOURCES)
 	mv "$$scratch"/*.lef $(BUILD)/lef/
 	echo "lef: cells written: $(words $(CELLS)), and the site"
 
-$(VERILOG) &: $(SOURCES) $(INSTALLED)
+# The characteriser simulates exactly the netlist that signoff extract writes, which
+# is also the one that signoff's own arcs check simulates again.
+$(EXTRACTED) &: $(GDS) cells/*.spice
+	@$(call begin,extract)
+	command -v signoff > /dev/null || { echo "make: signoff is not on PATH; it writes $(BUILD)/extracted" >&2; exit 1; }
+	rm -f $(EXTRACTED)
+	signoff extract $(SIGNOFF_CONFIG) $(CELLS)
+	for netlist in $(EXTRACTED); do
+	  [ -s "$$netlist" ] || { echo "make: signoff extract wrote no $$netlist" >&2; exit 1; }
+	done
+
+$(LIB) &: $(EXTRACTED) $(LEF) $(CHARACTERISER) signoff/clad.limits.toml $(INSTALLED)
+	@$(call begin,characterise)
+	$(call need_module,clad.characterise,$(BUILD)/lib)
+	mkdir -p $(BUILD)/lib
+	scratch=$$(mktemp -d $(BUILD)/lib.XXXXXX)
+	$(PY) -m clad.characterise "$$scratch" --netlists $(BUILD)/extracted --lef $(BUILD)/lef --work $(BUILD)/characterise
+	for view in $(notdir $(LIB)); do
+	  [ -s "$$scratch/$$view" ] || { echo "make: clad.characterise wrote no $$view" >&2; exit 1; }
+	done
+	mv "$$scratch"/*.lib $(BUILD)/lib/
+	echo "lib: corners written: $(words $(LIB_CORNERS))"
+
+$(VERILOG) &: $(SOURCES) $(BUILD)/lib/clad_$(TYPICAL).lib $(INSTALLED)
 	@$(call begin,verilog)
 	$(call need_module,clad.verilog,$(BUILD)/verilog)
 	mkdir -p $(BUILD)/verilog
 	scratch=$$(mktemp -d $(BUILD)/verilog.XXXXXX)
-	$(PY) -m clad.verilog "$$scratch"
+	$(PY) -m clad.verilog "$$scratch" --liberty $(BUILD)/lib/clad_$(TYPICAL).lib
 	for view in $(notdir $(VERILOG)); do
 	  [ -s "$$scratch/$$view" ] || { echo "make: clad.verilog wrote no $$view" >&2; exit 1; }
 	done
@@ -142,18 +173,18 @@ $(FRAME_LEF): $(FRAME_GDS)
 
 # committed views
 
-views: $(LEF) $(VERILOG)
+views: $(LEF) $(LIB) $(VERILOG)
 	@$(call begin,views)
-	mkdir -p lef verilog
+	mkdir -p lef lib verilog
 	copied=0
-	for view in $(BUILD)/lef/*.lef $(BUILD)/verilog/*.v; do
+	for view in $(BUILD)/lef/*.lef $(BUILD)/lib/*.lib $(BUILD)/verilog/*.v; do
 	  folder=$$(basename "$$(dirname "$$view")")
 	  name=$$(basename "$$view")
 	  cp "$$view" "$$folder/.$$name.tmp"
 	  mv "$$folder/.$$name.tmp" "$$folder/$$name"
 	  copied=$$((copied + 1))
 	done
-	echo "views: $$copied files copied to lef/ and verilog/"
+	echo "views: $$copied files copied to lef/, lib/ and verilog/"
 
 # checks
 
@@ -211,9 +242,8 @@ check: tools all
 
 # Review case on a leaked node: the classic register loses X while the clock is
 # stopped high, and the flip-flop keeps it. Not part of check.
-probe-leaked-node: tools gds
+probe-leaked-node: tools extract
 	@$(call begin,probe leaked node)
-	signoff extract $(SIGNOFF_CONFIG) clad_tspcdff_1
 	folder=$(BUILD)/probes/leaked_node
 	mkdir -p $$folder
 	cp "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" $$folder/

@@ -1,21 +1,18 @@
 import argparse
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
-from clad import kit
+from clad import kit, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "tspcdff_keepers.sp"
-LIMITS = ROOT / "signoff" / "clad.limits.toml"
+LIMITS = spice.LIMITS
 RUNS = ROOT / "build" / "benches" / "keepers"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
-SPICEINIT = "libs.tech/ngspice/.spiceinit"
 
 # level, margin and table labels
 KEEPERS = [
@@ -30,7 +27,6 @@ MARGINS = [margin for _, margin, _, _ in KEEPERS]
 FIGURES = [name for level, margin, _, _ in KEEPERS for name in (level, margin)] + [REFERENCE]
 
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
-ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -66,9 +62,10 @@ def check_margins(figures):
 
 
 def check_log(text):
-    for line in text.splitlines():
-        if ERROR_LINE.search(line):
-            raise BenchError(f"ngspice reported an error: {line.strip()}")
+    try:
+        spice.check_log(text, "the log")
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def corner_settings(name):
@@ -88,30 +85,15 @@ def corner_include(name):
 
 
 def prepare(folder, corner):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(kit.kit_path(SPICEINIT), folder / ".spiceinit")
+    spice.prepare(folder)
     (folder / "corner.sp").write_text(corner_include(corner))
 
 
 def simulate(folder, deck):
     try:
-        ngspice = kit.require_tool("ngspice")
-    except kit.KitError as error:
+        return spice.simulate(folder, deck)
+    except spice.SpiceError as error:
         raise BenchError(str(error)) from None
-    environment = dict(os.environ, PDK=kit.KIT_NAME, OMP_NUM_THREADS="1")
-    log = folder / (Path(deck).stem + ".log")
-    with log.open("w") as output:
-        result = subprocess.run(
-            [ngspice, "-b", deck], cwd=folder, env=environment,
-            stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT,
-        )
-    text = log.read_text()
-    if result.returncode != 0:
-        errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
-        reason = f" ({errors[0]})" if errors else ""
-        raise BenchError(f"ngspice exited with {result.returncode}{reason}, see {log}")
-    check_log(text)
-    return text
 
 
 def run_corner(corner, folder=None):

@@ -1,9 +1,13 @@
+import re
 import shutil
 import subprocess
 import sys
 
+from clad.characterise import liberty
 from clad.template import root
-from clad.verilog import HEADER, write_models
+from clad.verilog import DELAY_POINT, HEADER, write_models
+
+TYPICAL = root() / "lib" / "clad_typ_1p20V_25C.lib"
 
 # D and CLK as set at each step, one change a step, and the Q expected after it
 FLOP_STEPS = [
@@ -25,25 +29,49 @@ def tool(name):
 
 
 def flop_model(directory):
-    written = write_models(directory)
+    written = write_models(directory, TYPICAL)
     model = directory / "clad_tspcdff_1.v"
     assert model in written
     return model
 
 
 def test_written_through_the_command_line(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "clad.verilog", str(tmp_path / "verilog")],
-                            cwd=root(), capture_output=True, text=True)
+    result = subprocess.run([sys.executable, "-m", "clad.verilog", str(tmp_path / "verilog"),
+                             "--liberty", str(TYPICAL)], cwd=root(), capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert [path.name for path in (tmp_path / "verilog").iterdir()] == ["clad_tspcdff_1.v"]
 
 
 def test_model_header_and_ports(tmp_path):
     text = flop_model(tmp_path).read_text()
-    assert text.splitlines()[0] == HEADER
+    assert text.splitlines()[0] == f"{HEADER} from {TYPICAL.name}"
     assert "module clad_tspcdff_1 (D, CLK, Q);" in text
     assert "VDD" not in text and "VSS" not in text
     assert "#" not in text
+
+
+def test_specify_delays_and_limits_come_from_the_typical_liberty(tmp_path):
+    text = flop_model(tmp_path).read_text()
+    cell = liberty.read(TYPICAL).one("cell", "clad_tspcdff_1")
+    arc = liberty.timing(cell.one("pin", "Q"), "CLK", "rising_edge")
+    slew, load = DELAY_POINT
+    rise = liberty.table(arc.one("cell_rise"))[2][slew][load]
+    fall = liberty.table(arc.one("cell_fall"))[2][slew][load]
+    assert f"(posedge CLK => (Q : D)) = ({rise:.4f}, {fall:.4f});" in text
+    setup = liberty.timing(cell.one("pin", "D"), "CLK", "setup_rising")
+    hold = liberty.timing(cell.one("pin", "D"), "CLK", "hold_rising")
+    greatest = lambda group, table: max(max(row) for row in liberty.table(group.one(table))[2])
+    assert (f"$setuphold(posedge CLK, negedge D, {greatest(setup, 'fall_constraint'):.4f}, "
+            f"{greatest(hold, 'fall_constraint'):.4f});") in text
+    assert len(re.findall(r"\$width", text)) == 2
+
+
+def test_a_missing_liberty_stops_the_writer(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "clad.verilog", str(tmp_path / "verilog"),
+                             "--liberty", str(tmp_path / "none.lib")], cwd=root(), capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "cannot read" in result.stderr
+    assert not (tmp_path / "verilog" / "clad_tspcdff_1.v").exists()
 
 
 def test_iverilog_reads_the_model(tmp_path):

@@ -1,0 +1,117 @@
+from __future__ import annotations
+
+import argparse
+import itertools
+import os
+import shutil
+import sys
+import time
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
+from pathlib import Path
+
+from clad import kit, spice
+from clad.characterise import library
+from clad.characterise.flipflop import Bench, CharacterisationError, FlipFlop, Grid
+from clad.characterise.waveform import FALL, RISE
+from clad.files import write_atomically
+
+GRID = Grid(
+    slews_ns=(0.01, 0.04, 0.12, 0.35, 1.0),
+    loads_pf=(0.001, 0.004, 0.012, 0.035, 0.1),
+    constraint_slews_ns=(0.01, 0.12, 1.0),
+    pulse_slews_ns=(0.01, 0.04, 0.1),
+    steps=9,
+)
+FLIP_FLOPS = {"clad_tspcdff_1": dict(data="D", clock="CLK", output="Q")}
+
+
+def liberty_name(corner: str) -> str:
+    return f"clad_{corner}.lib"
+
+
+def tasks(bench: Bench, results: library.FlipFlopResults):
+    grid = bench.grid
+    for i, j in itertools.product(range(len(grid.slews_ns)), range(len(grid.loads_pf))):
+        yield results.sweep, (i, j), bench.sweep, (i, j)
+    count = len(grid.constraint_slews_ns)
+    for kind, direction, i, j in itertools.product(("setup", "hold"), (RISE, FALL), range(count), range(count)):
+        yield results.constraints, (kind, direction, i, j), bench.constraint, (kind, direction, i, j)
+    for level, i, capture in itertools.product(("high", "low"), range(len(grid.pulse_slews_ns)), (0, 1)):
+        yield results.pulses, (level, i, capture), bench.pulse, (level, i, capture)
+    for state in itertools.product((0, 1), repeat=3):
+        yield results.leakage, state, bench.leakage, state
+
+
+def characterise(corners, netlists: Path, lefs: Path, work: Path, workers: int, grid: Grid = GRID):
+    benches, collected = [], {}
+    for corner in corners:
+        found = []
+        for name, pins in FLIP_FLOPS.items():
+            netlist = netlists / f"{name}.spice"
+            cell = FlipFlop(name, library.ports(netlist, name), **pins)
+            bench = Bench(cell, corner, netlist, work / corner.name / name, grid)
+            results = library.FlipFlopResults(cell, corner, grid, library.area(lefs / f"{name}.lef"))
+            benches.append(bench)
+            found.append(results)
+        collected[corner.name] = found
+    jobs = [job for bench, results in zip(benches, itertools.chain(*collected.values()))
+            for job in tasks(bench, results)]
+    # the longest jobs first, so that no worker is left with a bisection at the end
+    jobs.sort(key=lambda job: job[2].__name__ == "sweep")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(function, *arguments): (target, key)
+                   for target, key, function, arguments in jobs}
+        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
+        for future in pending:
+            future.cancel()
+        for future in done:
+            error = future.exception()
+            if error is not None:
+                raise error
+        for future, (target, key) in futures.items():
+            target[key] = future.result()
+    runs = {corner: sum(bench.runs for bench in benches if bench.corner.name == corner) for corner in collected}
+    return collected, runs
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(
+        prog="python -m clad.characterise",
+        description="Characterise every cell on its extracted netlist and write one Liberty file per corner.")
+    parser.add_argument("out_dir", metavar="OUT_DIR", type=Path)
+    parser.add_argument("--netlists", type=Path, default=Path("build/extracted"))
+    parser.add_argument("--lef", type=Path, default=Path("build/lef"))
+    parser.add_argument("--work", type=Path, default=Path("build/characterise"))
+    parser.add_argument("--corner", action="append", help="characterise only this corner (repeatable)")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    arguments = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        table = spice.corners()
+        names = arguments.corner or list(table)
+        unknown = [name for name in names if name not in table]
+        if unknown:
+            raise spice.SpiceError(f"unknown corner {', '.join(unknown)}; the limits name {', '.join(table)}")
+        if arguments.work.exists():
+            shutil.rmtree(arguments.work)
+        collected, runs = characterise([table[name] for name in names], arguments.netlists, arguments.lef,
+                                       arguments.work, max(1, arguments.jobs))
+        arguments.out_dir.mkdir(parents=True, exist_ok=True)
+        for name, results in collected.items():
+            path = arguments.out_dir / liberty_name(name)
+            write_atomically(path, library.liberty(table[name], GRID, results))
+            for result in results:
+                state, value = library.worst_state(result.leakage)
+                print(f"{result.cell.name} at {name}: worst leakage {value * library.PW:.1f} pW "
+                      f"with CLK, D, Q = {', '.join(map(str, state))}")
+            print(f"wrote {path} after {runs[name]} ngspice runs")
+    except (CharacterisationError, library.LibraryError, spice.SpiceError, kit.KitError, OSError) as error:
+        print(f"clad.characterise: error: {error}", file=sys.stderr)
+        return 1
+    print(f"characterise: {sum(runs.values())} ngspice runs on {arguments.jobs} workers "
+          f"in {time.monotonic() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

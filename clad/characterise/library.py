@@ -1,0 +1,250 @@
+from __future__ import annotations
+
+import re
+import statistics
+from collections.abc import Mapping
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from clad import spice
+from clad.characterise.flipflop import SLEW_LOWER, SLEW_UPPER, DELAY_SHARE, FlipFlop, Grid
+from clad.characterise.liberty import Writer
+from clad.characterise.waveform import FALL, RISE
+
+SOURCE = "clad/characterise"
+NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
+
+SIZE_LINE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
+SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+
+
+class LibraryError(ValueError):
+    """A view that the Liberty writer reads is missing or cannot be read."""
+
+
+def area(lef: Path) -> float:
+    try:
+        text = Path(lef).read_text()
+    except OSError as error:
+        raise LibraryError(f"cannot read the cell's size from {lef}: {error}") from None
+    found = SIZE_LINE.findall(text)
+    if len(found) != 1:
+        raise LibraryError(f"{lef}: {len(found)} SIZE lines, not one")
+    width, height = (float(value) for value in found[0])
+    return round(width * height, 6)
+
+
+def ports(netlist: Path, name: str) -> tuple[str, ...]:
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise LibraryError(f"cannot read {netlist}: {error}") from None
+    for cell, port_text in SUBCKT_LINE.findall(text):
+        if cell == name:
+            return tuple(port_text.split())
+    raise LibraryError(f"{netlist} has no .subckt {name}")
+
+
+def worst_state(leakage: Mapping[tuple[int, ...], float]) -> tuple[tuple[int, ...], float]:
+    """The state that leaks most, and its leakage."""
+    if not leakage:
+        raise LibraryError("no leakage state was measured")
+    state = max(leakage, key=lambda key: (leakage[key], key))
+    return state, leakage[state]
+
+
+def greatest(*tables) -> float:
+    return max(value for rows in tables for row in rows for value in row)
+
+
+@dataclass
+class FlipFlopResults:
+    cell: FlipFlop
+    corner: spice.Corner
+    grid: Grid
+    area: float
+    sweep: dict = field(default_factory=dict)
+    constraints: dict = field(default_factory=dict)
+    pulses: dict = field(default_factory=dict)
+    leakage: dict = field(default_factory=dict)
+
+    def table(self, key: str, scale: float) -> list[list[float]]:
+        grid = self.grid
+        return [[self.sweep[i, j][key] * scale for j in range(len(grid.loads_pf))]
+                for i in range(len(grid.slews_ns))]
+
+    def constraint(self, kind: str, direction: str) -> list[list[float]]:
+        count = len(self.grid.constraint_slews_ns)
+        return [[self.constraints[kind, direction, i, j] * NS for j in range(count)] for i in range(count)]
+
+    def pulse(self, level: str) -> list[float]:
+        # the width that both captured values need
+        return [max(self.pulses[level, i, capture] for capture in (0, 1)) * NS
+                for i in range(len(self.grid.pulse_slews_ns))]
+
+    def per_slew(self, key: str) -> list[float]:
+        return [statistics.mean(self.sweep[i, j][key] for j in range(len(self.grid.loads_pf))) * PJ
+                for i in range(len(self.grid.slews_ns))]
+
+    def data_energy(self, direction: str, clock_level: int) -> list[float]:
+        rows = []
+        for i in range(len(self.grid.slews_ns)):
+            values = [energy for j in range(len(self.grid.loads_pf))
+                      for kind, level, energy in self.sweep[i, j]["data_energy"]
+                      if kind == direction and level == clock_level]
+            rows.append(statistics.mean(values) * PJ)
+        return rows
+
+    def capacitance(self, key: str, direction: str | None = None) -> float:
+        values = [charge for point in self.sweep.values() for kind, charge in point[key]
+                  if direction is None or kind == direction]
+        return statistics.mean(values) * PF
+
+
+def header(writer: Writer, corner: spice.Corner, grid: Grid):
+    percent = lambda share: f"{share * 100:g}"
+    writer.open("library", f"clad_{corner.name}")
+    for name, value in (
+        ("delay_model", "table_lookup"),
+        ("time_unit", '"1ns"'),
+        ("voltage_unit", '"1V"'),
+        ("current_unit", '"1uA"'),
+        ("leakage_power_unit", '"1pW"'),
+        ("pulling_resistance_unit", '"1kohm"'),
+    ):
+        writer.attribute(name, value)
+    writer.complex("capacitive_load_unit", "1", "pf")
+    for edge in ("rise", "fall"):
+        writer.attribute(f"input_threshold_pct_{edge}", percent(DELAY_SHARE))
+        writer.attribute(f"output_threshold_pct_{edge}", percent(DELAY_SHARE))
+        writer.attribute(f"slew_lower_threshold_pct_{edge}", percent(SLEW_LOWER))
+        writer.attribute(f"slew_upper_threshold_pct_{edge}", percent(SLEW_UPPER))
+    writer.attribute("slew_derate_from_library", "1")
+    writer.attribute("nom_process", "1")
+    writer.attribute("nom_temperature", f"{corner.temp:g}")
+    writer.attribute("nom_voltage", f"{corner.vdd:g}")
+    writer.attribute("default_operating_conditions", corner.name)
+    writer.open("operating_conditions", corner.name)
+    writer.attribute("process", "1")
+    writer.attribute("temperature", f"{corner.temp:g}")
+    writer.attribute("voltage", f"{corner.vdd:g}")
+    writer.close()
+    writer.open("lu_table_template", "delay_template")
+    writer.attribute("variable_1", "input_net_transition")
+    writer.attribute("variable_2", "total_output_net_capacitance")
+    writer.index(1, grid.slews_ns)
+    writer.index(2, grid.loads_pf)
+    writer.close()
+    writer.open("power_lut_template", "energy_template")
+    writer.attribute("variable_1", "input_transition_time")
+    writer.attribute("variable_2", "total_output_net_capacitance")
+    writer.index(1, grid.slews_ns)
+    writer.index(2, grid.loads_pf)
+    writer.close()
+    writer.open("power_lut_template", "input_energy_template")
+    writer.attribute("variable_1", "input_transition_time")
+    writer.index(1, grid.slews_ns)
+    writer.close()
+    writer.open("lu_table_template", "constraint_template")
+    writer.attribute("variable_1", "related_pin_transition")
+    writer.attribute("variable_2", "constrained_pin_transition")
+    writer.index(1, grid.constraint_slews_ns)
+    writer.index(2, grid.constraint_slews_ns)
+    writer.close()
+    writer.open("lu_table_template", "width_template")
+    writer.attribute("variable_1", "related_pin_transition")
+    writer.index(1, grid.pulse_slews_ns)
+    writer.close()
+
+
+def flip_flop(writer: Writer, results: FlipFlopResults):
+    cell, grid = results.cell, results.grid
+    delay_axes = (grid.slews_ns, grid.loads_pf)
+    constraint_axes = (grid.constraint_slews_ns, grid.constraint_slews_ns)
+    writer.open("cell", cell.name)
+    writer.attribute("area", results.area)
+    states = sorted(results.leakage)
+    writer.attribute("cell_leakage_power", statistics.mean(results.leakage.values()) * PW)
+    for state in states:
+        condition = "&".join(("" if level else "!") + pin
+                             for pin, level in zip((cell.clock, cell.data, cell.output), state))
+        writer.open("leakage_power")
+        writer.attribute("when", condition, quoted=True)
+        writer.attribute("value", results.leakage[state] * PW)
+        writer.close()
+    writer.open("ff", "IQ, IQN")
+    writer.attribute("clocked_on", cell.clock, quoted=True)
+    writer.attribute("next_state", cell.data, quoted=True)
+    writer.close()
+
+    writer.open("pin", cell.output)
+    writer.attribute("direction", "output")
+    writer.attribute("function", "IQ", quoted=True)
+    writer.attribute("max_capacitance", grid.loads_pf[-1])
+    writer.open("timing")
+    writer.attribute("related_pin", cell.clock, quoted=True)
+    writer.attribute("timing_type", "rising_edge")
+    writer.attribute("timing_sense", "non_unate")
+    writer.table("cell_rise", "delay_template", delay_axes, results.table("delay_rise", NS))
+    writer.table("rise_transition", "delay_template", delay_axes, results.table("transition_rise", NS))
+    writer.table("cell_fall", "delay_template", delay_axes, results.table("delay_fall", NS))
+    writer.table("fall_transition", "delay_template", delay_axes, results.table("transition_fall", NS))
+    writer.close()
+    writer.open("internal_power")
+    writer.attribute("related_pin", cell.clock, quoted=True)
+    writer.table("rise_power", "energy_template", delay_axes, results.table("energy_rise", PJ))
+    writer.table("fall_power", "energy_template", delay_axes, results.table("energy_fall", PJ))
+    writer.close()
+    writer.close()
+
+    writer.open("pin", cell.data)
+    writer.attribute("direction", "input")
+    writer.attribute("nextstate_type", "data")
+    writer.attribute("capacitance", results.capacitance("data_charge"))
+    writer.attribute("rise_capacitance", results.capacitance("data_charge", RISE))
+    writer.attribute("fall_capacitance", results.capacitance("data_charge", FALL))
+    writer.attribute("max_transition", grid.slews_ns[-1])
+    for kind in ("setup", "hold"):
+        writer.open("timing")
+        writer.attribute("related_pin", cell.clock, quoted=True)
+        writer.attribute("timing_type", f"{kind}_rising")
+        writer.table("rise_constraint", "constraint_template", constraint_axes, results.constraint(kind, RISE))
+        writer.table("fall_constraint", "constraint_template", constraint_axes, results.constraint(kind, FALL))
+        writer.close()
+    for clock_level in (0, 1):
+        writer.open("internal_power")
+        writer.attribute("when", ("" if clock_level else "!") + cell.clock, quoted=True)
+        writer.table("rise_power", "input_energy_template", (grid.slews_ns,), [results.data_energy(RISE, clock_level)])
+        writer.table("fall_power", "input_energy_template", (grid.slews_ns,), [results.data_energy(FALL, clock_level)])
+        writer.close()
+    writer.close()
+
+    writer.open("pin", cell.clock)
+    writer.attribute("direction", "input")
+    writer.attribute("clock", "true")
+    writer.attribute("capacitance", results.capacitance("clock_charge"))
+    writer.attribute("rise_capacitance", results.capacitance("clock_charge", RISE))
+    writer.attribute("fall_capacitance", results.capacitance("clock_charge", FALL))
+    writer.attribute("max_transition", grid.slews_ns[-1])
+    writer.open("timing")
+    writer.attribute("related_pin", cell.clock, quoted=True)
+    writer.attribute("timing_type", "min_pulse_width")
+    writer.table("rise_constraint", "width_template", (grid.pulse_slews_ns,), [results.pulse("high")])
+    writer.table("fall_constraint", "width_template", (grid.pulse_slews_ns,), [results.pulse("low")])
+    writer.close()
+    writer.open("internal_power")
+    writer.table("rise_power", "input_energy_template", (grid.slews_ns,), [results.per_slew("clock_energy_rise")])
+    writer.table("fall_power", "input_energy_template", (grid.slews_ns,), [results.per_slew("clock_energy_fall")])
+    writer.close()
+    writer.close()
+    writer.close()
+
+
+def liberty(corner: spice.Corner, grid: Grid, cells: list[FlipFlopResults]) -> str:
+    writer = Writer()
+    writer.lines.append(f"/* generated by {SOURCE} from the netlists that signoff extract writes */")
+    header(writer, corner, grid)
+    for results in cells:
+        flip_flop(writer, results)
+    writer.close()
+    return writer.text()

@@ -1,0 +1,98 @@
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from clad import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "clad.limits.toml"
+SPICEINIT = "libs.tech/ngspice/.spiceinit"
+ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    """ngspice could not run a deck, or its run failed."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+
+    def model_lines(self) -> str:
+        models = kit.ngspice_models()
+        return (
+            f".lib {models / 'cornerMOSlv.lib'} mos_{self.process}\n"
+            f".lib {models / 'cornerRES.lib'} res_{self.res}\n"
+            f".lib {models / 'cornerCAP.lib'} cap_{self.cap}\n"
+            f".temp {self.temp:g}\n"
+        )
+
+
+def corners(limits: Path = LIMITS) -> dict[str, Corner]:
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"cannot read the corners from {limits}: {error}") from None
+    found = {}
+    for entry in table.get("corner", []):
+        try:
+            corner = Corner(
+                name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
+                temp=float(entry["temp"]), res=entry.get("res", "typ"), cap=entry.get("cap", "typ"))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SpiceError(f"{limits}: a corner lacks a name, process, vdd or temp ({error})") from None
+        found[corner.name] = corner
+    if not found:
+        raise SpiceError(f"{limits} names no corner")
+    return found
+
+
+def corner(name: str, limits: Path = LIMITS) -> Corner:
+    table = corners(limits)
+    if name not in table:
+        raise SpiceError(f"corner {name} is not in {Path(limits).name}; it names {', '.join(table)}")
+    return table[name]
+
+
+def prepare(folder: Path):
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit.kit_path(SPICEINIT), folder / ".spiceinit")
+
+
+def check_log(text: str, log: Path):
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            raise SpiceError(f"ngspice reported an error in {log}: {line.strip()}")
+
+
+def simulate(folder: Path, deck: str) -> str:
+    """Run one deck in batch mode in its folder, on one thread, and return its log."""
+    try:
+        ngspice = kit.require_tool("ngspice")
+    except kit.KitError as error:
+        raise SpiceError(str(error)) from None
+    environment = dict(os.environ, PDK=kit.KIT_NAME, OMP_NUM_THREADS="1")
+    log = folder / (Path(deck).stem + ".log")
+    with log.open("w") as output:
+        result = subprocess.run(
+            [ngspice, "-b", deck], cwd=folder, env=environment,
+            stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT,
+        )
+    text = log.read_text()
+    if result.returncode != 0:
+        errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+        reason = f" ({errors[0]})" if errors else ""
+        raise SpiceError(f"ngspice exited with {result.returncode}{reason}, see {log}")
+    check_log(text, log)
+    return text
