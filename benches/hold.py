@@ -1,12 +1,12 @@
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
+
+from clad import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "hold.sp"
@@ -246,30 +246,18 @@ def worst(errors):
     return max(errors.items(), key=lambda item: item[1])
 
 
-def run_hold(hold, ports, nets, settings, ngspice):
+def run_hold(hold, ports, nets, settings):
     folder = settings["folder"]
     deck_path = folder / f"{hold.name}.sp"
-    log_path = folder / f"{hold.name}.log"
     deck_path.write_text(deck(hold, ports, nets, settings["header"], settings["netlist"]))
-    environ = dict(os.environ, OMP_NUM_THREADS="1")
-    with log_path.open("w") as log:
-        result = subprocess.run(
-            [ngspice, "-b", deck_path.name], cwd=folder, env=environ,
-            stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT,
-        )
-    text = log_path.read_text()
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with {result.returncode} on {hold.name}, see {log_path}")
     try:
+        text = spice.simulate(folder, deck_path.name)
         return parse_levels(text, nets)
-    except BenchError as error:
-        raise BenchError(f"{hold.name}: {error}, see {log_path}") from None
+    except (spice.SpiceError, BenchError) as error:
+        raise BenchError(f"{hold.name}: {error}") from None
 
 
 def run(settings):
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise BenchError("ngspice is not on PATH")
     for key in ("header", "netlist"):
         if not settings[key].is_file():
             raise BenchError(f"no {key} file at {settings[key]}")
@@ -277,7 +265,7 @@ def run(settings):
     text = settings["netlist"].read_text()
     ports, gates = parse_cell(text)
     nets = probed_nets(gates)
-    results = {hold.name: run_hold(hold, ports, nets, settings, ngspice) for hold in HOLDS}
+    results = {hold.name: run_hold(hold, ports, nets, settings) for hold in HOLDS}
     return gates, results
 
 

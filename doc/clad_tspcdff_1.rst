@@ -380,12 +380,112 @@ The devices stand in three columns of stacks: stage 1 with its keeper, stage 2
 with the XB and YB inverters, and stage 3 with the output inverter. CLK runs
 on Metal2 above the NMOS devices.
 
+Timing and power
+----------------
+
+``make lib`` characterises the extracted cell at both corners, as
+``doc/characterisation.rst`` describes, and writes the Liberty files
+``lib/clad_typ_1p20V_25C.lib`` and ``lib/clad_slow_1p08V_125C.lib``. signoff's
+logic, liberty and arcs checks pass on them at both corners. The figures below
+are read from those files at their smallest grid point, CLK and D slew 10 ps
+into 1 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - CLK to Q, Q rising (ps)
+     - 113.1
+     - 184.5
+   * - CLK to Q, Q falling (ps)
+     - 205.1
+     - 334.1
+   * - setup, D rising (ps)
+     - 256.4
+     - 413.1
+   * - setup, D falling (ps)
+     - 329.6
+     - 521.8
+   * - hold, D rising (ps)
+     - 123.8
+     - 208.8
+   * - hold, D falling (ps)
+     - 53.8
+     - 91.2
+   * - minimum CLK high pulse (ps)
+     - 193.1
+     - 318.9
+   * - minimum CLK low pulse (ps)
+     - 323.9
+     - 523.7
+   * - D capacitance (fF)
+     - 4.21
+     - 4.11
+   * - CLK capacitance (fF)
+     - 10.65
+     - 10.50
+   * - Q rise and fall energy from CLK (fJ)
+     - 23.4
+     - 19.2
+   * - leakage, mean of the eight states (pW)
+     - 255
+     - 1,161
+   * - leakage, worst state (pW)
+     - 316, CLK high, D low, Q high
+     - 1,377, CLK low, D high, Q high
+
+Q falls later than it rises because its path has one stage more: Y must
+discharge before MP9 pulls QB up. Y is also the most heavily loaded inner net,
+with 7.1 fF of wiring capacitance in the extracted netlist and 3.0 um of gate
+width. The setup times are long
+because they are taken at 1% push-out of the clock-to-Q delay. A late D
+reaches QB's pull-down only through XB and MN14, so the delay grows over a
+long range of setup before the cell fails to capture. The low pulse must let
+X follow D through MP1A and MP2 and precharge Y, which makes it the longer of
+the two.
+
+The Verilog model ``verilog/clad_tspcdff_1.v`` takes its path delays from the
+typical Liberty at CLK slew 40 ps into 4 fF, and each setup, hold and width
+limit as the greatest entry of its table.
+
+Hold with the clock stopped
+---------------------------
+
+The hold bench, ``benches/hold.py``, runs as the signoff bench ``hold`` on
+the extracted cell at slow_1p08V_125C, where leakage moves a held node
+fastest. It clocks Q to each value with a real rising edge, sets D, stops CLK
+high or low and holds for 100 us, eight runs in all over CLK, D and Q. The
+gate-driving nets are read from the netlist, not listed by hand. A net
+floats when it ends between 10% and 90% of VDD or has moved more than 10% of
+VDD from its level 0.1 us into the hold. The bench prints the worst distance
+of Q from its rail and the count of floating nets, which two stretch rows of
+``signoff/clad.toml`` carry to two goals.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Goal
+     - slow_1p08V_125C
+   * - ``hold.q_error_v``
+     - at most 0.108 V
+     - 0.0000 V
+   * - ``hold.floating_gates``
+     - 0 nets
+     - 0
+
+Q must be held at both levels under each CLK and D level, because the X-low
+keeper MN2, MN3 and MN4 holds only with CLK high, D low and Q high.
+``tests/test_hold_bench.py`` runs the bench on the extracted netlist and on a
+copy without MN4, where X floats in that hold and the count of floating nets
+is no longer zero.
+
 Not yet run
 -----------
 
-The cell has no Liberty yet, so there is no timing characterisation, no
-setup, hold or delay figure, and no logic or arcs check against a model. The
-critical charge study and the strike spacing check STRIKE.1 are not written.
-The standby bench, which would show the leakage-only current with the clock
-stopped, is not written either. The keeper bench above runs on the schematic's
-devices without wiring, not on the extracted netlist.
+The critical charge study and the strike spacing check STRIKE.1 are not
+written. The standby bench, which would show the leakage-only current with
+the clock stopped, is not written either. The keeper bench above runs on the
+schematic's devices without wiring, not on the extracted netlist.

@@ -73,8 +73,12 @@ the same way from the first run of the flip-flop, clad_tspcdff_1.
        on X, MN7 and MN8B with MP6 and MP7 on Y, MN11B and MN12 with MP10
        and MP11 on QB) are in the schematic ``cells/clad_tspcdff_1.spice``
        and in the layout, and lvs, which passes, holds the layout to them.
-       A bench of the keeper margins is being added as
-       ``benches/tspcdff_keepers.sp``. Not built yet: the chain bench held
+       ``benches/tspcdff_keepers.sp`` gives each keeper's margin against its
+       driver. The signoff bench ``hold`` (``benches/hold.py``) holds the
+       extracted flip-flop for 100 us with CLK stopped high and low at the
+       slow corner, and every gate-driving net stays at its rail. Its test
+       shows the count of floating nets rise on a copy of the netlist
+       without MN4. Not built yet: the chain bench held
        100 us at the slow corner (``clad-project:bench:chain``,
        ``clad:spec:chain_floating_gates``) and the patch that removes one
        keeper, which must fail the standby row

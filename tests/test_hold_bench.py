@@ -211,7 +211,7 @@ def test_ngspice_exit_status_fails(bench, capsys):
 def test_missing_ngspice_fails(bench, capsys):
     status, out, err = run_main(capsys)
     assert status == 1
-    assert "ngspice is not on PATH" in err
+    assert "'ngspice' is not on PATH" in err
 
 
 @pytest.mark.parametrize("name", hold.ENVIRONMENT)

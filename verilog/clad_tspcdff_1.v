@@ -15,8 +15,8 @@ module clad_tspcdff_1 (D, CLK, Q);
   specify
     (posedge CLK => (Q : D)) = (0.1392, 0.2309);
     $setuphold(posedge CLK, posedge D, 0.6203, 0.4137);
-    $setuphold(posedge CLK, negedge D, 0.7359, 0.0550);
-    $width(posedge CLK, 0.2216);
+    $setuphold(posedge CLK, negedge D, 0.7359, 0.0537);
+    $width(posedge CLK, 0.2201);
     $width(negedge CLK, 0.3560);
   endspecify
 endmodule

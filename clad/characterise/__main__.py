@@ -20,7 +20,7 @@ GRID = Grid(
     loads_pf=(0.001, 0.004, 0.012, 0.035, 0.1),
     constraint_slews_ns=(0.01, 0.12, 1.0),
     pulse_slews_ns=(0.01, 0.04, 0.1),
-    steps=9,
+    steps=10,
 )
 FLIP_FLOPS = {"clad_tspcdff_1": dict(data="D", clock="CLK", output="Q")}
 
@@ -83,7 +83,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--lef", type=Path, default=Path("build/lef"))
     parser.add_argument("--work", type=Path, default=Path("build/characterise"))
     parser.add_argument("--corner", action="append", help="characterise only this corner (repeatable)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="parallel ngspice runs (default: the cores this process may use)")
     arguments = parser.parse_args(argv)
     started = time.monotonic()
     try:

@@ -1,0 +1,244 @@
+Characterisation
+================
+
+The characteriser, the package ``clad/characterise``, writes the library's
+Liberty files. For each corner of ``signoff/clad.limits.toml`` it simulates
+every cell with ngspice in batch mode on the netlist that ``signoff extract``
+writes into ``build/extracted``. That is the netlist which signoff's arcs check
+simulates again, so the two see the same wiring capacitance. ``make lib`` runs
+it after the extraction and writes ``build/lib/clad_CORNER.lib``, and
+``make views`` copies those files into ``lib/``, where the ``[[rebuilt]]``
+entry of ``signoff/clad.toml`` holds them equal to a fresh build. The Verilog
+models read their path delays and timing limits from the typical file (see
+the cell documents).
+
+Simulation
+----------
+
+Each run includes the kit's MOS, resistor and capacitor models at the
+corner's process, ``res`` and ``cap`` sections, sets the corner's temperature
+and supply, and uses the kit's ``.spiceinit``. Every run is one ngspice
+process on one thread. A job, which is one table point or one whole
+bisection, has its own run folder under ``build/characterise/CORNER/CELL``,
+and a pool of as many workers as the process may use cores runs the jobs of
+all corners together. The bisections are queued first because they take
+longest.
+
+Inputs are straight ramps between the rails. A slew S, measured between 20%
+and 80% of the swing as in the kit's Liberty, is a ramp of S / 0.6. Delays
+are taken between the 50% points and slews between the 20% and 80% points.
+Every run uses Gear integration at ``reltol=1e-4``. The maximum time step is
+fixed per kind of run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Maximum step
+     - Reason
+   * - table point
+     - 10 ps
+     - within 0.5% of a 2 ps step on the clock-to-Q delay
+   * - capture in a bisection
+     - 20 ps
+     - moves the push-out of a capture by 0.15 percentage points or less
+       against 10 ps where the push-out is under 5%, at half the cost
+   * - leakage hold
+     - 200 ns
+     - the 10 us hold needs no finer step once the state has settled
+
+Grid
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Index 1
+     - Index 2
+   * - delay, output slew, output energy
+     - CLK slew 0.01, 0.04, 0.12, 0.35 and 1.0 ns
+     - load 0.001, 0.004, 0.012, 0.035 and 0.1 pF
+   * - input energy
+     - input slew, as the delay table
+     -
+   * - setup and hold
+     - CLK slew 0.01, 0.12 and 1.0 ns
+     - D slew, the same three values
+   * - minimum pulse width
+     - CLK slew 0.01, 0.04 and 0.1 ns
+     -
+
+The largest load is the output's ``max_capacitance`` and the largest slew the
+inputs' ``max_transition``. The pulse-width index stops at 0.1 ns because a
+pulse narrower than its own ramp never reaches the rail, and at 0.3 ns the
+flip-flop already passed with a triangle pulse as wide as the ramp, so the
+search had no failing end.
+
+Measures
+--------
+
+Clock to output
+~~~~~~~~~~~~~~~
+
+One run per delay table point clocks the flip-flop through seven rising
+edges, with D set in the low phase before each so that the edges capture 0,
+1, 0, 0, 1, 1 and 0. A quarter period is 0.6 ns plus 1.5 input ramps plus
+15 ns per pF of load, which leaves Q settled at the slow corner before the
+next event. Q is checked twice in the high phase after every edge, and a run
+where Q is more than 10% of VDD from the captured value stops the
+characteriser. Edge 2 gives the rising delay and slew, and edge 3 the falling
+ones.
+
+Energy
+~~~~~~
+
+Each event's energy is the energy drawn from VDD over one quarter period
+after it starts, less the supply power of the window's last tenth times the
+window, which removes leakage. The Q rising energy also leaves out the
+C V\ :sup:`2` that the supply spends on the load. The input sources' energy is
+not counted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty group
+     - Events
+   * - Q from CLK, ``rise_power`` and ``fall_power``
+     - edge 2 and edge 3
+   * - CLK, ``rise_power``
+     - edges 4 and 6, which leave Q as it was, averaged over the loads
+   * - CLK, ``fall_power``
+     - the falling edges after edges 4 and 5
+   * - D, when ``!CLK``
+     - D changes in the low phases before edges 2, 3 and 5
+   * - D, when ``CLK``
+     - D changes in the high phases after edges 6 and 7
+
+Pin capacitance
+~~~~~~~~~~~~~~~
+
+The charge that an input's source delivers over each of its event windows,
+divided by VDD, gives one capacitance per event. ``rise_capacitance`` and
+``fall_capacitance`` are the means over the rising and the falling events of
+all delay table runs, and ``capacitance`` the mean over both.
+
+Setup, hold and pulse width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each constraint comes from one capture. The first edge stores the other value
+and the second edge captures the one under test. A capture passes when Q
+crosses VDD/2 once after the capturing edge, ends within 10% of VDD of the
+captured value, and comes no more than 1% later than in a reference capture
+where D moves a quarter period from the edge. The bisection tries both ends
+of its bracket first, so that a bracket which does not hold stops the run,
+and then halves it 10 times. The Liberty takes the passing end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Moved
+     - Bracket
+   * - setup, D rising or falling
+     - the 50% point of D before the 50% point of CLK
+     - from D starting 0.15 ns after the clock ramp ends, to a quarter period
+       before the edge
+   * - hold, D rising or falling
+     - the 50% point of D after the 50% point of CLK
+     - from D moving at the middle of the low phase, to a quarter period after
+       the edge
+   * - high pulse
+     - the width of the high phase that holds the capturing edge
+     - from one ramp to half a period
+   * - low pulse
+     - the width of the low phase before the capturing edge
+     - from one ramp to half a period
+
+A pulse width is searched for both captured values and the greater is
+written.
+
+signoff's arcs check describes a capture that works as one with no glitch and
+under 1% push-out, and the characteriser takes the same bound. A looser bound
+was not tried against it. The flip-flop's
+clock-to-Q delay grows slowly as D moves towards the edge, because MN14 waits
+for XB before QB can fall, so its setup times by this definition are long,
+256 ps for D rising at the smallest slews at typ_1p20V_25C. The cell still
+captures D much later than that, at a longer delay.
+
+Leakage
+~~~~~~~
+
+For each of the eight states of CLK, D and Q, one run clocks the cell into
+the state, stops the clock at its level and holds for 10 us. The leakage is
+the mean power from all sources, VDD and the inputs held at VDD, over the
+last 1 us of the hold. The run stops the characteriser if Q has moved more
+than 10% of VDD from the stored value. ``cell_leakage_power`` is the mean of
+the eight states, and the characteriser prints the state that leaks most.
+
+Checks of the characteriser
+---------------------------
+
+signoff's arcs check simulates one table point of each delay and slew table,
+each constraint and pulse width at one grid point, the pin capacitances, three
+leakage states and each pin's energy again, and every item passes. Two
+figures are compared with a second method in
+``tests/test_characterise_crosscheck.py``, each to within 10%, on the
+extracted netlist at typ_1p20V_25C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Second method
+     - Second method's value
+     - Liberty
+   * - CLK to Q rising, CLK slew 10 ps into 1 fF
+     - the deck ``tests/cases/crosscheck/clock_to_q.sp``, pulse sources and
+       ``.meas``
+     - 113.6 ps
+     - 113.1 ps
+   * - CLK to Q falling, same point
+     - same deck
+     - 205.8 ps
+     - 205.1 ps
+   * - D capacitance
+     - small-signal runs at 1 MHz in 20 mV steps across the swing, with CLK at
+       either rail, averaged over the swing
+       (``tests/cases/crosscheck/input_capacitance.sp``)
+     - 4.43 fF
+     - 4.21 fF
+   * - CLK capacitance
+     - same deck, with D at either rail
+     - 11.02 fF
+     - 10.65 fF
+
+The same tests also require that the comparison fails for swapped edges and
+for a capacitance off by a factor of two. The waveform measures, the
+bisection, the Liberty reader and writer, and the runner's handling of a
+garbled or missing ngspice output have unit tests of their own.
+
+Run count
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Jobs per corner
+     - Runs each
+     - Runs per corner
+   * - 25 delay table points
+     - 1
+     - 25
+   * - 36 setup and hold points, D rising and falling
+     - 13
+     - 468
+   * - 12 pulse widths, 3 slews by 2 levels by 2 captured values
+     - 13
+     - 156
+   * - 8 leakage states
+     - 1
+     - 8
+
+Each bisection runs its reference, its two bracket ends and 10 steps. The
+flip-flop therefore takes 657 runs per corner and 1,314 for the two corners.

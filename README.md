@@ -8,7 +8,7 @@ Every cell also has VDD and VSS.
 
 | cell | function | ports | state |
 |---|---|---|---|
-| clad_tspcdff_1 | TSPC D flip-flop, rising edge, static at either clock level | D, CLK, Q | drawn, and passes drc, abutment, lvs, pex, lef and original. No Liberty yet |
+| clad_tspcdff_1 | TSPC D flip-flop, rising edge, static at either clock level | D, CLK, Q | drawn and characterised at both corners, and passes drc, abutment, lvs, pex, lef, original, logic, liberty and arcs |
 | clad_tspcdiv2_1 | TSPC divide-by-2 | CLK, Q | not built |
 | clad_cmldiv2_1 | static CML master-slave divide-by-2 with full-swing I and Q | CLK, IB, I, Q | not built |
 | clad_dmp23_1 | TSPC 2/3 dual-modulus prescaler, divides by 3 while MC is high | CLK, MC, Q | not built |
@@ -19,7 +19,7 @@ Every cell also has VDD and VSS.
 | clad_fill_1, clad_fill_2 | filler of one and two sites | none | not built |
 | clad_div3_1 | fixed divide-by-3 | CLK, Q | later release |
 
-The flip-flop is a positive-edge TSPC register of 29 transistors. The classic nine-transistor register leaves node X floating while CLK is high and D is low, node Y while CLK is high and X is low, and node QB while CLK is low. Here each of these nodes has a conditional keeper, whose series devices switch it off whenever a driver pulls the node the other way, so no keeper fights a driver once the clock has settled. A device gated by XB keeps the output stage from pulling QB down before Y has fallen, so Q shows no runt at a rising edge. With the clock stopped at either level every gate-driving node is driven or kept, so the cell holds its state down to DC. The standby bench that is to measure its current with the clock stopped is not built yet. `doc/clad_tspcdff_1.rst` describes the cell.
+The flip-flop is a positive-edge TSPC register of 29 transistors. The classic nine-transistor register leaves node X floating while CLK is high and D is low, node Y while CLK is high and X is low, and node QB while CLK is low. Here each of these nodes has a conditional keeper, whose series devices switch it off whenever a driver pulls the node the other way, so no keeper fights a driver once the clock has settled. A device gated by XB keeps the output stage from pulling QB down before Y has fallen, so Q shows no runt at a rising edge. With the clock stopped at either level every gate-driving node is driven or kept, so the cell holds its state down to DC. The hold bench `benches/hold.py` shows this on the extracted cell at the slow corner, where every gate-driving net stays at its rail through 100 us with CLK stopped high or low. The standby bench that is to measure its current with the clock stopped is not built yet. `doc/clad_tspcdff_1.rst` describes the cell.
 
 ## Row template
 
@@ -31,12 +31,12 @@ On a fresh machine, from the repository's root:
 
 | command | does |
 |---|---|
-| `make` | installs the Python dependencies into `.venv` and builds every view into `build/` |
+| `make` | installs the Python dependencies into `.venv` and builds every view into `build/`: GDS, the extracted netlists, LEF, Liberty and Verilog |
 | `make check-frame` | draws the template frame case and runs `signoff run tests/cases/clad_frame.toml --only drc,abutment` |
 | `make check` | runs the tests, `make check-frame` and `signoff run signoff/clad.toml`, then prints the pending list |
 | `make probe-leaked-node` | runs the two decks of `tests/cases/leaked_node` at the slow corner (design review, finding 14); not part of `make check` |
 
-The kit is looked for under `$PDK_ROOT/ihp-sg13g2`. `make views` copies the built LEF and Verilog views over the committed ones.
+The kit is looked for under `$PDK_ROOT/ihp-sg13g2`. `make views` copies the built LEF, Liberty and Verilog views over the committed ones.
 
 `make check` ends with signoff's verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in `signoff/pending`. CI runs `.ci/run`, which calls `make check`. It must end within 60 minutes on a machine of 2 cores, and the plan holds it to 50 minutes, measured with `taskset -c 0,1 bash .ci/run` on a fresh clone.
 
@@ -52,12 +52,13 @@ c4m-flexcell is installed only because c4m-pdk-ihpsg13g2 0.1.3 depends on it. Th
 
 | path | holds |
 |---|---|
-| `clad/` | the Python package: row template, kit access, layout generator, cells, LEF writer, Verilog writer |
+| `clad/` | the Python package: row template, kit access, layout generator, cells, LEF writer, ngspice runner, characteriser, Verilog writer |
 | `cells/` | hand-written SPICE schematics, one per cell |
-| `lef/`, `verilog/` | committed views, generated |
+| `lef/`, `lib/`, `verilog/` | committed views, generated |
+| `benches/` | SPICE benches and the scripts that run them: keeper margins, hold with the clock stopped |
 | `signoff/` | signoff configuration, the copy of the locked limits, the pending list |
 | `tests/` | pytest; `tests/cases/` for inputs the project writes, such as the template frame case, `tests/faults/` for deliberate test bugs |
-| `doc/` | reference manual in reStructuredText, with the row template, the cell documents, the design review and the studies still to be built |
+| `doc/` | reference manual in reStructuredText, with the row template, the cell documents, the characteriser, the design review and the studies still to be built |
 | `.ci/run` | CI: installs, builds, tests, runs signoff, prints the pending list |
 | `build/` | everything built, not committed |
 
@@ -65,8 +66,8 @@ c4m-flexcell is installed only because c4m-pdk-ihpsg13g2 0.1.3 depends on it. Th
 
 | tool | used for |
 |---|---|
-| signoff | judging the library; preinstalled on the project's machines and must be on PATH |
-| ngspice | simulation |
+| signoff | judging the library, and the extraction (`signoff extract`) whose netlists the characteriser simulates; preinstalled on the project's machines and must be on PATH |
+| ngspice | simulation and characterisation |
 | KLayout | the kit's DRC deck |
 | Magic, Netgen | extraction and LVS |
 | Yosys | reading the Verilog models and the Liberty files |
