@@ -32,7 +32,6 @@ MAX_STEP_US = 1
 # floating window, as a share of VDD
 WINDOW = 0.1
 
-MEASURE_LINE = re.compile(r"^\s*(settled|end)_(\w+)\s*=\s*(\S+)\s*$")
 FAILURE_LINE = re.compile(r"\berror\b|\bfailed\b", re.IGNORECASE)
 
 
@@ -195,30 +194,12 @@ def parse_levels(text, nets):
     for line in text.splitlines():
         if FAILURE_LINE.search(line):
             raise BenchError(f"ngspice reported a failure: {line.strip()}")
-    names = {measure_name(net): net for net in nets}
-    values = {}
-    for line in text.splitlines():
-        match = MEASURE_LINE.match(line)
-        if not match:
-            continue
-        when, name, value = match.groups()
-        if name not in names:
-            continue
-        key = (when, names[name])
-        if key in values:
-            raise BenchError(f"{when}_{name} is printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            number = math.nan
-        if not math.isfinite(number):
-            raise BenchError(f"{when}_{name} has no readable value: {value!r}")
-        values[key] = number
-    missing = [f"{when}_{measure_name(net)}" for net in nets for when in ("settled", "end")
-               if (when, net) not in values]
-    if missing:
-        raise BenchError(f"measures missing from the log: {', '.join(missing)}")
-    return {net: (values["settled", net], values["end", net]) for net in nets}
+    names = [f"{when}_{measure_name(net)}" for net in nets for when in ("settled", "end")]
+    try:
+        values = spice.read_figures(text, names, "measures")
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    return {net: (values[f"settled_{measure_name(net)}"], values[f"end_{measure_name(net)}"]) for net in nets}
 
 
 def is_floating(settled, end, vdd):

@@ -1,6 +1,4 @@
 import argparse
-import math
-import re
 import shutil
 import sys
 import tomllib
@@ -26,7 +24,6 @@ REFERENCE = "inverter_threshold_v"
 MARGINS = [margin for _, margin, _, _ in KEEPERS]
 FIGURES = [name for level, margin, _, _ in KEEPERS for name in (level, margin)] + [REFERENCE]
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
 
 class BenchError(RuntimeError):
@@ -34,25 +31,10 @@ class BenchError(RuntimeError):
 
 
 def parse_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE_LINE.match(line)
-        if not match or match.group(1) not in FIGURES:
-            continue
-        name, value = match.groups()
-        if name in figures:
-            raise BenchError(f"{name} is printed twice")
-        try:
-            number = float(value)
-        except ValueError:
-            number = math.nan
-        if not math.isfinite(number):
-            raise BenchError(f"{name} has no readable value: {value!r}")
-        figures[name] = number
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise BenchError(f"figures missing from the log: {', '.join(missing)}")
-    return figures
+    try:
+        return spice.read_figures(text, FIGURES)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def check_margins(figures):

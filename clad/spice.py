@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import math
 import os
 import re
 import shutil
@@ -14,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "clad.limits.toml"
 SPICEINIT = "libs.tech/ngspice/.spiceinit"
 ERROR_LINE = re.compile(r"\berror\b", re.IGNORECASE)
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
 
 class SpiceError(RuntimeError):
@@ -96,3 +98,27 @@ def simulate(folder: Path, deck: str) -> str:
         raise SpiceError(f"ngspice exited with {result.returncode}{reason}, see {log}")
     check_log(text, log)
     return text
+
+
+def read_figures(text: str, names, kind: str = "figures") -> dict[str, float]:
+    """The values printed as name = number for each of names, each once and finite."""
+    wanted = set(names)
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name, value = match.groups()
+        if name in figures:
+            raise SpiceError(f"{name} is printed twice")
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            raise SpiceError(f"{name} has no readable value: {value!r}")
+        figures[name] = number
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise SpiceError(f"{kind} missing from the log: {', '.join(missing)}")
+    return figures

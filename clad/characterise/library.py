@@ -129,32 +129,33 @@ def header(writer: Writer, corner: spice.Corner, grid: Grid):
     writer.attribute("temperature", f"{corner.temp:g}")
     writer.attribute("voltage", f"{corner.vdd:g}")
     writer.close()
-    writer.open("lu_table_template", "delay_template")
-    writer.attribute("variable_1", "input_net_transition")
-    writer.attribute("variable_2", "total_output_net_capacitance")
-    writer.index(1, grid.slews_ns)
-    writer.index(2, grid.loads_pf)
-    writer.close()
-    writer.open("power_lut_template", "energy_template")
-    writer.attribute("variable_1", "input_transition_time")
-    writer.attribute("variable_2", "total_output_net_capacitance")
-    writer.index(1, grid.slews_ns)
-    writer.index(2, grid.loads_pf)
-    writer.close()
-    writer.open("power_lut_template", "input_energy_template")
-    writer.attribute("variable_1", "input_transition_time")
-    writer.index(1, grid.slews_ns)
-    writer.close()
-    writer.open("lu_table_template", "constraint_template")
-    writer.attribute("variable_1", "related_pin_transition")
-    writer.attribute("variable_2", "constrained_pin_transition")
-    writer.index(1, grid.constraint_slews_ns)
-    writer.index(2, grid.constraint_slews_ns)
-    writer.close()
-    writer.open("lu_table_template", "width_template")
-    writer.attribute("variable_1", "related_pin_transition")
-    writer.index(1, grid.pulse_slews_ns)
-    writer.close()
+    templates = (
+        ("lu_table_template", "delay_template", ("input_net_transition", "total_output_net_capacitance"),
+         (grid.slews_ns, grid.loads_pf)),
+        ("power_lut_template", "energy_template", ("input_transition_time", "total_output_net_capacitance"),
+         (grid.slews_ns, grid.loads_pf)),
+        ("power_lut_template", "input_energy_template", ("input_transition_time",), (grid.slews_ns,)),
+        ("lu_table_template", "constraint_template", ("related_pin_transition", "constrained_pin_transition"),
+         (grid.constraint_slews_ns, grid.constraint_slews_ns)),
+        ("lu_table_template", "width_template", ("related_pin_transition",), (grid.pulse_slews_ns,)),
+    )
+    for kind, name, variables, indices in templates:
+        writer.open(kind, name)
+        for number, variable in enumerate(variables, start=1):
+            writer.attribute(f"variable_{number}", variable)
+        for number, index in enumerate(indices, start=1):
+            writer.index(number, index)
+        writer.close()
+
+
+def input_pin(writer: Writer, results: FlipFlopResults, name: str, charge: str, kind: tuple[str, str]):
+    writer.open("pin", name)
+    writer.attribute("direction", "input")
+    writer.attribute(*kind)
+    writer.attribute("capacitance", results.capacitance(charge))
+    writer.attribute("rise_capacitance", results.capacitance(charge, RISE))
+    writer.attribute("fall_capacitance", results.capacitance(charge, FALL))
+    writer.attribute("max_transition", results.grid.slews_ns[-1])
 
 
 def flip_flop(writer: Writer, results: FlipFlopResults):
@@ -197,13 +198,7 @@ def flip_flop(writer: Writer, results: FlipFlopResults):
     writer.close()
     writer.close()
 
-    writer.open("pin", cell.data)
-    writer.attribute("direction", "input")
-    writer.attribute("nextstate_type", "data")
-    writer.attribute("capacitance", results.capacitance("data_charge"))
-    writer.attribute("rise_capacitance", results.capacitance("data_charge", RISE))
-    writer.attribute("fall_capacitance", results.capacitance("data_charge", FALL))
-    writer.attribute("max_transition", grid.slews_ns[-1])
+    input_pin(writer, results, cell.data, "data_charge", ("nextstate_type", "data"))
     for kind in ("setup", "hold"):
         writer.open("timing")
         writer.attribute("related_pin", cell.clock, quoted=True)
@@ -219,13 +214,7 @@ def flip_flop(writer: Writer, results: FlipFlopResults):
         writer.close()
     writer.close()
 
-    writer.open("pin", cell.clock)
-    writer.attribute("direction", "input")
-    writer.attribute("clock", "true")
-    writer.attribute("capacitance", results.capacitance("clock_charge"))
-    writer.attribute("rise_capacitance", results.capacitance("clock_charge", RISE))
-    writer.attribute("fall_capacitance", results.capacitance("clock_charge", FALL))
-    writer.attribute("max_transition", grid.slews_ns[-1])
+    input_pin(writer, results, cell.clock, "clock_charge", ("clock", "true"))
     writer.open("timing")
     writer.attribute("related_pin", cell.clock, quoted=True)
     writer.attribute("timing_type", "min_pulse_width")
