@@ -105,7 +105,10 @@ def parse_cell(text, cell=CELL):
             raise BenchError(f"{cell} has no .ends before the next .subckt")
         elif words[0] == ".ends":
             closed = True
-        elif words[0].startswith("x") and len(words) > 5 and words[5] in DEVICE_MODELS:
+        elif words[0].startswith("x"):
+            # any other device could hide a gate, so it stops the bench rather than pass unread
+            if len(words) < 6 or words[5] not in DEVICE_MODELS:
+                raise BenchError(f"{words[0]} in {cell} is no {' or '.join(DEVICE_MODELS)} device")
             gate = words[2]
             if gate not in DRIVEN and gate not in gates:
                 gates.append(gate)

@@ -4,7 +4,7 @@ import pytest
 
 from clad.characterise.search import SearchError, least_passing
 from clad.characterise.waveform import FALL, RISE, MeasureError, Waveform, crossings, delay, integral, \
-    read_columns, transition
+    read_columns, settles, transition
 
 SUPPLY = 1.2
 
@@ -69,6 +69,18 @@ def test_crossings_count_both_edges_of_a_glitch():
     glitch = Waveform([0, 1, 2, 3, 4], [0, 1.0, 0, 0, 0], "q")
     assert crossings(glitch, 0.6, RISE) == [pytest.approx(0.6)]
     assert crossings(glitch, 0.6, FALL) == [pytest.approx(1.4)]
+
+
+def test_settling_catches_a_runt_after_the_rail_is_reached():
+    clean = Waveform([0, 1, 2, 3, 4], [1.2, 1.2, 0.05, 0.0, 0.0], "q")
+    assert settles(clean, 0.0, 0.12, 0.5)
+    # a runt to 0.4 V never crosses VDD/2 again, yet leaves the band
+    runt = Waveform([0, 1, 2, 3, 4, 5], [1.2, 1.2, 0.05, 0.4, 0.0, 0.0], "q")
+    assert not settles(runt, 0.0, 0.12, 0.5)
+    # just inside and just outside the band at the end
+    assert settles(Waveform([0, 1, 2], [1.2, 0.0, 0.119], "q"), 0.0, 0.12, 0.5)
+    assert not settles(Waveform([0, 1, 2], [1.2, 0.0, 0.121], "q"), 0.0, 0.12, 0.5)
+    assert not settles(Waveform([0, 1, 2], [1.2, 1.2, 1.2], "q"), 0.0, 0.12, 0.5)
 
 
 def test_integral_of_a_triangle():

@@ -24,7 +24,6 @@ X4 Q xb VSS VSS sg13_lv_nmos w=0.6u l=0.13u
 X5 a D VDD VDD sg13_lv_pmos w=0.9u l=0.13u
 X6 k2 Q x VSS sg13_lv_nmos w=0.3u l=0.13u
 X7 VSS VDD tie VSS sg13_lv_nmos w=0.3u l=0.13u
-X8 q2 guard VSS VSS sg13_hv_nmos w=0.3u l=0.45u
 Cw0 x VSS 1e-15
 R0 tie VSS 1k
 .ends
@@ -94,7 +93,9 @@ def test_gate_nets_come_from_the_gate_terminal():
     (NETLIST.replace("clad_tspcdff_1", "clad_other"), "no .subckt clad_tspcdff_1"),
     (NETLIST.replace(".ends\n.subckt other", ".subckt other"), "has no .ends"),
     (NETLIST.replace(" Q D CLK ", " Q D CK "), "has no port clk"),
-    (NETLIST.replace("sg13_lv_", "sg13_hv_"), "no sg13_lv_nmos or sg13_lv_pmos device"),
+    (NETLIST.replace("sg13_lv_", "sg13_hv_"), "x0 in clad_tspcdff_1 is no sg13_lv_nmos or sg13_lv_pmos device"),
+    (NETLIST.replace("R0 tie VSS 1k", "X8 q2 guard VSS VSS sg13_hv_nmos w=0.3u l=0.45u"),
+     "x8 in clad_tspcdff_1 is no sg13_lv_nmos or sg13_lv_pmos device"),
 ])
 def test_unusable_netlist_fails(text, message):
     with pytest.raises(hold.BenchError, match=message):

@@ -9,7 +9,7 @@ from pathlib import Path
 from clad import spice
 from clad.characterise import search
 from clad.characterise.waveform import FALL, RISE, MeasureError, Waveform, crossings, delay, integral, \
-    read_columns, transition
+    read_columns, settles, transition
 
 # delay and slew thresholds as shares of the supply, as the kit's Liberty has them
 DELAY_SHARE = 0.5
@@ -265,8 +265,8 @@ class Bench:
         clock, output = waves[f"v({cell.clock})"], waves[f"v({cell.output})"]
         direction = RISE if capture else FALL
         crossed = crossings(output, DELAY_SHARE * vdd, RISE, second) + crossings(output, DELAY_SHARE * vdd, FALL, second)
-        settled = abs(output.final() - capture * vdd) <= SETTLED * vdd
-        if len(crossed) != 1 or not settled:
+        # a runt after Q has reached its rail is a glitch even where it stays short of VDD/2
+        if len(crossed) != 1 or not settles(output, capture * vdd, SETTLED * vdd, second):
             return None
         try:
             return delay(clock, RISE, output, direction, vdd, second)

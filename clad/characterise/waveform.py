@@ -99,6 +99,19 @@ def transition(wave: Waveform, direction: str, supply: float, start: float,
     return second - first
 
 
+def settles(wave: Waveform, level: float, band: float, start: float) -> bool:
+    """Whether the waveform comes within band of level after start and stays there to its end."""
+    inside = False
+    for time, value in zip(wave.time, wave.value):
+        if time <= start:
+            continue
+        close = abs(value - level) <= band
+        if inside and not close:
+            return False
+        inside = inside or close
+    return inside
+
+
 def integral(wave: Waveform, start: float, stop: float) -> float:
     if not stop > start:
         raise MeasureError(f"{wave.name}: empty interval {start:.6g} s to {stop:.6g} s")
