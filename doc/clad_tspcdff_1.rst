@@ -453,11 +453,11 @@ limit as the greatest entry of its table.
 Hold with the clock stopped
 ---------------------------
 
-The hold bench, ``benches/hold.py``, runs as the signoff bench ``hold`` on
-the extracted cell at slow_1p08V_125C, where leakage moves a held node
-fastest. It clocks Q to each value with a real rising edge, sets D, stops CLK
-high or low and holds for 100 us, eight runs in all over CLK, D and Q. The
-gate-driving nets are read from the netlist, not listed by hand. A net
+The hold bench, ``benches/hold.py``, runs as the signoff bench ``hold`` on the
+extracted cell at slow_1p08V_125C, where leakage moves a held node fastest. It
+clocks Q to each value with a real rising edge, sets D, stops CLK high or low
+and holds for 100 us, eight runs in all over CLK, D and Q. The gate-driving
+nets are read from the netlist rather than from a list in the bench. A net
 floats when it ends between 10% and 90% of VDD or has moved more than 10% of
 VDD from its level 0.1 us into the hold. The bench prints the worst distance
 of Q from its rail and the count of floating nets, which two stretch rows of

@@ -19,7 +19,8 @@ SLEW_UPPER = 0.8
 RAMP_SLEW_SHARE = SLEW_UPPER - SLEW_LOWER
 
 MAX_STEP = 10e-12
-# A 20 ps step moves the push-out of a capture by under 0.2% against a 10 ps step, at half the cost.
+# Against a 10 ps step, a 20 ps step moves the push-out of a capture by 0.15 percentage points or
+# less where the push-out is under 5%, at half the cost.
 CAPTURE_MAX_STEP = 20e-12
 HOLD_MAX_STEP = 200e-9
 LEAKAGE_HOLD = 10e-6
@@ -76,7 +77,6 @@ class Stimulus:
             raise CharacterisationError(f"{pin} changes at {start:.4g} s, before its last change ends")
         points.append((start, last_value))
         points.append((start + length, level * self.supply))
-        return start + length / 2
 
     def pwl(self, pin: str) -> str:
         return " ".join(f"{time:.6e} {value:.6g}" for time, value in self.points[pin])
@@ -351,4 +351,8 @@ class Bench:
         sources = [waves["i(vvdd)"], waves[f"i(v{cell.clock})"], waves[f"i(v{cell.data})"]]
         levels = [vdd, clock_level * vdd, data_level * vdd]
         start = stop - LEAKAGE_AVERAGE
-        return -sum(level * integral(current, start, stop) for level, current in zip(levels, sources)) / LEAKAGE_AVERAGE
+        try:
+            energy = sum(level * integral(current, start, stop) for level, current in zip(levels, sources))
+        except MeasureError as error:
+            raise CharacterisationError(f"{self.folder / job}/{job}.sp, leakage: {error}") from None
+        return -energy / LEAKAGE_AVERAGE

@@ -40,7 +40,26 @@ The kit is looked for under `$PDK_ROOT/ihp-sg13g2`. `make views` copies the buil
 
 `make check` ends with signoff's verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in `signoff/pending`. CI runs `.ci/run`, which calls `make check`. It must end within 60 minutes on a machine of 2 cores, and the plan holds it to 50 minutes, measured with `taskset -c 0,1 bash .ci/run` on a fresh clone.
 
-CI wall time: 144 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 27c4279 with an empty HOME, on this project's machine. Of that, the Python install took 37 s, pytest 32 s, the frame case through signoff 29 s and `signoff run signoff/clad.toml` 37 s.
+CI wall time: 752 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of commit d8f36e2 with an empty HOME, on this project's machine. The stages of that run are in the Budget section below.
+
+## Characterisation
+
+`make lib` runs the characteriser, `clad/characterise`, on the netlists that `signoff extract` writes, and puts one Liberty file per corner into `build/lib`. `make views` copies them into `lib/`, and the Verilog models take their delays and limits from the typical file. The flip-flop takes 657 ngspice runs per corner, 1,314 for both, in a pool of one worker per core. `doc/characterisation.rst` gives the method, the grid and the checks of the characteriser.
+
+## Budget
+
+The plan's CI budget is made in core-minutes for 2 cores. The measured figures below come from the run of commit d8f36e2 named above, where each stage ran on both cores, so a stage's core-minutes are at most twice its wall time. Stages the plan has that are not built yet are left out.
+
+| stage | plan (core-minutes) | measured wall time on 2 cores |
+|---|---|---|
+| Python install and layout | 4 | install 41 s, GDS 2 s |
+| extraction | 2 | 2 s |
+| characterisation, two corners | 14 | 555 s for 1,314 ngspice runs on 2 workers, about 18.5 core-minutes |
+| pytest | 3 | 49 s |
+| template frame through signoff's drc and abutment | | 30 s |
+| `signoff run signoff/clad.toml`, all checks | 22 | 68 s |
+
+Characterisation is over its line of the plan. Its bisections for setup, hold and pulse width take 624 of each corner's 657 runs.
 
 ## Layout tools
 
