@@ -24,7 +24,7 @@ PENDING = signoff/pending
 
 SOURCES := $(wildcard clad/*.py clad/*/*.py clad/*/*/*.py)
 CHARACTERISER := $(wildcard clad/characterise/*.py) clad/spice.py clad/kit.py clad/files.py
-LAYOUT_SOURCES := $(filter-out $(CHARACTERISER) clad/verilog.py,$(SOURCES))
+LAYOUT_SOURCES := $(filter-out $(wildcard clad/characterise/*.py) clad/spice.py clad/verilog.py,$(SOURCES))
 GDS = $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACTED = $(CELLS:%=$(BUILD)/extracted/%.spice)
 LIB = $(LIB_CORNERS:%=$(BUILD)/lib/clad_%.lib)
