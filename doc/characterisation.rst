@@ -182,7 +182,7 @@ Checks of the characteriser
 signoff's arcs check simulates one table point of each delay and slew table,
 each constraint and pulse width at one grid point, the pin capacitances, three
 leakage states and each pin's energy again, and every item passes. Two
-figures are compared with a second method in
+kinds of figure are compared with a second method in
 ``tests/test_characterise_crosscheck.py``, each to within 10%, on the
 extracted netlist at typ_1p20V_25C.
 

@@ -255,3 +255,10 @@ def test_extracted_flip_flop_holds_and_a_cut_keeper_floats(tmp_path, monkeypatch
     cut = hold_on_extracted(tmp_path / "cut", monkeypatch, capsys, KEEPER_FOOT.sub("", text))
     assert cut["floating_gates"] > 0
     assert cut["clk_high_d0_q1_x_v"] > 0.108
+    # the Q error again from the printed end levels, each against the rail its hold stored
+    for found in (kept, cut):
+        errors = [abs(level - (1.08 if name.endswith("_q1_q_v") else 0.0))
+                  for name, level in found.items() if name.startswith("clk_") and name.endswith("_q_v")]
+        assert len(errors) == len(hold.HOLDS)
+        assert found["q_error_v"] == pytest.approx(max(errors), abs=1e-4)
+    assert cut["q_error_v"] > 0.54
