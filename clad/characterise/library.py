@@ -53,10 +53,6 @@ def worst_state(leakage: Mapping[tuple[int, ...], float]) -> tuple[tuple[int, ..
     return state, leakage[state]
 
 
-def greatest(*tables) -> float:
-    return max(value for rows in tables for row in rows for value in row)
-
-
 @dataclass
 class FlipFlopResults:
     cell: FlipFlop
