@@ -4,7 +4,7 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
-LOGIC_CELLS = clad_tspcdff_1
+LOGIC_CELLS = clad_tspcdff_1 clad_tspcdiv2_1
 PHYSICAL_CELLS = clad_tap_1 clad_fill_1 clad_fill_2
 CELLS = $(LOGIC_CELLS) $(PHYSICAL_CELLS)
 LIB_CORNERS = typ_1p20V_25C slow_1p08V_125C

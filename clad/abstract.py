@@ -21,6 +21,10 @@ SIGNAL_PINS = {
         "CLK": ("INPUT", "CLOCK"),
         "Q": ("OUTPUT", "SIGNAL"),
     },
+    "clad_tspcdiv2_1": {
+        "CLK": ("INPUT", "CLOCK"),
+        "Q": ("OUTPUT", "SIGNAL"),
+    },
     "clad_tap_1": {},
     "clad_fill_1": {},
     "clad_fill_2": {},

@@ -7,8 +7,8 @@ from pathlib import Path
 
 
 def library():
-    from clad.cells import physical, tspcdff
-    cells = {tspcdff.NAME: tspcdff.CELL}
+    from clad.cells import physical, tspcdff, tspcdiv2
+    cells = {module.NAME: module.CELL for module in (tspcdff, tspcdiv2)}
     cells.update({cell.name: cell for cell in physical.CELLS})
     return cells
 

@@ -28,6 +28,14 @@ METAL2_AREA = 0.144
 # the cell's own Metal2 tracks, evenly spaced from the lower to the upper gate row
 CHANNEL_TRACK_COUNT = 5
 NM = 1000
+# A contacted node between gates narrower than this gets a landing of this height, kept
+# GATE_TO_ACTIV from the gate poly (Gat.d), so that keepers can be drawn at the least width.
+CONTACTED_HEIGHT = 0.30
+GATE_TO_ACTIV = 0.07
+LANDING_HALF_PITCH = 0.285
+# With the devices facing the channel, a rail node reaches this far toward its rail and
+# takes one contact at that end, so that its strap stays clear of the gate pads (M1.b).
+RAIL_LANDING_HEIGHT = 0.45
 
 
 class LayoutError(RuntimeError):
@@ -57,14 +65,36 @@ class Chain:
     start: float
     items: list
 
+    # set by the cell: whether its devices face the channel
+    facing_channel = False
+
+    def landing_height(self, index: int) -> float:
+        """Least height of a contacted node's diffusion."""
+        node = self.items[index]
+        if node.kind == "open":
+            return 0.0
+        if self.facing_channel and node.kind == "rail":
+            return RAIL_LANDING_HEIGHT
+        return CONTACTED_HEIGHT
+
+    def landing(self, index: int) -> bool:
+        """A contacted node whose neighbouring gates are lower than its diffusion must be."""
+        widths = [self.items[k].w for k in (index - 1, index + 1)
+                  if 0 <= k < len(self.items) and isinstance(self.items[k], Gate)]
+        return bool(widths) and min(widths) < self.landing_height(index) - 1e-9
+
     def positions(self):
         x = self.start
         placed = []
         for index, item in enumerate(self.items):
             if index > 0:
                 previous = self.items[index - 1]
-                node = item if isinstance(item, Node) else previous
-                x = round(x + HALF_PITCH[node.kind] + (previous.extra if isinstance(previous, Node) else 0.0), 3)
+                node_index = index if isinstance(item, Node) else index - 1
+                node = self.items[node_index]
+                half = HALF_PITCH[node.kind]
+                if self.landing(node_index):
+                    half = max(half, LANDING_HALF_PITCH)
+                x = round(x + half + (previous.extra if isinstance(previous, Node) else 0.0), 3)
             placed.append((x, item))
         return placed
 
@@ -111,7 +141,7 @@ class Cell:
 
     def __init__(self, name: str, sites: int, chains: list, pins: list, ports: list,
                  template: Template = TEMPLATE, tracks: dict | None = None, extra_metal1: list | None = None,
-                 strip_contacts: tuple = ()):
+                 strip_contacts: tuple = (), facing: str = "rails"):
         self.name = name
         self.sites = sites
         self.chains = chains
@@ -122,6 +152,13 @@ class Cell:
         self.fixed_tracks = tracks or {}
         self.extra_metal1 = extra_metal1 or []
         self.inner_strip_contacts = tuple(strip_contacts)
+        if facing not in ("rails", "channel"):
+            raise LayoutError(f"{name}: devices face the rails or the channel, not {facing!r}")
+        # Devices facing the channel sit against the gate rows, which keeps the drain
+        # wiring short at the cost of longer rail straps.
+        self.facing = facing
+        for chain in chains:
+            chain.facing_channel = facing == "channel"
         self._check_plan()
 
     # plan checks
@@ -220,10 +257,7 @@ class Cell:
                 left_x -= END_EXTENSION
             if index + 1 == len(placed) - 1:
                 right_x += END_EXTENSION
-            if chain.band == "N":
-                bottom, top = band[0], round(band[0] + item.w, 3)
-            else:
-                bottom, top = round(band[1] - item.w, 3), band[1]
+            bottom, top = self._extent(chain.band, item.w)
             shapes.append((item, x, left_x, right_x, bottom, top))
         return shapes
 
@@ -234,8 +268,14 @@ class Cell:
             if 0 <= neighbour < len(placed):
                 widths.append(placed[neighbour][1].w)
         w = min(widths)
-        band = self.t.nmos_band if chain.band == "N" else self.t.pmos_band
-        if chain.band == "N":
+        if chain.landing(index):
+            w = chain.landing_height(index)
+        return self._extent(chain.band, w)
+
+    def _extent(self, band_name, w):
+        """Bottom and top of diffusion w high, against the rail side or the channel side of its band."""
+        band = self.t.nmos_band if band_name == "N" else self.t.pmos_band
+        if (band_name == "N") == (self.facing == "rails"):
             return band[0], round(band[0] + w, 3)
         return round(band[1] - w, 3), band[1]
 
@@ -248,8 +288,18 @@ class Cell:
             raise LayoutError(f"{self.name}: linked gate {gate.name} has no contacted gate of net {gate.net} in its chain")
         return min(partners)[1]
 
+    def _node_contacts(self, chain, index):
+        bottom, top = self._node_height(chain, index)
+        # facing the channel, a drain takes one contact at its channel end and a rail node
+        # one at its rail end, which keeps each strap short
+        if chain.facing_channel and chain.items[index].kind in ("rail", "drain"):
+            end = CONTACT_ENCLOSURE + CONTACT / 2
+            at_bottom = (chain.band == "N") == (chain.items[index].kind == "rail")
+            return [_snap(bottom + end if at_bottom else top - end)]
+        return self._contacts(bottom, top)
+
     def _contacts(self, bottom, top):
-        usable = top - bottom - 2 * CONTACT_ENCLOSURE
+        usable = round(top - bottom - 2 * CONTACT_ENCLOSURE, 6)
         count = int((usable + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE) + 1e-9)
         if count < 1:
             raise LayoutError(f"{self.name}: diffusion {bottom}..{top} um is too narrow for a contact")
@@ -277,7 +327,7 @@ class Cell:
                                               upper_pad + CONTACT / 2 + METAL1_ENDCAP))
                 elif item.kind == "drain":
                     bottom, top = self._node_height(chain, index)
-                    ys = self._contacts(bottom, top)
+                    ys = self._node_contacts(chain, index)
                     found.append(Terminal(item.net, chain.band, "drain", x,
                                           round(ys[0] - CONTACT / 2 - METAL1_ENDCAP, 3),
                                           round(ys[-1] + CONTACT / 2 + METAL1_ENDCAP, 3)))
@@ -423,8 +473,8 @@ class Cell:
         lower_pad = sum(t.lower_gate_row) / 2
         upper_pad = sum(t.upper_gate_row) / 2
         for chain, index, x, item, inst in devices:
-            band = t.nmos_band if chain.band == "N" else t.pmos_band
-            y = band[0] + item.w / 2 if chain.band == "N" else band[1] - item.w / 2
+            bottom, top = self._extent(chain.band, item.w)
+            y = (bottom + top) / 2
             layouter.place(inst, x=x, y=_snap(y))
         for chain in self.chains:
             for item, x, left_x, right_x, bottom, top in self._device_activ(chain):
@@ -451,7 +501,11 @@ class Cell:
                 if not isinstance(item, Node) or item.kind == "open":
                     continue
                 bottom, top = self._node_height(chain, index)
-                ys = self._contacts(bottom, top)
+                if chain.landing(index):
+                    half = CONTACT / 2 + CONTACT_ENCLOSURE
+                    layouter.add_wire(net=nets[chain.items[0].net], wire=activ,
+                                      shape=rect(x - half, bottom, x + half, top), **p_args(chain.band))
+                ys = self._node_contacts(chain, index)
                 for y in ys:
                     if chain.band == "N":
                         layouter.add_wire(net=nets[item.net], wire=cont, bottom=activ, x=x, y=y)

@@ -11,10 +11,12 @@ from pathlib import Path
 
 from clad import spice
 from clad.bench import BenchError, check_inputs, environment, subckt
-from clad.cells import tspcdff
-from clad.characterise.waveform import MeasureError, Waveform, read_columns
+from clad.cells import tspcdff, tspcdiv2
+from clad.characterise.waveform import FALL, RISE, MeasureError, Waveform, crossings, read_columns
 
 KIT_CELL = "sg13g2_dfrbpq_1"
+DIVIDER_CELL = "clad_tspcdiv2_1"
+DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # strike current, I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr))
 RISE_PS = 5.0
@@ -45,6 +47,13 @@ LOAD_FF = 2.0
 # the reference must keep Q this close to its rail, as a share of VDD
 HELD = 0.1
 
+# divider
+OUTPUT_PERIODS = 4
+# Q starts at 0 by .ic, so it is 1 before the second edge and 0 before the third.
+DIVIDER_EDGE = {1: 1, 0: 2}
+# a divider run goes on this long past its last count window, or a trial past its last strike
+TAIL_NS = 0.1
+
 # hand check
 HAND_NODE = "q"
 # the net at the output of the gate that the struck node drives
@@ -57,6 +66,9 @@ HAND_LIMIT_PCT = 30.0
 # the shape source's volts are the strike's current in uA for a charge of 1 fC
 SHAPE_UNIT = 1e-6
 
+DRIVEN = {"clk": "clk", "d": "d", "vdd": "vdd", "vss": "0"}
+OUTPUT = "q"
+
 
 @dataclasses.dataclass(frozen=True)
 class Subject:
@@ -64,14 +76,32 @@ class Subject:
     label: str
     tied_high: tuple = ()
     pairs: tuple = ()
+    divides: bool = False
+
+    @property
+    def inputs(self) -> tuple:
+        return ("clk", "vdd", "vss") if self.divides else tuple(DRIVEN)
+
+    def edge(self, state: int) -> int:
+        """Index of the clock edge that the strikes of a stored state fall before."""
+        return DIVIDER_EDGE[state] if self.divides else 1
+
+    def stop_ns(self, trial: bool = False) -> float:
+        if not self.divides:
+            return STOP_NS
+        latest = strike_start_ps(min(BEFORE_EDGE_PS), max(DIVIDER_EDGE.values())) / 1000
+        return latest + (SHAPE_PS[-1] / 1000 if trial else count_window_ns()) + TAIL_NS
+
+
+def lower_pairs(pairs) -> tuple:
+    return tuple((pair[0].lower(), pair[1].lower()) for pair in pairs)
 
 
 SUBJECTS = (
-    Subject("clad_tspcdff_1", "tspcdff", pairs=tuple((a.lower(), b.lower()) for a, b, _ in tspcdff.PROTECTED_PAIRS)),
+    Subject("clad_tspcdff_1", "tspcdff", pairs=lower_pairs(tspcdff.PROTECTED_PAIRS)),
     Subject(KIT_CELL, "kit", tied_high=("reset_b",)),
+    Subject(DIVIDER_CELL, "tspcdiv2", pairs=lower_pairs(tspcdiv2.PROTECTED_PAIRS), divides=True),
 )
-DRIVEN = {"clk": "clk", "d": "d", "vdd": "vdd", "vss": "0"}
-OUTPUT = "q"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -100,6 +130,7 @@ class Run:
     state: int
     start_ps: float
     charge_fc: float
+    stop_ns: float = STOP_NS
 
 
 # edges
@@ -108,24 +139,29 @@ def edge_ns(index: int) -> float:
     return FIRST_EDGE_NS + index * PERIOD_NS
 
 
-def active_edge_ns() -> float:
-    return edge_ns(1)
-
-
 def window_end_ns() -> float:
     return edge_ns(2) + RAMP_NS / 2
 
 
-def strike_start_ps(before_edge_ps: float) -> float:
-    return (active_edge_ns() + RAMP_NS / 2) * 1000 - before_edge_ps
+def strike_start_ps(before_edge_ps: float, edge: int = 1) -> float:
+    return (edge_ns(edge) + RAMP_NS / 2) * 1000 - before_edge_ps
 
 
-def clock_points(vdd: float) -> str:
+def before_edge_ps(start_ps: float, edge: int = 1) -> float:
+    return (edge_ns(edge) + RAMP_NS / 2) * 1000 - start_ps
+
+
+def count_window_ns() -> float:
+    return OUTPUT_PERIODS * 2 * PERIOD_NS
+
+
+def clock_points(vdd: float, stop_ns: float = STOP_NS) -> str:
     points = [(0.0, 0.0)]
-    for index in range(3):
-        rise = edge_ns(index)
+    index = 0
+    while (rise := edge_ns(index)) < stop_ns:
         fall = rise + PERIOD_NS / 2
         points += [(rise, 0.0), (rise + RAMP_NS, vdd), (fall, vdd), (fall + RAMP_NS, 0.0)]
+        index += 1
     return " ".join(f"{t:.4g}n {v:.4g}" for t, v in points)
 
 
@@ -167,6 +203,23 @@ def subckt_nets(text: str, cell: str) -> tuple[list[str], list[str]]:
     return ports, inner
 
 
+def gate_nets(text: str, cell: str) -> list[str]:
+    """Inner nets of one subcircuit that drive a MOS gate, in lower case."""
+    ports, body = subckt(text, cell)
+    gates = set()
+    for words in body:
+        if not words[0].startswith("x"):
+            continue
+        # a device of another kind could hide a gate, so it stops the bench rather than pass unread
+        if len(words) < 6 or words[5] not in DEVICE_MODELS:
+            raise BenchError(f"{words[0]} in {cell} is no {' or '.join(DEVICE_MODELS)} device")
+        gates.add(words[2])
+    inner = sorted(gates - set(ports) - {"0"})
+    if not inner:
+        raise BenchError(f"{cell} has no inner net that drives a gate")
+    return inner
+
+
 def instance(subject: Subject, ports: list[str]) -> str:
     nets = []
     for port in ports:
@@ -174,11 +227,11 @@ def instance(subject: Subject, ports: list[str]) -> str:
             nets.append(f"q_{subject.label}")
         elif port in subject.tied_high:
             nets.append("vdd")
-        elif port in DRIVEN:
+        elif port in subject.inputs:
             nets.append(DRIVEN[port])
         else:
             raise BenchError(f"{subject.cell} has port {port}, which the bench does not drive")
-    missing = [port for port in list(DRIVEN) + [OUTPUT] if port not in ports]
+    missing = [port for port in list(subject.inputs) + [OUTPUT] if port not in ports]
     if missing:
         raise BenchError(f"{subject.cell} has no port {', '.join(missing)}")
     return f"x{subject.label} {' '.join(nets)} {subject.cell}"
@@ -196,23 +249,30 @@ def source_name(net: str) -> str:
 
 def deck(subject: Subject, ports: list[str], nets: list[str], runs: list[Run], settings: dict, short: bool) -> str:
     vdd = settings["vdd"]
+    data = "d" in subject.inputs
     lines = [
         f"* critical charge runs of {subject.cell}",
         f'.include "{settings["header"]}"',
         f'.include "{settings["netlist"]}"',
         f"vdd vdd 0 {vdd:g}",
-        "vd d 0 0",
-        f"vclk clk 0 pwl({clock_points(vdd)})",
+    ]
+    if data:
+        lines.append("vd d 0 0")
+    lines += [
+        f"vclk clk 0 pwl({clock_points(vdd, max(run.stop_ns for run in runs))})",
         instance(subject, ports),
         f"cload q_{subject.label} 0 {LOAD_FF:g}f",
         "vshape shape 0 pwl(0 0 1n 0)",
     ]
     for net in nets:
         lines.append(f"{source_name(net)} {probe(subject, net)} 0 shape 0 0")
+    if subject.divides:
+        lines.append(f".ic v(q_{subject.label})=0")
     lines += [".options method=gear reltol=1e-4", ".control", "set wr_singlescale"]
     saved = " ".join(f"v({probe(subject, net)})" for net in [OUTPUT] + [n for n in nets if n != OUTPUT])
     for index, run in enumerate(runs):
-        lines.append(f"alter @vd[dc] = {vdd * run.state:g}")
+        if data:
+            lines.append(f"alter @vd[dc] = {vdd * run.state:g}")
         gains = {}
         if run.target is not None:
             lines.append(f"alter @vshape[pwl] = [ {shape_points(run.start_ps, short)} ]")
@@ -220,7 +280,7 @@ def deck(subject: Subject, ports: list[str], nets: list[str], runs: list[Run], s
                 gains[strike.net] = strike.sense * strike.share * run.charge_fc * SHAPE_UNIT
         for net, gain in gains.items():
             lines.append(f"alter @{source_name(net)}[gain] = {gain:.6g}")
-        lines.append(f"tran {STEP_NS:g}n {STOP_NS:g}n")
+        lines.append(f"tran {STEP_NS:g}n {run.stop_ns:g}n")
         lines.append(f"wrdata run_{index}.txt {saved}")
         lines.append("destroy all")
         for net in gains:
@@ -250,6 +310,37 @@ def upset(output: Waveform, reference: Waveform, start_s: float, stop_s: float, 
     times = sorted({t for t in output.time if start_s <= t <= stop_s} | {t for t in reference.time
                                                                         if start_s <= t <= stop_s})
     return any(abs(output.at(t) - reference.at(t)) > vdd / 2 for t in times)
+
+
+def edge_count(wave: Waveform, start_s: float, stop_s: float, vdd: float) -> int:
+    """Crossings of VDD/2 in either direction between start and stop."""
+    if wave.time[0] > start_s or wave.time[-1] < stop_s:
+        raise BenchError(f"{wave.name} covers {wave.time[0]:.4g} s to {wave.time[-1]:.4g} s, short of the count"
+                         f" window from {start_s:.4g} s to {stop_s:.4g} s")
+    level = vdd / 2
+    return len(crossings(wave, level, RISE, start_s, stop_s)) + len(crossings(wave, level, FALL, start_s, stop_s))
+
+
+def slipped(output: Waveform, reference: Waveform, start_s: float, vdd: float) -> bool:
+    """Whether Q crosses VDD/2 a different number of times from the reference over the count window.
+
+    Both directions are counted, so a divider left in the opposite phase differs by an odd count, and
+    one that lost or gained a whole output period, or passed a glitch, by an even one.
+    """
+    stop_s = start_s + count_window_ns() * 1e-9
+    return edge_count(output, start_s, stop_s, vdd) != edge_count(reference, start_s, stop_s, vdd)
+
+
+def reference_divides(reference: Waveform, state: int, edge: int, vdd: float) -> bool:
+    """Whether the unstruck divider holds Q at the state's rail from the first strike time to the
+    edge, and toggles once per clock edge over the count window of every strike time."""
+    starts = [strike_start_ps(before, edge) * 1e-12 for before in BEFORE_EDGE_PS]
+    first, last = min(starts), edge_ns(edge) * 1e-9
+    held = [reference.at(first), reference.at(last)] + reference.window(first, last)
+    if any(abs(v - vdd * state) > HELD * vdd for v in held):
+        return False
+    return all(edge_count(reference, start, start + count_window_ns() * 1e-9, vdd) == 2 * OUTPUT_PERIODS
+               for start in starts)
 
 
 def approach(waves: dict[str, Waveform], strikes, start_s: float, stop_s: float, vdd: float) -> float:
@@ -324,6 +415,16 @@ def least(results: dict[str, float]) -> tuple[str, float]:
     return min(finite.items(), key=lambda item: (item[1], item[0]))
 
 
+def node_least(results: dict[str, float]) -> dict[str, tuple[float, int]]:
+    """Least critical charge of each net over the stored states, keyed "net qSTATE" as for least()."""
+    found = {}
+    for name, value in results.items():
+        net, state = name.rsplit(" q", 1)
+        if net not in found or (value, int(state)) < found[net]:
+            found[net] = (value, int(state))
+    return found
+
+
 def hand_check_error_pct(measured_fc: float, predicted_fc: float) -> float:
     if not (predicted_fc > 0 and math.isfinite(measured_fc)):
         raise BenchError(f"hand check cannot compare {measured_fc} fC with {predicted_fc} fC")
@@ -340,9 +441,12 @@ class Bench:
         self.workers = workers or max(1, len(os.sched_getaffinity(0)))
         self.runs = 0
         self.sessions = 0
+        self.runs_by_cell = {}
+        self.studied = {}
         text = settings["netlist"].read_text()
+        self.subjects = list(SUBJECTS)
         self.cells = {}
-        for subject in SUBJECTS:
+        for subject in self.subjects:
             ports, inner = subckt_nets(text, subject.cell)
             instance(subject, ports)
             nets = sorted(set(inner) | {OUTPUT})
@@ -350,6 +454,9 @@ class Bench:
                 for net in pair:
                     if net not in nets:
                         raise BenchError(f"{subject.cell}: protected net {net} is not in the netlist")
+            if subject.divides:
+                paired = {net for pair in subject.pairs for net in pair}
+                nets = sorted(set(gate_nets(text, subject.cell)) | paired | {OUTPUT})
             self.cells[subject.cell] = (ports, nets)
         self.references = {}
 
@@ -374,6 +481,7 @@ class Bench:
             done = list(pool.map(session, enumerate(chunks)))
         self.sessions += 1
         self.runs += len(runs)
+        self.runs_by_cell[subject.cell] = self.runs_by_cell.get(subject.cell, 0) + len(runs)
         results = [None] * len(runs)
         for k, chunk_results in enumerate(done):
             for j, waves in enumerate(chunk_results):
@@ -381,6 +489,14 @@ class Bench:
         return results
 
     def reference(self, subject: Subject) -> dict[int, dict[str, Waveform]]:
+        if subject.divides and subject.cell not in self.references:
+            # one unstruck run holds both states, at their own edges
+            waves = self.simulate(subject, [Run(None, 0, 0.0, 0.0, subject.stop_ns())])[0]
+            for state in (0, 1):
+                if not reference_divides(waves[OUTPUT], state, subject.edge(state), self.vdd):
+                    raise BenchError(f"{subject.cell}: the unstruck reference does not hold Q at {state} before"
+                                     f" edge {subject.edge(state)} and divide by 2 after it")
+            self.references[subject.cell] = {0: waves, 1: waves}
         if subject.cell not in self.references:
             runs = [Run(None, state, 0.0, 0.0) for state in (0, 1)]
             found = dict(zip((0, 1), self.simulate(subject, runs)))
@@ -396,9 +512,9 @@ class Bench:
 
     def targets(self, subject: Subject) -> list[Target]:
         _, nets = self.cells[subject.cell]
-        first = strike_start_ps(max(BEFORE_EDGE_PS))
         found = []
         for state in (0, 1):
+            first = strike_start_ps(max(BEFORE_EDGE_PS), subject.edge(state))
             for net in nets:
                 found.append(Target(subject, state, (Strike(net, self.sense(subject, state, net, first)),)))
             for a, b in subject.pairs:
@@ -408,6 +524,8 @@ class Bench:
 
     def judge(self, run: Run, waves: dict[str, Waveform]) -> bool:
         reference = self.reference(run.target.subject)[run.state][OUTPUT]
+        if run.target.subject.divides:
+            return slipped(waves[OUTPUT], reference, run.start_ps * 1e-12, self.vdd)
         return upset(waves[OUTPUT], reference, run.start_ps * 1e-12, window_end_ns() * 1e-9, self.vdd)
 
     def search(self, plan: list[tuple[Target, float]], short: bool = False) -> dict[tuple[Target, float], float]:
@@ -420,7 +538,8 @@ class Bench:
                 break
             by_subject = {}
             for (target, start), charge in pending.items():
-                by_subject.setdefault(target.subject, []).append(((target, start), Run(target, target.state, start, charge)))
+                run = Run(target, target.state, start, charge, target.subject.stop_ns())
+                by_subject.setdefault(target.subject, []).append(((target, start), run))
             for subject, items in by_subject.items():
                 results = self.simulate(subject, [run for _, run in items], short)
                 for (key, run), waves in zip(items, results):
@@ -429,9 +548,11 @@ class Bench:
 
     def study(self, subject: Subject) -> dict[Target, tuple[float, float]]:
         """Critical charge and the strike time that gave it, for every target of a subject."""
+        started = clock_time.monotonic()
+        runs = self.runs_by_cell.get(subject.cell, 0)
         targets = self.targets(subject)
-        starts = [strike_start_ps(before) for before in BEFORE_EDGE_PS]
-        trials = [Run(target, target.state, start, TRIAL_FC) for target in targets for start in starts]
+        trials = [Run(target, target.state, strike_start_ps(before, subject.edge(target.state)), TRIAL_FC,
+                      subject.stop_ns(trial=True)) for target in targets for before in BEFORE_EDGE_PS]
         results = self.simulate(subject, trials)
         approaches = {}
         for run, waves in zip(trials, results):
@@ -444,6 +565,7 @@ class Bench:
         for target in targets:
             options = [(charges[(target, start)], start) for start in worst_times(approaches[target])]
             found[target] = min(options)
+        self.studied[subject.cell] = (self.runs_by_cell[subject.cell] - runs, clock_time.monotonic() - started)
         return found
 
     def hand_check(self) -> dict[str, float]:
@@ -502,6 +624,7 @@ class Bench:
         spice.prepare(folder)
         (folder / f"{name}.sp").write_text("\n".join(lines))
         self.runs += 1
+        self.runs_by_cell[subject.cell] = self.runs_by_cell.get(subject.cell, 0) + 1
         try:
             return spice.simulate(folder, f"{name}.sp")
         except spice.SpiceError as error:
@@ -545,19 +668,29 @@ def report(found: dict[str, dict], hand: dict[str, float], bench: Bench, seconds
     notes = sys.stderr if notes is None else notes
     figures = {}
     least_by_subject = {}
-    for subject in SUBJECTS:
+    singles_by_subject = {}
+    for subject in bench.subjects:
         results = found[subject.cell]
         singles = {f"{t.name} q{t.state}": value[0] for t, value in results.items() if len(t.strikes) == 1}
+        singles_by_subject[subject.label] = singles
         name, value = least(singles)
         least_by_subject[subject.label] = (name, value)
         figures[f"{subject.label}_least_fc"] = value
         for target, (charge, start) in sorted(results.items(), key=lambda item: (item[0].state, item[0].name)):
-            before = (active_edge_ns() + RAMP_NS / 2) * 1000 - start
+            before = before_edge_ps(start, subject.edge(target.state))
             text = (f"{fc(charge)} fC, struck {before:g} ps before the edge" if math.isfinite(charge)
                     else f"not upset at {HIGHEST_FC:g} fC")
             kind = "pair" if len(target.strikes) > 1 else "net"
             print(f"qcrit: {subject.cell} {kind} {target.name} with Q at {target.state}: {text}", file=notes)
-    for subject in SUBJECTS:
+    kit_least = least_by_subject["kit"][1]
+    for subject in bench.subjects:
+        if not subject.divides:
+            continue
+        for net, (value, state) in sorted(node_least(singles_by_subject[subject.label]).items()):
+            text = (f"{fc(value)} fC with Q at {state}, {value / kit_least:.3g} times" if math.isfinite(value)
+                    else f"not upset at {HIGHEST_FC:g} fC, against")
+            print(f"qcrit: {subject.cell} net {net}: {text} the {KIT_CELL} least of {fc(kit_least)} fC", file=notes)
+    for subject in bench.subjects:
         if subject.label != "kit":
             figures[f"{subject.label}_ratio_to_kit"] = least_by_subject[subject.label][1] / least_by_subject["kit"][1]
     figures["hand_check_node_ff"] = hand["node_ff"]
@@ -571,6 +704,8 @@ def report(found: dict[str, dict], hand: dict[str, float], bench: Bench, seconds
         print(f"qcrit: least of {label} is {fc(value)} fC on {name}", file=notes)
     print(f"qcrit: {bench.runs} runs in {bench.sessions} batches and two single decks, {seconds:.0f} s on"
           f" {bench.workers} workers", file=notes)
+    for cell, (runs, study_seconds) in bench.studied.items():
+        print(f"qcrit: the study of {cell} took {runs} runs in {study_seconds:.0f} s", file=notes)
     return figures
 
 
@@ -580,7 +715,7 @@ def main(environ=None) -> int:
         settings = environment(environ)
         check_inputs(settings)
         bench = Bench(settings)
-        found = {subject.cell: bench.study(subject) for subject in SUBJECTS}
+        found = {subject.cell: bench.study(subject) for subject in bench.subjects}
         hand = bench.hand_check()
     except (BenchError, OSError) as error:
         print(f"qcrit: error: {error}", file=sys.stderr)

@@ -39,12 +39,13 @@ ENERGY_TOLERANCE = 0.3
 class Subject:
     label: str
     cell: str
-    # how D is fed: from Q through a kit inverter, or from the cell's own Q_N
+    # how D is fed: inside the cell, from Q through a kit inverter, or from the cell's own Q_N
     feedback: str
     tied_high: tuple = ()
 
 
 SUBJECTS = (
+    Subject("tspcdiv2", "clad_tspcdiv2_1", "internal"),
     Subject("tspcdff", "clad_tspcdff_1", "inverter"),
     Subject("dfrbpq", "sg13g2_dfrbpq_1", "inverter", tied_high=("reset_b",)),
     Subject("dfrbp", "sg13g2_dfrbp_1", "q_n", tied_high=("reset_b",)),
@@ -155,15 +156,17 @@ def instances(subject: Subject, ports: list[str]) -> list[str]:
             named.append(nets[port])
         else:
             raise BenchError(f"{subject.cell} has port {port}, which the bench does not drive")
-    for port in ("clk", "d", "q"):
+    for port in ("clk", "q") + (() if subject.feedback == "internal" else ("d",)):
         if port not in ports:
             raise BenchError(f"{subject.cell} has no port {port}")
+    if subject.feedback == "internal" and "d" in ports:
+        raise BenchError(f"{subject.cell} has a port d, which a divider with internal feedback does not")
     lines = [f"xdut {' '.join(named)} {subject.cell}"]
     if subject.feedback == "inverter":
         lines.append(f"xfeedback d q vdd 0 {INVERTER}")
-    elif "q_n" in ports:
+    elif subject.feedback == "q_n" and "q_n" in ports:
         lines.append("vfeedback d qn 0")
-    else:
+    elif subject.feedback != "internal":
         raise BenchError(f"{subject.cell} has no Q_N to feed back")
     lines += [f"xbuffer clk in vdd 0 {BUFFER}", f"xload qload q vdd 0 {INVERTER}"]
     return lines
@@ -332,7 +335,7 @@ def main(environ=None) -> int:
         with ThreadPoolExecutor(max_workers=min(bench.workers, len(SUBJECTS))) as pool:
             fmax = dict(zip([s.label for s in SUBJECTS], pool.map(bench.fmax, SUBJECTS)))
             energies = dict(zip([s.label for s in SUBJECTS],
-                                pool.map(lambda s: bench.energy(s, inner=(s.label == "tspcdff")), SUBJECTS)))
+                                pool.map(lambda s: bench.energy(s, inner=(s is SUBJECTS[0])), SUBJECTS)))
         first = SUBJECTS[0]
         period_error = bench.period_check(first, fmax[first.label])
         if period_error > PERIOD_TOLERANCE:

@@ -20,32 +20,45 @@ def typical_liberty(folder: Path) -> Path:
     return Path(folder) / f"clad_{typical[0]}.lib"
 
 
-def flip_flop(name: str, library: liberty.Group, source: Path) -> str:
-    cell = library.one("cell", name)
-    output, data, clock = cell.one("pin", "Q"), cell.one("pin", "D"), cell.one("pin", "CLK")
-    arc = liberty.timing(output, "CLK", "rising_edge")
+def path_delays(cell: liberty.Group) -> tuple[float, float, float, float]:
+    """CLK to Q rising and falling delay at DELAY_POINT, with that point's CLK slew and load."""
+    arc = liberty.timing(cell.one("pin", "Q"), "CLK", "rising_edge")
     slew, load = DELAY_POINT
     delays = []
     for kind in ("cell_rise", "cell_fall"):
         slews, loads, rows = liberty.table(arc.one(kind))
         delays.append(rows[slew][load])
+    return delays[0], delays[1], slews[slew], loads[load]
+
+
+def width_checks(cell: liberty.Group) -> str:
+    width = liberty.timing(cell.one("pin", "CLK"), "CLK", "min_pulse_width")
+    return "\n".join(f"    $width({edge} CLK, {max(width.one(table).numbers('values')):.4f});"
+                     for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")))
+
+
+def preamble(source: Path, slew: float, load: float) -> str:
+    return f"""{HEADER} from {source.name}
+// Path delays are that Liberty's at CLK slew {slew:g} ns into {load:g} pF. Each limit is the
+// greatest entry of its table.
+`timescale 1ns/1ps
+`celldefine"""
+
+
+def flip_flop(name: str, library: liberty.Group, source: Path) -> str:
+    cell = library.one("cell", name)
+    rise, fall, slew, load = path_delays(cell)
+    data = cell.one("pin", "D")
     limits = {}
     for kind in ("setup", "hold"):
         check = liberty.timing(data, "CLK", f"{kind}_rising")
         for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
             _, _, rows = liberty.table(check.one(table))
             limits[kind, edge] = max(max(row) for row in rows)
-    width = liberty.timing(clock, "CLK", "min_pulse_width")
-    widths = {edge: max(width.one(table).numbers("values"))
-              for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint"))}
     checks = "\n".join(
         f"    $setuphold(posedge CLK, {edge} D, {limits['setup', edge]:.4f}, {limits['hold', edge]:.4f});"
         for edge in ("posedge", "negedge"))
-    return f"""{HEADER} from {source.name}
-// Path delays are that Liberty's at CLK slew {slews[slew]:g} ns into {loads[load]:g} pF. Each limit is the
-// greatest entry of its table.
-`timescale 1ns/1ps
-`celldefine
+    return f"""{preamble(source, slew, load)}
 module {name} (D, CLK, Q);
   input D;
   input CLK;
@@ -56,10 +69,34 @@ module {name} (D, CLK, Q);
     Q <= D;
 
   specify
-    (posedge CLK => (Q : D)) = ({delays[0]:.4f}, {delays[1]:.4f});
+    (posedge CLK => (Q : D)) = ({rise:.4f}, {fall:.4f});
 {checks}
-    $width(posedge CLK, {widths['posedge']:.4f});
-    $width(negedge CLK, {widths['negedge']:.4f});
+{width_checks(cell)}
+  endspecify
+endmodule
+`endcelldefine
+"""
+
+
+def divider(name: str, library: liberty.Group, source: Path) -> str:
+    cell = library.one("cell", name)
+    rise, fall, slew, load = path_delays(cell)
+    return f"""{preamble(source, slew, load)}
+module {name} (CLK, Q);
+  input CLK;
+  output Q;
+  reg Q;
+
+  // The cell has no reset. The register starts at 0, with Q low, as in the Liberty's state 0.
+  initial
+    Q = 1'b0;
+
+  always @(posedge CLK)
+    Q <= !Q;
+
+  specify
+    (posedge CLK => (Q : !Q)) = ({rise:.4f}, {fall:.4f});
+{width_checks(cell)}
   endspecify
 endmodule
 `endcelldefine
@@ -68,17 +105,23 @@ endmodule
 
 MODELS = {
     "clad_tspcdff_1": flip_flop,
+    "clad_tspcdiv2_1": divider,
 }
 
 
-def write_models(out_dir: Path, liberty_path: Path) -> list[Path]:
+def write_models(out_dir: Path, liberty_path: Path, cells=tuple(MODELS)) -> list[Path]:
     library = liberty.read(liberty_path)
+    # every model is made before any is written, so that a cell missing from the Liberty leaves none
+    try:
+        texts = {name: MODELS[name](name, library, Path(liberty_path)) for name in cells}
+    except liberty.LibertyError as error:
+        raise liberty.LibertyError(f"{liberty_path}: {error}") from None
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, model in MODELS.items():
+    for name, text in texts.items():
         path = out_dir / f"{name}.v"
-        write_atomically(path, model(name, library, Path(liberty_path)))
+        write_atomically(path, text)
         written.append(path)
     return written
 
@@ -90,10 +133,13 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("out_dir", metavar="OUT_DIR", type=Path)
     parser.add_argument("--liberty", type=Path,
                         help="the typical Liberty that the delays and limits come from (default: build/lib's)")
+    parser.add_argument("--cell", action="append", choices=list(MODELS),
+                        help="write only this cell's model (repeatable)")
     arguments = parser.parse_args(argv)
     try:
         source = arguments.liberty or typical_liberty(Path("build/lib"))
-        written = write_models(arguments.out_dir, source)
+        cells = [name for name in MODELS if name in (arguments.cell or MODELS)]
+        written = write_models(arguments.out_dir, source, cells)
     except (OSError, liberty.LibertyError, spice.SpiceError) as error:
         print(f"clad.verilog: error: {error}", file=sys.stderr)
         return 1

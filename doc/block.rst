@@ -11,10 +11,12 @@ Design
 ------
 
 The netlist, ``block/clad_block.v``, is a chain of four clad_tspcdff_1
-registers with its clock and data from block pins. Each cell that a later
-issue brings is added to the netlist in that issue. The taps and fillers are
-not in the netlist, since the flow places them. ``block/clad_block.sdc`` gives
-a 2 ns clock on CLK, 0.2 ns of input and output delay and 5 fF on Q.
+registers with its clock and data from block pins, and a clad_tspcdiv2_1 that
+divides the block clock onto the pin CLK_DIV2. Each cell that a later issue
+brings is added to the netlist in that issue. The taps and fillers are not in
+the netlist, since the flow places them. ``block/clad_block.sdc`` gives a
+2 ns clock on CLK, 0.2 ns of input and output delay, and 5 fF on Q and on
+CLK_DIV2.
 
 .. list-table::
    :header-rows: 1
@@ -160,7 +162,7 @@ Results
 -------
 
 ``build/block/report.txt`` holds the block's routability figures. The values
-below come from ``make block`` in the CI run of commit dc11089.
+below come from ``make block`` on this commit.
 
 .. list-table::
    :header-rows: 1
@@ -168,13 +170,13 @@ below come from ``make block`` in the CI run of commit dc11089.
    * - figure
      - value
    * - wire length
-     - 152.8 um (the router printed 152 um)
+     - 170.7 um (the router printed 170 um)
    * - vias
-     - 29
+     - 35
    * - router violations
      - 0
    * - instances
-     - 4 clad_tspcdff_1, 12 clad_tap_1, 88 clad_fill_2, 4 clad_fill_1
+     - 4 clad_tspcdff_1, 1 clad_tspcdiv2_1, 12 clad_tap_1, 73 clad_fill_2, 4 clad_fill_1
 
 In the same run, signoff's routed check found the block's GDS clean in the
 kit's KLayout DRC, matched 116 devices in LVS, and found every row cell

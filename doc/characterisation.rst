@@ -242,3 +242,12 @@ Run count
 
 Each bisection runs its reference, its two bracket ends and 10 steps. The
 flip-flop therefore takes 657 runs per corner and 1,314 for the two corners.
+
+The divider clad_tspcdiv2_1 has no D, so it has no setup or hold and four
+leakage states, CLK by Q. Its 25 table points, 12 pulse widths of 13 runs and
+4 leakage states come to 185 runs per corner, and the library to 842 runs per
+corner and 1,684 for the two corners. Each divider run sets Q by ``.ic`` while
+the operating point is found, measures rise and fall at the third and fourth
+rising edges, and takes its pulse widths at CLK slews of 0.01, 0.02 and
+0.04 ns, because on its schematic the divider still divided with a triangle
+pulse as wide as a 0.1 ns ramp, which left the search no failing end.

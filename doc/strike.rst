@@ -173,9 +173,11 @@ text alone.
 Results
 -------
 
-The figures below come from ``make check-strike`` in the CI run of commit dc11089. Every cell
-matched its schematic and every protected net had diffusion. clad_tap_1,
-clad_fill_1 and clad_fill_2 have no pairs.
+The flip-flop's figures below come from ``make check-strike`` in the CI run
+of commit dc11089, and the divider's from ``make check-strike`` on this
+commit, which gave the same flip-flop figures. Every cell matched its
+schematic and every protected net had diffusion. clad_tap_1, clad_fill_1 and
+clad_fill_2 have no pairs.
 
 .. list-table::
    :header-rows: 1
@@ -209,6 +211,27 @@ clad_fill_1 and clad_fill_2 have no pairs.
        value to the output stage.
      - 3.725
      - 1.725
+   * - clad_tspcdiv2_1
+     - X, XB
+     - X and its inverter XB close the keeper loop that holds X low while CLK
+       is high.
+     - 2.010
+     - 0.010
+   * - clad_tspcdiv2_1
+     - Y, YB
+     - as for the flip-flop
+     - 2.000
+     - 0.000
+   * - clad_tspcdiv2_1
+     - QB, Q
+     - as for the flip-flop
+     - 2.000
+     - 0.000
+   * - clad_tspcdiv2_1
+     - X, Y
+     - as for the flip-flop
+     - 3.745
+     - 1.745
 
 The first layout of the flip-flop broke the rule on all four pairs, with
 0.210, 1.120, 1.120 and 1.805 um in the same order. X ended the stage 1

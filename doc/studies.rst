@@ -15,9 +15,9 @@ Speed and energy
 
 ``clad/speed.py`` runs as the signoff bench ``speed`` at both corners. Its
 ``cell`` key lists every cell it simulates, the kit's included, and it reads
-them all from ``$SIGNOFF_NETLIST`` as extracted. The TSPC divide-by-2, the
-2/3 prescaler and the CML divide-by-2 are not built yet, so the bench runs
-only the references below, and the three fmax rows stand in
+them all from ``$SIGNOFF_NETLIST`` as extracted. It runs the TSPC
+divide-by-2 and the references below. The 2/3 prescaler and the CML
+divide-by-2 are not built yet, so their fmax rows stand in
 ``signoff/pending``.
 
 .. list-table::
@@ -26,6 +26,9 @@ only the references below, and the three fmax rows stand in
    * - Label
      - Cell
      - Division by two
+   * - ``tspcdiv2``
+     - clad_tspcdiv2_1
+     - inside the cell
    * - ``tspcdff``
      - clad_tspcdff_1
      - a kit sg13g2_inv_1 from Q to D
@@ -49,7 +52,7 @@ divides at 8 GHz, stops the bench. The energy per input cycle is the charge
 drawn from the cell's own supply over the 16 counted cycles at 1 GHz, times
 VDD, divided by 16.
 
-Two second methods run on clad_tspcdff_1 at each corner, and each stops the
+Two second methods run on clad_tspcdiv2_1 at each corner, and each stops the
 bench when it misses. The period of Q at 90% of fmax, from its own rising
 crossings of VDD/2, must equal two input periods within 1%. The energy at
 1 GHz must agree within 30% with the sum over the cell's inner nets and Q of
@@ -57,7 +60,8 @@ C times VDD squared times the net's rising crossings per input cycle, where C
 comes from an AC run of the extracted netlist held at the state the energy
 run ends in.
 
-The figures below come from the speed bench in the CI run of commit 8aa61dc.
+The figures below come from the speed bench in the signoff run of this commit.
+The flip-flop and kit figures equal those of the CI run of commit 8aa61dc.
 
 .. list-table::
    :header-rows: 1
@@ -65,6 +69,9 @@ The figures below come from the speed bench in the CI run of commit 8aa61dc.
    * - Figure
      - typ_1p20V_25C
      - slow_1p08V_125C
+   * - ``tspcdiv2_fmax_ghz``
+     - 4.757
+     - 2.798
    * - ``tspcdff_fmax_ghz``
      - 2.181
      - 1.325
@@ -74,6 +81,9 @@ The figures below come from the speed bench in the CI run of commit 8aa61dc.
    * - ``dfrbp_fmax_ghz``
      - 3.256
      - 1.978
+   * - ``tspcdiv2_energy_fj``
+     - 36.30
+     - 29.49
    * - ``tspcdff_energy_fj``
      - 47.05
      - 37.93
@@ -87,8 +97,12 @@ The figures below come from the speed bench in the CI run of commit 8aa61dc.
      - under 0.01%
      - under 0.01%
    * - switched capacitance times VDD squared (fJ)
-     - 43.27, 8.7% below the measured energy
-     - 37.02, 2.5% below the measured energy
+     - 36.31, 0.02% above the measured energy
+     - 28.14, 4.8% below the measured energy
+
+The divider divides 1.68 and 1.63 times as fast as the kit's sg13g2_dfrbpq_1
+loop at the typical and slow corners, and 1.46 and 1.41 times as fast as the
+sg13g2_dfrbp_1 divide-by-2, with the least energy per cycle of the four.
 
 In the divide-by-2 loop the extracted flip-flop divides up to 0.77 times the
 frequency of the extracted kit sg13g2_dfrbpq_1 at either corner, while it
@@ -274,9 +288,11 @@ Critical charge
 
 ``clad/qcrit.py`` runs as the signoff bench ``qcrit`` at slow_1p08V_125C
 only, where restoring currents are weakest. Its ``cell`` key lists
-clad_tspcdff_1 and the kit's sg13g2_dfrbpq_1, and it reads both from
-``$SIGNOFF_NETLIST`` as extracted. The kit flip-flop runs with RESET_B tied
-high on the same bench, so that every figure has the kit's beside it.
+clad_tspcdff_1, the kit's sg13g2_dfrbpq_1 and the TSPC divide-by-2
+clad_tspcdiv2_1, and it reads all three from ``$SIGNOFF_NETLIST`` as
+extracted. The kit flip-flop runs with RESET_B tied high on the same bench,
+so that every figure has the kit's beside it. The subsection Divide-by-2
+below describes how the divider is struck.
 
 Each cell is clocked at 1 GHz with 50 ps clock ramps and D held at the stored
 value, and drives 2 fF. The first rising edge stores the state, the strikes
@@ -353,7 +369,7 @@ the node's keeper restores it, so it is made at Q.
      - slow
    * - ``qcrit_tspcdiv2_vs_kit``
      - ``qcrit.tspcdiv2_ratio_to_kit``
-     - at least 1.0, not built yet
+     - at least 1.0
      - slow
    * - ``qcrit_dmp23_vs_kit``
      - ``qcrit.dmp23_ratio_to_kit``
@@ -364,3 +380,94 @@ SPICE cannot relate charge sharing to the distance between two junctions, so
 this study does not validate the strike spacing rule STRIKE.1 or its 2.0 um.
 The Strike spacing rule STRIKE.1 document gives the rule.
 
+Divide-by-2
+~~~~~~~~~~~
+
+clad_tspcdiv2_1 has the ports Q, CLK, VDD and VSS. QB feeds its first stage,
+so Q toggles at every rising CLK edge. The bench strikes each inner net that
+drives a gate, Q, and each protected pair. Stack nodes that drive no gate are
+not struck. The pairs are (X, XB), (Y, YB), (QB, Q) and (X, Y), read from
+``PROTECTED_PAIRS`` in ``clad/cells/tspcdiv2.py``.
+
+The clock, load, strike shape, strike times and search are those of the
+flip-flops. The unstruck run starts with Q at 0 by ``.ic``, so Q is 1 before
+the second rising edge and 0 before the third. The strikes of each stored
+state fall before that state's edge, and one unstruck run serves both states.
+
+A divider has no D to hold a state against, so its upset criterion counts
+edges. A struck run is upset when Q crosses VDD/2 a different number of times
+from the unstruck run over four output periods, 8 ns, from the start of the
+strike. Crossings in either direction count. A missing or an extra toggle
+changes the count by one and leaves Q in the opposite phase, and a glitch, or
+a slip of a whole output period that ends in phase, changes it by two. A
+strike that only moves an edge within the window is no upset.
+
+The unstruck run must keep Q within 10% of VDD of the stored state's rail
+from the first strike time to the edge, and cross VDD/2 exactly eight times
+in the window of every strike time, or the bench stops. A waveform that ends
+before a window closes stops the bench. Trial runs end 0.1 ns after the last
+strike, and bisection runs 0.1 ns after the last window closes, at 10.42 ns.
+
+The bench prints ``tspcdiv2_least_fc`` and ``tspcdiv2_ratio_to_kit``, the
+divider's least over the kit flip-flop's, and logs the least of each divider
+net over both states beside the kit's least. A netlist without the divider
+stops the bench.
+
+The figures below come from the bench in the signoff run of this commit, on
+the extracted cell at slow_1p08V_125C. The kit flip-flop's least on the same
+netlist was 6.73 fC on net6 with Q at 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clad_tspcdiv2_1, struck net
+     - Q at 0 (fC)
+     - Q at 1 (fC)
+   * - Q
+     - not upset
+     - 11.5
+   * - QB
+     - not upset
+     - 20.9
+   * - X
+     - 13.6
+     - 4.61
+   * - XB
+     - not upset
+     - 11.5
+   * - Y
+     - 7.50
+     - not upset
+   * - YB
+     - 12.2
+     - not upset
+   * - QB and Q, charge split
+     - not upset
+     - 44.5
+   * - X and XB, charge split
+     - 22.1
+     - 9.31
+   * - X and Y, charge split
+     - 15.1
+     - not upset
+   * - Y and YB, charge split
+     - 10.4
+     - not upset
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``tspcdiv2_least_fc``
+     - 4.61 fC, X with Q at 1, struck 15 ps before the edge
+   * - ``tspcdiv2_ratio_to_kit``
+     - 0.685, against the specification's 1.0
+
+No pair upsets the divider with less charge than one of its nets alone.
+
+A not upset entry holds only for the six strike times. On the divider's
+provisional schematic, single nets were also struck 300 ps before the edge
+and 250 ps and 400 ps after the previous edge, and Q, QB, Y and YB then
+upset in states where the six times leave them not upset. That probe was not
+repeated on the extracted cell.

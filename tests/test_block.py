@@ -254,7 +254,7 @@ def test_the_merged_block_holds_each_cells_own_layout_and_the_block_pins():
     top = layout.top_cell()
     labels = {shape.text.string for index in layout.layer_indexes() for shape in top.shapes(index).each()
               if shape.is_text()}
-    assert labels == {"CLK", "D", "Q", "VDD", "VSS"}
+    assert labels == {"CLK", "D", "Q", "CLK_DIV2", "VDD", "VSS"}
     for number, datatype in ((189, 0), (63, 0)):
         index = layout.find_layer(number, datatype)
         assert index is None or kdb.Region(top.begin_shapes_rec(index)).is_empty()

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from clad.cells import tspcdff
+from clad.cells import tspcdff, tspcdiv2
 from clad.layout import Cell, Chain, Gate, LayoutError, Node, Pin
 from clad.template import LAYERS, TEMPLATE
 
@@ -175,8 +175,9 @@ def test_crossed_gate_nets_are_refused_in_either_order():
         crossed("B", "A").route()
 
 
-def test_flip_flop_tracks_keep_metal2_spacing():
-    _, wires = tspcdff.CELL.route()
+@pytest.mark.parametrize("module", [tspcdff, tspcdiv2])
+def test_tracks_keep_metal2_spacing(module):
+    _, wires = module.CELL.route()
     assert wires["CLK"][0] == 1.56
     items = sorted(wires.items(), key=lambda item: item[1][0])
     for index, (net, (y, (left, right))) in enumerate(items):
@@ -187,8 +188,9 @@ def test_flip_flop_tracks_keep_metal2_spacing():
                 assert abs(other_y - y) >= 0.20 + 0.21 - 1e-9, (net, other)
 
 
-def test_flip_flop_stubs_of_different_nets_keep_metal1_spacing():
-    stubs, _ = tspcdff.CELL.route()
+@pytest.mark.parametrize("module", [tspcdff, tspcdiv2])
+def test_stubs_of_different_nets_keep_metal1_spacing(module):
+    stubs, _ = module.CELL.route()
     for index, (a, a_low, a_high) in enumerate(stubs):
         for b, b_low, b_high in stubs[index + 1:]:
             if a.net == b.net or abs(a.x - b.x) >= 0.21 + 0.18 - 1e-9:
@@ -199,10 +201,11 @@ def test_flip_flop_stubs_of_different_nets_keep_metal1_spacing():
 # pins
 
 
-def test_flip_flop_pins_each_offer_two_track_crossings():
-    _, wires = tspcdff.CELL.route()
-    for pin in tspcdff.CELL.pins:
-        assert len(tspcdff.CELL.pin_access(pin, wires)) >= 2, pin.net
+@pytest.mark.parametrize("module", [tspcdff, tspcdiv2])
+def test_pins_each_offer_two_track_crossings(module):
+    _, wires = module.CELL.route()
+    for pin in module.CELL.pins:
+        assert len(module.CELL.pin_access(pin, wires)) >= 2, pin.net
 
 
 def test_pin_one_crossing_short_is_refused():
@@ -223,11 +226,75 @@ def test_pin_under_the_cells_own_metal2_is_not_counted():
     assert cell.pin_access(pin, wires) == []
 
 
-def test_flip_flop_protected_pairs_name_its_nets():
-    nets = {item.net for chain in tspcdff.CELL.chains for item in chain.items}
-    for first, second, reason in tspcdff.PROTECTED_PAIRS:
+@pytest.mark.parametrize("module", [tspcdff, tspcdiv2])
+def test_protected_pairs_name_the_cells_nets(module):
+    nets = {item.net for chain in module.CELL.chains for item in chain.items}
+    for first, second, reason in module.PROTECTED_PAIRS:
         assert first in nets and second in nets
         assert reason
+
+
+# landings and facing
+
+def keeper_chain(width, band="N"):
+    rail = "VSS" if band == "N" else "VDD"
+    return Chain(band, 0.51, [Node(rail, "rail"), Gate("A", width, "M1"), Node("Y", "drain")])
+
+
+def keeper(width, facing="rails"):
+    return Cell(name="clad_probe", sites=4, chains=[keeper_chain(width), keeper_chain(width, "P")],
+                pins=[], ports=["A", "Y", "VDD", "VSS"], facing=facing)
+
+
+def test_a_gate_just_below_the_contacted_height_gets_landings_and_their_pitch():
+    narrow, wide = keeper(0.295), keeper(0.30)
+    assert narrow.chains[0].landing(0) and not wide.chains[0].landing(0)
+    assert narrow.chains[0].positions()[1][0] == pytest.approx(0.51 + 0.285)
+    assert wide.chains[0].positions()[1][0] == pytest.approx(0.51 + 0.255)
+    assert narrow._node_height(narrow.chains[0], 2) == (0.48, 0.78)
+
+
+def test_landings_keep_the_gate_to_activ_space():
+    cell = keeper(0.15)
+    layout = cell.draw()
+    top = layout.top_cell()
+    activ = kdb.Region(top.shapes(layout.layer(*LAYERS["Activ"])))
+    poly = kdb.Region(top.shapes(layout.layer(*LAYERS["GatPoly"])))
+    # the landings are the NMOS diffusion above the 0.15 um device, clear of the side columns
+    band = TEMPLATE.nmos_band
+    landings = activ & kdb.Region(kdb.Box(200, int((band[0] + 0.15) * NM) + 1, int(cell.width * NM) - 200,
+                                          int((band[0] + 0.30) * NM)))
+    assert landings.count() == 2
+    assert landings.separation_check(poly, int(0.07 * NM)).is_empty()
+    assert not landings.separation_check(poly, int(0.075 * NM)).is_empty()
+
+
+def test_devices_facing_the_channel_sit_against_the_gate_rows():
+    cell = keeper(0.6, facing="channel")
+    n_chain, p_chain = cell.chains
+    assert cell._extent("N", 0.6) == (round(TEMPLATE.nmos_band[1] - 0.6, 3), TEMPLATE.nmos_band[1])
+    assert cell._extent("P", 0.6) == (TEMPLATE.pmos_band[0], round(TEMPLATE.pmos_band[0] + 0.6, 3))
+    # the drain's one contact at its channel end, the rail's at its rail end
+    assert cell._node_contacts(n_chain, 2) == [round(TEMPLATE.nmos_band[1] - 0.15, 3)]
+    assert cell._node_contacts(n_chain, 0) == [round(TEMPLATE.nmos_band[1] - 0.6 + 0.15, 3)]
+    assert cell._node_contacts(p_chain, 2) == [round(TEMPLATE.pmos_band[0] + 0.15, 3)]
+    assert cell._node_contacts(p_chain, 0) == [round(TEMPLATE.pmos_band[0] + 0.6 - 0.15, 3)]
+
+
+def test_a_narrow_rail_node_facing_the_channel_reaches_toward_its_rail():
+    cell = keeper(0.30, facing="channel")
+    assert cell.chains[0].landing(0) and not cell.chains[0].landing(2)
+    assert cell._node_height(cell.chains[0], 0) == (round(TEMPLATE.nmos_band[1] - 0.45, 3), TEMPLATE.nmos_band[1])
+
+
+def test_an_unknown_facing_is_refused():
+    with pytest.raises(LayoutError, match="not 'middle'"):
+        keeper(0.6, facing="middle")
+
+
+def test_the_flip_flop_still_faces_its_rails():
+    assert tspcdff.CELL.facing == "rails"
+    assert tspcdiv2.CELL.facing == "channel"
 
 
 # failed steps

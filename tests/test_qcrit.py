@@ -175,6 +175,7 @@ def test_a_missing_or_garbled_ngspice_output_fails(tmp_path):
 
 
 def test_a_reference_that_does_not_hold_stops_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setattr(qcrit, "SUBJECTS", qcrit.SUBJECTS[:2])
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST.replace("Cw0 x", "Cw0 x\n+ xb 1f\nCw1 y yb 1f\nCw2 qb y 1f\nCw3 x"))
     settings = {"vdd": VDD, "folder": tmp_path, "header": tmp_path / "header.sp", "netlist": netlist}
@@ -195,7 +196,8 @@ def test_the_hand_check_row_fails_with_the_charge_halved():
         qcrit.hand_check_error_pct(3.52, 0.0)
 
 
-def test_the_hand_check_refuses_a_trip_voltage_of_the_struck_net_itself(tmp_path):
+def test_the_hand_check_refuses_a_trip_voltage_of_the_struck_net_itself(tmp_path, monkeypatch):
+    monkeypatch.setattr(qcrit, "SUBJECTS", qcrit.SUBJECTS[:2])
     netlist = tmp_path / "cells.spice"
     netlist.write_text(NETLIST.replace("Cw0 x", "Cw0 x\n+ xb 1f\nCw1 y yb 1f\nCw2 qb y 1f\nCw3 x"))
     settings = {"vdd": VDD, "folder": tmp_path, "header": tmp_path / "header.sp", "netlist": netlist}

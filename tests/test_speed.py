@@ -105,6 +105,10 @@ def test_the_least_over_corners_in_either_order():
 # netlist and ngspice output
 
 NETLIST = """* cells
+.subckt clad_tspcdiv2_1 Q CLK VDD VSS
+X0 qb CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X1 Q qb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+.ends
 .subckt clad_tspcdff_1 Q D CLK VDD VSS
 X0 x D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 X1 Q x VDD VDD sg13_lv_pmos w=0.3u l=0.13u
@@ -132,12 +136,25 @@ def bench(tmp_path, text=NETLIST):
 def test_each_cell_is_wired_for_its_feedback(tmp_path):
     found = bench(tmp_path)
     ports, nets = found.cells["dfrbp"]
-    lines = speed.instances(speed.SUBJECTS[2], ports)
+    lines = speed.instances(speed.SUBJECTS[3], ports)
     assert lines[0] == "xdut q qn clk d vdd vdd_dut 0 sg13g2_dfrbp_1"
     assert "vfeedback d qn 0" in lines
     assert found.cells["tspcdff"][1] == ["x"]
     with pytest.raises(BenchError, match="port set_b"):
-        speed.instances(speed.SUBJECTS[1], ["q", "clk", "d", "reset_b", "set_b", "vdd", "vss"])
+        speed.instances(speed.SUBJECTS[2], ["q", "clk", "d", "reset_b", "set_b", "vdd", "vss"])
+
+
+def test_the_divider_feeds_itself_and_takes_no_d(tmp_path):
+    found = bench(tmp_path)
+    divider = speed.SUBJECTS[0]
+    ports, nets = found.cells["tspcdiv2"]
+    assert speed.instances(divider, ports) == [
+        "xdut q clk vdd_dut 0 clad_tspcdiv2_1", "xbuffer clk in vdd 0 sg13g2_buf_4", "xload qload q vdd 0 sg13g2_inv_1"]
+    assert nets == ["qb"]
+    with pytest.raises(BenchError, match="has a port d"):
+        speed.instances(divider, ["q", "d", "clk", "vdd", "vss"])
+    with pytest.raises(BenchError, match="no port clk"):
+        speed.instances(divider, ["q", "vdd", "vss"])
 
 
 def test_a_missing_reference_cell_stops_the_bench(tmp_path):

@@ -1,13 +1,25 @@
+import itertools
 import re
 import shutil
 import subprocess
 import sys
 
-from clad.characterise import liberty
+import pytest
+
+from clad import spice
+from clad.characterise import library, liberty
+from clad.characterise.flipflop import FlipFlop, Grid
+from clad.characterise.waveform import FALL, RISE
 from clad.template import root
 from clad.verilog import DELAY_POINT, HEADER, write_models
 
 TYPICAL = root() / "lib" / "clad_typ_1p20V_25C.lib"
+CORNER = spice.Corner("typ_1p20V_25C", "tt", 1.2, 25)
+GRID = Grid((0.01, 0.04), (0.001, 0.004), (0.01,), (0.01,), 4, divider_pulse_slews_ns=(0.01, 0.02, 0.04))
+DIVIDER = FlipFlop("clad_tspcdiv2_1", ("Q", "CLK", "VDD", "VSS"), data=None)
+# CLK to Q at DELAY_POINT; the other table points are a tenth of these
+RISE_DELAY_NS = 0.15
+FALL_DELAY_NS = 0.25
 
 # D and CLK as set at each step, one change a step, and the Q expected after it
 FLOP_STEPS = [
@@ -29,7 +41,7 @@ def tool(name):
 
 
 def flop_model(directory):
-    written = write_models(directory, TYPICAL)
+    written = write_models(directory, TYPICAL, ["clad_tspcdff_1"])
     model = directory / "clad_tspcdff_1.v"
     assert model in written
     return model
@@ -37,7 +49,8 @@ def flop_model(directory):
 
 def test_written_through_the_command_line(tmp_path):
     result = subprocess.run([sys.executable, "-m", "clad.verilog", str(tmp_path / "verilog"),
-                             "--liberty", str(TYPICAL)], cwd=root(), capture_output=True, text=True)
+                             "--liberty", str(TYPICAL), "--cell", "clad_tspcdff_1"],
+                            cwd=root(), capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert [path.name for path in (tmp_path / "verilog").iterdir()] == ["clad_tspcdff_1.v"]
 
@@ -118,3 +131,133 @@ endmodule
     assert run.returncode == 0, run.stderr
     assert "bench finished" in run.stdout
     assert "mismatch" not in run.stdout, run.stdout
+
+
+# divider
+
+def divider_liberty(folder, high_ns=(0.12, 0.14, 0.17), low_ns=(0.2, 0.18, 0.19)):
+    """A typical Liberty holding only the divider, written by the characteriser's writer."""
+    found = library.FlipFlopResults(DIVIDER, CORNER, GRID, 96.768)
+    for point in itertools.product(range(len(GRID.slews_ns)), range(len(GRID.loads_pf))):
+        scale = 1e-9 if point == DELAY_POINT else 1e-10
+        found.sweep[point] = {
+            "delay_rise": RISE_DELAY_NS * scale, "transition_rise": 0.03e-9,
+            "delay_fall": FALL_DELAY_NS * scale, "transition_fall": 0.03e-9,
+            "energy_rise": 5e-15, "energy_fall": 12e-15, "clock_energy_rise": 0.0, "clock_energy_fall": 8e-15,
+            "clock_charge": [(RISE, 4e-15), (FALL, 5e-15)],
+        }
+    for index, (high, low) in enumerate(zip(high_ns, low_ns)):
+        for capture in (0, 1):
+            # the other captured value needs a tenth less
+            share = 1 - 0.1 * capture
+            found.pulses["high", index, capture] = high * share * 1e-9
+            found.pulses["low", index, capture] = low * share * 1e-9
+    for state in itertools.product((0, 1), repeat=2):
+        found.leakage[state] = 200e-12
+    path = folder / "clad_typ_1p20V_25C.lib"
+    path.write_text(library.liberty(CORNER, GRID, [found]))
+    return path
+
+
+def divider_model(folder, **widths):
+    source = divider_liberty(folder, **widths)
+    written = write_models(folder / "verilog", source, ["clad_tspcdiv2_1"])
+    assert written == [folder / "verilog" / "clad_tspcdiv2_1.v"]
+    return written[0]
+
+
+def test_divider_model_ports_and_start(tmp_path):
+    text = divider_model(tmp_path).read_text()
+    assert text.splitlines()[0] == f"{HEADER} from clad_typ_1p20V_25C.lib"
+    assert "module clad_tspcdiv2_1 (CLK, Q);" in text
+    assert "input D" not in text and "$setuphold" not in text
+    assert "initial\n    Q = 1'b0;" in text
+    assert "#" not in text
+
+
+@pytest.mark.parametrize("high_ns, low_ns", [
+    ((0.17, 0.14, 0.12), (0.19, 0.18, 0.2)),
+    ((0.12, 0.14, 0.17), (0.2, 0.18, 0.19)),
+])
+def test_divider_delays_and_widths_come_from_its_liberty(tmp_path, high_ns, low_ns):
+    text = divider_model(tmp_path, high_ns=high_ns, low_ns=low_ns).read_text()
+    assert f"(posedge CLK => (Q : !Q)) = ({RISE_DELAY_NS:.4f}, {FALL_DELAY_NS:.4f});" in text
+    # the greatest width over the slews, whichever slew it is at
+    assert f"$width(posedge CLK, {max(high_ns):.4f});" in text
+    assert f"$width(negedge CLK, {max(low_ns):.4f});" in text
+
+
+def test_a_liberty_without_a_cell_stops_the_writer(tmp_path):
+    source = divider_liberty(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "clad.verilog", str(tmp_path / "verilog"), "--liberty", str(source)],
+                            cwd=root(), capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "0 groups cell (clad_tspcdff_1)" in result.stderr and str(source) in result.stderr
+    assert not (tmp_path / "verilog").exists()
+
+
+def run_bench(folder, model, body, *options):
+    bench = folder / "bench.v"
+    bench.write_text(f"""`timescale 1ns/1ps
+module bench;
+  reg CLK = 0;
+  wire Q;
+  clad_tspcdiv2_1 divider (.CLK(CLK), .Q(Q));
+  initial begin
+{body}
+    $display("bench finished");
+    $finish;
+  end
+endmodule
+""")
+    compiled = folder / "bench.vvp"
+    build = subprocess.run([tool("iverilog"), *options, "-o", str(compiled), str(bench), str(model)],
+                           capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run([tool("vvp"), "-n", str(compiled)], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    assert "bench finished" in run.stdout
+    assert "mismatch" not in run.stdout, run.stdout
+
+
+def check(q, label):
+    return f"    if (Q !== 1'b{q}) $display(\"mismatch {label}: Q = %b, expected {q}\", Q);"
+
+
+def test_divider_starts_low_and_toggles_at_rising_edges(tmp_path):
+    model = divider_model(tmp_path)
+    # CLK at each step, and the Q expected after it
+    steps = [(0, "0"), (1, "1"), (0, "1"), (1, "0"), (0, "0"), (1, "1"), (1, "1"), (0, "1"), (1, "0")]
+    body = "\n".join(f"    CLK = {clk}; #1;\n{check(q, f'at step {number}')}"
+                     for number, (clk, q) in enumerate(steps))
+    run_bench(tmp_path, model, "    #0.5;\n" + check("0", "before the first edge") + "\n" + body)
+
+
+def test_divider_specify_delays_apply(tmp_path):
+    model = divider_model(tmp_path)
+    # iverilog applies the path delays only with -gspecify
+    body = "\n".join([
+        "    #1 CLK = 1;",
+        f"    #{0.9 * RISE_DELAY_NS:.4f};",
+        f"    if (Q === 1'b1) $display(\"mismatch: Q rose before {RISE_DELAY_NS} ns\");",
+        f"    #{0.2 * RISE_DELAY_NS:.4f};",
+        check("1", "after the rise delay"),
+        "    #1 CLK = 0;",
+        "    #1 CLK = 1;",
+        f"    #{0.9 * FALL_DELAY_NS:.4f};",
+        check("1", f"before the fall delay of {FALL_DELAY_NS} ns"),
+        f"    #{0.2 * FALL_DELAY_NS:.4f};",
+        check("0", "after the fall delay"),
+    ])
+    run_bench(tmp_path, model, body, "-gspecify")
+
+
+def test_iverilog_and_yosys_read_the_divider_model(tmp_path):
+    model = divider_model(tmp_path)
+    result = subprocess.run([tool("iverilog"), "-Wall", "-o", str(tmp_path / "model.vvp"), str(model)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0 and result.stderr == "", result.stderr
+    result = subprocess.run([tool("yosys"), "-q", "-p", f"read_verilog {model}; hierarchy -top clad_tspcdiv2_1"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr + result.stdout
+    assert "warning" not in (result.stderr + result.stdout).lower()

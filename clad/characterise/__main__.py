@@ -21,8 +21,14 @@ GRID = Grid(
     constraint_slews_ns=(0.01, 0.12, 1.0),
     pulse_slews_ns=(0.01, 0.04, 0.1),
     steps=10,
+    # On its provisional schematic the divider still divided with a triangle pulse as wide as the
+    # ramp at a CLK slew of 0.06 ns at typ_1p20V_25C, so that its bisection had no failing end there.
+    divider_pulse_slews_ns=(0.01, 0.02, 0.04),
 )
-FLIP_FLOPS = {"clad_tspcdff_1": dict(data="D", clock="CLK", output="Q")}
+CELLS = {
+    "clad_tspcdff_1": dict(data="D", clock="CLK", output="Q"),
+    "clad_tspcdiv2_1": dict(data=None, clock="CLK", output="Q"),
+}
 
 
 def liberty_name(corner: str) -> str:
@@ -33,20 +39,23 @@ def tasks(bench: Bench, results: library.FlipFlopResults):
     grid = bench.grid
     for i, j in itertools.product(range(len(grid.slews_ns)), range(len(grid.loads_pf))):
         yield results.sweep, (i, j), bench.sweep, (i, j)
-    count = len(grid.constraint_slews_ns)
-    for kind, direction, i, j in itertools.product(("setup", "hold"), (RISE, FALL), range(count), range(count)):
-        yield results.constraints, (kind, direction, i, j), bench.constraint, (kind, direction, i, j)
-    for level, i, capture in itertools.product(("high", "low"), range(len(grid.pulse_slews_ns)), (0, 1)):
+    if not bench.cell.divides:
+        count = len(grid.constraint_slews_ns)
+        for kind, direction, i, j in itertools.product(("setup", "hold"), (RISE, FALL), range(count), range(count)):
+            yield results.constraints, (kind, direction, i, j), bench.constraint, (kind, direction, i, j)
+    for level, i, capture in itertools.product(("high", "low"), range(len(grid.pulse_slews(bench.cell))), (0, 1)):
         yield results.pulses, (level, i, capture), bench.pulse, (level, i, capture)
-    for state in itertools.product((0, 1), repeat=3):
+    for state in itertools.product((0, 1), repeat=len(bench.cell.state_pins)):
         yield results.leakage, state, bench.leakage, state
 
 
-def characterise(corners, netlists: Path, lefs: Path, work: Path, workers: int, grid: Grid = GRID):
+def characterise(corners, netlists: Path, lefs: Path, work: Path, workers: int, grid: Grid = GRID,
+                 cells=tuple(CELLS)):
     benches, collected = [], {}
     for corner in corners:
         found = []
-        for name, pins in FLIP_FLOPS.items():
+        for name in cells:
+            pins = CELLS[name]
             netlist = netlists / f"{name}.spice"
             cell = FlipFlop(name, library.ports(netlist, name), **pins)
             bench = Bench(cell, corner, netlist, work / corner.name / name, grid)
@@ -83,6 +92,8 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--lef", type=Path, default=Path("build/lef"))
     parser.add_argument("--work", type=Path, default=Path("build/characterise"))
     parser.add_argument("--corner", action="append", help="characterise only this corner (repeatable)")
+    parser.add_argument("--cell", action="append", choices=list(CELLS),
+                        help="characterise only this cell (repeatable); the Liberty holds only these")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                         help="parallel ngspice runs (default: the cores this process may use)")
     arguments = parser.parse_args(argv)
@@ -95,8 +106,9 @@ def main(argv: list[str] | None = None) -> int:
             raise spice.SpiceError(f"unknown corner {', '.join(unknown)}; the limits name {', '.join(table)}")
         if arguments.work.exists():
             shutil.rmtree(arguments.work)
+        cells = [name for name in CELLS if name in (arguments.cell or CELLS)]
         collected, runs = characterise([table[name] for name in names], arguments.netlists, arguments.lef,
-                                       arguments.work, max(1, arguments.jobs))
+                                       arguments.work, max(1, arguments.jobs), cells=cells)
         arguments.out_dir.mkdir(parents=True, exist_ok=True)
         for name, results in collected.items():
             path = arguments.out_dir / liberty_name(name)
@@ -104,7 +116,7 @@ def main(argv: list[str] | None = None) -> int:
             for result in results:
                 state, value = library.worst_state(result.leakage)
                 print(f"{result.cell.name} at {name}: worst leakage {value * library.PW:.1f} pW "
-                      f"with CLK, D, Q = {', '.join(map(str, state))}")
+                      f"with {', '.join(result.cell.state_pins)} = {', '.join(map(str, state))}")
             print(f"wrote {path} after {runs[name]} ngspice runs")
     except (CharacterisationError, library.LibraryError, spice.SpiceError, kit.KitError, OSError) as error:
         print(f"clad.characterise: error: {error}", file=sys.stderr)

@@ -43,15 +43,49 @@ class Grid:
     constraint_slews_ns: tuple[float, ...]
     pulse_slews_ns: tuple[float, ...]
     steps: int
+    divider_pulse_slews_ns: tuple[float, ...] = ()
+
+    def pulse_slews(self, cell: FlipFlop) -> tuple[float, ...]:
+        return self.divider_pulse_slews_ns if cell.divides else self.pulse_slews_ns
 
 
 @dataclass(frozen=True)
 class FlipFlop:
+    """A register clocked on the rising edge. Without a data pin it is a divide-by-2, whose QB is
+    fed back inside the cell, so that Q toggles at every rising edge."""
+
     name: str
     ports: tuple[str, ...]
-    data: str = "D"
+    data: str | None = "D"
     clock: str = "CLK"
     output: str = "Q"
+
+    @property
+    def divides(self) -> bool:
+        return self.data is None
+
+    @property
+    def inputs(self) -> tuple[str, ...]:
+        return (self.clock,) if self.divides else (self.clock, self.data)
+
+    @property
+    def state_pins(self) -> tuple[str, ...]:
+        """The pins whose levels name a leakage state, in the order of its key."""
+        return self.inputs + (self.output,)
+
+
+@dataclass(frozen=True)
+class SweepPlan:
+    stored: tuple[int, ...]
+    rise: int
+    fall: int
+    quiet: tuple[int, ...]
+
+
+# Q after each of the seven rising edges of a table point run, the edges that give the rising and
+# falling arcs, and the edges that leave Q as it was. A divider has no such edge.
+FLIP_FLOP_SWEEP = SweepPlan(stored=(0, 1, 0, 0, 1, 1, 0), rise=1, fall=2, quiet=(3, 5))
+DIVIDER_SWEEP = SweepPlan(stored=(1, 0, 1, 0, 1, 0, 1), rise=2, fall=3, quiet=())
 
 
 def ramp(slew: float) -> float:
@@ -89,6 +123,7 @@ class Run:
     load: float
     stop: float
     max_step: float = MAX_STEP
+    stored: int | None = None
 
 
 class Bench:
@@ -103,8 +138,8 @@ class Bench:
         self.vdd = corner.vdd
         self.runs = 0
         self.lock = threading.Lock()
-        self.vectors = [f"v({cell.clock})", f"v({cell.data})", f"v({cell.output})",
-                        "i(vvdd)", f"i(v{cell.clock})", f"i(v{cell.data})"]
+        self.vectors = ([f"v({pin})" for pin in cell.inputs] + [f"v({cell.output})", "i(vvdd)"]
+                        + [f"i(v{pin})" for pin in cell.inputs])
 
     def deck(self, run: Run) -> str:
         cell = self.cell
@@ -115,11 +150,17 @@ class Bench:
             f"vvdd VDD 0 {self.vdd:g}",
             "vvss VSS 0 0",
         ]
-        for pin in (cell.clock, cell.data):
+        for pin in cell.inputs:
             lines.append(f"v{pin} {pin} 0 pwl({run.stimulus.pwl(pin)})")
         lines += [
             f"xdut {' '.join(cell.ports)} {cell.name}",
             f"cload {cell.output} 0 {run.load:.6e}",
+        ]
+        # A divider has no input that sets its state, so Q is held at the stored value while the
+        # operating point is found. Q is a port, so this holds on the extracted netlist as well.
+        if run.stored is not None:
+            lines.append(f".ic v({cell.output})={run.stored * self.vdd:g}")
+        lines += [
             OPTIONS,
             ".control",
             "set num_threads=1",
@@ -145,6 +186,12 @@ class Bench:
             self.runs += 1
         return waves
 
+    def stimulus(self, data_level: int) -> Stimulus:
+        levels = {self.cell.clock: 0}
+        if not self.cell.divides:
+            levels[self.cell.data] = data_level
+        return Stimulus(self.vdd, levels)
+
     # clock to output, energies and pin capacitance
 
     def sweep(self, slew_index: int, load_index: int) -> dict:
@@ -155,24 +202,25 @@ class Bench:
         step = quarter(length, length, load)
         period = 4 * step
         edges = [step + k * period for k in range(7)]
-        stimulus = Stimulus(vdd, {cell.clock: 0, cell.data: 0})
+        plan = DIVIDER_SWEEP if cell.divides else FLIP_FLOP_SWEEP
+        stimulus = self.stimulus(0)
         for edge in edges:
             stimulus.change(cell.clock, edge, 1, length)
             stimulus.change(cell.clock, edge + 2 * step, 0, length)
-        # D value captured at each edge: 0 1 0 0 1 1 0
-        data_events = [
+        # D changes so that the edges capture the plan's values
+        data_events = [] if cell.divides else [
             (edges[1] - step, 1, 0), (edges[2] - step, 0, 0), (edges[4] - step, 1, 0),
             (edges[5] + step, 0, 1), (edges[6] + step, 1, 1),
         ]
         for start, level, _ in data_events:
             stimulus.change(cell.data, start, level, length)
         job = f"sweep_{slew_index}_{load_index}"
-        run = Run(job, stimulus, load, edges[6] + 3 * step)
+        run = Run(job, stimulus, load, edges[6] + 3 * step, stored=0 if cell.divides else None)
         waves = self.simulate(job, run)
         clock, output = waves[f"v({cell.clock})"], waves[f"v({cell.output})"]
         folder = self.folder / job
 
-        for edge, expected in zip(edges, (0, 1, 0, 0, 1, 1, 0)):
+        for edge, expected in zip(edges, plan.stored):
             for when in (edge + step * 0.95, edge + step * 1.95):
                 level = output.at(when)
                 if abs(level - expected * vdd) > SETTLED * vdd:
@@ -189,28 +237,35 @@ class Bench:
         def charge(current: Waveform, start, span):
             return abs(integral(current, start, start + span)) / vdd
 
+        rise, fall = edges[plan.rise], edges[plan.fall]
         measures = {
-            "delay_rise": lambda: delay(clock, RISE, output, RISE, vdd, edges[1]),
-            "transition_rise": lambda: transition(output, RISE, vdd, edges[1]),
-            "delay_fall": lambda: delay(clock, RISE, output, FALL, vdd, edges[2]),
-            "transition_fall": lambda: transition(output, FALL, vdd, edges[2]),
-            "energy_rise": lambda: energy(edges[1], step, load * vdd * vdd),
-            "energy_fall": lambda: energy(edges[2], step),
-            "clock_energy_rise": lambda: statistics.mean(energy(edges[k], step) for k in (3, 5)),
+            "delay_rise": lambda: delay(clock, RISE, output, RISE, vdd, rise),
+            "transition_rise": lambda: transition(output, RISE, vdd, rise),
+            "delay_fall": lambda: delay(clock, RISE, output, FALL, vdd, fall),
+            "transition_fall": lambda: transition(output, FALL, vdd, fall),
+            "energy_rise": lambda: energy(rise, step, load * vdd * vdd),
+            "energy_fall": lambda: energy(fall, step),
             "clock_energy_fall": lambda: statistics.mean(energy(edges[k] + 2 * step, step) for k in (3, 4)),
-            "data_energy": lambda: [
+        }
+        if plan.quiet:
+            measures["clock_energy_rise"] = lambda: statistics.mean(energy(edges[k], step) for k in plan.quiet)
+        else:
+            # Every rising edge of a divider toggles Q, and Q's energy holds the whole edge, so CLK's
+            # rising energy is 0 and a sum over the pins counts the edge once.
+            measures["clock_energy_rise"] = lambda: 0.0
+        if not cell.divides:
+            measures["data_energy"] = lambda: [
                 (RISE if level else FALL, clock_level, energy(start, step))
                 for start, level, clock_level in data_events
-            ],
-            "data_charge": lambda: [
+            ]
+            measures["data_charge"] = lambda: [
                 (RISE if level else FALL, charge(waves[f"i(v{cell.data})"], start, step))
                 for start, level, _ in data_events
-            ],
-            "clock_charge": lambda: (
-                [(RISE, charge(waves[f"i(v{cell.clock})"], edges[k], step)) for k in range(1, 7)]
-                + [(FALL, charge(waves[f"i(v{cell.clock})"], edges[k] + 2 * step, step)) for k in range(1, 6)]
-            ),
-        }
+            ]
+        measures["clock_charge"] = lambda: (
+            [(RISE, charge(waves[f"i(v{cell.clock})"], edges[k], step)) for k in range(1, 7)]
+            + [(FALL, charge(waves[f"i(v{cell.clock})"], edges[k] + 2 * step, step)) for k in range(1, 6)]
+        )
         result = {}
         for key, measure in measures.items():
             try:
@@ -228,13 +283,14 @@ class Bench:
 
         data_offset places the 50% point of the D change against the 50% point of the capturing
         edge: before it for setup, after it for hold (data_after). width_high ends the high phase
-        after the capturing edge, width_low sets the low phase before it.
+        after the capturing edge, width_low sets the low phase before it. A divider starts at the
+        captured value, so that edge 1 toggles Q to the other one and edge 2 back.
         """
         cell, vdd = self.cell, self.vdd
         load = self.grid.loads_pf[0] * 1e-12
         step = quarter(clock_ramp, data_ramp, load)
         before = 1 - capture
-        stimulus = Stimulus(vdd, {cell.clock: 0, cell.data: before})
+        stimulus = self.stimulus(before)
         first = step
         stimulus.change(cell.clock, first, 1, clock_ramp)
         second = first + 4 * step
@@ -243,13 +299,15 @@ class Bench:
 
         if data_after:
             # hold: D moves to the captured value in the low phase and away from it after the edge
-            stimulus.change(cell.data, first + 3 * step - data_ramp, capture, data_ramp)
+            data_start = first + 3 * step - data_ramp
         elif width_low is not None:
-            stimulus.change(cell.data, first + step, capture, data_ramp)
+            data_start = first + step
         elif data_offset is None:
-            stimulus.change(cell.data, second - step, capture, data_ramp)
+            data_start = second - step
         else:
-            stimulus.change(cell.data, middle - data_offset - data_ramp / 2, capture, data_ramp)
+            data_start = middle - data_offset - data_ramp / 2
+        if not cell.divides:
+            stimulus.change(cell.data, data_start, capture, data_ramp)
         stimulus.change(cell.clock, falling, 0, clock_ramp)
         stimulus.change(cell.clock, second, 1, clock_ramp)
         if data_after:
@@ -260,7 +318,7 @@ class Bench:
             fall = middle + width_high - clock_ramp / 2
             stimulus.change(cell.clock, fall, 0, clock_ramp)
             stop = max(stop, fall + clock_ramp + step)
-        run = Run(name, stimulus, load, stop, CAPTURE_MAX_STEP)
+        run = Run(name, stimulus, load, stop, CAPTURE_MAX_STEP, stored=capture if cell.divides else None)
         waves = self.simulate(job, run)
         clock, output = waves[f"v({cell.clock})"], waves[f"v({cell.output})"]
         direction = RISE if capture else FALL
@@ -312,7 +370,7 @@ class Bench:
         return self.least(job, f"{kind} with D {direction}", trial, low, high)
 
     def pulse(self, level: str, clock_index: int, capture: int) -> float:
-        clock_ramp = ramp(self.grid.pulse_slews_ns[clock_index] * 1e-9)
+        clock_ramp = ramp(self.grid.pulse_slews(self.cell)[clock_index] * 1e-9)
         data_ramp = ramp(self.grid.slews_ns[0] * 1e-9)
         step = quarter(clock_ramp, data_ramp, self.grid.loads_pf[0] * 1e-12)
         job = f"pulse_{level}_{clock_index}_{capture}"
@@ -330,26 +388,31 @@ class Bench:
 
     # leakage
 
-    def leakage(self, clock_level: int, data_level: int, stored: int) -> float:
+    def leakage(self, *state: int) -> float:
+        """The leakage with the pins of the cell's state_pins at the given levels."""
         cell, vdd = self.cell, self.vdd
+        pins = dict(zip(cell.state_pins, state, strict=True))
+        clock_level, stored = pins[cell.clock], pins[cell.output]
         length = ramp(self.grid.slews_ns[0] * 1e-9)
         step = quarter(length, length, self.grid.loads_pf[0] * 1e-12)
-        stimulus = Stimulus(vdd, {cell.clock: 0, cell.data: stored})
+        # the first edge stores the value: a flip-flop from D, a divider by toggling from the other
+        stimulus = self.stimulus(stored)
         stimulus.change(cell.clock, step, 1, length)
-        if data_level != stored:
-            stimulus.change(cell.data, 2 * step, data_level, length)
+        if not cell.divides and pins[cell.data] != stored:
+            stimulus.change(cell.data, 2 * step, pins[cell.data], length)
         if clock_level == 0:
             stimulus.change(cell.clock, 3 * step, 0, length)
         stop = 4 * step + LEAKAGE_HOLD
-        job = f"leakage_{clock_level}{data_level}{stored}"
-        run = Run(job, stimulus, self.grid.loads_pf[0] * 1e-12, stop, HOLD_MAX_STEP)
+        job = f"leakage_{''.join(map(str, state))}"
+        run = Run(job, stimulus, self.grid.loads_pf[0] * 1e-12, stop, HOLD_MAX_STEP,
+                  stored=1 - stored if cell.divides else None)
         waves = self.simulate(job, run)
         output = waves[f"v({cell.output})"]
         if abs(output.final() - stored * vdd) > SETTLED * vdd:
             raise CharacterisationError(
                 f"{self.folder / job}/{job}.sp: Q ends at {output.final():.3f} V where it should hold {stored}")
-        sources = [waves["i(vvdd)"], waves[f"i(v{cell.clock})"], waves[f"i(v{cell.data})"]]
-        levels = [vdd, clock_level * vdd, data_level * vdd]
+        sources = [waves["i(vvdd)"]] + [waves[f"i(v{pin})"] for pin in cell.inputs]
+        levels = [vdd] + [pins[pin] * vdd for pin in cell.inputs]
         start = stop - LEAKAGE_AVERAGE
         try:
             energy = sum(level * integral(current, start, stop) for level, current in zip(levels, sources))

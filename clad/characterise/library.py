@@ -13,6 +13,7 @@ from clad.characterise.waveform import FALL, RISE
 
 SOURCE = "clad/characterise"
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
+DIVIDER_WIDTH_TEMPLATE = "divider_width_template"
 
 SIZE_LINE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
@@ -76,7 +77,7 @@ class FlipFlopResults:
     def pulse(self, level: str) -> list[float]:
         # the width that both captured values need
         return [max(self.pulses[level, i, capture] for capture in (0, 1)) * NS
-                for i in range(len(self.grid.pulse_slews_ns))]
+                for i in range(len(self.grid.pulse_slews(self.cell)))]
 
     def per_slew(self, key: str) -> list[float]:
         return [statistics.mean(self.sweep[i, j][key] for j in range(len(self.grid.loads_pf))) * PJ
@@ -97,7 +98,11 @@ class FlipFlopResults:
         return statistics.mean(values) * PF
 
 
-def header(writer: Writer, corner: spice.Corner, grid: Grid):
+def width_template(cell: FlipFlop) -> str:
+    return DIVIDER_WIDTH_TEMPLATE if cell.divides else "width_template"
+
+
+def header(writer: Writer, corner: spice.Corner, grid: Grid, cells: list[FlipFlop]):
     percent = lambda share: f"{share * 100:g}"
     writer.open("library", f"clad_{corner.name}")
     for name, value in (
@@ -135,6 +140,9 @@ def header(writer: Writer, corner: spice.Corner, grid: Grid):
          (grid.constraint_slews_ns, grid.constraint_slews_ns)),
         ("lu_table_template", "width_template", ("related_pin_transition",), (grid.pulse_slews_ns,)),
     )
+    if any(cell.divides for cell in cells):
+        templates += (("lu_table_template", DIVIDER_WIDTH_TEMPLATE, ("related_pin_transition",),
+                       (grid.divider_pulse_slews_ns,)),)
     for kind, name, variables, indices in templates:
         writer.open(kind, name)
         for number, variable in enumerate(variables, start=1):
@@ -154,24 +162,42 @@ def input_pin(writer: Writer, results: FlipFlopResults, name: str, charge: str, 
     writer.attribute("max_transition", results.grid.slews_ns[-1])
 
 
+def data_pin(writer: Writer, results: FlipFlopResults):
+    cell, grid = results.cell, results.grid
+    constraint_axes = (grid.constraint_slews_ns, grid.constraint_slews_ns)
+    input_pin(writer, results, cell.data, "data_charge", ("nextstate_type", "data"))
+    for kind in ("setup", "hold"):
+        writer.open("timing")
+        writer.attribute("related_pin", cell.clock, quoted=True)
+        writer.attribute("timing_type", f"{kind}_rising")
+        writer.table("rise_constraint", "constraint_template", constraint_axes, results.constraint(kind, RISE))
+        writer.table("fall_constraint", "constraint_template", constraint_axes, results.constraint(kind, FALL))
+        writer.close()
+    for clock_level in (0, 1):
+        writer.open("internal_power")
+        writer.attribute("when", ("" if clock_level else "!") + cell.clock, quoted=True)
+        writer.table("rise_power", "input_energy_template", (grid.slews_ns,), [results.data_energy(RISE, clock_level)])
+        writer.table("fall_power", "input_energy_template", (grid.slews_ns,), [results.data_energy(FALL, clock_level)])
+        writer.close()
+    writer.close()
+
+
 def flip_flop(writer: Writer, results: FlipFlopResults):
     cell, grid = results.cell, results.grid
     delay_axes = (grid.slews_ns, grid.loads_pf)
-    constraint_axes = (grid.constraint_slews_ns, grid.constraint_slews_ns)
     writer.open("cell", cell.name)
     writer.attribute("area", results.area)
     states = sorted(results.leakage)
     writer.attribute("cell_leakage_power", statistics.mean(results.leakage.values()) * PW)
     for state in states:
-        condition = "&".join(("" if level else "!") + pin
-                             for pin, level in zip((cell.clock, cell.data, cell.output), state))
+        condition = "&".join(("" if level else "!") + pin for pin, level in zip(cell.state_pins, state))
         writer.open("leakage_power")
         writer.attribute("when", condition, quoted=True)
         writer.attribute("value", results.leakage[state] * PW)
         writer.close()
     writer.open("ff", "IQ, IQN")
     writer.attribute("clocked_on", cell.clock, quoted=True)
-    writer.attribute("next_state", cell.data, quoted=True)
+    writer.attribute("next_state", "IQN" if cell.divides else cell.data, quoted=True)
     writer.close()
 
     writer.open("pin", cell.output)
@@ -194,28 +220,16 @@ def flip_flop(writer: Writer, results: FlipFlopResults):
     writer.close()
     writer.close()
 
-    input_pin(writer, results, cell.data, "data_charge", ("nextstate_type", "data"))
-    for kind in ("setup", "hold"):
-        writer.open("timing")
-        writer.attribute("related_pin", cell.clock, quoted=True)
-        writer.attribute("timing_type", f"{kind}_rising")
-        writer.table("rise_constraint", "constraint_template", constraint_axes, results.constraint(kind, RISE))
-        writer.table("fall_constraint", "constraint_template", constraint_axes, results.constraint(kind, FALL))
-        writer.close()
-    for clock_level in (0, 1):
-        writer.open("internal_power")
-        writer.attribute("when", ("" if clock_level else "!") + cell.clock, quoted=True)
-        writer.table("rise_power", "input_energy_template", (grid.slews_ns,), [results.data_energy(RISE, clock_level)])
-        writer.table("fall_power", "input_energy_template", (grid.slews_ns,), [results.data_energy(FALL, clock_level)])
-        writer.close()
-    writer.close()
+    if not cell.divides:
+        data_pin(writer, results)
 
     input_pin(writer, results, cell.clock, "clock_charge", ("clock", "true"))
     writer.open("timing")
     writer.attribute("related_pin", cell.clock, quoted=True)
     writer.attribute("timing_type", "min_pulse_width")
-    writer.table("rise_constraint", "width_template", (grid.pulse_slews_ns,), [results.pulse("high")])
-    writer.table("fall_constraint", "width_template", (grid.pulse_slews_ns,), [results.pulse("low")])
+    pulse_axes = (grid.pulse_slews(cell),)
+    writer.table("rise_constraint", width_template(cell), pulse_axes, [results.pulse("high")])
+    writer.table("fall_constraint", width_template(cell), pulse_axes, [results.pulse("low")])
     writer.close()
     writer.open("internal_power")
     writer.table("rise_power", "input_energy_template", (grid.slews_ns,), [results.per_slew("clock_energy_rise")])
@@ -228,7 +242,7 @@ def flip_flop(writer: Writer, results: FlipFlopResults):
 def liberty(corner: spice.Corner, grid: Grid, cells: list[FlipFlopResults]) -> str:
     writer = Writer()
     writer.lines.append(f"/* generated by {SOURCE} from the netlists that signoff extract writes */")
-    header(writer, corner, grid)
+    header(writer, corner, grid, [results.cell for results in cells])
     for results in cells:
         flip_flop(writer, results)
     writer.close()

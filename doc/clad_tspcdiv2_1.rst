@@ -1,0 +1,438 @@
+clad_tspcdiv2_1
+===============
+
+clad_tspcdiv2_1 divides its clock by two. Q toggles at each rising edge of
+CLK, so it runs at half the clock frequency with about half duty. The cell is
+static at either clock level, so it holds its state and draws only leakage
+while the clock is stopped high or low.
+
+Design
+------
+
+The cell is the TSPC register of the overview Low-Power Silicon-Based
+Frequency Dividers: An Overview (section 4, Figure 13) with QB fed back to its
+first stage, an output inverter, and a keeper on every node that the classic
+register leaves floating. It has 25 transistors, all of them the kit's 1.2 V
+devices ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at the minimum length of
+0.13 um. The schematic is ``cells/clad_tspcdiv2_1.spice``.
+
+Stage 1 drives X, the inverse of QB, while CLK is low. Stage 2 precharges Y
+high while CLK is low and pulls it low at the rising edge when X is high.
+Stage 3 drives QB, the inverse of Y, while CLK is high, and the output
+inverter drives Q from QB. Each rising edge therefore sets QB to the inverse
+of its previous value.
+
+The register is that of clad_tspcdff_1 with D tied to QB, which lets three of
+the flip-flop's devices go. X is high at a rising edge only when QB is low, so
+the output stage cannot pull a high QB down before Y falls, and the
+flip-flop's MN14 has nothing to prevent. X is high while CLK is high only
+until QB rises and MN1 pulls it low, so it needs no keeper at the high level.
+The keeper that holds X low is a stack of a CLK device and an XB device,
+because nothing drives X high while CLK is high.
+
+The classic register with keepers reached the speed row once it was sized on
+its extracted netlist, so no other static single-phase topology was taken.
+Every keeper and keeper inverter is drawn at the least width of 0.15 um. The
+clock and evaluation devices were sized by coordinate search on the extracted
+netlist with the speed bench's load, which widened the stage 1 pull-up (MP1
+and MP2), the stage 3 pull-down (MN10 and MN11A) and MP9, and narrowed MN1.
+
+Normal operation
+~~~~~~~~~~~~~~~~
+
+While CLK is low, MP1 with MP2 and MN1 drive X to the inverse of QB, and MP5
+holds Y high. MN10 is off and MP9 is off once Y is high, so stage 3 holds QB
+through its keepers. When CLK rises with QB low, X is high, MN6 and MN8A pull
+Y low, MP9 pulls QB high, Q falls, and MN1 then pulls X low. When CLK rises
+with QB high, X is low, Y stays high, MN10 and MN11A pull QB low, and Q
+rises. X then stays low, held by MN2 and MN4, until CLK falls.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock
+   * - Q
+     - output
+     - CLK divided by two, toggling at each rising edge
+   * - VDD
+     - supply
+     - 1.2 V
+   * - VSS
+     - ground
+     - 0 V
+
+The cell has no reset. signoff's logic check and the Verilog model start it
+with QB high and Q low.
+
+Devices
+~~~~~~~
+
+Every device has L = 0.13 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W (um)
+     - Gate
+     - Role
+   * - MP1
+     - sg13_lv_pmos
+     - 1.85
+     - QB
+     - stage 1 pull-up, QB device
+   * - MP2
+     - sg13_lv_pmos
+     - 1.52
+     - CLK
+     - stage 1 pull-up, clock device
+   * - MN1
+     - sg13_lv_nmos
+     - 0.46
+     - QB
+     - stage 1 pull-down
+   * - MN2
+     - sg13_lv_nmos
+     - 0.15
+     - CLK
+     - X keeper, clock device
+   * - MN4
+     - sg13_lv_nmos
+     - 0.15
+     - XB
+     - X keeper, feedback device
+   * - MP4, MN5
+     - sg13_lv_pmos, sg13_lv_nmos
+     - 0.15
+     - X
+     - XB inverter
+   * - MP5
+     - sg13_lv_pmos
+     - 0.46
+     - CLK
+     - Y precharge
+   * - MN6
+     - sg13_lv_nmos
+     - 0.6
+     - X
+     - Y evaluation, X device
+   * - MN8A
+     - sg13_lv_nmos
+     - 0.78
+     - CLK
+     - Y evaluation, clock device
+   * - MN8B
+     - sg13_lv_nmos
+     - 0.15
+     - CLK
+     - Y low keeper, clock device
+   * - MN7
+     - sg13_lv_nmos
+     - 0.15
+     - YB
+     - Y low keeper, feedback device
+   * - MP7
+     - sg13_lv_pmos
+     - 0.15
+     - YB
+     - Y high keeper, feedback device
+   * - MP6
+     - sg13_lv_pmos
+     - 0.15
+     - X
+     - Y high keeper, off while X is high
+   * - MP8, MN9
+     - sg13_lv_pmos, sg13_lv_nmos
+     - 0.15
+     - Y
+     - YB inverter
+   * - MP9
+     - sg13_lv_pmos
+     - 1.17
+     - Y
+     - stage 3 pull-up
+   * - MN10
+     - sg13_lv_nmos
+     - 0.78
+     - CLK
+     - stage 3 pull-down, clock device
+   * - MN11A
+     - sg13_lv_nmos
+     - 0.78
+     - Y
+     - stage 3 pull-down, Y device
+   * - MN11B
+     - sg13_lv_nmos
+     - 0.15
+     - Y
+     - QB low keeper, Y device
+   * - MN12
+     - sg13_lv_nmos
+     - 0.15
+     - Q
+     - QB low keeper, feedback device
+   * - MP11
+     - sg13_lv_pmos
+     - 0.15
+     - Q
+     - QB high keeper, feedback device
+   * - MP10
+     - sg13_lv_pmos
+     - 0.15
+     - CLK
+     - QB high keeper, clock device
+   * - MP12
+     - sg13_lv_pmos
+     - 0.9
+     - QB
+     - output inverter
+   * - MN13
+     - sg13_lv_nmos
+     - 0.6
+     - QB
+     - output inverter
+
+Stopped clock
+-------------
+
+The table lists each node that the classic register leaves floating, the
+device that keeps it here and the driver that overwrites that device when
+the register moves on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Level
+     - Floats in the classic register while
+     - Kept by
+     - Overwritten by
+   * - X
+     - low
+     - CLK is high and QB is low
+     - MN2 and MN4
+     - MP1 and MP2 as CLK falls
+   * - Y
+     - low
+     - CLK is high and X is low
+     - MN8B and MN7
+     - MP5 as CLK falls
+   * - Y
+     - high
+     - CLK is high and X is low
+     - MP7 and MP6
+     - MN6 and MN8A at the next rising edge, after X has risen
+   * - QB
+     - high
+     - CLK is low
+     - MP11 and MP10
+     - MN10 and MN11A as CLK rises
+   * - QB
+     - low
+     - CLK is low
+     - MN12 and MN11B
+     - MP9 as Y falls
+
+The keeper margins of the flip-flop's keeper bench are not measured for this
+cell, and the row ``clad-project:keepers:clad_tspcdiv2_1`` of the pending
+list stands for them. ``tests/test_tspcdiv2_circuit.py`` runs the schematic at
+slow_1p08V_125C and stops the clock after one to four edges, so that it is
+held twice at each level and in each state. In every run each of Q, QB, X,
+XB, Y and YB is within 10% of a rail before the hold and moves by less than
+10% of VDD over 100 us. The same test on a copy without MN2 and MN4 sees X
+leave its level, so the hold can fail.
+
+Layout
+------
+
+The cell is 30 sites wide, 14.40 um by 6.30 um, 90.72 um2.
+``clad/cells/tspcdiv2.py`` places stage 1 on the left, then the XB inverter,
+stage 2 and the YB inverter, then stage 3 and the output inverter. Every
+column of a NMOS and a PMOS gate on the same net is joined by one Metal1
+jumper.
+
+Unlike the flip-flop, the cell draws its devices against the gate rows rather
+than the rails (``facing="channel"`` in ``clad/layout.py``). The drains then
+lie next to the Metal2 channel, which shortens every drain strap, while the
+rail nodes reach down to the rails with one contact at their far end. A
+contacted node beside a 0.15 um device gets a landing 0.30 um high for its
+contact, 0.07 um from the neighbouring gate poly (Gat.d).
+
+CLK runs on Metal2 at y = 1.56 um over the NMOS devices. The channel tracks
+are fixed so that Y and QB, which switch in opposite senses at every rising
+edge, lie two tracks apart with the keeper nets between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Metal2 track (um)
+   * - CLK
+     - 1.56
+   * - X
+     - 2.00
+   * - Y
+     - 2.44
+   * - XB
+     - 2.875
+   * - YB and Q
+     - 3.31
+   * - QB
+     - 3.75
+
+Protected pairs
+~~~~~~~~~~~~~~~
+
+``clad/cells/tspcdiv2.py`` lists the pairs of the flip-flop. STRIKE.1 keeps
+each pair's drain diffusions 2.0 um apart, which the rail nodes between Y and
+YB and between QB and Q meet with diffusion that no contact needs, and the
+gap between stage 1 and the XB inverter meets for X and XB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - Reason
+     - Distance (um)
+   * - X, XB
+     - the keeper loop that holds X low while CLK is high
+     - 2.010
+   * - Y, YB
+     - the keeper loop that holds Y at either level while CLK is high
+     - 2.000
+   * - QB, Q
+     - the keeper loop that stores the state while CLK is low
+     - 2.000
+   * - X, Y
+     - a strike raising X and lowering Y while CLK is high passes a wrong value to stage 3
+     - 3.745
+
+The distances come from ``make check-strike`` on the layout of this commit.
+
+Speed and energy
+----------------
+
+The speed bench (``clad/speed.py``, the document Studies, section Speed and
+energy) clocks the cell through a kit sg13g2_buf_4 and loads Q with one kit
+sg13g2_inv_1. The extracted figures come from the speed bench in the signoff
+run of this commit. The schematic figures come from ``python -m clad.speed``
+run on this commit with ``SIGNOFF_NETLIST`` set to a netlist of the two
+cells' schematics and the kit's own cell netlist, at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - highest dividing frequency, schematic (GHz)
+     - 6.169
+     - 3.789
+   * - highest dividing frequency, extracted (GHz)
+     - 4.757
+     - 2.798
+   * - loss to wiring and diffusion
+     - 23%
+     - 26%
+   * - energy per input cycle at 1 GHz, extracted (fJ)
+     - 36.30
+     - 29.49
+
+The specification's row fmax_tspcdiv2 asks for at least 2.5 GHz at both
+corners. The plan asked the schematic to divide at about 4.0 GHz at the slow
+corner before layout, from the flip-flop's 38% loss. This schematic reaches
+3.79 GHz there, short of that. The layout was drawn to lose less than the
+flip-flop does, with its devices facing the channel and its tracks chosen for
+the nets that switch together, and the extracted cell loses 26%.
+
+Timing
+------
+
+``lib/`` holds the cell at both corners from the project's characteriser,
+run on the extracted netlist. At a CLK slew of 0.04 ns into 4 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - CLK to Q rise (ps)
+     - 135.4
+     - 210.4
+   * - CLK to Q fall (ps)
+     - 177.4
+     - 276.3
+   * - least CLK high pulse at 0.01 ns slew (ps)
+     - 142.5
+     - 228.9
+   * - least CLK low pulse at 0.01 ns slew (ps)
+     - 175.8
+     - 283.2
+   * - CLK capacitance (fF)
+     - 10.28
+     - 10.12
+   * - leakage, mean of the four states (pW)
+     - 234.2
+     - 1280.1
+
+The Liberty models the cell as a flip-flop whose next state is the inverse of
+its state. Each rising edge toggles Q, so the energy of that edge is given
+with Q's transitions, and CLK's rising energy is written as zero.
+
+Critical charge
+---------------
+
+The critical charge study (the document Studies, section Critical charge)
+strikes the extracted cell at slow_1p08V_125C. An upset is a change of Q's
+edge count over four output periods after the strike. In the signoff run of
+this commit the least was 4.61 fC, on X with Q at 1, struck 15 ps
+before the edge, which is 0.685 times the kit sg13g2_dfrbpq_1's least of
+6.73 fC. The specification's row qcrit_tspcdiv2_vs_kit asks for at least 1.0,
+so it stands in ``signoff/pending`` with this figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Least critical charge (fC)
+     - State
+     - Ratio to the kit's least
+   * - X
+     - 4.61
+     - Q at 1
+     - 0.685
+   * - Y
+     - 7.50
+     - Q at 0
+     - 1.11
+   * - Q
+     - 11.5
+     - Q at 1
+     - 1.72
+   * - XB
+     - 11.5
+     - Q at 1
+     - 1.72
+   * - YB
+     - 12.2
+     - Q at 0
+     - 1.81
+   * - QB
+     - 20.9
+     - Q at 1
+     - 3.11
+
+With Q at 1, QB is low and stage 1 drives X high while CLK is low. A strike
+that pulls X low just before the rising edge keeps Y from falling, so QB
+stays low and the divider misses a toggle. X is the node that the speed
+sizing left lightest, and it is not hardened yet.

@@ -9,7 +9,7 @@ Every cell also has VDD and VSS.
 | cell | function | ports | state |
 |---|---|---|---|
 | clad_tspcdff_1 | TSPC D flip-flop, rising edge, static at either clock level | D, CLK, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and STRIKE.1, meets both critical charge rows, and is routed in the block |
-| clad_tspcdiv2_1 | TSPC divide-by-2 | CLK, Q | not built |
+| clad_tspcdiv2_1 | TSPC divide-by-2 | CLK, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, STRIKE.1 and the speed row, and is routed in the block; its critical charge row is not met |
 | clad_cmldiv2_1 | static CML master-slave divide-by-2 with full-swing I and Q | CLK, IB, I, Q | not built |
 | clad_dmp23_1 | TSPC 2/3 dual-modulus prescaler, divides by 3 while MC is high | CLK, MC, Q | not built |
 | clad_inv_1 | inverter | A, Y | not built |
@@ -20,6 +20,8 @@ Every cell also has VDD and VSS.
 | clad_div3_1 | fixed divide-by-3 | CLK, Q | later release |
 
 The flip-flop is a positive-edge TSPC register of 29 transistors. The classic nine-transistor register leaves node X floating while CLK is high and D is low, node Y while CLK is high and X is low, and node QB while CLK is low. Here each of these nodes has a conditional keeper, whose series devices switch it off whenever a driver pulls the node the other way, so no keeper fights a driver once the clock has settled. A device gated by XB keeps the output stage from pulling QB down before Y has fallen, so Q shows no runt at a rising edge. With the clock stopped at either level every gate-driving node is driven or kept, so the cell holds its state down to DC. The hold bench `benches/hold.py` shows this on the extracted cell at the slow corner, where every gate-driving net stays at its rail through 100 us with CLK stopped high or low. The standby bench that is to measure its current with the clock stopped is not built yet. `doc/clad_tspcdff_1.rst` describes the cell.
+
+The divide-by-2 is the same register with QB fed back to its first stage, in 25 transistors, with every keeper at the least width of 0.15 um. Its devices face the gate rows rather than the rails, which keeps its drain wiring short, and its clock and evaluation devices were sized on the extracted netlist. `doc/clad_tspcdiv2_1.rst` describes the cell.
 
 ## Row template
 
@@ -46,28 +48,28 @@ CI wall time: 1,141 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of comm
 
 ## Characterisation
 
-`make lib` runs the characteriser, `clad/characterise`, on the netlists that `signoff extract` writes, and puts one Liberty file per corner into `build/lib`. `make views` copies them into `lib/`, and the Verilog models take their delays and limits from the typical file. The flip-flop takes 657 ngspice runs per corner, 1,314 for both, in a pool of one worker per core. `doc/characterisation.rst` gives the method, the grid and the checks of the characteriser.
+`make lib` runs the characteriser, `clad/characterise`, on the netlists that `signoff extract` writes, and puts one Liberty file per corner into `build/lib`. `make views` copies them into `lib/`, and the Verilog models take their delays and limits from the typical file. The flip-flop takes 657 ngspice runs per corner and the divider 185, 1,684 for the library at both corners, in a pool of one worker per core. `doc/characterisation.rst` gives the method, the grid and the checks of the characteriser.
 
 ## Speed
 
-The speed bench, `clad/speed.py`, runs as the signoff bench `speed` at both corners and finds the highest frequency at which a cell divides by two behind a kit sg13g2_buf_4, with its energy per input cycle at 1 GHz. It runs clad_tspcdff_1 and the kit's sg13g2_dfrbpq_1, each with a kit inverter from Q to D, and the kit's sg13g2_dfrbp_1 with Q_N to D. In the CI run of commit 8aa61dc the flip-flop divided up to 2.18 GHz at typ_1p20V_25C and 1.33 GHz at slow_1p08V_125C, 0.77 times the kit sg13g2_dfrbpq_1 at both corners. The dividers whose rows the bench holds are not built yet. `doc/studies.rst`, section Speed and energy, gives the method and every figure.
+The speed bench, `clad/speed.py`, runs as the signoff bench `speed` at both corners and finds the highest frequency at which a cell divides by two behind a kit sg13g2_buf_4, with its energy per input cycle at 1 GHz. It runs clad_tspcdiv2_1, clad_tspcdff_1 and the kit's sg13g2_dfrbpq_1, the last two each with a kit inverter from Q to D, and the kit's sg13g2_dfrbp_1 with Q_N to D. In the signoff run of this commit the divider divided up to 4.76 GHz at typ_1p20V_25C and 2.80 GHz at slow_1p08V_125C, above the specification's 2.5 GHz, against 2.83 and 1.72 GHz for the kit sg13g2_dfrbpq_1. The flip-flop divided up to 2.18 and 1.33 GHz, 0.77 times the kit flip-flop, as in the CI run of commit 8aa61dc, and is not yet resized to match it. The prescaler and the CML divider are not built yet. `doc/studies.rst`, section Speed and energy, gives the method and every figure.
 
 ## Hardness
 
-Two studies hold the cells to particle strikes. STRIKE.1, checked by `clad/strike.py`, keeps the source and drain diffusion of the two nets of every protected pair at least 2.0 um apart, and `doc/strike.rst` gives the rule and each pair's distance. The critical charge study, `clad/qcrit.py`, runs as the signoff bench `qcrit` at slow_1p08V_125C and strikes every inner net and the output of the extracted flip-flop and of the kit's sg13g2_dfrbpq_1 with a double-exponential current. In the CI run of commit dc11089 the flip-flop's least critical charge was 7.50 fC at QB, 1.114 times the kit flip-flop's 6.73 fC, and the hand check at Q came within 0.9%. `doc/clad_tspcdff_1.rst` gives every net's figure beside the kit's, and `doc/studies.rst` the method.
+Two studies hold the cells to particle strikes. STRIKE.1, checked by `clad/strike.py`, keeps the source and drain diffusion of the two nets of every protected pair at least 2.0 um apart, and `doc/strike.rst` gives the rule and each pair's distance. The critical charge study, `clad/qcrit.py`, runs as the signoff bench `qcrit` at slow_1p08V_125C and strikes every inner net and the output of the extracted flip-flop and of the kit's sg13g2_dfrbpq_1 with a double-exponential current. In the CI run of commit dc11089 the flip-flop's least critical charge was 7.50 fC at QB, 1.114 times the kit flip-flop's 6.73 fC, and the hand check at Q came within 0.9%. The signoff run of this commit gave the same flip-flop figures, and the divider's least was 4.61 fC at X, 0.685 times the kit's, so its row stands in the pending list. `doc/clad_tspcdff_1.rst` gives every net's figure beside the kit's, and `doc/studies.rst` the method.
 
 ## Routed block
 
-`make block` places and routes `block/clad_block.v`, a chain of four flip-flops, on four rows of `CladSite` with OpenROAD, and signoff's routed check holds its GDS to the kit's DRC and LVS. Taps stand at both ends of every row and at most 20 um apart, and the gaps are filled with clad_fill_2 and clad_fill_1. A netlist that names a cell missing from the library, a failed flow step, a broken tap rule or a router violation stops `make block` and leaves no routed view. `doc/block.rst` describes the floorplan, the flow and its checks.
+`make block` places and routes `block/clad_block.v`, a chain of four flip-flops and a divide-by-2 on the block clock, on four rows of `CladSite` with OpenROAD, and signoff's routed check holds its GDS to the kit's DRC and LVS. Taps stand at both ends of every row and at most 20 um apart, and the gaps are filled with clad_fill_2 and clad_fill_1. A netlist that names a cell missing from the library, a failed flow step, a broken tap rule or a router violation stops `make block` and leaves no routed view. `doc/block.rst` describes the floorplan, the flow and its checks.
 
 | figure | value |
 |---|---|
-| wire length | 152.8 um |
-| vias | 29 |
+| wire length | 170.7 um |
+| vias | 35 |
 | router violations | 0 |
-| instances | 4 clad_tspcdff_1, 12 clad_tap_1, 88 clad_fill_2, 4 clad_fill_1 |
+| instances | 4 clad_tspcdff_1, 1 clad_tspcdiv2_1, 12 clad_tap_1, 73 clad_fill_2, 4 clad_fill_1 |
 
-These figures come from `make block` in the CI run of commit dc11089, named in Getting started.
+These figures come from `make block` on this commit.
 
 ## Budget
 
@@ -85,6 +87,8 @@ The plan's CI budget is made in core-minutes for 2 cores. The measured figures b
 | critical charge, slow corner | 20 for the release, about 7 for the two flip-flops | 1,576 ngspice runs in 183 s on 2 workers within the signoff run, about 6.1 core-minutes |
 | speed and energy bench, both corners | 14, shared with the standby, chain and recovery benches | 35 ngspice runs a corner, 92 s a corner on 2 workers within the signoff run |
 | `signoff run signoff/clad.toml`, all checks with four faults | 27 | 349 s |
+
+The divider adds 185 characterisation runs a corner, 417 critical charge runs and 11 speed runs a corner to these stages. With the divider, `taskset -c 2,3 signoff run signoff/clad.toml --only spec` on this commit ran the speed bench's 46 runs at typ_1p20V_25C in 104 s on 2 workers. The CI run of this change is not yet in this table.
 
 Characterisation is over its line of the plan. Its bisections for setup, hold and pulse width take 624 of each corner's 657 runs, and the same runs took 536 s in the run of commit dc11089, so the figure varies by about 12% between runs.
 
