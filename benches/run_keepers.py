@@ -7,19 +7,28 @@ from pathlib import Path
 from clad import kit, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "tspcdff_keepers.sp"
+DECKS = {
+    "clad_tspcdff_1": ROOT / "benches" / "tspcdff_keepers.sp",
+    "clad_tspcdiv2_1": ROOT / "benches" / "tspcdiv2_keepers.sp",
+}
+DECK = DECKS["clad_tspcdff_1"]
 LIMITS = spice.LIMITS
 RUNS = ROOT / "build" / "benches" / "keepers"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 
 # level, margin and table labels
 KEEPERS = [
-    ("keeper_x_clk_v", "keeper_x_margin_v", "X low by MN2-MN3-MN4", "CLK falling"),
-    ("keeper_y_low_clk_v", "keeper_y_low_margin_v", "Y low by MN8B-MN7", "CLK falling"),
-    ("keeper_y_high_x_v", "keeper_y_high_margin_v", "Y high by MP7-MP6", "X rising"),
-    ("keeper_qb_high_clk_v", "keeper_qb_high_margin_v", "QB high by MP11-MP10", "CLK rising"),
-    ("keeper_qb_low_y_v", "keeper_qb_low_margin_v", "QB low by MN12-MN11B", "Y falling"),
+    ("keeper_x_clk_v", "keeper_x_margin_v", "X low", "CLK falling"),
+    ("keeper_y_low_clk_v", "keeper_y_low_margin_v", "Y low", "CLK falling"),
+    ("keeper_y_high_x_v", "keeper_y_high_margin_v", "Y high", "X rising"),
+    ("keeper_qb_high_clk_v", "keeper_qb_high_margin_v", "QB high", "CLK rising"),
+    ("keeper_qb_low_y_v", "keeper_qb_low_margin_v", "QB low", "Y falling"),
 ]
+# the devices of each keeper, in the order of KEEPERS
+KEEPER_DEVICES = {
+    "clad_tspcdff_1": ("MN2-MN3-MN4", "MN8B-MN7", "MP7-MP6", "MP11-MP10", "MN12-MN11B"),
+    "clad_tspcdiv2_1": ("MN2-MN4", "MN8B-MN7", "MP7-MP6", "MP11-MP10", "MN11B-MN12"),
+}
 REFERENCE = "inverter_threshold_v"
 MARGINS = [margin for _, margin, _, _ in KEEPERS]
 FIGURES = [name for level, margin, _, _ in KEEPERS for name in (level, margin)] + [REFERENCE]
@@ -78,43 +87,48 @@ def simulate(folder, deck):
         raise BenchError(str(error)) from None
 
 
-def run_corner(corner, folder=None):
-    folder = RUNS / corner if folder is None else folder
+def run_corner(corner, folder=None, cell="clad_tspcdff_1"):
+    folder = RUNS / cell / corner if folder is None else folder
     if folder.exists():
         shutil.rmtree(folder)
     prepare(folder, corner)
-    shutil.copyfile(DECK, folder / DECK.name)
-    figures = parse_figures(simulate(folder, DECK.name))
+    deck = DECKS[cell]
+    shutil.copyfile(deck, folder / deck.name)
+    figures = parse_figures(simulate(folder, deck.name))
     check_margins(figures)
     return figures
 
 
-def table(results):
+def table(results, cell="clad_tspcdff_1"):
     corners = list(results)
     lines = [
+        f"{cell}",
+        "",
         "| keeper holding | swept input | " + " | ".join(f"{corner} level, margin (V)" for corner in corners) + " |",
         "|---|---|" + "---|" * len(corners),
     ]
-    for level, margin, holding, swept in KEEPERS:
+    for (level, margin, holding, swept), devices in zip(KEEPERS, KEEPER_DEVICES[cell]):
         cells = [f"{results[corner][level]:.3f}, {results[corner][margin]:.3f}" for corner in corners]
-        lines.append(f"| {holding} | {swept} | " + " | ".join(cells) + " |")
+        lines.append(f"| {holding} by {devices} | {swept} | " + " | ".join(cells) + " |")
     cells = [f"{results[corner][REFERENCE]:.3f}" for corner in corners]
     lines.append("| reference inverter MP12/MN13 | QB rising | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="keeper switching levels and margins of clad_tspcdff_1")
+    parser = argparse.ArgumentParser(description="keeper switching levels and margins of the TSPC cells")
     parser.add_argument("--corner", action="append", choices=CORNERS, help="run only this corner (repeatable)")
+    parser.add_argument("--cell", action="append", choices=list(DECKS), help="run only this cell (repeatable)")
     arguments = parser.parse_args(argv)
-    results = {}
+    tables = []
     try:
-        for corner in arguments.corner or CORNERS:
-            results[corner] = run_corner(corner)
+        for cell in arguments.cell or DECKS:
+            results = {corner: run_corner(corner, cell=cell) for corner in arguments.corner or CORNERS}
+            tables.append(table(results, cell))
     except (BenchError, kit.KitError) as error:
         print(f"run_keepers: error: {error}", file=sys.stderr)
         return 1
-    text = table(results)
+    text = "\n".join(tables)
     (RUNS / "table.md").write_text(text)
     print(text, end="")
     return 0

@@ -111,12 +111,26 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch, capsys):
     assert "ngspice" in capsys.readouterr().err
 
 
-def test_deck_copies_the_schematic_devices():
-    schematic = device_lines(SCHEMATIC.read_text())
-    deck = device_lines(run_keepers.DECK.read_text())
+@pytest.mark.parametrize("cell", list(run_keepers.DECKS))
+def test_deck_copies_the_schematic_devices(cell):
+    schematic = device_lines((ROOT / "cells" / f"{cell}.spice").read_text())
+    deck = device_lines(run_keepers.DECKS[cell].read_text())
     assert deck
     for name, line in deck.items():
         assert line == schematic[name], name
+
+
+def test_the_divider_keepers_leave_margin_at_the_slow_corner(tmp_path):
+    figures = run_keepers.run_corner("slow_1p08V_125C", tmp_path, cell="clad_tspcdiv2_1")
+    assert min(figures[name] for name in run_keepers.MARGINS) > 0.4
+
+
+def test_each_cell_names_the_devices_of_every_keeper():
+    for cell, devices in run_keepers.KEEPER_DEVICES.items():
+        assert len(devices) == len(run_keepers.KEEPERS)
+        names = {name[1:] for name in device_lines(run_keepers.DECKS[cell].read_text())}
+        for stack in devices:
+            assert set(stack.split("-")) <= names, (cell, stack)
 
 
 def test_slow_corner_against_a_slow_ramp(tmp_path):
