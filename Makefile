@@ -27,7 +27,7 @@ PENDING = signoff/pending
 SOURCES := $(wildcard clad/*.py clad/*/*.py clad/*/*/*.py)
 CHARACTERISER := $(wildcard clad/characterise/*.py) clad/spice.py clad/kit.py clad/files.py
 LAYOUT_SOURCES := $(filter-out $(wildcard clad/characterise/*.py) clad/spice.py clad/verilog.py clad/block.py \
-  clad/strike.py clad/qcrit.py clad/bench.py,$(SOURCES))
+  clad/strike.py clad/qcrit.py clad/speed.py clad/resize.py clad/bench.py,$(SOURCES))
 GDS = $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACTED = $(LOGIC_CELLS:%=$(BUILD)/extracted/%.spice)
 LIB = $(LIB_CORNERS:%=$(BUILD)/lib/clad_%.lib)
@@ -55,7 +55,7 @@ if ! $(PY) -c 'import importlib.util, sys; sys.exit(importlib.util.find_spec("$(
 fi
 endef
 
-.PHONY: all install kit gds extract lef lib verilog block views frame test check check-frame check-strike probe-leaked-node tools clean
+.PHONY: all install kit gds extract lef lib verilog block views frame test check check-frame check-strike study-resize probe-leaked-node tools clean
 
 all: kit gds extract lef lib verilog block
 
@@ -281,6 +281,15 @@ check: tools all
 	if [ $$status -ne 0 ] || [ -z "$$verdict" ] || grep -Eq 'SIGNOFF (FAIL|ERROR)' $(BUILD)/check/signoff.out; then
 	  exit 1
 	fi
+
+# Speed and critical charge of the flip-flop resized toward the divider, on its
+# extracted netlist. Not part of check, since it takes about 3,600 ngspice runs.
+study-resize: tools extract
+	@$(call begin,resize study)
+	$(call need_module,clad.resize,doc/tspcdff_resize.txt)
+	$(PY) -m clad.resize doc/tspcdff_resize.txt --work $(BUILD)/resize --jobs $$(nproc) \
+	  --with "$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" \
+	  --with $(BUILD)/extracted/clad_tspcdiv2_1.spice
 
 # Review case on a leaked node: the classic register loses X while the clock is
 # stopped high, and the flip-flop keeps it. Not part of check.
