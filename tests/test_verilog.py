@@ -109,8 +109,7 @@ def test_q_follows_d_only_at_rising_clock_edges(tmp_path):
         f"    D = {d}; CLK = {clk}; #1;\n"
         f"    if (Q !== 1'b{q}) $display(\"mismatch at step {number}: Q = %b, expected {q}\", Q);"
         for number, (d, clk, q) in enumerate(FLOP_STEPS))
-    bench = tmp_path / "bench.v"
-    bench.write_text(f"""`timescale 1ns/1ps
+    simulate_bench(tmp_path, f"""`timescale 1ns/1ps
 module bench;
   reg D = 0;
   reg CLK = 0;
@@ -122,9 +121,15 @@ module bench;
     $finish;
   end
 endmodule
-""")
-    compiled = tmp_path / "bench.vvp"
-    build = subprocess.run([tool("iverilog"), "-o", str(compiled), str(bench), str(model)],
+""", model)
+
+
+def simulate_bench(folder, text, model, *options):
+    """Compile a bench with the model in Icarus Verilog, run it, and refuse any mismatch it prints."""
+    bench = folder / "bench.v"
+    bench.write_text(text)
+    compiled = folder / "bench.vvp"
+    build = subprocess.run([tool("iverilog"), *options, "-o", str(compiled), str(bench), str(model)],
                            capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
     run = subprocess.run([tool("vvp"), "-n", str(compiled)], capture_output=True, text=True)
@@ -197,8 +202,7 @@ def test_a_liberty_without_a_cell_stops_the_writer(tmp_path):
 
 
 def run_bench(folder, model, body, *options):
-    bench = folder / "bench.v"
-    bench.write_text(f"""`timescale 1ns/1ps
+    simulate_bench(folder, f"""`timescale 1ns/1ps
 module bench;
   reg CLK = 0;
   wire Q;
@@ -209,15 +213,7 @@ module bench;
     $finish;
   end
 endmodule
-""")
-    compiled = folder / "bench.vvp"
-    build = subprocess.run([tool("iverilog"), *options, "-o", str(compiled), str(bench), str(model)],
-                           capture_output=True, text=True)
-    assert build.returncode == 0, build.stderr
-    run = subprocess.run([tool("vvp"), "-n", str(compiled)], capture_output=True, text=True)
-    assert run.returncode == 0, run.stderr
-    assert "bench finished" in run.stdout
-    assert "mismatch" not in run.stdout, run.stdout
+""", model, *options)
 
 
 def check(q, label):
