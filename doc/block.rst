@@ -162,7 +162,7 @@ Results
 -------
 
 ``build/block/report.txt`` holds the block's routability figures. The values
-below come from ``make block`` on this commit.
+below come from ``make block`` in the CI run of commit 862a132.
 
 .. list-table::
    :header-rows: 1

@@ -663,6 +663,8 @@ Not yet run
 The standby bench, which would show the leakage-only current with the clock
 stopped, is not written. In the speed bench's divide-by-2 loop the cell
 divides up to 0.77 times the frequency of the kit's sg13g2_dfrbpq_1 at both
-corners (Studies and benches, section Speed and energy), and it is not yet
-resized or redrawn for speed. The keeper bench above runs on the
+corners (Studies and benches, section Speed and energy). It is not resized,
+because in the resize study of that section its faster variants fall below
+the kit flip-flop's least critical charge, and no channel-facing redraw is
+drawn. The keeper bench above runs on the
 schematic's devices without wiring, not on the extracted netlist.

@@ -242,9 +242,46 @@ the register moves on.
      - MN12 and MN11B
      - MP9 as Y falls
 
-The keeper margins of the flip-flop's keeper bench are not measured for this
-cell, and the row ``clad-project:keepers:clad_tspcdiv2_1`` of the pending
-list stands for them. ``tests/test_tspcdiv2_circuit.py`` runs the schematic at
+``python benches/run_keepers.py`` measures each keeper against its driver
+with the deck ``benches/tspcdiv2_keepers.sp``, in the manner of the
+flip-flop's. The deck copies the schematic's device lines, drives the
+keeper's feedback gate from a source so that the keeper stays on, and sweeps
+the driver's input in 1 mV steps. The margin is the distance from the input
+level at which the kept node crosses VDD/2 to the rail that the input settles
+at.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Keeper
+     - Swept input
+     - Margin, typ_1p20V_25C (V)
+     - Margin, slow_1p08V_125C (V)
+   * - X low, MN2 and MN4
+     - CLK falling
+     - 0.674
+     - 0.616
+   * - Y low, MN8B and MN7
+     - CLK falling
+     - 0.612
+     - 0.562
+   * - Y high, MP7 and MP6
+     - X rising
+     - 0.673
+     - 0.616
+   * - QB high, MP11 and MP10
+     - CLK rising
+     - 0.688
+     - 0.630
+   * - QB low, MN11B and MN12
+     - Y falling
+     - 0.666
+     - 0.608
+
+Every keeper stack shares an input with its driver, as in the flip-flop, so
+the driver always wins by a wide margin.
+
+``tests/test_tspcdiv2_circuit.py`` runs the schematic at
 slow_1p08V_125C and stops the clock after one to four edges, so that it is
 held twice at each level and in each state. In every run each of Q, QB, X,
 XB, Y and YB is within 10% of a rail before the hold and moves by less than
@@ -257,7 +294,7 @@ Layout
 The cell is 30 sites wide, 14.40 um by 6.30 um, 90.72 um2.
 ``clad/cells/tspcdiv2.py`` places stage 1 on the left, then the XB inverter,
 stage 2 and the YB inverter, then stage 3 and the output inverter. Every
-column of a NMOS and a PMOS gate on the same net is joined by one Metal1
+column of an NMOS and a PMOS gate on the same net is joined by one Metal1
 jumper.
 
 Unlike the flip-flop, the cell draws its devices against the gate rows rather
@@ -316,16 +353,16 @@ gap between stage 1 and the XB inverter meets for X and XB.
      - a strike raising X and lowering Y while CLK is high passes a wrong value to stage 3
      - 3.745
 
-The distances come from ``make check-strike`` on the layout of this commit.
+The distances come from ``make check-strike`` in the CI run of commit 862a132.
 
 Speed and energy
 ----------------
 
 The speed bench (``clad/speed.py``, the document Studies, section Speed and
 energy) clocks the cell through a kit sg13g2_buf_4 and loads Q with one kit
-sg13g2_inv_1. The extracted figures come from the speed bench in the signoff
-run of this commit. The schematic figures come from ``python -m clad.speed``
-run on this commit with ``SIGNOFF_NETLIST`` set to a netlist of the two
+sg13g2_inv_1. The extracted figures come from the speed bench in the CI run
+of commit 862a132. The schematic figures come from ``python -m clad.speed``
+run on the same commit with ``SIGNOFF_NETLIST`` set to a netlist of the two
 cells' schematics and the kit's own cell netlist, at both corners.
 
 .. list-table::
@@ -394,8 +431,8 @@ Critical charge
 
 The critical charge study (the document Studies, section Critical charge)
 strikes the extracted cell at slow_1p08V_125C. An upset is a change of Q's
-edge count over four output periods after the strike. In the signoff run of
-this commit the least was 4.61 fC, on X with Q at 1, struck 15 ps
+edge count over four output periods after the strike. In the CI run of
+commit 862a132 the least was 4.61 fC, on X with Q at 1, struck 15 ps
 before the edge, which is 0.685 times the kit sg13g2_dfrbpq_1's least of
 6.73 fC. The specification's row qcrit_tspcdiv2_vs_kit asks for at least 1.0,
 so it stands in ``signoff/pending`` with this figure.

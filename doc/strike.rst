@@ -174,8 +174,8 @@ Results
 -------
 
 The flip-flop's figures below come from ``make check-strike`` in the CI run
-of commit dc11089, and the divider's from ``make check-strike`` on this
-commit, which gave the same flip-flop figures. Every cell matched its
+of commit dc11089, and the divider's from ``make check-strike`` in the CI
+run of commit 862a132, which gave the same flip-flop figures. Every cell matched its
 schematic and every protected net had diffusion. clad_tap_1, clad_fill_1 and
 clad_fill_2 have no pairs.
 

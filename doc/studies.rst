@@ -60,7 +60,7 @@ C times VDD squared times the net's rising crossings per input cycle, where C
 comes from an AC run of the extracted netlist held at the state the energy
 run ends in.
 
-The figures below come from the speed bench in the signoff run of this commit.
+The figures below come from the speed bench in the CI run of commit 862a132.
 The flip-flop and kit figures equal those of the CI run of commit 8aa61dc.
 
 .. list-table::
@@ -106,11 +106,54 @@ sg13g2_dfrbp_1 divide-by-2, with the least energy per cycle of the four.
 
 In the divide-by-2 loop the extracted flip-flop divides up to 0.77 times the
 frequency of the extracted kit sg13g2_dfrbpq_1 at either corner, while it
-draws about 17% less energy per cycle. Its issue asks for it to be resized or
-redrawn until it is at least as fast, which is not done yet. The plan quoted
-3.7 GHz and 2.26 GHz for the sg13g2_dfrbp_1 divide-by-2 on the kit's own
-netlist without wiring, against 3.26 GHz and 1.98 GHz here on its extracted
-netlist.
+draws about 17% less energy per cycle. The plan quoted 3.7 GHz and 2.26 GHz
+for the sg13g2_dfrbp_1 divide-by-2 on the kit's own netlist without wiring,
+against 3.26 GHz and 1.98 GHz here on its extracted netlist.
+
+Flip-flop resize study
+~~~~~~~~~~~~~~~~~~~~~~
+
+The flip-flop's issue asks for it to be resized or redrawn until it divides
+at least as fast as sg13g2_dfrbpq_1, unless its critical charge row would
+then fail. ``make study-resize`` runs ``clad/resize.py``, which takes the
+extracted flip-flop, sets device widths in it and scales its wiring
+capacitance, and runs the speed bench's search and the critical charge study
+on each variant at slow_1p08V_125C. Device areas scale with width, and
+perimeters and wiring stay as drawn unless a variant scales the wiring. The
+kit's cells come from the kit's own netlist in this study, so its fmax of the
+drawn cell is 1.311 GHz against 1.325 GHz in signoff.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Change to the drawn flip-flop
+     - fmax (GHz)
+     - Least critical charge (fC)
+   * - drawn
+     - none
+     - 1.311
+     - 7.50, QB with Q at 0
+   * - keepers
+     - keepers and keeper inverters at 0.15 um, as in the divider
+     - 1.369
+     - 6.73, QB with Q at 0
+   * - wiring
+     - as keepers, with a quarter less wiring capacitance
+     - 1.576
+     - 6.04, QB with Q at 0
+   * - sizing
+     - as wiring, with the divider's stage 1, MP9 and stage 3 widths
+     - 1.664
+     - 6.38, QB with Q at 0
+
+The extracted sg13g2_dfrbpq_1 divides at 1.719 GHz at this corner, and its
+least critical charge is 6.73 fC. No variant reaches that speed, and the two
+that come closest leave the flip-flop's least below the kit's, so row
+qcrit_tspcdff_vs_kit would fail. The quarter less wiring is an assumed figure
+for a layout that faces the channel, not a measured one, and no such layout of
+the flip-flop is drawn. The flip-flop keeps its sizes, and the item stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -413,7 +456,7 @@ divider's least over the kit flip-flop's, and logs the least of each divider
 net over both states beside the kit's least. A netlist without the divider
 stops the bench.
 
-The figures below come from the bench in the signoff run of this commit, on
+The figures below come from the bench in the CI run of commit 862a132, on
 the extracted cell at slow_1p08V_125C. The kit flip-flop's least on the same
 netlist was 6.73 fC on net6 with Q at 1.
 

@@ -320,13 +320,25 @@ CLK on one over its NMOS devices, which leaves the channel to the data nets.
      - any net, at the upper gate row
    * - clock
      - 1.56 um
-     - CLK of clad_tspcdff_1, over its NMOS devices
+     - CLK of clad_tspcdff_1 and clad_tspcdiv2_1, over their NMOS devices
 
 A small solver in ``clad/layout.py`` gives each net with more than one
 terminal one track. It takes the nets widest first and backtracks until no two
 wires on one track come within M2.b and no two stubs in neighbouring columns
 come within M1.b. A cell for which no assignment exists is refused, with its
-nets named.
+nets named. A cell may instead fix every net to its track, as
+clad_tspcdiv2_1 does to keep nets that switch in opposite senses apart.
+
+Devices sit against the rail side of their band unless a cell asks for them
+to face the channel, as clad_tspcdiv2_1 does. Facing the channel, a device's
+drain lies next to the gate row and takes one contact at that end, which
+shortens its stub to the channel, and a rail node reaches at least 0.45 um
+toward its rail and takes one contact at the far end, so that its strap to
+the rail clears the gate pads by M1.b. A contacted node between gates too
+narrow for its contact, such as a 0.15 um keeper's, gets a landing 0.30 um
+high and 0.30 um wide. Beside a rail or contact node with a landing the
+gates stand 0.285 um from the node rather than 0.255 um, which keeps the
+landing 0.07 um from their poly (Gat.d).
 
 Signal pins are Metal1 bars outside the Metal2 channel. Each covers at least
 two crossings of the block flow's vertical Metal2 tracks (x = 0.24 + 0.48 k)

@@ -38,13 +38,14 @@ On a fresh machine, from the repository's root:
 | `make check-frame` | draws the template frame case and runs `signoff run tests/cases/clad_frame.toml --only drc,abutment` |
 | `make check-strike` | runs the strike spacing rule STRIKE.1 on every cell and writes `build/strike/report.txt` |
 | `make check` | runs the tests, `make check-frame`, `make check-strike` and `signoff run signoff/clad.toml`, then prints the pending list |
+| `make study-resize` | runs the flip-flop resize study into `doc/tspcdff_resize.txt`; not part of `make check` |
 | `make probe-leaked-node` | runs the two decks of `tests/cases/leaked_node` at the slow corner (design review, finding 14); not part of `make check` |
 
 The kit is looked for under `$PDK_ROOT/ihp-sg13g2`. `make views` copies the built LEF, Liberty and Verilog views over the committed ones.
 
 `make check` ends with signoff's verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in `signoff/pending`. CI runs `.ci/run`, which calls `make check`. It must end within 60 minutes on a machine of 2 cores, and the plan holds it to 50 minutes, measured with `taskset -c 0,1 bash .ci/run` on a fresh clone.
 
-CI wall time: 1,141 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 8aa61dc with an empty HOME, on this project's machine. The stages of that run are in the Budget section below.
+CI wall time: 1,149 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 862a132 with an empty HOME, on this project's machine. The stages of that run are in the Budget section below.
 
 ## Characterisation
 
@@ -52,11 +53,11 @@ CI wall time: 1,141 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of comm
 
 ## Speed
 
-The speed bench, `clad/speed.py`, runs as the signoff bench `speed` at both corners and finds the highest frequency at which a cell divides by two behind a kit sg13g2_buf_4, with its energy per input cycle at 1 GHz. It runs clad_tspcdiv2_1, clad_tspcdff_1 and the kit's sg13g2_dfrbpq_1, the last two each with a kit inverter from Q to D, and the kit's sg13g2_dfrbp_1 with Q_N to D. In the signoff run of this commit the divider divided up to 4.76 GHz at typ_1p20V_25C and 2.80 GHz at slow_1p08V_125C, above the specification's 2.5 GHz, against 2.83 and 1.72 GHz for the kit sg13g2_dfrbpq_1. The flip-flop divided up to 2.18 and 1.33 GHz, 0.77 times the kit flip-flop, as in the CI run of commit 8aa61dc, and is not yet resized to match it. The prescaler and the CML divider are not built yet. `doc/studies.rst`, section Speed and energy, gives the method and every figure.
+The speed bench, `clad/speed.py`, runs as the signoff bench `speed` at both corners and finds the highest frequency at which a cell divides by two behind a kit sg13g2_buf_4, with its energy per input cycle at 1 GHz. It runs clad_tspcdiv2_1, clad_tspcdff_1 and the kit's sg13g2_dfrbpq_1, the last two each with a kit inverter from Q to D, and the kit's sg13g2_dfrbp_1 with Q_N to D. In the CI run of commit 862a132 the divider divided up to 4.76 GHz at typ_1p20V_25C and 2.80 GHz at slow_1p08V_125C, above the specification's 2.5 GHz, against 2.83 and 1.72 GHz for the kit sg13g2_dfrbpq_1. The flip-flop divided up to 2.18 and 1.33 GHz, 0.77 times the kit flip-flop, as in the CI run of commit 8aa61dc. `make study-resize` shows that its faster variants drop its least critical charge below the kit's, so it keeps its sizes for now. The prescaler and the CML divider are not built yet. `doc/studies.rst`, section Speed and energy, gives the method and every figure.
 
 ## Hardness
 
-Two studies hold the cells to particle strikes. STRIKE.1, checked by `clad/strike.py`, keeps the source and drain diffusion of the two nets of every protected pair at least 2.0 um apart, and `doc/strike.rst` gives the rule and each pair's distance. The critical charge study, `clad/qcrit.py`, runs as the signoff bench `qcrit` at slow_1p08V_125C and strikes every inner net and the output of the extracted flip-flop and of the kit's sg13g2_dfrbpq_1 with a double-exponential current. In the CI run of commit dc11089 the flip-flop's least critical charge was 7.50 fC at QB, 1.114 times the kit flip-flop's 6.73 fC, and the hand check at Q came within 0.9%. The signoff run of this commit gave the same flip-flop figures, and the divider's least was 4.61 fC at X, 0.685 times the kit's, so its row stands in the pending list. `doc/clad_tspcdff_1.rst` gives every net's figure beside the kit's, and `doc/studies.rst` the method.
+Two studies hold the cells to particle strikes. STRIKE.1, checked by `clad/strike.py`, keeps the source and drain diffusion of the two nets of every protected pair at least 2.0 um apart, and `doc/strike.rst` gives the rule and each pair's distance. The critical charge study, `clad/qcrit.py`, runs as the signoff bench `qcrit` at slow_1p08V_125C and strikes every inner net and the output of the extracted flip-flop and of the kit's sg13g2_dfrbpq_1 with a double-exponential current. In the CI run of commit dc11089 the flip-flop's least critical charge was 7.50 fC at QB, 1.114 times the kit flip-flop's 6.73 fC, and the hand check at Q came within 0.9%. The CI run of commit 862a132 gave the same flip-flop figures, and the divider's least was 4.61 fC at X, 0.685 times the kit's, so its row stands in the pending list. `doc/clad_tspcdff_1.rst` gives every net's figure beside the kit's, and `doc/studies.rst` the method.
 
 ## Routed block
 
@@ -69,28 +70,28 @@ Two studies hold the cells to particle strikes. STRIKE.1, checked by `clad/strik
 | router violations | 0 |
 | instances | 4 clad_tspcdff_1, 1 clad_tspcdiv2_1, 12 clad_tap_1, 73 clad_fill_2, 4 clad_fill_1 |
 
-These figures come from `make block` on this commit.
+These figures come from `make block` in the CI run of commit 862a132, named in Getting started.
 
 ## Budget
 
-The plan's CI budget is made in core-minutes for 2 cores. The measured figures below come from the run of commit 8aa61dc named above, where each stage ran on both cores, so a stage's core-minutes are at most twice its wall time. signoff runs its checks and benches side by side, so their times overlap inside its total. Stages the plan has that are not built yet are left out.
+The plan's CI budget is made in core-minutes for 2 cores. The measured figures below come from the run of commit 862a132 named above, where each stage ran on both cores, so a stage's core-minutes are at most twice its wall time. signoff runs its checks and benches side by side, so their times overlap inside its total. Stages the plan has that are not built yet are left out.
 
 | stage | plan (core-minutes) | measured wall time on 2 cores |
 |---|---|---|
-| Python install and layout | 4 | install 63 s, GDS 4 s |
-| extraction | 2 | 2 s |
-| characterisation, two corners | 14 | 608 s for 1,314 ngspice runs on 2 workers, about 20.3 core-minutes |
-| routed block flow | 8 | `make block` 5 s, and signoff's routed check 186 s within the signoff run |
-| pytest | 3 | 74 s |
-| template frame through signoff's drc and abutment | | 31 s |
-| STRIKE.1 | | 1 s |
-| critical charge, slow corner | 20 for the release, about 7 for the two flip-flops | 1,576 ngspice runs in 183 s on 2 workers within the signoff run, about 6.1 core-minutes |
-| speed and energy bench, both corners | 14, shared with the standby, chain and recovery benches | 35 ngspice runs a corner, 92 s a corner on 2 workers within the signoff run |
-| `signoff run signoff/clad.toml`, all checks with four faults | 27 | 349 s |
+| Python install and layout | 4 | install 36 s, GDS 2 s |
+| extraction | 2 | 1 s |
+| characterisation, two corners | 14 | 599 s for 1,684 ngspice runs on 2 workers, about 20 core-minutes |
+| routed block flow | 8 | `make block` 4 s, and signoff's routed check 76 s within the signoff run |
+| pytest | 3 | 56 s |
+| template frame through signoff's drc and abutment | | 18 s |
+| STRIKE.1 | | under 1 s |
+| critical charge, slow corner | 20 for the release | 1,993 ngspice runs in 304 s on 2 workers within the signoff run, 74 s of them for the divider's 417, about 10 core-minutes |
+| speed and energy bench, both corners | 14, shared with the standby, chain and recovery benches | 46 ngspice runs a corner, 69 s at typ_1p20V_25C and 105 s at slow_1p08V_125C on 2 workers within the signoff run |
+| `signoff run signoff/clad.toml`, all checks with four faults | 27 | 430 s |
 
-The divider adds 185 characterisation runs a corner, 417 critical charge runs and 11 speed runs a corner to these stages. With the divider, `taskset -c 2,3 signoff run signoff/clad.toml --only spec` on this commit ran the speed bench's 46 runs at typ_1p20V_25C in 104 s on 2 workers. The CI run of this change is not yet in this table.
+The divider added 185 characterisation runs a corner, 417 critical charge runs and 11 speed runs a corner to the stages of the run of commit 8aa61dc.
 
-Characterisation is over its line of the plan. Its bisections for setup, hold and pulse width take 624 of each corner's 657 runs, and the same runs took 536 s in the run of commit dc11089, so the figure varies by about 12% between runs.
+Characterisation is over its line of the plan. Its bisections for setup, hold and pulse width take 780 of each corner's 842 runs. The flip-flop's 1,314 runs alone took 608 s in the run of commit 8aa61dc and 536 s in the run of commit dc11089, so the figure varies by about 12% between runs.
 
 ## Layout tools
 
