@@ -24,14 +24,33 @@ KEEPERS = [
     ("keeper_qb_high_clk_v", "keeper_qb_high_margin_v", "QB high", "CLK rising"),
     ("keeper_qb_low_y_v", "keeper_qb_low_margin_v", "QB low", "Y falling"),
 ]
-# the devices of each keeper, in the order of KEEPERS
+# keepers of one cell alone
+CELL_KEEPERS = {
+    "clad_tspcdff_1": [],
+    "clad_tspcdiv2_1": [("keeper_x_high_qb_v", "keeper_x_high_margin_v", "X high", "QB rising")],
+}
+# the devices of each keeper, in the order of KEEPERS and then the cell's own
 KEEPER_DEVICES = {
     "clad_tspcdff_1": ("MN2-MN3-MN4", "MN8B-MN7", "MP7-MP6", "MP11-MP10", "MN12-MN11B"),
-    "clad_tspcdiv2_1": ("MN2-MN4", "MN8B-MN7", "MP7-MP6", "MP11-MP10", "MN11B-MN12"),
+    "clad_tspcdiv2_1": ("MN2-MN4", "MN8B-MN7", "MP7-MP6", "MP11-MP10", "MN11B-MN12", "MP13-MP3"),
 }
 REFERENCE = "inverter_threshold_v"
-MARGINS = [margin for _, margin, _, _ in KEEPERS]
-FIGURES = [name for level, margin, _, _ in KEEPERS for name in (level, margin)] + [REFERENCE]
+
+
+def keepers(cell="clad_tspcdff_1"):
+    return KEEPERS + CELL_KEEPERS[cell]
+
+
+def margins(cell="clad_tspcdff_1"):
+    return [margin for _, margin, _, _ in keepers(cell)]
+
+
+def figures_of(cell="clad_tspcdff_1"):
+    return [name for level, margin, _, _ in keepers(cell) for name in (level, margin)] + [REFERENCE]
+
+
+MARGINS = margins()
+FIGURES = figures_of()
 
 
 
@@ -39,15 +58,15 @@ class BenchError(RuntimeError):
     pass
 
 
-def parse_figures(text):
+def parse_figures(text, cell="clad_tspcdff_1"):
     try:
-        return spice.read_figures(text, FIGURES)
+        return spice.read_figures(text, figures_of(cell))
     except spice.SpiceError as error:
         raise BenchError(str(error)) from None
 
 
-def check_margins(figures):
-    failing = [f"{name} = {figures[name]:.3f}" for name in MARGINS if not figures[name] > 0]
+def check_margins(figures, cell="clad_tspcdff_1"):
+    failing = [f"{name} = {figures[name]:.3f}" for name in margins(cell) if not figures[name] > 0]
     if failing:
         raise BenchError(f"keeper margins not positive: {', '.join(failing)}")
 
@@ -94,8 +113,8 @@ def run_corner(corner, folder=None, cell="clad_tspcdff_1"):
     prepare(folder, corner)
     deck = DECKS[cell]
     shutil.copyfile(deck, folder / deck.name)
-    figures = parse_figures(simulate(folder, deck.name))
-    check_margins(figures)
+    figures = parse_figures(simulate(folder, deck.name), cell)
+    check_margins(figures, cell)
     return figures
 
 
@@ -107,7 +126,7 @@ def table(results, cell="clad_tspcdff_1"):
         "| keeper holding | swept input | " + " | ".join(f"{corner} level, margin (V)" for corner in corners) + " |",
         "|---|---|" + "---|" * len(corners),
     ]
-    for (level, margin, holding, swept), devices in zip(KEEPERS, KEEPER_DEVICES[cell]):
+    for (level, margin, holding, swept), devices in zip(keepers(cell), KEEPER_DEVICES[cell], strict=True):
         cells = [f"{results[corner][level]:.3f}, {results[corner][margin]:.3f}" for corner in corners]
         lines.append(f"| {holding} by {devices} | {swept} | " + " | ".join(cells) + " |")
     cells = [f"{results[corner][REFERENCE]:.3f}" for corner in corners]

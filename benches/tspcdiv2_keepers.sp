@@ -12,6 +12,8 @@ clad_tspcdiv2_1 keepers against the drivers that overwrite them, DC sweeps
 XMP1 a QB VDD VDD sg13_lv_pmos w=1.85u l=0.13u ng=1 m=1
 XMP2 X CLK a VDD sg13_lv_pmos w=1.52u l=0.13u ng=1 m=1
 XMN1 X QB VSS VSS sg13_lv_nmos w=0.46u l=0.13u ng=1 m=1
+XMP13 k2 XB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XMP3 X QB k2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 XMN2 X CLK k1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMN4 k1 XB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 .ends
@@ -47,6 +49,10 @@ Vsupply vdd 0 {supply}
 Xkeep_x x 0 clk_x vdd vdd 0 stage1
 Vclk_x clk_x 0 {supply}
 
+* X kept high by MP13-MP3, CLK high, QB rising
+Xkeep_x_high x_high qb_x_high vdd 0 vdd 0 stage1
+Vqb_x_high qb_x_high 0 0
+
 * Y kept low by MN8B-MN7, X low, CLK falling
 Xkeep_y_low y_low 0 clk_y_low vdd vdd 0 stage2
 Vclk_y_low clk_y_low 0 {supply}
@@ -78,6 +84,11 @@ dc vclk_x $&supply 0 -1m
 meas dc keeper_x_clk_v when v(x)=$&half
 let keeper_x_margin_v = keeper_x_clk_v
 print keeper_x_margin_v
+
+dc vqb_x_high 0 $&supply 1m
+meas dc keeper_x_high_qb_v when v(x_high)=$&half
+let keeper_x_high_margin_v = supply - keeper_x_high_qb_v
+print keeper_x_high_margin_v
 
 dc vclk_y_low $&supply 0 -1m
 meas dc keeper_y_low_clk_v when v(y_low)=$&half

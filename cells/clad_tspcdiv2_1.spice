@@ -5,6 +5,9 @@
 XMP1 a QB VDD VDD sg13_lv_pmos w=1.85u l=0.13u ng=1 m=1
 XMP2 X CLK a VDD sg13_lv_pmos w=1.52u l=0.13u ng=1 m=1
 XMN1 X QB VSS VSS sg13_lv_nmos w=0.46u l=0.13u ng=1 m=1
+* keeper holding X high while CLK is high, until QB rises
+XMP13 k2 XB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XMP3 X QB k2 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 * keeper holding X low while CLK is high
 XMN2 X CLK k1 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMN4 k1 XB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1

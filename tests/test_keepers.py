@@ -122,12 +122,13 @@ def test_deck_copies_the_schematic_devices(cell):
 
 def test_the_divider_keepers_leave_margin_at_the_slow_corner(tmp_path):
     figures = run_keepers.run_corner("slow_1p08V_125C", tmp_path, cell="clad_tspcdiv2_1")
-    assert min(figures[name] for name in run_keepers.MARGINS) > 0.4
+    assert "keeper_x_high_margin_v" in run_keepers.margins("clad_tspcdiv2_1")
+    assert min(figures[name] for name in run_keepers.margins("clad_tspcdiv2_1")) > 0.4
 
 
 def test_each_cell_names_the_devices_of_every_keeper():
     for cell, devices in run_keepers.KEEPER_DEVICES.items():
-        assert len(devices) == len(run_keepers.KEEPERS)
+        assert len(devices) == len(run_keepers.keepers(cell))
         names = {name[1:] for name in device_lines(run_keepers.DECKS[cell].read_text())}
         for stack in devices:
             assert set(stack.split("-")) <= names, (cell, stack)

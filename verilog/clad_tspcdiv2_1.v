@@ -16,8 +16,8 @@ module clad_tspcdiv2_1 (CLK, Q);
     Q <= !Q;
 
   specify
-    (posedge CLK => (Q : !Q)) = (0.1354, 0.1774);
-    $width(posedge CLK, 0.1625);
+    (posedge CLK => (Q : !Q)) = (0.1373, 0.1841);
+    $width(posedge CLK, 0.1665);
     $width(negedge CLK, 0.1865);
   endspecify
 endmodule

@@ -30,12 +30,13 @@ def w(name):
     return WIDTH.get(name, KEEPER)
 
 
-# stage 1 and its keeper
+# stage 1 and its keepers
 STAGE1_NMOS = [
     Node("VSS", "rail"), Gate("QB", w("MN1"), "MN1"), Node("X", "drain"), Gate("CLK", w("MN2"), "MN2"),
     Node("k1"), Gate("XB", w("MN4"), "MN4"), Node("VSS", "rail"),
 ]
 STAGE1_PMOS = [
+    Node("VDD", "rail"), Gate("XB", w("MP13"), "MP13"), Node("k2"), Gate("QB", w("MP3"), "MP3"),
     Node("X", "drain"), Gate("CLK", w("MP2"), "MP2"), Node("a"), Gate("QB", w("MP1"), "MP1"), Node("VDD", "rail"),
 ]
 # XB inverter, stage 2 and the YB inverter
@@ -65,9 +66,10 @@ STAGE3_PMOS = [
     Gate("QB", w("MP12"), "MP12"), Node("Q", "drain"),
 ]
 
-STAGE1 = 0.535
+# stage 1 starts far enough right for the X high keeper to its left
+STAGE1 = 1.025
 # output stage placed so that Q falls on a Metal2 track of the block flow
-STAGE3 = 9.425
+STAGE3 = 9.905
 
 CELL = Cell(
     name=NAME,
@@ -75,20 +77,20 @@ CELL = Cell(
     ports=PORTS,
     chains=[
         Chain("N", STAGE1, STAGE1_NMOS),
-        Chain("P", STAGE1 + 0.645, STAGE1_PMOS),
+        Chain("P", STAGE1 - 0.51, STAGE1_PMOS),
         Chain("N", STAGE1 + STAGE2_START, STAGE2_NMOS),
         Chain("P", STAGE1 + STAGE2_START, STAGE2_PMOS),
         Chain("N", STAGE3, STAGE3_NMOS),
         Chain("P", STAGE3 - 0.42, STAGE3_PMOS),
     ],
-    strip_contacts=(3.0,),
+    strip_contacts=(3.49,),
     # Y and QB switch in opposite senses, so the tracks keep them apart, and the keeper
     # nets lie between them
     facing="channel",
     tracks={"CLK": 1.56, "X": 2.0, "Y": 2.44, "XB": 2.875, "YB": 3.31, "Q": 3.31, "QB": 3.75},
     # CLK leaves its stage 1 gate pad upward and turns onto a Metal2 track above the PMOS devices
     pins=[
-        Pin("CLK", ((1.465, 3.62, 1.675, 4.30), (1.575, 4.06, 1.785, 5.70))),
-        Pin("Q", ((13.095, 0.70, 13.305, 5.70),)),
+        Pin("CLK", ((1.955, 3.62, 2.165, 4.30), (2.055, 4.06, 2.265, 5.70))),
+        Pin("Q", ((13.575, 0.70, 13.785, 5.70),)),
     ],
 )
