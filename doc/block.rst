@@ -162,7 +162,7 @@ Results
 -------
 
 ``build/block/report.txt`` holds the block's routability figures. The values
-below come from ``make block`` in the CI run of commit 862a132.
+below come from ``make block`` on commit 1bb5f70.
 
 .. list-table::
    :header-rows: 1
@@ -170,7 +170,7 @@ below come from ``make block`` in the CI run of commit 862a132.
    * - figure
      - value
    * - wire length
-     - 170.7 um (the router printed 170 um)
+     - 171.2 um (the router printed 171 um)
    * - vias
      - 35
    * - router violations

@@ -12,7 +12,7 @@ Design
 The cell is the TSPC register of the overview Low-Power Silicon-Based
 Frequency Dividers: An Overview (section 4, Figure 13) with QB fed back to its
 first stage, an output inverter, and a keeper on every node that the classic
-register leaves floating. It has 25 transistors, all of them the kit's 1.2 V
+register leaves floating. It has 27 transistors, all of them the kit's 1.2 V
 devices ``sg13_lv_nmos`` and ``sg13_lv_pmos`` at the minimum length of
 0.13 um. The schematic is ``cells/clad_tspcdiv2_1.spice``.
 
@@ -22,13 +22,21 @@ Stage 3 drives QB, the inverse of Y, while CLK is high, and the output
 inverter drives Q from QB. Each rising edge therefore sets QB to the inverse
 of its previous value.
 
-The register is that of clad_tspcdff_1 with D tied to QB, which lets three of
-the flip-flop's devices go. X is high at a rising edge only when QB is low, so
-the output stage cannot pull a high QB down before Y falls, and the
-flip-flop's MN14 has nothing to prevent. X is high while CLK is high only
-until QB rises and MN1 pulls it low, so it needs no keeper at the high level.
-The keeper that holds X low is a stack of a CLK device and an XB device,
-because nothing drives X high while CLK is high.
+The register is that of clad_tspcdff_1 with D tied to QB. X is high at a
+rising edge only when QB is low, so the output stage cannot pull a high QB
+down before Y falls, and the flip-flop's MN14 has nothing to prevent. The
+keeper that holds X low is a stack of a CLK device and an XB device, because
+nothing drives X high while CLK is high.
+
+X is high while CLK is high only until QB rises and MN1 pulls it low, so the
+register would not need a keeper at that level. The cell has one all the
+same, MP13 and MP3, gated by XB and QB. A strike that pulls X low just before
+a rising edge would otherwise leave X low once MP2 turns off, Y would not
+fall and the divider would miss a toggle. With the keeper, X recovers while
+CLK is high and the toggle is only late. Without it, the cell's least
+critical charge was 4.61 fC at X in the CI run of commit 862a132, 0.685 times
+the kit flip-flop's, and the section Critical charge gives the figure with
+it. MP3 turns off as QB rises, so the keeper never meets MN1.
 
 The classic register with keepers reached the speed row once it was sized on
 its extracted netlist, so no other static single-phase topology was taken.
@@ -36,6 +44,8 @@ Every keeper and keeper inverter is drawn at the least width of 0.15 um. The
 clock and evaluation devices were sized by coordinate search on the extracted
 netlist with the speed bench's load, which widened the stage 1 pull-up (MP1
 and MP2), the stage 3 pull-down (MN10 and MN11A) and MP9, and narrowed MN1.
+That search was a scratch script, not kept in the repository, and its result
+is the widths in the table below.
 
 Normal operation
 ~~~~~~~~~~~~~~~~
@@ -100,16 +110,26 @@ Every device has L = 0.13 um.
      - 0.46
      - QB
      - stage 1 pull-down
+   * - MP13
+     - sg13_lv_pmos
+     - 0.15
+     - XB
+     - X high keeper, feedback device
+   * - MP3
+     - sg13_lv_pmos
+     - 0.15
+     - QB
+     - X high keeper, off once QB rises
    * - MN2
      - sg13_lv_nmos
      - 0.15
      - CLK
-     - X keeper, clock device
+     - X low keeper, clock device
    * - MN4
      - sg13_lv_nmos
      - 0.15
      - XB
-     - X keeper, feedback device
+     - X low keeper, feedback device
    * - MP4, MN5
      - sg13_lv_pmos, sg13_lv_nmos
      - 0.15
@@ -221,6 +241,11 @@ the register moves on.
      - CLK is high and QB is low
      - MN2 and MN4
      - MP1 and MP2 as CLK falls
+   * - X
+     - high
+     - CLK is high, until QB rises
+     - MP13 and MP3
+     - MN1 as QB rises
    * - Y
      - low
      - CLK is high and X is low
@@ -277,6 +302,10 @@ at.
      - Y falling
      - 0.666
      - 0.608
+   * - X high, MP13 and MP3
+     - QB rising
+     - 0.661
+     - 0.604
 
 Every keeper stack shares an input with its driver, as in the flip-flop, so
 the driver always wins by a wide margin.
@@ -292,8 +321,9 @@ Layout
 ------
 
 The cell is 30 sites wide, 14.40 um by 6.30 um, 90.72 um2.
-``clad/cells/tspcdiv2.py`` places stage 1 on the left, then the XB inverter,
-stage 2 and the YB inverter, then stage 3 and the output inverter. Every
+``clad/cells/tspcdiv2.py`` places stage 1 on the left with the X high keeper
+at the start of its PMOS chain, then the XB inverter, stage 2 and the YB
+inverter, then stage 3 and the output inverter. Every
 column of an NMOS and a PMOS gate on the same net is joined by one Metal1
 jumper.
 
@@ -353,16 +383,16 @@ gap between stage 1 and the XB inverter meets for X and XB.
      - a strike raising X and lowering Y while CLK is high passes a wrong value to stage 3
      - 3.745
 
-The distances come from ``make check-strike`` in the CI run of commit 862a132.
+The distances come from ``make check-strike`` on commit 1bb5f70.
 
 Speed and energy
 ----------------
 
 The speed bench (``clad/speed.py``, the document Studies, section Speed and
 energy) clocks the cell through a kit sg13g2_buf_4 and loads Q with one kit
-sg13g2_inv_1. The extracted figures come from the speed bench in the CI run
-of commit 862a132. The schematic figures come from ``python -m clad.speed``
-run on the same commit with ``SIGNOFF_NETLIST`` set to a netlist of the two
+sg13g2_inv_1. The extracted figures come from the speed bench in the signoff
+run of commit 1bb5f70. The schematic figures come from
+``python -m clad.speed`` run on the same commit with ``SIGNOFF_NETLIST`` set to a netlist of the two
 cells' schematics and the kit's own cell netlist, at both corners.
 
 .. list-table::
@@ -372,24 +402,24 @@ cells' schematics and the kit's own cell netlist, at both corners.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - highest dividing frequency, schematic (GHz)
-     - 6.169
-     - 3.789
+     - 5.907
+     - 3.668
    * - highest dividing frequency, extracted (GHz)
-     - 4.757
-     - 2.798
+     - 4.555
+     - 2.890
    * - loss to wiring and diffusion
      - 23%
-     - 26%
+     - 21%
    * - energy per input cycle at 1 GHz, extracted (fJ)
-     - 36.30
-     - 29.49
+     - 36.83
+     - 29.88
 
 The specification's row fmax_tspcdiv2 asks for at least 2.5 GHz at both
 corners. The plan asked the schematic to divide at about 4.0 GHz at the slow
 corner before layout, from the flip-flop's 38% loss. This schematic reaches
-3.79 GHz there, short of that. The layout was drawn to lose less than the
+3.67 GHz there, short of that. The layout was drawn to lose less than the
 flip-flop does, with its devices facing the channel and its tracks chosen for
-the nets that switch together, and the extracted cell loses 26%.
+the nets that switch together, and the extracted cell loses 21%.
 
 Timing
 ------
@@ -404,23 +434,23 @@ run on the extracted netlist. At a CLK slew of 0.04 ns into 4 fF:
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - CLK to Q rise (ps)
-     - 135.4
-     - 210.4
+     - 137.3
+     - 213.6
    * - CLK to Q fall (ps)
-     - 177.4
-     - 276.3
+     - 184.1
+     - 288.3
    * - least CLK high pulse at 0.01 ns slew (ps)
-     - 142.5
-     - 228.9
+     - 148.7
+     - 240.0
    * - least CLK low pulse at 0.01 ns slew (ps)
      - 175.8
-     - 283.2
+     - 280.7
    * - CLK capacitance (fF)
      - 10.28
-     - 10.12
+     - 10.11
    * - leakage, mean of the four states (pW)
-     - 234.2
-     - 1280.1
+     - 235.6
+     - 1302.6
 
 The Liberty models the cell as a flip-flop whose next state is the inverse of
 its state. Each rising edge toggles Q, so the energy of that edge is given
@@ -431,11 +461,10 @@ Critical charge
 
 The critical charge study (the document Studies, section Critical charge)
 strikes the extracted cell at slow_1p08V_125C. An upset is a change of Q's
-edge count over four output periods after the strike. In the CI run of
-commit 862a132 the least was 4.61 fC, on X with Q at 1, struck 15 ps
-before the edge, which is 0.685 times the kit sg13g2_dfrbpq_1's least of
-6.73 fC. The specification's row qcrit_tspcdiv2_vs_kit asks for at least 1.0,
-so it stands in ``signoff/pending`` with this figure.
+edge count over four output periods after the strike. In the signoff run of
+commit 1bb5f70 the least was 7.10 fC, on X with Q at 1, struck 15 ps before
+the edge, which is 1.055 times the kit sg13g2_dfrbpq_1's least of 6.73 fC.
+The specification's row qcrit_tspcdiv2_vs_kit asks for at least 1.0.
 
 .. list-table::
    :header-rows: 1
@@ -445,9 +474,9 @@ so it stands in ``signoff/pending`` with this figure.
      - State
      - Ratio to the kit's least
    * - X
-     - 4.61
+     - 7.10
      - Q at 1
-     - 0.685
+     - 1.06
    * - Y
      - 7.50
      - Q at 0
@@ -457,9 +486,9 @@ so it stands in ``signoff/pending`` with this figure.
      - Q at 1
      - 1.72
    * - XB
-     - 11.5
+     - 12.2
      - Q at 1
-     - 1.72
+     - 1.81
    * - YB
      - 12.2
      - Q at 0
@@ -470,6 +499,6 @@ so it stands in ``signoff/pending`` with this figure.
      - 3.11
 
 With Q at 1, QB is low and stage 1 drives X high while CLK is low. A strike
-that pulls X low just before the rising edge keeps Y from falling, so QB
-stays low and the divider misses a toggle. X is the node that the speed
-sizing left lightest, and it is not hardened yet.
+that pulls X low just before the rising edge delays Y's fall, and the X high
+keeper restores X once MP2 has turned off, so the toggle comes late rather
+than not at all. X and Y remain the cell's softest nodes.

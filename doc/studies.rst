@@ -60,8 +60,9 @@ C times VDD squared times the net's rising crossings per input cycle, where C
 comes from an AC run of the extracted netlist held at the state the energy
 run ends in.
 
-The figures below come from the speed bench in the CI run of commit 862a132.
-The flip-flop and kit figures equal those of the CI run of commit 8aa61dc.
+The figures below come from the speed bench in the signoff run of commit
+1bb5f70. The flip-flop and kit figures equal those of the CI run of commit
+8aa61dc.
 
 .. list-table::
    :header-rows: 1
@@ -70,8 +71,8 @@ The flip-flop and kit figures equal those of the CI run of commit 8aa61dc.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - ``tspcdiv2_fmax_ghz``
-     - 4.757
-     - 2.798
+     - 4.555
+     - 2.890
    * - ``tspcdff_fmax_ghz``
      - 2.181
      - 1.325
@@ -82,8 +83,8 @@ The flip-flop and kit figures equal those of the CI run of commit 8aa61dc.
      - 3.256
      - 1.978
    * - ``tspcdiv2_energy_fj``
-     - 36.30
-     - 29.49
+     - 36.83
+     - 29.88
    * - ``tspcdff_energy_fj``
      - 47.05
      - 37.93
@@ -97,12 +98,22 @@ The flip-flop and kit figures equal those of the CI run of commit 8aa61dc.
      - under 0.01%
      - under 0.01%
    * - switched capacitance times VDD squared (fJ)
-     - 36.31, 0.02% above the measured energy
-     - 28.14, 4.8% below the measured energy
+     - 44.40, the measured energy 17.1% below it
+     - 35.67, the measured energy 16.2% below it
 
-The divider divides 1.68 and 1.63 times as fast as the kit's sg13g2_dfrbpq_1
-loop at the typical and slow corners, and 1.46 and 1.41 times as fast as the
-sg13g2_dfrbp_1 divide-by-2, with the least energy per cycle of the four.
+The divider divides 1.61 and 1.68 times as fast as the kit's sg13g2_dfrbpq_1
+loop at the typical and slow corners, and 1.40 and 1.46 times as fast as the
+sg13g2_dfrbp_1 divide-by-2, with the least energy per cycle of the four. The
+switched-capacitance estimate came within 0.02% and 4.8% of the measured
+energy in the CI run of commit 862a132, before the divider had its X high
+keeper. With the keeper it lies 16% to 17% above the measured energy, inside
+the 30% the bench allows. The AC run holds the state in which the energy run
+ends, and a stack node whose neighbouring device conducts there takes in the
+capacitance of the node beyond it. In the signoff run of commit 1bb5f70 the
+run ends with QB high, so node a counts as much as X and node n3b as much as
+QB. In the CI run of commit 862a132 it ended with QB low, where p3 counted as
+much as QB instead. The estimate therefore moves with the phase in which the
+run ends.
 
 In the divide-by-2 loop the extracted flip-flop divides up to 0.77 times the
 frequency of the extracted kit sg13g2_dfrbpq_1 at either corner, while it
@@ -456,9 +467,9 @@ divider's least over the kit flip-flop's, and logs the least of each divider
 net over both states beside the kit's least. A netlist without the divider
 stops the bench.
 
-The figures below come from the bench in the CI run of commit 862a132, on
-the extracted cell at slow_1p08V_125C. The kit flip-flop's least on the same
-netlist was 6.73 fC on net6 with Q at 1.
+The figures below come from the bench in the signoff run of commit 1bb5f70,
+on the extracted cell at slow_1p08V_125C. The kit flip-flop's least on the
+same netlist was 6.73 fC on net6 with Q at 1.
 
 .. list-table::
    :header-rows: 1
@@ -474,10 +485,10 @@ netlist was 6.73 fC on net6 with Q at 1.
      - 20.9
    * - X
      - 13.6
-     - 4.61
+     - 7.10
    * - XB
      - not upset
-     - 11.5
+     - 12.2
    * - Y
      - 7.50
      - not upset
@@ -488,8 +499,8 @@ netlist was 6.73 fC on net6 with Q at 1.
      - not upset
      - 44.5
    * - X and XB, charge split
-     - 22.1
-     - 9.31
+     - 16.8
+     - 9.82
    * - X and Y, charge split
      - 15.1
      - not upset
@@ -503,9 +514,9 @@ netlist was 6.73 fC on net6 with Q at 1.
    * - Figure
      - Value
    * - ``tspcdiv2_least_fc``
-     - 4.61 fC, X with Q at 1, struck 15 ps before the edge
+     - 7.10 fC, X with Q at 1, struck 15 ps before the edge
    * - ``tspcdiv2_ratio_to_kit``
-     - 0.685, against the specification's 1.0
+     - 1.055, against the specification's 1.0
 
 No pair upsets the divider with less charge than one of its nets alone.
 

@@ -9,7 +9,7 @@ Every cell also has VDD and VSS.
 | cell | function | ports | state |
 |---|---|---|---|
 | clad_tspcdff_1 | TSPC D flip-flop, rising edge, static at either clock level | D, CLK, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and STRIKE.1, meets both critical charge rows, and is routed in the block |
-| clad_tspcdiv2_1 | TSPC divide-by-2 | CLK, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, STRIKE.1 and the speed row, and is routed in the block; its critical charge row is not met |
+| clad_tspcdiv2_1 | TSPC divide-by-2 | CLK, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and STRIKE.1, meets its speed and critical charge rows, and is routed in the block |
 | clad_cmldiv2_1 | static CML master-slave divide-by-2 with full-swing I and Q | CLK, IB, I, Q | not built |
 | clad_dmp23_1 | TSPC 2/3 dual-modulus prescaler, divides by 3 while MC is high | CLK, MC, Q | not built |
 | clad_inv_1 | inverter | A, Y | not built |
@@ -21,7 +21,7 @@ Every cell also has VDD and VSS.
 
 The flip-flop is a positive-edge TSPC register of 29 transistors. The classic nine-transistor register leaves node X floating while CLK is high and D is low, node Y while CLK is high and X is low, and node QB while CLK is low. Here each of these nodes has a conditional keeper, whose series devices switch it off whenever a driver pulls the node the other way, so no keeper fights a driver once the clock has settled. A device gated by XB keeps the output stage from pulling QB down before Y has fallen, so Q shows no runt at a rising edge. With the clock stopped at either level every gate-driving node is driven or kept, so the cell holds its state down to DC. The hold bench `benches/hold.py` shows this on the extracted cell at the slow corner, where every gate-driving net stays at its rail through 100 us with CLK stopped high or low. The standby bench that is to measure its current with the clock stopped is not built yet. `doc/clad_tspcdff_1.rst` describes the cell.
 
-The divide-by-2 is the same register with QB fed back to its first stage, in 25 transistors, with every keeper at the least width of 0.15 um. Its devices face the gate rows rather than the rails, which keeps its drain wiring short, and its clock and evaluation devices were sized on the extracted netlist. `doc/clad_tspcdiv2_1.rst` describes the cell.
+The divide-by-2 is the same register with QB fed back to its first stage, in 27 transistors, with every keeper at the least width of 0.15 um and one more keeper that holds X high after a rising edge until QB rises. Its devices face the gate rows rather than the rails, which keeps its drain wiring short, and its clock and evaluation devices were sized on the extracted netlist. `doc/clad_tspcdiv2_1.rst` describes the cell.
 
 ## Row template
 
@@ -53,11 +53,11 @@ CI wall time: 1,149 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of comm
 
 ## Speed
 
-The speed bench, `clad/speed.py`, runs as the signoff bench `speed` at both corners and finds the highest frequency at which a cell divides by two behind a kit sg13g2_buf_4, with its energy per input cycle at 1 GHz. It runs clad_tspcdiv2_1, clad_tspcdff_1 and the kit's sg13g2_dfrbpq_1, the last two each with a kit inverter from Q to D, and the kit's sg13g2_dfrbp_1 with Q_N to D. In the CI run of commit 862a132 the divider divided up to 4.76 GHz at typ_1p20V_25C and 2.80 GHz at slow_1p08V_125C, above the specification's 2.5 GHz, against 2.83 and 1.72 GHz for the kit sg13g2_dfrbpq_1. The flip-flop divided up to 2.18 and 1.33 GHz, 0.77 times the kit flip-flop, as in the CI run of commit 8aa61dc. `make study-resize` shows that its faster variants drop its least critical charge below the kit's, so it keeps its sizes for now. The prescaler and the CML divider are not built yet. `doc/studies.rst`, section Speed and energy, gives the method and every figure.
+The speed bench, `clad/speed.py`, runs as the signoff bench `speed` at both corners and finds the highest frequency at which a cell divides by two behind a kit sg13g2_buf_4, with its energy per input cycle at 1 GHz. It runs clad_tspcdiv2_1, clad_tspcdff_1 and the kit's sg13g2_dfrbpq_1, the last two each with a kit inverter from Q to D, and the kit's sg13g2_dfrbp_1 with Q_N to D. In the signoff run of commit 1bb5f70 the divider divided up to 4.56 GHz at typ_1p20V_25C and 2.89 GHz at slow_1p08V_125C, above the specification's 2.5 GHz, against 2.83 and 1.72 GHz for the kit sg13g2_dfrbpq_1. The flip-flop divided up to 2.18 and 1.33 GHz, 0.77 times the kit flip-flop, as in the CI run of commit 8aa61dc. `make study-resize` shows that its faster variants drop its least critical charge below the kit's, so it keeps its sizes for now. The prescaler and the CML divider are not built yet. `doc/studies.rst`, section Speed and energy, gives the method and every figure.
 
 ## Hardness
 
-Two studies hold the cells to particle strikes. STRIKE.1, checked by `clad/strike.py`, keeps the source and drain diffusion of the two nets of every protected pair at least 2.0 um apart, and `doc/strike.rst` gives the rule and each pair's distance. The critical charge study, `clad/qcrit.py`, runs as the signoff bench `qcrit` at slow_1p08V_125C and strikes every inner net and the output of the extracted flip-flop and of the kit's sg13g2_dfrbpq_1 with a double-exponential current. In the CI run of commit dc11089 the flip-flop's least critical charge was 7.50 fC at QB, 1.114 times the kit flip-flop's 6.73 fC, and the hand check at Q came within 0.9%. The CI run of commit 862a132 gave the same flip-flop figures, and the divider's least was 4.61 fC at X, 0.685 times the kit's, so its row stands in the pending list. `doc/clad_tspcdff_1.rst` gives every net's figure beside the kit's, and `doc/studies.rst` the method.
+Two studies hold the cells to particle strikes. STRIKE.1, checked by `clad/strike.py`, keeps the source and drain diffusion of the two nets of every protected pair at least 2.0 um apart, and `doc/strike.rst` gives the rule and each pair's distance. The critical charge study, `clad/qcrit.py`, runs as the signoff bench `qcrit` at slow_1p08V_125C and strikes every inner net and the output of the extracted flip-flop and of the kit's sg13g2_dfrbpq_1 with a double-exponential current. In the CI run of commit dc11089 the flip-flop's least critical charge was 7.50 fC at QB, 1.114 times the kit flip-flop's 6.73 fC, and the hand check at Q came within 0.9%. The signoff run of commit 1bb5f70 gave the same flip-flop figures, and the divider's least was 7.10 fC at X, 1.055 times the kit's. `doc/clad_tspcdff_1.rst` gives every net's figure beside the kit's, and `doc/studies.rst` the method.
 
 ## Routed block
 
@@ -65,12 +65,12 @@ Two studies hold the cells to particle strikes. STRIKE.1, checked by `clad/strik
 
 | figure | value |
 |---|---|
-| wire length | 170.7 um |
+| wire length | 171.2 um |
 | vias | 35 |
 | router violations | 0 |
 | instances | 4 clad_tspcdff_1, 1 clad_tspcdiv2_1, 12 clad_tap_1, 73 clad_fill_2, 4 clad_fill_1 |
 
-These figures come from `make block` in the CI run of commit 862a132, named in Getting started.
+These figures come from `make block` on commit 1bb5f70.
 
 ## Budget
 
