@@ -32,7 +32,7 @@ NM = 1000
 # GATE_TO_ACTIV from the gate poly (Gat.d), so that keepers can be drawn at the least width.
 CONTACTED_HEIGHT = 0.30
 GATE_TO_ACTIV = 0.07
-LANDING_HALF_PITCH = 0.285
+LANDING_HALF_PITCH = round(CONTACT / 2 + CONTACT_ENCLOSURE + GATE_TO_ACTIV + GATE_LENGTH / 2, 3)
 # With the devices facing the channel, a rail node reaches this far toward its rail and
 # takes one contact at that end, so that its strap stays clear of the gate pads (M1.b).
 RAIL_LANDING_HEIGHT = 0.45
@@ -326,7 +326,6 @@ class Cell:
                         found.append(Terminal(item.net, "P", "gate", x, upper_pad - CONTACT / 2 - METAL1_ENDCAP,
                                               upper_pad + CONTACT / 2 + METAL1_ENDCAP))
                 elif item.kind == "drain":
-                    bottom, top = self._node_height(chain, index)
                     ys = self._node_contacts(chain, index)
                     found.append(Terminal(item.net, chain.band, "drain", x,
                                           round(ys[0] - CONTACT / 2 - METAL1_ENDCAP, 3),
