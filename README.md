@@ -57,7 +57,7 @@ The speed bench, `clad/speed.py`, runs as the signoff bench `speed` at both corn
 
 ## Hardness
 
-Two studies hold the cells to particle strikes. STRIKE.1, checked by `clad/strike.py`, keeps the source and drain diffusion of the two nets of every protected pair at least 2.0 um apart, and `doc/strike.rst` gives the rule and each pair's distance. The critical charge study, `clad/qcrit.py`, runs as the signoff bench `qcrit` at slow_1p08V_125C and strikes every inner net and the output of the extracted flip-flop and of the kit's sg13g2_dfrbpq_1 with a double-exponential current. In the CI run of commit dc11089 the flip-flop's least critical charge was 7.50 fC at QB, 1.114 times the kit flip-flop's 6.73 fC, and the hand check at Q came within 0.9%. The signoff run of commit 1bb5f70 gave the same flip-flop figures, and the divider's least was 7.10 fC at X, 1.055 times the kit's. `doc/clad_tspcdff_1.rst` gives every net's figure beside the kit's, and `doc/studies.rst` the method.
+Two studies hold the cells to particle strikes. STRIKE.1, checked by `clad/strike.py`, keeps the source and drain diffusion of the two nets of every protected pair at least 2.0 um apart, and `doc/strike.rst` gives the rule and each pair's distance. The critical charge study, `clad/qcrit.py`, runs as the signoff bench `qcrit` at slow_1p08V_125C and strikes every inner net and the output of the extracted flip-flop, the extracted divider and the kit's sg13g2_dfrbpq_1 with a double-exponential current. In the CI run of commit dc11089 the flip-flop's least critical charge was 7.50 fC at QB, 1.114 times the kit flip-flop's 6.73 fC, and the hand check at Q came within 0.9%. The signoff run of commit 1bb5f70 gave the same flip-flop figures, and the divider's least was 7.10 fC at X, 1.055 times the kit's. `doc/clad_tspcdff_1.rst` and `doc/clad_tspcdiv2_1.rst` give each cell's figures beside the kit's, and `doc/studies.rst` the method.
 
 ## Routed block
 
