@@ -415,6 +415,11 @@ def least(results: dict[str, float]) -> tuple[str, float]:
     return min(finite.items(), key=lambda item: (item[1], item[0]))
 
 
+def single_strikes(found: dict) -> dict[str, float]:
+    """Critical charge of each single-net target, keyed "net qSTATE" as least() reads it."""
+    return {f"{t.name} q{t.state}": value[0] for t, value in found.items() if len(t.strikes) == 1}
+
+
 def node_least(results: dict[str, float]) -> dict[str, tuple[float, int]]:
     """Least critical charge of each net over the stored states, keyed "net qSTATE" as for least()."""
     found = {}
@@ -671,7 +676,7 @@ def report(found: dict[str, dict], hand: dict[str, float], bench: Bench, seconds
     singles_by_subject = {}
     for subject in bench.subjects:
         results = found[subject.cell]
-        singles = {f"{t.name} q{t.state}": value[0] for t, value in results.items() if len(t.strikes) == 1}
+        singles = single_strikes(results)
         singles_by_subject[subject.label] = singles
         name, value = least(singles)
         least_by_subject[subject.label] = (name, value)

@@ -107,10 +107,11 @@ def resized(extracted: str, schematic: str, widths: dict, wiring: float = 1.0, c
                 line = WIDTH_FIELD.sub(f"w={widths[name]:g}u", line)
                 line = AREA_FIELD.sub(lambda m: scaled_area(m, share, label), line)
         elif inside and words and words[0].startswith("c"):
-            if len(words) < 4:
+            fields = line.split()
+            if len(fields) < 4:
                 raise BenchError(f"{cell}: cannot read the capacitor line {line.strip()!r}")
-            value = number(line.split()[3], line.split()[0]) * wiring
-            line = " ".join(line.split()[:3] + [f"{value:.6g}"] + line.split()[4:])
+            value = number(fields[3], fields[0]) * wiring
+            line = " ".join(fields[:3] + [f"{value:.6g}"] + fields[4:])
         lines.append(line)
     missing = sorted(set(widths) - matched)
     if missing:
@@ -119,8 +120,7 @@ def resized(extracted: str, schematic: str, widths: dict, wiring: float = 1.0, c
 
 
 def least_charge(found: dict) -> tuple[str, float]:
-    singles = {f"{t.name} q{t.state}": value[0] for t, value in found.items() if len(t.strikes) == 1}
-    return qcrit.least(singles)
+    return qcrit.least(qcrit.single_strikes(found))
 
 
 def measure(variant: Variant, settings: dict, texts: dict, workers: int) -> dict:
