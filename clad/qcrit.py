@@ -13,6 +13,7 @@ from clad import spice
 from clad.bench import BenchError, check_inputs, environment, subckt
 from clad.cells import tspcdff, tspcdiv2
 from clad.characterise.waveform import FALL, RISE, MeasureError, Waveform, crossings, read_columns
+from clad.progress import Progress
 
 KIT_CELL = "sg13g2_dfrbpq_1"
 DIVIDER_CELL = "clad_tspcdiv2_1"
@@ -31,9 +32,16 @@ SHORT_EDGE_PS = 0.1
 TRIAL_FC = 1.0
 LOWEST_FC = 0.1
 HIGHEST_FC = 100.0
-STEPS = 7
+# A bracket closes once its upper end is within this share of its lower end. That is finer than the
+# 1% the ratio rows ask for, so that thresholds 0.4% apart always close on different upper ends.
+RESOLUTION = 0.0025
+# shares of a closed bracket's calm end that are tried once more, since the bisection assumes that
+# more charge never upsets less
+CHECK_SHARES = (0.5, 0.8)
 BEFORE_EDGE_PS = (150, 80, 50, 30, 15, 5)
 WORST_TIMES = 2
+# runs in one ngspice deck, so that progress shows and the workers share a batch evenly
+SESSION_RUNS = 24
 
 # clocking, in ns: the first edge stores the state, strikes fall before the second,
 # and the upset window closes at the third
@@ -361,50 +369,111 @@ def worst_times(approaches: dict[float, float], count: int = WORST_TIMES) -> lis
     return [start for start, _ in sorted(approaches.items(), key=lambda item: (item[1], item[0]))[:count]]
 
 
-class Search:
-    """Bisection on a log scale between LOWEST_FC and HIGHEST_FC in STEPS steps."""
+@dataclasses.dataclass(frozen=True)
+class Critical:
+    """A target's least charge seen to upset, the greatest seen calm below it, and the strike's start."""
 
-    def __init__(self, low: float = LOWEST_FC, high: float = HIGHEST_FC, steps: int = STEPS):
-        self.low, self.high, self.steps = low, high, steps
-        self.taken = 0
-        self.upset_seen = False
-        self.calm_seen = False
-        self.end = None
+    upset: float
+    calm: float
+    start: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Bracket:
+    """The greatest charge seen calm below the least charge seen to upset, which is inf where none did."""
+
+    calm: float
+    upset: float
+
+
+def bisections(low: float, high: float) -> int:
+    """Halvings on a log scale that close a bracket from low to high to RESOLUTION."""
+    if not 0 < low < high:
+        raise BenchError(f"no bracket from {low:g} fC to {high:g} fC")
+    return max(0, math.ceil(math.log2(math.log(high / low) / math.log(1 + RESOLUTION))))
+
+
+class Search:
+    """Bisection on a log scale for the least charge that upsets, until the bracket closes to RESOLUTION.
+
+    A trial's result may seed either end. Below ceiling nothing upset means not upset, and an
+    upset at LOWEST_FC stops the bench. Once the bracket closes, the charges at CHECK_SHARES of its
+    calm end are tried, and one that upsets reopens the bracket below it.
+    """
+
+    def __init__(self, calm: float | None = None, upset: float | None = None, ceiling: float = HIGHEST_FC,
+                 ceiling_first: bool = False):
+        self.ceiling = ceiling
+        self.ceiling_first = ceiling_first
+        self.tried = {}
+        self.shares = list(CHECK_SHARES)
+        self.reversals = []
         self.result = None
+        if calm is not None:
+            self.record(calm, False)
+        if upset is not None:
+            self.record(upset, True)
+
+    def upset_end(self) -> float | None:
+        return min((charge for charge, upset in self.tried.items() if upset), default=None)
+
+    def calm_end(self) -> float | None:
+        upset = self.upset_end()
+        return max((charge for charge, is_upset in self.tried.items()
+                    if not is_upset and (upset is None or charge < upset)), default=None)
 
     def next_charge(self) -> float | None:
-        if self.taken < self.steps:
-            return math.sqrt(self.low * self.high)
-        if self.result is not None or self.end == "done":
+        if self.result is not None:
             return None
-        if not self.upset_seen:
-            self.end = "top"
-            return self.high
-        if not self.calm_seen:
-            self.end = "bottom"
-            return self.low
-        self.end = "done"
-        self.result = self.high
+        upset, calm = self.upset_end(), self.calm_end()
+        if upset is None and calm is not None and calm >= self.ceiling:
+            self.result = Bracket(self.ceiling, math.inf)
+            return None
+        if upset is None and self.ceiling_first and self.ceiling not in self.tried:
+            return self.ceiling
+        low = LOWEST_FC if calm is None else calm
+        high = self.ceiling if upset is None else upset
+        if high > low * (1 + RESOLUTION):
+            return math.sqrt(low * high)
+        if upset is None:
+            if self.ceiling not in self.tried:
+                return self.ceiling
+            self.result = Bracket(self.ceiling, math.inf)
+            return None
+        if calm is None:
+            return LOWEST_FC
+        while self.shares:
+            charge = self.shares.pop(0) * calm
+            if charge >= LOWEST_FC and charge not in self.tried:
+                return charge
+        self.result = Bracket(calm, upset)
         return None
 
-    def record(self, is_upset: bool):
-        if self.taken < self.steps:
-            charge = math.sqrt(self.low * self.high)
-            if is_upset:
-                self.high = charge
-                self.upset_seen = True
-            else:
-                self.low = charge
-                self.calm_seen = True
-            self.taken += 1
-        elif self.end == "top":
-            self.end = "done"
-            self.result = self.high if is_upset else math.inf
-        elif self.end == "bottom":
-            if is_upset:
-                raise BenchError(f"upset at {self.low:g} fC, the bottom of the search range")
-            self.end = "done"
-            self.result = self.high
+    def record(self, charge: float, is_upset: bool):
+        if is_upset and charge <= LOWEST_FC:
+            raise BenchError(f"upset at {charge:g} fC, the bottom of the search range")
+        above = [other for other, upset in self.tried.items() if not upset and other > charge] if is_upset else []
+        below = [other for other, upset in self.tried.items() if upset and other < charge] if not is_upset else []
+        self.reversals += [(calm, charge) for calm in above] + [(charge, upset) for upset in below]
+        self.tried[charge] = is_upset
+
+    def most(self) -> int:
+        """The runs this search may still take, unless a check reopens its bracket."""
+        if self.result is not None:
+            return 0
+        upset, calm = self.upset_end(), self.calm_end()
+        low = LOWEST_FC if calm is None else calm
+        high = self.ceiling if upset is None else upset
+        count = bisections(low, high) if high > low else 0
+        count += (upset is None and self.ceiling not in self.tried) + (calm is None)
+        return count + len(self.shares)
+
+
+def least_upset(brackets: dict[float, Bracket]) -> float:
+    """The strike start whose bracket has the least upset end."""
+    if not brackets:
+        raise BenchError("no strike time was searched")
+    return min(brackets, key=lambda start: (brackets[start].upset, start))
 
 
 def least(results: dict[str, float]) -> tuple[str, float]:
@@ -415,9 +484,9 @@ def least(results: dict[str, float]) -> tuple[str, float]:
     return min(finite.items(), key=lambda item: (item[1], item[0]))
 
 
-def single_strikes(found: dict) -> dict[str, float]:
-    """Critical charge of each single-net target, keyed "net qSTATE" as least() reads it."""
-    return {f"{t.name} q{t.state}": value[0] for t, value in found.items() if len(t.strikes) == 1}
+def single_strikes(found: dict, end: str = "upset") -> dict[str, float]:
+    """One end of each single-net target's bracket, keyed "net qSTATE" as least() reads it."""
+    return {f"{t.name} q{t.state}": getattr(value, end) for t, value in found.items() if len(t.strikes) == 1}
 
 
 def node_least(results: dict[str, float]) -> dict[str, tuple[float, int]]:
@@ -448,6 +517,8 @@ class Bench:
         self.sessions = 0
         self.runs_by_cell = {}
         self.studied = {}
+        self.progress = {}
+        self.reversals = []
         text = settings["netlist"].read_text()
         self.subjects = list(SUBJECTS)
         self.cells = {}
@@ -466,10 +537,12 @@ class Bench:
         self.references = {}
 
     def simulate(self, subject: Subject, runs: list[Run], short: bool = False) -> list[dict[str, Waveform]]:
-        """Run a batch of one subject's runs, split over the workers."""
-        chunks = [runs[k::self.workers] for k in range(self.workers)]
+        """Run a batch of one subject's runs, in decks of at most SESSION_RUNS spread over the workers."""
+        count = max(self.workers, math.ceil(len(runs) / SESSION_RUNS))
+        chunks = [runs[k::count] for k in range(count)]
         chunks = [chunk for chunk in chunks if chunk]
         ports, nets = self.cells[subject.cell]
+        progress = self.progress.get(subject.cell)
 
         def session(index_chunk):
             index, chunk = index_chunk
@@ -480,9 +553,12 @@ class Bench:
                 spice.simulate(folder, "runs.sp")
             except spice.SpiceError as error:
                 raise BenchError(f"{subject.cell}: {error}") from None
-            return [read_run(folder / f"run_{k}.txt", subject, nets) for k in range(len(chunk))]
+            found = [read_run(folder / f"run_{k}.txt", subject, nets) for k in range(len(chunk))]
+            if progress is not None:
+                progress.add(len(chunk))
+            return found
 
-        with ThreadPoolExecutor(max_workers=len(chunks)) as pool:
+        with ThreadPoolExecutor(max_workers=min(self.workers, len(chunks))) as pool:
             done = list(pool.map(session, enumerate(chunks)))
         self.sessions += 1
         self.runs += len(runs)
@@ -490,7 +566,7 @@ class Bench:
         results = [None] * len(runs)
         for k, chunk_results in enumerate(done):
             for j, waves in enumerate(chunk_results):
-                results[k + j * self.workers] = waves
+                results[k + j * len(chunks)] = waves
         return results
 
     def reference(self, subject: Subject) -> dict[int, dict[str, Waveform]]:
@@ -533,9 +609,8 @@ class Bench:
             return slipped(waves[OUTPUT], reference, run.start_ps * 1e-12, self.vdd)
         return upset(waves[OUTPUT], reference, run.start_ps * 1e-12, window_end_ns() * 1e-9, self.vdd)
 
-    def search(self, plan: list[tuple[Target, float]], short: bool = False) -> dict[tuple[Target, float], float]:
-        """Bisect every (target, start) of the plan in lockstep, one batch per step."""
-        searches = {key: Search() for key in plan}
+    def search(self, searches: dict, short: bool = False, later: int = 0) -> dict:
+        """Step every search in lockstep, one batch per step; later is the runs planned after these."""
         while True:
             pending = {key: search.next_charge() for key, search in searches.items()}
             pending = {key: charge for key, charge in pending.items() if charge is not None}
@@ -546,30 +621,56 @@ class Bench:
                 run = Run(target, target.state, start, charge, target.subject.stop_ns())
                 by_subject.setdefault(target.subject, []).append(((target, start), run))
             for subject, items in by_subject.items():
+                progress = self.progress.get(subject.cell)
+                if progress is not None:
+                    progress.plan(sum(search.most() for search in searches.values()) + later)
                 results = self.simulate(subject, [run for _, run in items], short)
                 for (key, run), waves in zip(items, results):
-                    searches[key].record(self.judge(run, waves))
+                    searches[key].record(run.charge_fc, self.judge(run, waves))
+        for (target, start), search in searches.items():
+            for calm, upset in search.reversals:
+                self.reversals.append((target, start, calm, upset))
         return {key: search.result for key, search in searches.items()}
 
-    def study(self, subject: Subject) -> dict[Target, tuple[float, float]]:
+    def study(self, subject: Subject) -> dict[Target, Critical]:
         """Critical charge and the strike time that gave it, for every target of a subject."""
         started = clock_time.monotonic()
         runs = self.runs_by_cell.get(subject.cell, 0)
+        # a rough plan, with the two reference runs, until the trials have ranked the times
+        count = 2 * (len(self.cells[subject.cell][1]) + len(subject.pairs))
+        progress = self.progress[subject.cell] = Progress(
+            f"qcrit: {subject.cell} at {self.settings.get('corner', 'its corner')}",
+            2 + count * (len(BEFORE_EDGE_PS) + Search().most() + WORST_TIMES - 1))
         targets = self.targets(subject)
         trials = [Run(target, target.state, strike_start_ps(before, subject.edge(target.state)), TRIAL_FC,
                       subject.stop_ns(trial=True)) for target in targets for before in BEFORE_EDGE_PS]
         results = self.simulate(subject, trials)
-        approaches = {}
+        approaches, seeds = {}, {}
         for run, waves in zip(trials, results):
             stop = (run.start_ps + SHAPE_PS[-1]) * 1e-12
             approaches.setdefault(run.target, {})[run.start_ps] = approach(
                 waves, run.target.strikes, run.start_ps * 1e-12, stop, self.vdd)
-        plan = [(target, start) for target in targets for start in worst_times(approaches[target])]
-        charges = self.search(plan)
+            # A divider's trial ends soon after its strike, too early to count its output edges, so
+            # only the flip-flops' trials seed a bracket.
+            if not subject.divides:
+                end = "upset" if self.judge(run, waves) else "calm"
+                seeds[(run.target, run.start_ps)] = {end: TRIAL_FC}
+        worst = {target: worst_times(approaches[target]) for target in targets}
+        first = self.search({(target, worst[target][0]): Search(**seeds.get((target, worst[target][0]), {}))
+                             for target in targets}, later=len(targets) * (WORST_TIMES - 1))
+        # A second time matters only where it upsets below the first time's calm end.
+        second = {}
+        for target in targets:
+            ceiling = first[(target, worst[target][0])].calm
+            for start in worst[target][1:]:
+                second[(target, start)] = Search(**seeds.get((target, start), {}), ceiling=ceiling,
+                                                 ceiling_first=True)
+        brackets = {**first, **self.search(second)}
         found = {}
         for target in targets:
-            options = [(charges[(target, start)], start) for start in worst_times(approaches[target])]
-            found[target] = min(options)
+            start = least_upset({start: brackets[(target, start)] for start in worst[target]})
+            found[target] = Critical(brackets[(target, start)].upset, brackets[(target, start)].calm, start)
+        progress.finish()
         self.studied[subject.cell] = (self.runs_by_cell[subject.cell] - runs, clock_time.monotonic() - started)
         return found
 
@@ -583,7 +684,7 @@ class Bench:
         trip = self.trip_voltage(subject, HAND_NODE, HAND_DRIVES, reference, start)
         predicted = capacitance * abs(level - trip)
         target = Target(subject, HAND_STATE, (Strike(HAND_NODE, sense),), short=True)
-        measured = self.search([(target, start)], short=True)[(target, start)]
+        measured = self.search({(target, start): Search()}, short=True)[(target, start)].upset
         if not math.isfinite(measured):
             raise BenchError(f"hand check: {HAND_NODE} was not upset by {HIGHEST_FC:g} fC in 1 ps")
         return {"node_ff": capacitance, "level_v": level, "trip_v": trip, "predicted_fc": predicted,
@@ -665,7 +766,7 @@ def reference_clock(start_ps: float, vdd: float) -> float:
 # report
 
 def fc(value: float) -> str:
-    return f"{value:.3g}"
+    return f"{value:.4g}"
 
 
 def report(found: dict[str, dict], hand: dict[str, float], bench: Bench, seconds: float, out=None, notes=None) -> dict:
@@ -679,12 +780,17 @@ def report(found: dict[str, dict], hand: dict[str, float], bench: Bench, seconds
         singles = single_strikes(results)
         singles_by_subject[subject.label] = singles
         name, value = least(singles)
-        least_by_subject[subject.label] = (name, value)
+        calm = single_strikes(results, "calm")[name]
+        least_by_subject[subject.label] = (name, value, calm)
         figures[f"{subject.label}_least_fc"] = value
-        for target, (charge, start) in sorted(results.items(), key=lambda item: (item[0].state, item[0].name)):
-            before = before_edge_ps(start, subject.edge(target.state))
-            text = (f"{fc(charge)} fC, struck {before:g} ps before the edge" if math.isfinite(charge)
-                    else f"not upset at {HIGHEST_FC:g} fC")
+        figures[f"{subject.label}_least_calm_fc"] = calm
+        for target, critical in sorted(results.items(), key=lambda item: (item[0].state, item[0].name)):
+            before = before_edge_ps(critical.start, subject.edge(target.state))
+            if math.isfinite(critical.upset):
+                text = (f"upset at {fc(critical.upset)} fC, calm at {fc(critical.calm)} fC, struck {before:g} ps"
+                        " before the edge")
+            else:
+                text = f"not upset at {fc(critical.calm)} fC"
             kind = "pair" if len(target.strikes) > 1 else "net"
             print(f"qcrit: {subject.cell} {kind} {target.name} with Q at {target.state}: {text}", file=notes)
     kit_least = least_by_subject["kit"][1]
@@ -692,21 +798,26 @@ def report(found: dict[str, dict], hand: dict[str, float], bench: Bench, seconds
         if not subject.divides:
             continue
         for net, (value, state) in sorted(node_least(singles_by_subject[subject.label]).items()):
-            text = (f"{fc(value)} fC with Q at {state}, {value / kit_least:.3g} times" if math.isfinite(value)
+            text = (f"{fc(value)} fC with Q at {state}, {value / kit_least:.4g} times" if math.isfinite(value)
                     else f"not upset at {HIGHEST_FC:g} fC, against")
             print(f"qcrit: {subject.cell} net {net}: {text} the {KIT_CELL} least of {fc(kit_least)} fC", file=notes)
     for subject in bench.subjects:
         if subject.label != "kit":
-            figures[f"{subject.label}_ratio_to_kit"] = least_by_subject[subject.label][1] / least_by_subject["kit"][1]
+            figures[f"{subject.label}_ratio_to_kit"] = least_by_subject[subject.label][1] / kit_least
     figures["hand_check_node_ff"] = hand["node_ff"]
     figures["hand_check_trip_v"] = hand["trip_v"]
     figures["hand_check_predicted_fc"] = hand["predicted_fc"]
     figures["hand_check_measured_fc"] = hand["measured_fc"]
     figures["hand_check_error_pct"] = hand["error_pct"]
+    figures["reversals"] = len(bench.reversals)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}", file=out)
-    for label, (name, value) in least_by_subject.items():
-        print(f"qcrit: least of {label} is {fc(value)} fC on {name}", file=notes)
+    for label, (name, value, calm) in least_by_subject.items():
+        print(f"qcrit: least of {label} is {fc(value)} fC on {name}, calm at {fc(calm)} fC", file=notes)
+    for target, start, calm, upset in bench.reversals:
+        before = before_edge_ps(start, target.subject.edge(target.state))
+        print(f"qcrit: {target.subject.cell} {target.name} with Q at {target.state}, struck {before:g} ps before"
+              f" the edge, stays calm at {fc(calm)} fC above an upset at {fc(upset)} fC", file=notes)
     print(f"qcrit: {bench.runs} runs in {bench.sessions} batches and two single decks, {seconds:.0f} s on"
           f" {bench.workers} workers", file=notes)
     for cell, (runs, study_seconds) in bench.studied.items():

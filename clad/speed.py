@@ -11,6 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 from clad import spice
 from clad.bench import BenchError, check_inputs, environment, subckt
 from clad.characterise.waveform import MeasureError, Waveform, crossings, integral, read_columns
+from clad.progress import Progress
 
 BUFFER = "sg13g2_buf_4"
 INVERTER = "sg13g2_inv_1"
@@ -21,6 +22,9 @@ SOURCE_EDGE_PS = 20.0
 LOWEST_GHZ = 0.5
 HIGHEST_GHZ = 8.0
 STEPS = 8
+# Division is not monotonic in frequency near the limit, so these shares of the bisection's
+# result are tried as well.
+CHECK_SHARES = (0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.99)
 SETTLE_CYCLES = 8
 COUNT_CYCLES = 16
 # output samples per input period, which sets the step ngspice may take
@@ -137,6 +141,21 @@ class Search:
             self.result = self.low
 
 
+def highest_dividing(tried: dict[float, bool]) -> float:
+    """The highest tried frequency that divides, with every tried frequency below it dividing too."""
+    lowest_failure = min((ghz for ghz, passed in tried.items() if not passed), default=math.inf)
+    passing = [ghz for ghz, passed in tried.items() if passed and ghz < lowest_failure]
+    if not passing:
+        raise BenchError(f"no tried frequency below {lowest_failure:g} GHz divides")
+    return max(passing)
+
+
+def planned_runs(subject: Subject) -> int:
+    """Runs of one subject at one corner: the search, its checks, the energy, and the first subject's
+    period and capacitance runs."""
+    return 2 + STEPS + len(CHECK_SHARES) + 1 + (2 if subject is SUBJECTS[0] else 0)
+
+
 def least(figures: dict[str, float]) -> tuple[str, float]:
     """The corner with the lowest figure."""
     if not figures:
@@ -218,6 +237,7 @@ class Bench:
         self.folder = settings["folder"]
         self.workers = workers or max(1, len(os.sched_getaffinity(0)))
         self.runs = 0
+        self.progress = {}
         text = settings["netlist"].read_text()
         for cell in (BUFFER, INVERTER):
             subckt(text, cell)
@@ -232,9 +252,15 @@ class Bench:
         self.runs += 1
         try:
             spice.simulate(folder, "run.sp")
-            return read_columns(folder / "out.txt", saved + ["i_vdut"])
+            waves = read_columns(folder / "out.txt", saved + ["i_vdut"])
         except (spice.SpiceError, MeasureError) as error:
             raise BenchError(f"{subject.cell} at {ghz:.6g} GHz: {error}") from None
+        self.count(subject)
+        return waves
+
+    def count(self, subject: Subject):
+        if subject.label in self.progress:
+            self.progress[subject.label].add()
 
     def passes(self, subject: Subject, ghz: float, name: str) -> bool:
         waves = self.run(subject, ghz, name)
@@ -243,11 +269,20 @@ class Bench:
 
     def fmax(self, subject: Subject) -> float:
         search = Search()
-        count = 0
+        tried = {}
         while (ghz := search.next_frequency()) is not None:
-            search.record(self.passes(subject, ghz, f"search_{count}"))
-            count += 1
-        return search.result
+            tried[ghz] = self.passes(subject, ghz, f"search_{len(tried)}")
+            search.record(tried[ghz])
+        for share in CHECK_SHARES:
+            ghz = share * search.result
+            tried[ghz] = self.passes(subject, ghz, f"check_{share:g}")
+        found = highest_dividing(tried)
+        for ghz in sorted(ghz for ghz, passed in tried.items() if not passed and ghz < search.result):
+            print(f"speed: {subject.cell} at {self.settings.get('corner', 'its corner')} fails at {ghz:.4g} GHz,"
+                  f" below the bisection's {search.result:.4g} GHz", file=sys.stderr)
+        if found < search.result:
+            print(f"speed: {subject.cell} fmax lowered to {found:.4g} GHz", file=sys.stderr)
+        return found
 
     def energy(self, subject: Subject, inner: bool = False) -> tuple[float, dict[str, Waveform]]:
         """Energy per input cycle from the cell's own supply at ENERGY_GHZ, in fJ."""
@@ -315,6 +350,7 @@ class Bench:
             text = spice.simulate(folder, "capacitance.sp")
         except spice.SpiceError as error:
             raise BenchError(f"{subject.cell}: {error}") from None
+        self.count(subject)
         found = {}
         for index, net in enumerate(probes):
             values = re.findall(rf"^c{index}\s*=\s*(\S+)", text, flags=re.M)
@@ -332,6 +368,8 @@ def main(environ=None) -> int:
         settings = environment(environ)
         check_inputs(settings)
         bench = Bench(settings)
+        bench.progress = {subject.label: Progress(f"speed: {subject.cell} at {settings['corner']}",
+                                                  planned_runs(subject)) for subject in SUBJECTS}
         with ThreadPoolExecutor(max_workers=min(bench.workers, len(SUBJECTS))) as pool:
             fmax = dict(zip([s.label for s in SUBJECTS], pool.map(bench.fmax, SUBJECTS)))
             energies = dict(zip([s.label for s in SUBJECTS],

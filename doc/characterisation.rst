@@ -24,6 +24,13 @@ and a pool of as many workers as the process may use cores runs the jobs of
 all corners together. The bisections are queued first because they take
 longest.
 
+The run count of each cell at each corner is fixed by the grid. A table point
+or a leakage state takes one run, and a bisection takes its reference, its two
+ends and its 10 steps. The characteriser prints a line for each cell and
+corner at every tenth of its runs, with the runs done, the runs in all and the
+seconds since the start, and stops with an error where a cell ran other than
+that count.
+
 Inputs are straight ramps between the rails. A slew S, measured between 20%
 and 80% of the swing as in the kit's Liberty, is a ramp of S / 0.6. Delays
 are taken between the 50% points and slews between the 20% and 80% points.

@@ -348,3 +348,63 @@ manual. Each finding is entered here with the issue that builds the part.
        ``STRIKE.1 violation: clad_tspcdff_1 pair Y, YB``. signoff's faults
        check runs it. The prescaler fault is not built yet:
        ``clad-project:fault:prescaler-self-loop``.
+
+Findings on the landed benches
+------------------------------
+
+After the divide-by-2 landed, the landed cells were run again on separate
+benches written apart from the project's. The findings below came from those
+runs rather than from a reading of the plan, and the issue titled "Critical
+charge to one percent, fmax below every failing point, and progress on long
+stages" builds each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 28
+
+   * - No.
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The critical charge search stepped by 5.5%, seven halvings of 0.1 fC
+       to 100 fC on a log scale, while the ratio rows are judged at 1.0. The
+       divider's ratio was 1.055 (7.10 fC against 6.73 fC), exactly one
+       step. A separate bench with ten steps put the kit flip-flop's least
+       at 7.10 fC on net6, one step above the project's figure.
+     - major
+     - Every search, the kit flip-flop's included, closes its bracket until
+       the upper end is at most 0.25% above the lower end, starting from
+       the trial's end where the trial decides. The ratio rows read the
+       upper ends, and the cell documents give both ends of each cell's
+       least.
+     - ``tests/test_qcrit.py``: thresholds at 1.004 and 0.996 times a
+       reference give ratios above and below 1.0, with and without a
+       trial's end, the bracket from a trial that upsets and from one that
+       does not, a target that nothing upsets, and a window of upsets below
+       a closed bracket. The cell documents give the signoff run's
+       brackets.
+   * - R3-2
+     - The speed bench's bisection assumed that division fails at every
+       frequency above the first failing one. The extracted divide-by-2 at
+       the slow corner with ideal edges divided up to 2.9 GHz, failed from
+       3.0 to 3.2 GHz and divided again at 3.3 GHz with resistance
+       extracted, so a bisection could report about 3.17 GHz.
+     - major
+     - Each subject also runs at 0.5, 0.6, 0.7, 0.8, 0.9, 0.95 and 0.99
+       times the bisection's result, and fmax is the highest tried frequency
+       below which every tried frequency divides.
+     - ``tests/test_speed.py``: pass maps with a failing window below the
+       bisection's result, the pick over tried points given in both
+       orders, and, as an expected failure, a window between two of the
+       fractions, which the bench does not try.
+   * - R3-3
+     - The characteriser (606 s of a 1,175 s CI run on 2 cores), the
+       critical charge study and the speed bench printed nothing while they
+       ran.
+     - minor
+     - Each prints a line per subject and corner at every tenth of its
+       runs, with runs done, runs in all and seconds so far.
+     - ``tests/test_progress.py`` counts the lines on fake benches of all
+       three, and the CI log shows the characteriser's.

@@ -10,6 +10,13 @@ divide-by-2 runs clocked, its bias is 20 uA fed from VDD into IB. The sections
 below say which benches are built. Every row of a bench not built yet stands
 in ``signoff/pending``.
 
+The speed bench and the critical charge study print a line to their log for
+each subject and corner at every tenth of their runs, with the runs done, the
+runs planned and the seconds so far. The speed bench's count is fixed. The
+critical charge study cannot know its count in advance, so it plans the most
+runs that its open searches may still take and lowers the plan as they close.
+Its last line gives the runs it took.
+
 Speed and energy
 ----------------
 
@@ -45,10 +52,24 @@ and the inverters share another. A run divides correctly when, over 16 input
 cycles after 8 cycles of settling, Q rises from below 20% to above 80% of VDD
 exactly once per two input cycles, with the rises two input periods apart
 within half a period. A rise that turns back below 20% before it reaches 80%
-is a runt and fails the run. The highest dividing frequency is found on a
-log scale from 0.5 GHz to 8 GHz, both ends tried first, in 8 bisection steps,
-a resolution of 1.1%. A cell that does not divide at 0.5 GHz, or still
-divides at 8 GHz, stops the bench. The energy per input cycle is the charge
+is a runt and fails the run. The highest dividing frequency is first found on
+a log scale from 0.5 GHz to 8 GHz, both ends tried first, in 8 bisection
+steps, a resolution of 1.1%. A cell that does not divide at 0.5 GHz, or still
+divides at 8 GHz, stops the bench.
+
+Division is not monotonic in frequency near the limit. The extracted
+divide-by-2 at the slow corner with ideal clock edges failed from 3.0 to
+3.2 GHz and divided again at 3.3 GHz, so a bisection alone can report a
+frequency above a failing one. Each subject is therefore also run at 0.5,
+0.6, 0.7, 0.8, 0.9, 0.95 and 0.99 times the bisection's result, and the
+reported fmax is the highest tried frequency below which every tried
+frequency divides. A failing frequency below the bisection's result is
+printed to the bench's log and lowers the figure to the highest passing
+frequency beneath it. A failing window that falls between two of these
+fractions is not tried, which ``tests/test_speed.py`` keeps as an expected
+failure.
+
+The energy per input cycle is the charge
 drawn from the cell's own supply over the 16 counted cycles at 1 GHz, times
 VDD, divided by 16.
 
@@ -368,24 +389,45 @@ nets at once, with the charge split equally.
 For each net and state, a 1 fC trial is struck at 150, 80, 50, 30, 15 and
 5 ps before the active edge, and the six times are ranked by the struck
 net's closest approach to VDD/2 in the direction the strike pulls it. The
-charge is then bisected at the worst two times in 7 steps on a logarithmic
-scale from 0.1 fC to 100 fC, a resolution of 5.5%, and the smaller result
-stands. A search that never upsets is run once more at 100 fC, and one that
-always upsets once more at 0.1 fC. A net not upset at 100 fC is listed as
-such, never as a critical charge of 100 fC, and a net upset at 0.1 fC stops
-the bench.
+charge is then bisected on a logarithmic scale between 0.1 fC and 100 fC
+until the least charge seen to upset is at most 0.25% above the greatest
+charge seen calm below it. The ratio rows are judged at 1.0, so the search is
+resolved finer than the 1% that their margins need. Two thresholds 0.4%
+apart then always close on different upper ends, whichever way they lie.
+
+The flip-flops' trials run as long as their bisection runs, so a trial
+already tells whether 1 fC upsets at its time, and the bisection starts from
+that end, 0.1 fC to 1 fC or 1 fC to 100 fC. A divider's trial ends soon after
+its strike, before its output edges can be counted, so its bisection starts
+from the whole range. The search runs at the worst-ranked time first. The
+second time is then struck once at the first time's calm end. Where it stays
+calm there, the first time's bracket stands. Where it upsets, the second
+time is bisected below that charge, and its bracket stands.
+
+The bisection assumes that a larger charge never upsets where a smaller one
+does not. Once a bracket closes, the search therefore strikes 0.5 and 0.8
+times its calm end as well. A check that upsets reopens the bracket below it,
+and the bench logs each pair of a calm charge above an upset one and prints
+their count as ``reversals``. A search that never upsets is run once more at
+100 fC, and one that always upsets once more at 0.1 fC. A net not upset at
+100 fC is listed as such, never as a critical charge of 100 fC, and a net
+upset at 0.1 fC stops the bench. The figure of a net is the upper end of its
+bracket, the least charge seen to upset it, and the log gives the lower end
+beside it.
 
 A struck run is upset when Q leaves the unstruck reference run by more than
 VDD/2 at any time from the strike to the third edge, so a runt that crosses
 VDD/2 counts. The reference must keep Q within 10% of VDD of its rail from
 the first falling edge on, or the bench stops. Runs of one cell go to ngspice
-in batches, one deck per worker, with each run's strike and state set by
-``alter``, so the models load once per batch.
+in decks of at most 24 runs, shared out among the workers, with each run's
+strike and state set by ``alter``, so the models load once per deck.
 
 The bench prints the least critical charge of each cell over its struck nets,
-pairs left out, and ``tspcdff_ratio_to_kit``, the flip-flop's least over the
-kit flip-flop's. The per-net results go to the bench's log, and the
-clad_tspcdff_1 document gives them beside the kit's.
+pairs left out, as ``LABEL_least_fc`` with its bracket's lower end as
+``LABEL_least_calm_fc``, and ``tspcdff_ratio_to_kit``, the flip-flop's least
+over the kit flip-flop's, both taken from the upper ends. The per-net results
+go to the bench's log, and the clad_tspcdff_1 document gives them beside the
+kit's.
 
 The extracted netlist holds wiring capacitance only, while gate and junction
 capacitance sit in the device models. The hand check therefore takes C_node

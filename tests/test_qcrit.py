@@ -12,22 +12,64 @@ VDD = 1.08
 EXTRACTED = root() / "build" / "extracted" / "clad_tspcdff_1.spice"
 
 
-def run_search(threshold, search=None):
+def run_search(upsets, search=None):
+    """Charges asked and the bracket found, where upsets(charge) says whether a charge upsets."""
+    if not callable(upsets):
+        threshold = upsets
+        upsets = lambda charge: charge >= threshold
     search = search or qcrit.Search()
     asked = []
     while (charge := search.next_charge()) is not None:
         asked.append(charge)
-        search.record(charge >= threshold)
+        search.record(charge, upsets(charge))
     return search.result, asked
+
+
+def closed(bracket):
+    return bracket.calm < bracket.upset <= bracket.calm * (1 + qcrit.RESOLUTION)
 
 
 # bisection
 
-def test_a_threshold_just_inside_the_bottom_is_found_within_one_step():
-    result, asked = run_search(0.105)
-    assert 0.105 <= result <= 0.105 * (1000 ** (1 / 128)) * 1.0001
-    assert len(asked) == qcrit.STEPS + 1
-    assert asked[-1] == pytest.approx(qcrit.LOWEST_FC)
+def test_the_bracket_closes_finer_than_one_percent_across_the_range():
+    for threshold in (0.105, 0.37, 1.0, 3.3, 6.73, 7.1, 42.0, 99.0):
+        bracket, _ = run_search(threshold)
+        assert closed(bracket)
+        assert bracket.calm < threshold <= bracket.upset
+    assert qcrit.RESOLUTION <= 0.01
+
+
+@pytest.mark.parametrize("reference", [0.37, 1.0, 3.3, 6.73, 7.1, 42.0])
+@pytest.mark.parametrize("seeded", [False, True])
+def test_thresholds_four_tenths_of_a_percent_apart_give_ratios_either_side_of_one(reference, seeded):
+    def upper(threshold):
+        seed = {} if not seeded else {"calm": qcrit.TRIAL_FC} if threshold > qcrit.TRIAL_FC else {"upset": qcrit.TRIAL_FC}
+        return run_search(threshold, qcrit.Search(**seed))[0].upset
+
+    assert upper(1.004 * reference) / upper(reference) > 1.0
+    assert upper(0.996 * reference) / upper(reference) < 1.0
+
+
+def test_a_trial_calm_below_the_threshold_starts_the_bracket_there():
+    bracket, asked = run_search(7.1, qcrit.Search(calm=qcrit.TRIAL_FC))
+    assert closed(bracket) and bracket.calm < 7.1 <= bracket.upset
+    assert min(asked) > qcrit.TRIAL_FC * min(qcrit.CHECK_SHARES) * 0.99
+    steps = qcrit.bisections(qcrit.TRIAL_FC, qcrit.HIGHEST_FC)
+    assert len(asked) == steps + len(qcrit.CHECK_SHARES)
+    assert len(asked) < len(run_search(7.1)[1])
+
+
+def test_a_trial_that_upsets_closes_the_bracket_below_it():
+    bracket, asked = run_search(0.5, qcrit.Search(upset=qcrit.TRIAL_FC))
+    assert closed(bracket) and bracket.calm < 0.5 <= bracket.upset
+    assert max(asked) < qcrit.TRIAL_FC
+    assert len(asked) == qcrit.bisections(qcrit.LOWEST_FC, qcrit.TRIAL_FC) + len(qcrit.CHECK_SHARES)
+
+
+def test_a_threshold_just_inside_the_bottom_is_found():
+    bracket, asked = run_search(0.1001)
+    assert closed(bracket) and bracket.upset >= 0.1001
+    assert asked[-1] == qcrit.LOWEST_FC
 
 
 def test_a_threshold_just_past_the_bottom_fails_the_search():
@@ -36,21 +78,58 @@ def test_a_threshold_just_past_the_bottom_fails_the_search():
 
 
 def test_a_threshold_just_inside_the_top_is_found():
-    result, asked = run_search(99.0)
-    assert 99.0 <= result <= 100.0
-    assert asked[-1] == pytest.approx(qcrit.HIGHEST_FC)
+    bracket, asked = run_search(99.9)
+    assert closed(bracket) and 99.9 <= bracket.upset <= 100.0
 
 
-def test_a_threshold_just_past_the_top_is_not_upset():
-    result, asked = run_search(101.0)
-    assert result == math.inf
-    assert len(asked) == qcrit.STEPS + 1
+def test_a_target_that_no_charge_upsets_stays_not_upset():
+    for search in (qcrit.Search(), qcrit.Search(calm=qcrit.TRIAL_FC)):
+        bracket, asked = run_search(101.0, search)
+        assert bracket.upset == math.inf and bracket.calm == qcrit.HIGHEST_FC
+        assert asked[-1] == qcrit.HIGHEST_FC
+    with pytest.raises(BenchError, match="no struck net was upset"):
+        qcrit.least({"x q0": math.inf, "y q1": math.inf})
 
 
-def test_a_threshold_inside_the_range_takes_seven_steps_at_five_and_a_half_percent():
-    result, asked = run_search(7.1)
-    assert len(asked) == qcrit.STEPS
-    assert 7.1 <= result <= 7.1 * 1.0555
+def test_a_second_time_calm_at_the_first_times_calm_end_takes_one_run():
+    bracket, asked = run_search(8.0, qcrit.Search(calm=qcrit.TRIAL_FC, ceiling=7.0, ceiling_first=True))
+    assert asked == [7.0]
+    assert bracket == qcrit.Bracket(7.0, math.inf)
+    bracket, asked = run_search(5.0, qcrit.Search(calm=qcrit.TRIAL_FC, ceiling=7.0, ceiling_first=True))
+    assert asked[0] == 7.0 and closed(bracket) and bracket.calm < 5.0 <= bracket.upset
+    bracket, asked = run_search(5.0, qcrit.Search(calm=qcrit.TRIAL_FC, ceiling=0.8, ceiling_first=True))
+    assert asked == [] and bracket == qcrit.Bracket(0.8, math.inf)
+
+
+def test_an_upset_below_a_calm_end_reopens_the_bracket_and_is_recorded():
+    # upsets from 7.1 fC up, and also in a window from 3.4 to 3.7 fC that the bisection steps over
+    window = lambda charge: charge >= 7.1 or 3.4 <= charge < 3.7
+    bracket, asked = run_search(window, qcrit.Search(calm=qcrit.TRIAL_FC))
+    assert closed(bracket) and bracket.calm < 3.4 <= bracket.upset
+    assert any(calm > 7.0 and upset < 3.7 for calm, upset in run_search_reversals(window))
+    assert run_search_reversals(7.1) == []
+
+
+def run_search_reversals(upsets):
+    search = qcrit.Search(calm=qcrit.TRIAL_FC)
+    run_search(upsets, search)
+    return search.reversals
+
+
+def test_the_plan_of_a_search_bounds_its_runs():
+    for threshold in (0.105, 0.5, 7.1, 99.0, 101.0):
+        for seed in ({}, {"calm": qcrit.TRIAL_FC} if threshold > 1 else {"upset": qcrit.TRIAL_FC}):
+            search = qcrit.Search(**seed)
+            planned = search.most()
+            _, asked = run_search(threshold, search)
+            assert len(asked) <= planned
+            assert search.most() == 0
+
+
+def test_a_bracket_needs_a_low_end_below_its_high_end():
+    assert qcrit.bisections(1.0, 1.0 + qcrit.RESOLUTION / 2) == 0
+    with pytest.raises(BenchError, match="no bracket"):
+        qcrit.bisections(2.0, 1.0)
 
 
 # ranking and picking
@@ -62,6 +141,16 @@ def test_the_closest_approaches_are_bisected_in_either_order():
     assert qcrit.worst_times({300.0: -0.05, 100.0: 0.10}) == [300.0, 100.0]
     with pytest.raises(BenchError, match="1 trial times"):
         qcrit.worst_times({100.0: 0.1})
+
+
+def test_the_strike_time_with_the_least_upset_end_is_picked_in_either_order():
+    early, late = qcrit.Bracket(7.08, 7.10), qcrit.Bracket(7.20, 7.22)
+    assert qcrit.least_upset({100.0: early, 200.0: late}) == 100.0
+    assert qcrit.least_upset({200.0: late, 100.0: early}) == 100.0
+    assert qcrit.least_upset({100.0: late, 200.0: early}) == 200.0
+    assert qcrit.least_upset({100.0: qcrit.Bracket(100.0, math.inf), 200.0: early}) == 200.0
+    with pytest.raises(BenchError, match="no strike time"):
+        qcrit.least_upset({})
 
 
 def test_the_least_critical_charge_is_picked_in_either_order():

@@ -194,7 +194,7 @@ def test_the_fake_ngspice_gives_a_dividing_reference_and_no_upset(divider_bench)
     assert reference[0] is reference[1]
     found = bench.study(DIVIDER)
     assert len(found) == 2 * (len(bench.cells["clad_tspcdiv2_1"][1]) + len(DIVIDER.pairs))
-    assert all(charge == math.inf for charge, _ in found.values())
+    assert all(critical.upset == math.inf and critical.calm == qcrit.HIGHEST_FC for critical in found.values())
 
 
 @pytest.mark.parametrize("fault, says", [
@@ -218,7 +218,8 @@ def test_a_missing_ngspice_fails(divider_bench):
 # report
 
 def results_for(subject, values):
-    return {qcrit.Target(subject, int(name[-1]), (qcrit.Strike(name[:-3], 1),)): (value, 1200.0)
+    return {qcrit.Target(subject, int(name[-1]), (qcrit.Strike(name[:-3], 1),)):
+            qcrit.Critical(value, value / 1.002 if math.isfinite(value) else qcrit.HIGHEST_FC, 1200.0)
             for name, value in values.items()}
 
 
@@ -233,7 +234,7 @@ def report(subjects):
         "clad_tspcdiv2_1": {"y q1": 8.1, "x q0": 12.0, "x q1": math.inf},
     }
     found = {subject.cell: results_for(subject, values[subject.cell]) for subject in subjects}
-    bench = SimpleNamespace(subjects=list(subjects), runs=10, sessions=2, workers=2,
+    bench = SimpleNamespace(subjects=list(subjects), runs=10, sessions=2, workers=2, reversals=[],
                             studied={subject.cell: (5, 1.0) for subject in subjects})
     out, notes = io.StringIO(), io.StringIO()
     figures = qcrit.report(found, HAND, bench, 3.0, out, notes)
@@ -245,9 +246,11 @@ def test_the_report_gives_the_divider_beside_the_kit():
     assert figures["tspcdiv2_least_fc"] == 8.1
     assert figures["tspcdiv2_ratio_to_kit"] == pytest.approx(8.1 / 6.73)
     assert "tspcdiv2_ratio_to_kit = 1.204\n" in out
-    assert "qcrit: least of tspcdiv2 is 8.1 fC on y q1" in notes
-    assert "qcrit: clad_tspcdiv2_1 net x: 12 fC with Q at 0, 1.78 times the sg13g2_dfrbpq_1 least of 6.73 fC" in notes
-    assert "clad_tspcdiv2_1 net y with Q at 1: 8.1 fC, struck 125 ps before the edge" in notes
+    assert figures["tspcdiv2_least_calm_fc"] == pytest.approx(8.1 / 1.002)
+    assert figures["kit_least_calm_fc"] == pytest.approx(6.73 / 1.002)
+    assert "qcrit: least of tspcdiv2 is 8.1 fC on y q1, calm at 8.084 fC" in notes
+    assert "qcrit: clad_tspcdiv2_1 net x: 12 fC with Q at 0, 1.783 times the sg13g2_dfrbpq_1 least of 6.73 fC" in notes
+    assert "clad_tspcdiv2_1 net y with Q at 1: upset at 8.1 fC, calm at 8.084 fC, struck 125 ps before the edge" in notes
     assert "clad_tspcdiv2_1 net x with Q at 1: not upset at 100 fC" in notes
 
 

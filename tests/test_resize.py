@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from clad import resize
+from clad import qcrit, resize
 from clad.bench import BenchError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,9 +81,12 @@ def test_the_least_charge_comes_from_single_strikes_in_either_order():
         def __init__(self, name, state, strikes):
             self.name, self.state, self.strikes = name, state, strikes
 
+    def found(charge):
+        return qcrit.Critical(charge, charge / 1.002, 0.0)
+
     pair = Target("x+xb", 0, (1, 2))
-    first = {Target("x", 0, (1,)): (7.5, 0), Target("qb", 1, (1,)): (6.1, 0), pair: (2.0, 0)}
-    second = {Target("x", 0, (1,)): (6.1, 0), Target("qb", 1, (1,)): (7.5, 0), pair: (2.0, 0)}
+    first = {Target("x", 0, (1,)): found(7.5), Target("qb", 1, (1,)): found(6.1), pair: found(2.0)}
+    second = {Target("x", 0, (1,)): found(6.1), Target("qb", 1, (1,)): found(7.5), pair: found(2.0)}
     assert resize.least_charge(first) == ("qb q1", 6.1)
     assert resize.least_charge(second) == ("x q0", 6.1)
 

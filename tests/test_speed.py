@@ -95,6 +95,53 @@ def test_no_division_at_the_bottom_fails_the_search():
         search(speed.LOWEST_GHZ * 0.999)
 
 
+def test_a_failing_point_below_the_highest_passing_one_lowers_the_figure_in_either_order():
+    tried = {0.5: True, 8.0: False, 2.0: True, 3.4: True, 3.5: False, 3.06: False, 2.72: True}
+    assert speed.highest_dividing(tried) == 2.72
+    assert speed.highest_dividing(dict(reversed(tried.items()))) == 2.72
+    two = {2.72: True, 3.06: False, 2.9: False, 2.8: True, 3.4: True}
+    assert speed.highest_dividing(two) == 2.8
+    assert speed.highest_dividing(dict(reversed(two.items()))) == 2.8
+    assert speed.highest_dividing({0.5: True, 2.0: True, 3.4: True, 3.5: False}) == 3.4
+    with pytest.raises(BenchError, match="no tried frequency below 0.5 GHz divides"):
+        speed.highest_dividing({0.5: False, 2.0: True})
+    with pytest.raises(BenchError):
+        speed.highest_dividing({})
+
+
+def fmax_with_window(tmp_path, monkeypatch, low, high):
+    """fmax and the tried frequencies of a subject that divides up to 3.4 GHz except between low and high."""
+    passes = lambda ghz: ghz <= 3.4 and not low < ghz < high
+    found = bench(tmp_path)
+    tried = []
+    monkeypatch.setattr(found, "passes", lambda subject, ghz, name: tried.append(ghz) or passes(ghz))
+    return found.fmax(speed.SUBJECTS[0]), tried, passes
+
+
+@pytest.mark.parametrize("window", [(2.9, 3.2), (3.15, 3.25)])
+def test_a_failing_window_below_the_bisections_result_is_found(tmp_path, monkeypatch, capsys, window):
+    low, high = window
+    fmax, tried, passes = fmax_with_window(tmp_path, monkeypatch, low, high)
+    bisected = max(ghz for ghz in tried if passes(ghz) and ghz > high)
+    assert len(tried) == 2 + speed.STEPS + len(speed.CHECK_SHARES)
+    assert fmax <= low < bisected
+    assert all(passes(ghz) for ghz in tried if ghz <= fmax)
+    assert "fails at" in capsys.readouterr().err
+
+
+@pytest.mark.xfail(strict=True, reason="the checks try fixed shares of the bisection's result, 1% to 10% apart,"
+                                       " so a failing window between two of them is not tried")
+def test_a_failing_window_between_two_checked_shares_is_found(tmp_path, monkeypatch):
+    fmax, _, _ = fmax_with_window(tmp_path, monkeypatch, 3.2, 3.3)
+    assert fmax <= 3.2
+
+
+def test_without_a_failing_window_the_bisections_result_stands(tmp_path, monkeypatch):
+    found = bench(tmp_path)
+    monkeypatch.setattr(found, "passes", lambda subject, ghz, name: ghz <= 3.4)
+    assert 3.4 / 1.012 < found.fmax(speed.SUBJECTS[0]) <= 3.4
+
+
 def test_the_least_over_corners_in_either_order():
     assert speed.least({"typ_1p20V_25C": 2.18, "slow_1p08V_125C": 1.33}) == ("slow_1p08V_125C", 1.33)
     assert speed.least({"slow_1p08V_125C": 1.33, "typ_1p20V_25C": 2.18}) == ("slow_1p08V_125C", 1.33)

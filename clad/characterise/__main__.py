@@ -14,6 +14,7 @@ from clad.characterise import library
 from clad.characterise.flipflop import Bench, CharacterisationError, FlipFlop, Grid
 from clad.characterise.waveform import FALL, RISE
 from clad.files import write_atomically
+from clad.progress import Progress
 
 GRID = Grid(
     slews_ns=(0.01, 0.04, 0.12, 0.35, 1.0),
@@ -65,6 +66,10 @@ def characterise(corners, netlists: Path, lefs: Path, work: Path, workers: int, 
         collected[corner.name] = found
     jobs = [job for bench, results in zip(benches, itertools.chain(*collected.values()))
             for job in tasks(bench, results)]
+    for bench in benches:
+        planned = sum(bench.planned(function.__name__) for _, _, function, _ in jobs
+                      if function.__self__ is bench)
+        bench.progress = Progress(f"characterise: {bench.cell.name} at {bench.corner.name}", planned, sys.stdout)
     # the longest jobs first, so that no worker is left with a bisection at the end
     jobs.sort(key=lambda job: job[2].__name__ == "sweep")
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -79,6 +84,10 @@ def characterise(corners, netlists: Path, lefs: Path, work: Path, workers: int, 
                 raise error
         for future, (target, key) in futures.items():
             target[key] = future.result()
+    for bench in benches:
+        if bench.runs != bench.progress.planned:
+            raise CharacterisationError(f"{bench.cell.name} at {bench.corner.name}: {bench.runs} runs where"
+                                        f" {bench.progress.planned} were planned")
     runs = {corner: sum(bench.runs for bench in benches if bench.corner.name == corner) for corner in collected}
     return collected, runs
 

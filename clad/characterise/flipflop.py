@@ -137,6 +137,7 @@ class Bench:
         self.grid = grid
         self.vdd = corner.vdd
         self.runs = 0
+        self.progress = None
         self.lock = threading.Lock()
         self.vectors = ([f"v({pin})" for pin in cell.inputs] + [f"v({cell.output})", "i(vvdd)"]
                         + [f"i(v{pin})" for pin in cell.inputs])
@@ -182,9 +183,18 @@ class Bench:
             waves = read_columns(folder / f"{run.name}.txt", self.vectors)
         except (spice.SpiceError, MeasureError) as error:
             raise CharacterisationError(f"{folder / deck}: {error}") from None
+        self.count()
+        return waves
+
+    def count(self):
         with self.lock:
             self.runs += 1
-        return waves
+        if self.progress is not None:
+            self.progress.add()
+
+    def planned(self, job: str) -> int:
+        """ngspice runs of one job: a bisection runs its reference, both ends and its steps."""
+        return self.grid.steps + 3 if job in ("constraint", "pulse") else 1
 
     def stimulus(self, data_level: int) -> Stimulus:
         levels = {self.cell.clock: 0}
