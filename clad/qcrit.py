@@ -639,7 +639,7 @@ class Bench:
         # a rough plan, with the two reference runs, until the trials have ranked the times
         count = 2 * (len(self.cells[subject.cell][1]) + len(subject.pairs))
         progress = self.progress[subject.cell] = Progress(
-            f"qcrit: {subject.cell} at {self.settings.get('corner', 'its corner')}",
+            f"qcrit: {subject.cell} at {self.settings['corner']}",
             2 + count * (len(BEFORE_EDGE_PS) + Search().most() + WORST_TIMES - 1))
         targets = self.targets(subject)
         trials = [Run(target, target.state, strike_start_ps(before, subject.edge(target.state)), TRIAL_FC,

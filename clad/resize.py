@@ -168,7 +168,7 @@ def main(argv=None) -> int:
         work.mkdir(parents=True, exist_ok=True)
         header = work / "header.spice"
         header.write_text(corner.model_lines())
-        settings = {"vdd": corner.vdd, "folder": work, "header": header}
+        settings = {"vdd": corner.vdd, "folder": work, "header": header, "corner": CORNER}
         results = {variant.name: measure(variant, settings, texts, max(1, arguments.jobs)) for variant in VARIANTS}
     except (BenchError, spice.SpiceError, kit.KitError, OSError) as error:
         print(f"resize: error: {error}", file=sys.stderr)

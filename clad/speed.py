@@ -278,7 +278,7 @@ class Bench:
             tried[ghz] = self.passes(subject, ghz, f"check_{share:g}")
         found = highest_dividing(tried)
         for ghz in sorted(ghz for ghz, passed in tried.items() if not passed and ghz < search.result):
-            print(f"speed: {subject.cell} at {self.settings.get('corner', 'its corner')} fails at {ghz:.4g} GHz,"
+            print(f"speed: {subject.cell} at {self.settings['corner']} fails at {ghz:.4g} GHz,"
                   f" below the bisection's {search.result:.4g} GHz", file=sys.stderr)
         if found < search.result:
             print(f"speed: {subject.cell} fmax lowered to {found:.4g} GHz", file=sys.stderr)

@@ -118,7 +118,8 @@ def test_each_net_keeps_its_least_state_in_either_order():
 def settings_for(tmp_path, netlist):
     folder = tmp_path / "run"
     folder.mkdir(exist_ok=True)
-    return {"vdd": VDD, "folder": folder, "header": tmp_path / "header.sp", "netlist": netlist}
+    return {"vdd": VDD, "folder": folder, "header": tmp_path / "header.sp", "netlist": netlist,
+            "corner": "slow_1p08V_125C"}
 
 
 def test_the_divider_is_struck_on_its_gate_nets_and_q(tmp_path):

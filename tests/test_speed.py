@@ -177,7 +177,7 @@ def bench(tmp_path, text=NETLIST):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(text)
     return speed.Bench({"vdd": VDD, "folder": tmp_path / "work", "header": tmp_path / "header.sp",
-                        "netlist": netlist}, workers=1)
+                        "netlist": netlist, "corner": "typ_1p20V_25C"}, workers=1)
 
 
 def test_each_cell_is_wired_for_its_feedback(tmp_path):
