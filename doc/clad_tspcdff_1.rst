@@ -373,7 +373,9 @@ Critical charge
 The critical charge study, described in Studies and benches, section Critical
 charge, strikes every inner net and Q of the extracted cell in both stored
 states at slow_1p08V_125C, and the kit's sg13g2_dfrbpq_1 on the same bench.
-The figures below come from the qcrit bench in the CI run of commit dc11089.
+Each search closes its bracket until the least charge seen to upset is at
+most 0.25% above the greatest charge seen calm. The figures below come from
+the qcrit bench in the CI run of commit 0003d89.
 
 .. list-table::
    :header-rows: 1
@@ -381,17 +383,20 @@ The figures below come from the qcrit bench in the CI run of commit dc11089.
    * - Figure
      - Value
    * - least critical charge, clad_tspcdff_1
-     - 7.50 fC, QB with Q at 0
+     - 7.159 fC, QB with Q at 0, calm at 7.145 fC
    * - least critical charge, sg13g2_dfrbpq_1
-     - 6.73 fC, net6 with Q at 1
+     - 6.686 fC, net6 with Q at 1, calm at 6.671 fC
    * - ratio, ``tspcdff_ratio_to_kit``
-     - 1.114, against the specification's 1.0
+     - 1.071, against the specification's 1.0
    * - hand check at Q, C_node
-     - 6.67 fF
+     - 6.673 fF
    * - hand check at Q, V_trip of the QB keeper
-     - 0.527 V
+     - 0.5273 V
    * - hand check at Q, predicted and measured
-     - 3.49 fC and 3.52 fC, 0.9% apart against the specification's 30%
+     - 3.492 fC and 3.394 fC, 2.8% apart against the specification's 30%
+
+The ratio reads the upper ends of both brackets. The flip-flop's calm end,
+7.145 fC, lies above the kit's upper end, so the row holds at either end.
 
 A net marked not upset held its state through a strike of 100 fC at both of
 its worst times. The pair rows split the charge equally between the two
@@ -404,13 +409,13 @@ nets.
      - Q at 0 (fC)
      - Q at 1 (fC)
    * - a
-     - 94.7
+     - 94.32
      - not upset
    * - b
      - not upset
      - not upset
    * - k1
-     - 32.2
+     - 31.41
      - not upset
    * - k2
      - not upset
@@ -422,7 +427,7 @@ nets.
      - not upset
      - not upset
    * - n3a
-     - 8.82
+     - 8.621
      - not upset
    * - n3b
      - not upset
@@ -432,40 +437,40 @@ nets.
      - not upset
    * - p2
      - not upset
-     - 89.8
+     - 86.6
    * - p3
      - not upset
      - not upset
    * - Q
-     - 17.8
-     - 12.2
+     - 16.92
+     - 12
    * - QB
-     - 7.5
-     - 10.4
+     - 7.159
+     - 10.23
    * - X
-     - 12.2
-     - 34
+     - 12.05
+     - 33.85
    * - XB
      - not upset
      - not upset
    * - Y
      - not upset
-     - 17.8
+     - 17.12
    * - YB
      - not upset
-     - 18.8
+     - 18.42
    * - QB and Q, charge split
-     - 11.5
-     - 12.9
+     - 11.42
+     - 12.41
    * - X and XB, charge split
-     - 14.3
-     - 68.5
+     - 14.07
+     - 66.21
    * - X and Y, charge split
      - not upset
-     - 25.9
+     - 25.85
    * - Y and YB, charge split
      - not upset
-     - 15.1
+     - 15.06
 
 .. list-table::
    :header-rows: 1
@@ -480,11 +485,11 @@ nets.
      - not upset
      - not upset
    * - db
-     - 17.8
-     - 15.1
+     - 17.39
+     - 14.52
    * - net1
-     - 17.8
-     - 19.8
+     - 16.89
+     - 19.07
    * - net10
      - not upset
      - not upset
@@ -493,24 +498,24 @@ nets.
      - not upset
    * - net12
      - not upset
-     - 12.9
+     - 12.21
    * - net2
      - not upset
-     - 9.31
+     - 9.038
    * - net3
-     - 9.82
+     - 9.432
      - 68.5
    * - net4
-     - 37.9
-     - 34
+     - 37.6
+     - 33.15
    * - net5
-     - 9.31
-     - 9.31
+     - 9.038
+     - 9.269
    * - net6
-     - 7.5
-     - 6.73
+     - 7.31
+     - 6.686
    * - net7
-     - 80.6
+     - 79.86
      - not upset
    * - net8
      - not upset
@@ -519,16 +524,21 @@ nets.
      - not upset
      - not upset
    * - Q
-     - 14.3
-     - 11.5
+     - 13.92
+     - 11.52
 
 Of the four pairs, only Y and YB upset with less charge than either net
-alone, 15.1 fC against 17.8 fC and 18.8 fC with Q at 1. The others need more
-than the weaker net alone. The pair list keeps all four, since this corner and
-these strike times are not every case, and STRIKE.1 holds each of them apart.
-An earlier setting of the bench, with a 1.2 ns clock period and a 10 ps
-step, gave the first layout, before the redraw for STRIKE.1, 7.10 fC at QB
-and a ratio of 1.055.
+alone, 15.06 fC against 17.12 fC and 18.42 fC with Q at 1. The others need
+more than the weaker net alone. The pair list keeps all four, since this
+corner and these strike times are not every case, and STRIKE.1 holds each of
+them apart.
+
+The search stepped by 5.5% before, seven halvings from 0.1 fC to 100 fC,
+and each figure was the upper end of a bracket that wide. In the CI run of
+commit dc11089 it gave 7.50 fC at QB against the kit's 6.73 fC, a ratio of
+1.114, which the 0.25% search brings down to 1.071. An earlier setting of the
+bench, with a 1.2 ns clock period and a 10 ps step, gave the first layout,
+before the redraw for STRIKE.1, 7.10 fC at QB and a ratio of 1.055.
 
 Layout
 ------

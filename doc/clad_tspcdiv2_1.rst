@@ -390,9 +390,9 @@ Speed and energy
 
 The speed bench (``clad/speed.py``, the document Studies, section Speed and
 energy) clocks the cell through a kit sg13g2_buf_4 and loads Q with one kit
-sg13g2_inv_1. The extracted figures come from the speed bench in the signoff
-run of commit 1bb5f70. The schematic figures come from
-``python -m clad.speed`` run on the same commit with ``SIGNOFF_NETLIST`` set to a netlist of the two
+sg13g2_inv_1. The extracted figures come from the speed bench in the CI run
+of commit 0003d89. The schematic figures come from ``python -m clad.speed``
+run on the same commit with ``SIGNOFF_NETLIST`` set to a netlist of the two
 cells' schematics and the kit's own cell netlist, at both corners.
 
 .. list-table::
@@ -405,11 +405,11 @@ cells' schematics and the kit's own cell netlist, at both corners.
      - 5.907
      - 3.668
    * - highest dividing frequency, extracted (GHz)
-     - 4.555
-     - 2.890
+     - 4.362
+     - 2.828
    * - loss to wiring and diffusion
+     - 26%
      - 23%
-     - 21%
    * - energy per input cycle at 1 GHz, extracted (fJ)
      - 36.83
      - 29.88
@@ -419,7 +419,12 @@ corners. The plan asked the schematic to divide at about 4.0 GHz at the slow
 corner before layout, from the flip-flop's 38% loss. This schematic reaches
 3.67 GHz there, short of that. The layout was drawn to lose less than the
 flip-flop does, with its devices facing the channel and its tracks chosen for
-the nets that switch together, and the extracted cell loses 21%.
+the nets that switch together, and the extracted cell loses 23%.
+
+The bisection alone put the extracted cell at 4.555 and 2.890 GHz. At 0.99
+times those, 4.51 and 2.861 GHz, the cell failed to divide, so the bench
+reports the highest bisection points below them, 4.362 and 2.828 GHz. The
+schematic divided at every tried fraction of its bisection's result.
 
 Timing
 ------
@@ -461,10 +466,13 @@ Critical charge
 
 The critical charge study (the document Studies, section Critical charge)
 strikes the extracted cell at slow_1p08V_125C. An upset is a change of Q's
-edge count over four output periods after the strike. In the signoff run of
-commit 1bb5f70 the least was 7.10 fC, on X with Q at 1, struck 15 ps before
-the edge, which is 1.055 times the kit sg13g2_dfrbpq_1's least of 6.73 fC.
-The specification's row qcrit_tspcdiv2_vs_kit asks for at least 1.0.
+edge count over four output periods after the strike. In the CI run of commit
+0003d89 the least was 6.743 fC, on X with Q at 1, struck 5 ps before the
+edge, with the greatest calm charge below it at 6.732 fC. That is 1.008 times
+the kit sg13g2_dfrbpq_1's least of 6.686 fC, whose calm end was 6.671 fC. The
+specification's row qcrit_tspcdiv2_vs_kit asks for at least 1.0. The
+divider's calm end lies above the kit's upper end, so the row holds at either
+end of the two brackets, though with less than 1% to spare.
 
 .. list-table::
    :header-rows: 1
@@ -474,29 +482,33 @@ The specification's row qcrit_tspcdiv2_vs_kit asks for at least 1.0.
      - State
      - Ratio to the kit's least
    * - X
-     - 7.10
+     - 6.743
      - Q at 1
-     - 1.06
+     - 1.008
    * - Y
-     - 7.50
+     - 7.374
      - Q at 0
-     - 1.11
+     - 1.103
    * - Q
-     - 11.5
+     - 11.03
      - Q at 1
-     - 1.72
+     - 1.650
    * - XB
-     - 12.2
+     - 11.74
      - Q at 1
-     - 1.81
+     - 1.756
    * - YB
-     - 12.2
+     - 12.09
      - Q at 0
-     - 1.81
+     - 1.808
    * - QB
-     - 20.9
+     - 20.64
      - Q at 1
-     - 3.11
+     - 3.087
+
+The search stepped by 5.5% before, and in the signoff run of commit 1bb5f70
+it gave 7.10 fC at X against the kit's 6.73 fC, a ratio of 1.055 that was
+one step of that search.
 
 With Q at 1, QB is low and stage 1 drives X high while CLK is low. A strike
 that pulls X low just before the rising edge delays Y's fall, and the X high

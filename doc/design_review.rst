@@ -383,8 +383,9 @@ stages" builds each fix.
        reference give ratios above and below 1.0, with and without a
        trial's end, the bracket from a trial that upsets and from one that
        does not, a target that nothing upsets, and a window of upsets below
-       a closed bracket. The cell documents give the signoff run's
-       brackets.
+       a closed bracket. In the CI run of commit 0003d89 the flip-flop's
+       ratio came to 1.071 and the divider's to 1.008, and the cell
+       documents give both ends of each least.
    * - R3-2
      - The speed bench's bisection assumed that division fails at every
        frequency above the first failing one. The extracted divide-by-2 at
@@ -398,7 +399,10 @@ stages" builds each fix.
      - ``tests/test_speed.py``: pass maps with a failing window below the
        bisection's result, the pick over tried points given in both
        orders, and, as an expected failure, a window between two of the
-       fractions, which the bench does not try.
+       fractions, which the bench does not try. In the CI run of commit
+       0003d89 the divider failed at 0.99 times its bisection's result at
+       both corners, which lowered its fmax from 4.555 and 2.890 GHz to
+       4.362 and 2.828 GHz.
    * - R3-3
      - The characteriser (606 s of a 1,175 s CI run on 2 cores), the
        critical charge study and the speed bench printed nothing while they

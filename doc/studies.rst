@@ -81,9 +81,10 @@ C times VDD squared times the net's rising crossings per input cycle, where C
 comes from an AC run of the extracted netlist held at the state the energy
 run ends in.
 
-The figures below come from the speed bench in the signoff run of commit
-1bb5f70. The flip-flop and kit figures equal those of the CI run of commit
-8aa61dc.
+The figures below come from the speed bench in the CI run of commit 0003d89.
+At both corners the divider failed at 0.99 times its bisection's result, 4.51
+and 2.861 GHz, so its figures are the highest bisection points below those.
+Every other subject divided at every tried fraction.
 
 .. list-table::
    :header-rows: 1
@@ -92,8 +93,8 @@ The figures below come from the speed bench in the signoff run of commit
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - ``tspcdiv2_fmax_ghz``
-     - 4.555
-     - 2.890
+     - 4.362
+     - 2.828
    * - ``tspcdff_fmax_ghz``
      - 2.181
      - 1.325
@@ -122,8 +123,8 @@ The figures below come from the speed bench in the signoff run of commit
      - 44.40, the measured energy 17.1% below it
      - 35.67, the measured energy 16.2% below it
 
-The divider divides 1.61 and 1.68 times as fast as the kit's sg13g2_dfrbpq_1
-loop at the typical and slow corners, and 1.40 and 1.46 times as fast as the
+The divider divides 1.54 and 1.65 times as fast as the kit's sg13g2_dfrbpq_1
+loop at the typical and slow corners, and 1.34 and 1.43 times as fast as the
 sg13g2_dfrbp_1 divide-by-2, with the least energy per cycle of the four. The
 switched-capacitance estimate came within 0.02% and 4.8% of the measured
 energy in the CI run of commit 862a132, before the divider had its X high
@@ -165,23 +166,25 @@ drawn cell is 1.311 GHz against 1.325 GHz in signoff.
    * - drawn
      - none
      - 1.311
-     - 7.50, QB with Q at 0
+     - 7.159, QB with Q at 0
    * - keepers
      - keepers and keeper inverters at 0.15 um, as in the divider
      - 1.369
-     - 6.73, QB with Q at 0
+     - 6.567, QB with Q at 0
    * - wiring
      - as keepers, with a quarter less wiring capacitance
      - 1.576
-     - 6.04, QB with Q at 0
+     - 5.803, QB with Q at 0
    * - sizing
      - as wiring, with the divider's stage 1, MP9 and stage 3 widths
      - 1.664
-     - 6.38, QB with Q at 0
+     - 6.07, QB with Q at 0
 
-The extracted sg13g2_dfrbpq_1 divides at 1.719 GHz at this corner, and its
-least critical charge is 6.73 fC. No variant reaches that speed, and the two
-that come closest leave the flip-flop's least below the kit's, so row
+The figures come from ``make study-resize`` on commit 0003d89, whose search
+closes every bracket to 0.25%. The extracted sg13g2_dfrbpq_1 divides at
+1.719 GHz at this corner, and its least critical charge is 6.686 fC, both from
+the CI run of the same commit. No variant reaches that speed, and each of the
+three faster variants leaves the flip-flop's least below the kit's, so row
 qcrit_tspcdff_vs_kit would fail. The quarter less wiring is an assumed figure
 for a layout that faces the channel, not a measured one, and no such layout of
 the flip-flop is drawn. The flip-flop keeps its sizes, and the item stands in
@@ -486,7 +489,8 @@ not struck. The pairs are (X, XB), (Y, YB), (QB, Q) and (X, Y), read from
 ``PROTECTED_PAIRS`` in ``clad/cells/tspcdiv2.py``.
 
 The clock, load, strike shape, strike times and search are those of the
-flip-flops. The unstruck run starts with Q at 0 by ``.ic``, so Q is 1 before
+flip-flops, except that the trials seed no end of the bracket. The unstruck
+run starts with Q at 0 by ``.ic``, so Q is 1 before
 the second rising edge and 0 before the third. The strikes of each stored
 state fall before that state's edge, and one unstruck run serves both states.
 
@@ -509,9 +513,9 @@ divider's least over the kit flip-flop's, and logs the least of each divider
 net over both states beside the kit's least. A netlist without the divider
 stops the bench.
 
-The figures below come from the bench in the signoff run of commit 1bb5f70,
-on the extracted cell at slow_1p08V_125C. The kit flip-flop's least on the
-same netlist was 6.73 fC on net6 with Q at 1.
+The figures below come from the bench in the CI run of commit 0003d89, on
+the extracted cell at slow_1p08V_125C. The kit flip-flop's least on the same
+netlist was 6.686 fC on net6 with Q at 1, calm at 6.671 fC.
 
 .. list-table::
    :header-rows: 1
@@ -521,33 +525,33 @@ same netlist was 6.73 fC on net6 with Q at 1.
      - Q at 1 (fC)
    * - Q
      - not upset
-     - 11.5
+     - 11.03
    * - QB
      - not upset
-     - 20.9
+     - 20.64
    * - X
-     - 13.6
-     - 7.10
+     - 13.25
+     - 6.743
    * - XB
      - not upset
-     - 12.2
+     - 11.74
    * - Y
-     - 7.50
+     - 7.374
      - not upset
    * - YB
-     - 12.2
+     - 12.09
      - not upset
    * - QB and Q, charge split
      - not upset
-     - 44.5
+     - 43.1
    * - X and XB, charge split
-     - 16.8
-     - 9.82
+     - 16.37
+     - 9.69
    * - X and Y, charge split
-     - 15.1
+     - 14.67
      - not upset
    * - Y and YB, charge split
-     - 10.4
+     - 10.3
      - not upset
 
 .. list-table::
@@ -556,9 +560,11 @@ same netlist was 6.73 fC on net6 with Q at 1.
    * - Figure
      - Value
    * - ``tspcdiv2_least_fc``
-     - 7.10 fC, X with Q at 1, struck 15 ps before the edge
+     - 6.743 fC, X with Q at 1, struck 5 ps before the edge
+   * - ``tspcdiv2_least_calm_fc``
+     - 6.732 fC
    * - ``tspcdiv2_ratio_to_kit``
-     - 1.055, against the specification's 1.0
+     - 1.008, against the specification's 1.0
 
 No pair upsets the divider with less charge than one of its nets alone.
 

@@ -45,19 +45,19 @@ The kit is looked for under `$PDK_ROOT/ihp-sg13g2`. `make views` copies the buil
 
 `make check` ends with signoff's verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in `signoff/pending`. CI runs `.ci/run`, which calls `make check`. It must end within 60 minutes on a machine of 2 cores, and the plan holds it to 50 minutes, measured with `taskset -c 0,1 bash .ci/run` on a fresh clone.
 
-CI wall time: 1,149 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 862a132 with an empty HOME, on this project's machine. The stages of that run are in the Budget section below.
+CI wall time: 1,883 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 0003d89 with an empty HOME, on this project's machine. The stages of that run are in the Budget section below.
 
 ## Characterisation
 
-`make lib` runs the characteriser, `clad/characterise`, on the netlists that `signoff extract` writes, and puts one Liberty file per corner into `build/lib`. `make views` copies them into `lib/`, and the Verilog models take their delays and limits from the typical file. The flip-flop takes 657 ngspice runs per corner and the divider 185, 1,684 for the library at both corners, in a pool of one worker per core. `doc/characterisation.rst` gives the method, the grid and the checks of the characteriser.
+`make lib` runs the characteriser, `clad/characterise`, on the netlists that `signoff extract` writes, and puts one Liberty file per corner into `build/lib`. `make views` copies them into `lib/`, and the Verilog models take their delays and limits from the typical file. The flip-flop takes 657 ngspice runs per corner and the divider 185, 1,684 for the library at both corners, in a pool of one worker per core. It prints a line for each cell and corner at every tenth of those runs. `doc/characterisation.rst` gives the method, the grid and the checks of the characteriser.
 
 ## Speed
 
-The speed bench, `clad/speed.py`, runs as the signoff bench `speed` at both corners and finds the highest frequency at which a cell divides by two behind a kit sg13g2_buf_4, with its energy per input cycle at 1 GHz. It runs clad_tspcdiv2_1, clad_tspcdff_1 and the kit's sg13g2_dfrbpq_1, the last two each with a kit inverter from Q to D, and the kit's sg13g2_dfrbp_1 with Q_N to D. In the signoff run of commit 1bb5f70 the divider divided up to 4.56 GHz at typ_1p20V_25C and 2.89 GHz at slow_1p08V_125C, above the specification's 2.5 GHz, against 2.83 and 1.72 GHz for the kit sg13g2_dfrbpq_1. The flip-flop divided up to 2.18 and 1.33 GHz, 0.77 times the kit flip-flop, as in the CI run of commit 8aa61dc. `make study-resize` shows that its faster variants drop its least critical charge below the kit's, so it keeps its sizes for now. The prescaler and the CML divider are not built yet. `doc/studies.rst`, section Speed and energy, gives the method and every figure.
+The speed bench, `clad/speed.py`, runs as the signoff bench `speed` at both corners and finds the highest frequency at which a cell divides by two behind a kit sg13g2_buf_4, with its energy per input cycle at 1 GHz. It runs clad_tspcdiv2_1, clad_tspcdff_1 and the kit's sg13g2_dfrbpq_1, the last two each with a kit inverter from Q to D, and the kit's sg13g2_dfrbp_1 with Q_N to D. Division is not monotonic in frequency near the limit, so after its bisection the bench also runs each subject at fixed fractions of the result, from 0.5 to 0.99, and reports the highest tried frequency below which every tried one divides. In the CI run of commit 0003d89 the divider divided up to 4.36 GHz at typ_1p20V_25C and 2.83 GHz at slow_1p08V_125C, above the specification's 2.5 GHz, against 2.83 and 1.72 GHz for the kit sg13g2_dfrbpq_1. The divider failed at 0.99 times its bisection's 4.56 and 2.89 GHz, which lowered its figures to those. The flip-flop divided up to 2.18 and 1.33 GHz, 0.77 times the kit flip-flop. `make study-resize` shows that its faster variants drop its least critical charge below the kit's, so it keeps its sizes for now. The prescaler and the CML divider are not built yet. `doc/studies.rst`, section Speed and energy, gives the method and every figure.
 
 ## Hardness
 
-Two studies hold the cells to particle strikes. STRIKE.1, checked by `clad/strike.py`, keeps the source and drain diffusion of the two nets of every protected pair at least 2.0 um apart, and `doc/strike.rst` gives the rule and each pair's distance. The critical charge study, `clad/qcrit.py`, runs as the signoff bench `qcrit` at slow_1p08V_125C and strikes every inner net and the output of the extracted flip-flop, the extracted divider and the kit's sg13g2_dfrbpq_1 with a double-exponential current. In the CI run of commit dc11089 the flip-flop's least critical charge was 7.50 fC at QB, 1.114 times the kit flip-flop's 6.73 fC, and the hand check at Q came within 0.9%. The signoff run of commit 1bb5f70 gave the same flip-flop figures, and the divider's least was 7.10 fC at X, 1.055 times the kit's. `doc/clad_tspcdff_1.rst` and `doc/clad_tspcdiv2_1.rst` give each cell's figures beside the kit's, and `doc/studies.rst` the method.
+Two studies hold the cells to particle strikes. STRIKE.1, checked by `clad/strike.py`, keeps the source and drain diffusion of the two nets of every protected pair at least 2.0 um apart, and `doc/strike.rst` gives the rule and each pair's distance. The critical charge study, `clad/qcrit.py`, runs as the signoff bench `qcrit` at slow_1p08V_125C and strikes every inner net and the output of the extracted flip-flop, the extracted divider and the kit's sg13g2_dfrbpq_1 with a double-exponential current. Every search closes its bracket until the least charge seen to upset is at most 0.25% above the greatest charge seen calm, and the ratio rows read the upper ends. In the CI run of commit 0003d89 the flip-flop's least critical charge was 7.159 fC at QB (calm at 7.145 fC), 1.071 times the kit flip-flop's 6.686 fC (calm at 6.671 fC), and the divider's least was 6.743 fC at X (calm at 6.732 fC), 1.008 times the kit's. Each cell's calm end lies above the kit's upper end. The hand check at Q came within 2.8%. `doc/clad_tspcdff_1.rst` and `doc/clad_tspcdiv2_1.rst` give each cell's figures beside the kit's, and `doc/studies.rst` the method.
 
 ## Routed block
 
@@ -74,22 +74,22 @@ These figures come from `make block` on commit 1bb5f70.
 
 ## Budget
 
-The plan's CI budget is made in core-minutes for 2 cores. The measured figures below come from the run of commit 862a132 named above, where each stage ran on both cores, so a stage's core-minutes are at most twice its wall time. signoff runs its checks and benches side by side, so their times overlap inside its total. Stages the plan has that are not built yet are left out.
+The plan's CI budget is made in core-minutes for 2 cores. The measured figures below come from the run of commit 0003d89 named above, where each stage ran on both cores, so a stage's core-minutes are at most twice its wall time. signoff runs its checks and benches side by side, so their times overlap inside its total. Stages the plan has that are not built yet are left out.
 
 | stage | plan (core-minutes) | measured wall time on 2 cores |
 |---|---|---|
-| Python install and layout | 4 | install 36 s, GDS 2 s |
-| extraction | 2 | 1 s |
-| characterisation, two corners | 14 | 599 s for 1,684 ngspice runs on 2 workers, about 20 core-minutes |
-| routed block flow | 8 | `make block` 4 s, and signoff's routed check 76 s within the signoff run |
-| pytest | 3 | 56 s |
-| template frame through signoff's drc and abutment | | 18 s |
-| STRIKE.1 | | under 1 s |
-| critical charge, slow corner | 20 for the release | 1,993 ngspice runs in 304 s on 2 workers within the signoff run, 74 s of them for the divider's 417, about 10 core-minutes |
-| speed and energy bench, both corners | 14, shared with the standby, chain and recovery benches | 46 ngspice runs a corner, 69 s at typ_1p20V_25C and 105 s at slow_1p08V_125C on 2 workers within the signoff run |
-| `signoff run signoff/clad.toml`, all checks with four faults | 27 | 430 s |
+| Python install and layout | 4 | install 66 s, GDS 5 s |
+| extraction | 2 | 4 s |
+| characterisation, two corners | 14 | 890 s for 1,684 ngspice runs on 2 workers, about 30 core-minutes |
+| routed block flow | 8 | `make block` 4 s, and signoff's routed check 326 s within the signoff run |
+| pytest | 3 | 95 s |
+| template frame through signoff's drc and abutment | | 34 s |
+| STRIKE.1 | | 1 s |
+| critical charge, slow corner | 20 for the release | 2,152 ngspice runs in 426 s on 2 workers within the signoff run, 145 s of them for the divider's 467, about 14 core-minutes |
+| speed and energy bench, both corners | 14, shared with the standby, chain and recovery benches | 74 ngspice runs a corner, 254 s at typ_1p20V_25C and 220 s at slow_1p08V_125C on 2 workers within the signoff run |
+| `signoff run signoff/clad.toml`, all checks with four faults | 27 | 779 s |
 
-The divider added 185 characterisation runs a corner, 417 critical charge runs and 11 speed runs a corner to the stages of the run of commit 8aa61dc.
+Against the run of commit 862a132 (1,149 s in all), the critical charge study grew from 1,993 to 2,152 runs, now that every bracket closes to 0.25% rather than 5.5%, and the speed bench from 46 to 74 runs a corner with its seven fractions. Characterisation ran the same 1,684 runs with unchanged decks in 890 s against 599 s, so the cores of this run were slower than those of that one, and its other stages are longer for the same reason.
 
 Characterisation is over its line of the plan. Its bisections for setup, hold and pulse width take 780 of each corner's 842 runs. The flip-flop's 1,314 runs alone took 608 s in the run of commit 8aa61dc and 536 s in the run of commit dc11089, so the figure varies by about 12% between runs.
 
