@@ -396,9 +396,9 @@ def bisections(low: float, high: float) -> int:
 class Search:
     """Bisection on a log scale for the least charge that upsets, until the bracket closes to RESOLUTION.
 
-    A trial's result may seed either end. Below ceiling nothing upset means not upset, and an
-    upset at LOWEST_FC stops the bench. Once the bracket closes, the charges at CHECK_SHARES of its
-    calm end are tried, and one that upsets reopens the bracket below it.
+    A trial's result may seed either end. A search that sees no upset up to its ceiling ends not
+    upset, and an upset at LOWEST_FC stops the bench. Once the bracket closes, the charges at
+    CHECK_SHARES of its calm end are tried, and one that upsets reopens the bracket below it.
     """
 
     def __init__(self, calm: float | None = None, upset: float | None = None, ceiling: float = HIGHEST_FC,
@@ -669,7 +669,8 @@ class Bench:
         found = {}
         for target in targets:
             start = least_upset({start: brackets[(target, start)] for start in worst[target]})
-            found[target] = Critical(brackets[(target, start)].upset, brackets[(target, start)].calm, start)
+            bracket = brackets[(target, start)]
+            found[target] = Critical(bracket.upset, bracket.calm, start)
         progress.finish()
         self.studied[subject.cell] = (self.runs_by_cell[subject.cell] - runs, clock_time.monotonic() - started)
         return found

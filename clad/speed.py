@@ -281,7 +281,8 @@ class Bench:
             print(f"speed: {subject.cell} at {self.settings['corner']} fails at {ghz:.4g} GHz,"
                   f" below the bisection's {search.result:.4g} GHz", file=sys.stderr)
         if found < search.result:
-            print(f"speed: {subject.cell} fmax lowered to {found:.4g} GHz", file=sys.stderr)
+            print(f"speed: {subject.cell} at {self.settings['corner']} fmax lowered to {found:.4g} GHz",
+                  file=sys.stderr)
         return found
 
     def energy(self, subject: Subject, inner: bool = False) -> tuple[float, dict[str, Waveform]]:
