@@ -411,7 +411,9 @@ The bisection assumes that a larger charge never upsets where a smaller one
 does not. Once a bracket closes, the search therefore strikes 0.5 and 0.8
 times its calm end as well. A check that upsets reopens the bracket below it,
 and the bench logs each pair of a calm charge above an upset one and prints
-their count as ``reversals``. A search that never upsets is run once more at
+their count as ``reversals``. A window of upsets that lies between the checked
+charges is not tried, which ``tests/test_qcrit.py`` keeps as an expected
+failure. A search that never upsets is run once more at
 100 fC, and one that always upsets once more at 0.1 fC. A net not upset at
 100 fC is listed as such, never as a critical charge of 100 fC, and a net
 upset at 0.1 fC stops the bench. The figure of a net is the upper end of its

@@ -110,6 +110,14 @@ def test_an_upset_below_a_calm_end_reopens_the_bracket_and_is_recorded():
     assert run_search_reversals(7.1) == []
 
 
+@pytest.mark.xfail(strict=True, reason="the checks strike 0.5 and 0.8 times the calm end only, so a window of"
+                                       " upsets between those two charges is not tried")
+def test_a_window_of_upsets_between_the_two_checks_is_found():
+    window = lambda charge: charge >= 7.1 or 4.0 <= charge < 4.5
+    bracket, _ = run_search(window, qcrit.Search(calm=qcrit.TRIAL_FC))
+    assert bracket.upset <= 4.5
+
+
 def run_search_reversals(upsets):
     search = qcrit.Search(calm=qcrit.TRIAL_FC)
     run_search(upsets, search)
