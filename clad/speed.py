@@ -142,7 +142,7 @@ class Search:
 
 
 def highest_dividing(tried: dict[float, bool]) -> float:
-    """The highest tried frequency that divides, with every tried frequency below it dividing too."""
+    """The highest tried frequency that divides while every lower tried frequency divides too."""
     lowest_failure = min((ghz for ghz, passed in tried.items() if not passed), default=math.inf)
     passing = [ghz for ghz, passed in tried.items() if passed and ghz < lowest_failure]
     if not passing:

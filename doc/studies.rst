@@ -57,21 +57,20 @@ a log scale from 0.5 GHz to 8 GHz, both ends tried first, in 8 bisection
 steps, a resolution of 1.1%. A cell that does not divide at 0.5 GHz, or still
 divides at 8 GHz, stops the bench.
 
-Division is not monotonic in frequency near the limit. The extracted
-divide-by-2 at the slow corner with ideal clock edges failed from 3.0 to
-3.2 GHz and divided again at 3.3 GHz, so a bisection alone can report a
-frequency above a failing one. Each subject is therefore also run at 0.5,
-0.6, 0.7, 0.8, 0.9, 0.95 and 0.99 times the bisection's result, and the
-reported fmax is the highest tried frequency below which every tried
-frequency divides. A failing frequency below the bisection's result is
-printed to the bench's log and lowers the figure to the highest passing
-frequency beneath it. A failing window that falls between two of these
-fractions is not tried, which ``tests/test_speed.py`` keeps as an expected
-failure.
+Division is not monotonic in frequency near the limit. On a separate bench
+with ideal clock edges, the extracted divide-by-2 at the slow corner failed
+from 3.0 to 3.2 GHz and, with wire resistance extracted, divided again at
+3.3 GHz, so a bisection alone can report a frequency above a failing one.
+Each subject is therefore also run at 0.5, 0.6, 0.7, 0.8, 0.9, 0.95 and 0.99
+times the bisection's result. The reported fmax is the highest tried
+frequency that divides while every lower tried frequency divides too. A
+failing frequency below the bisection's result is printed to the bench's log
+and lowers the figure to the highest passing frequency beneath it. A failing
+window that falls between two of these fractions is not tried, which
+``tests/test_speed.py`` keeps as an expected failure.
 
-The energy per input cycle is the charge
-drawn from the cell's own supply over the 16 counted cycles at 1 GHz, times
-VDD, divided by 16.
+The energy per input cycle is the charge drawn from the cell's own supply
+over the 16 counted cycles at 1 GHz, times VDD, divided by 16.
 
 Two second methods run on clad_tspcdiv2_1 at each corner, and each stops the
 bench when it misses. The period of Q at 90% of fmax, from its own rising
