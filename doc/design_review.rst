@@ -395,7 +395,7 @@ stages" builds each fix.
      - major
      - Each subject also runs at 0.5, 0.6, 0.7, 0.8, 0.9, 0.95 and 0.99
        times the bisection's result, and fmax is the highest tried frequency
-       below which every tried frequency divides.
+       that divides while every lower tried frequency divides too.
      - ``tests/test_speed.py``: pass maps with a failing window below the
        bisection's result, the pick over tried points given in both
        orders, and, as an expected failure, a window between two of the

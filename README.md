@@ -53,7 +53,7 @@ CI wall time: 1,883 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of comm
 
 ## Speed
 
-The speed bench, `clad/speed.py`, runs as the signoff bench `speed` at both corners and finds the highest frequency at which a cell divides by two behind a kit sg13g2_buf_4, with its energy per input cycle at 1 GHz. It runs clad_tspcdiv2_1, clad_tspcdff_1 and the kit's sg13g2_dfrbpq_1, the last two each with a kit inverter from Q to D, and the kit's sg13g2_dfrbp_1 with Q_N to D. Division is not monotonic in frequency near the limit, so after its bisection the bench also runs each subject at fixed fractions of the result, from 0.5 to 0.99, and reports the highest tried frequency below which every tried one divides. In the CI run of commit 0003d89 the divider divided up to 4.36 GHz at typ_1p20V_25C and 2.83 GHz at slow_1p08V_125C, above the specification's 2.5 GHz, against 2.83 and 1.72 GHz for the kit sg13g2_dfrbpq_1. The divider failed at 0.99 times its bisection's 4.56 and 2.89 GHz, which lowered its figures to those. The flip-flop divided up to 2.18 and 1.33 GHz, 0.77 times the kit flip-flop. `make study-resize` shows that its faster variants drop its least critical charge below the kit's, so it keeps its sizes for now. The prescaler and the CML divider are not built yet. `doc/studies.rst`, section Speed and energy, gives the method and every figure.
+The speed bench, `clad/speed.py`, runs as the signoff bench `speed` at both corners and finds the highest frequency at which a cell divides by two behind a kit sg13g2_buf_4, with its energy per input cycle at 1 GHz. It runs clad_tspcdiv2_1, clad_tspcdff_1 and the kit's sg13g2_dfrbpq_1, the last two each with a kit inverter from Q to D, and the kit's sg13g2_dfrbp_1 with Q_N to D. Division is not monotonic in frequency near the limit, so after its bisection the bench also runs each subject at fixed fractions of the result, from 0.5 to 0.99, and reports the highest tried frequency that divides while every lower tried one divides too. In the CI run of commit 0003d89 the divider divided up to 4.36 GHz at typ_1p20V_25C and 2.83 GHz at slow_1p08V_125C, above the specification's 2.5 GHz, against 2.83 and 1.72 GHz for the kit sg13g2_dfrbpq_1. The divider failed at 0.99 times its bisection's 4.56 and 2.89 GHz, which lowered its figures to those. The flip-flop divided up to 2.18 and 1.33 GHz, 0.77 times the kit flip-flop. `make study-resize` shows that its faster variants drop its least critical charge below the kit's, so it keeps its sizes for now. The prescaler and the CML divider are not built yet. `doc/studies.rst`, section Speed and energy, gives the method and every figure.
 
 ## Hardness
 
