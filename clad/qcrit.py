@@ -422,17 +422,20 @@ class Search:
         return max((charge for charge, is_upset in self.tried.items()
                     if not is_upset and (upset is None or charge < upset)), default=None)
 
+    def ends(self) -> tuple[float | None, float | None, float, float]:
+        """The charges seen to upset and calm, and the bracket they leave with the range's ends."""
+        upset, calm = self.upset_end(), self.calm_end()
+        return upset, calm, LOWEST_FC if calm is None else calm, self.ceiling if upset is None else upset
+
     def next_charge(self) -> float | None:
         if self.result is not None:
             return None
-        upset, calm = self.upset_end(), self.calm_end()
+        upset, calm, low, high = self.ends()
         if upset is None and calm is not None and calm >= self.ceiling:
             self.result = Bracket(self.ceiling, math.inf)
             return None
         if upset is None and self.ceiling_first and self.ceiling not in self.tried:
             return self.ceiling
-        low = LOWEST_FC if calm is None else calm
-        high = self.ceiling if upset is None else upset
         if high > low * (1 + RESOLUTION):
             return math.sqrt(low * high)
         if upset is None:
@@ -452,18 +455,17 @@ class Search:
     def record(self, charge: float, is_upset: bool):
         if is_upset and charge <= LOWEST_FC:
             raise BenchError(f"upset at {charge:g} fC, the bottom of the search range")
-        above = [other for other, upset in self.tried.items() if not upset and other > charge] if is_upset else []
-        below = [other for other, upset in self.tried.items() if upset and other < charge] if not is_upset else []
-        self.reversals += [(calm, charge) for calm in above] + [(charge, upset) for upset in below]
+        if is_upset:
+            self.reversals += [(other, charge) for other, upset in self.tried.items() if not upset and other > charge]
+        else:
+            self.reversals += [(charge, other) for other, upset in self.tried.items() if upset and other < charge]
         self.tried[charge] = is_upset
 
     def most(self) -> int:
         """The runs this search may still take, unless a check reopens its bracket."""
         if self.result is not None:
             return 0
-        upset, calm = self.upset_end(), self.calm_end()
-        low = LOWEST_FC if calm is None else calm
-        high = self.ceiling if upset is None else upset
+        upset, calm, low, high = self.ends()
         count = bisections(low, high) if high > low else 0
         count += (upset is None and self.ceiling not in self.tried) + (calm is None)
         return count + len(self.shares)
