@@ -25,6 +25,11 @@ SIGNAL_PINS = {
         "CLK": ("INPUT", "CLOCK"),
         "Q": ("OUTPUT", "SIGNAL"),
     },
+    "clad_dmp23_1": {
+        "CLK": ("INPUT", "CLOCK"),
+        "MC": ("INPUT", "SIGNAL"),
+        "Q": ("OUTPUT", "SIGNAL"),
+    },
     "clad_tap_1": {},
     "clad_fill_1": {},
     "clad_fill_2": {},
