@@ -27,6 +27,9 @@ def path_delays(cell: liberty.Group) -> tuple[float, float, float, float]:
     delays = []
     for kind in ("cell_rise", "cell_fall"):
         slews, loads, rows = liberty.table(arc.one(kind))
+        if slew >= len(slews) or load >= len(loads):
+            raise liberty.LibertyError(f"{kind} of {cell.name} is {len(slews)} by {len(loads)}, too small for the"
+                                       f" table point {slew}, {load}")
         delays.append(rows[slew][load])
     return delays[0], delays[1], slews[slew], loads[load]
 
@@ -45,19 +48,23 @@ def preamble(source: Path, slew: float, load: float) -> str:
 `celldefine"""
 
 
-def flip_flop(name: str, library: liberty.Group, source: Path) -> str:
-    cell = library.one("cell", name)
-    rise, fall, slew, load = path_delays(cell)
-    data = cell.one("pin", "D")
+def setup_hold_checks(cell: liberty.Group, pin: str) -> str:
+    """$setuphold of the pin against the rising CLK for either edge, each with its tables' greatest entry."""
     limits = {}
     for kind in ("setup", "hold"):
-        check = liberty.timing(data, "CLK", f"{kind}_rising")
+        check = liberty.timing(cell.one("pin", pin), "CLK", f"{kind}_rising")
         for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
             _, _, rows = liberty.table(check.one(table))
             limits[kind, edge] = max(max(row) for row in rows)
-    checks = "\n".join(
-        f"    $setuphold(posedge CLK, {edge} D, {limits['setup', edge]:.4f}, {limits['hold', edge]:.4f});"
+    return "\n".join(
+        f"    $setuphold(posedge CLK, {edge} {pin}, {limits['setup', edge]:.4f}, {limits['hold', edge]:.4f});"
         for edge in ("posedge", "negedge"))
+
+
+def flip_flop(name: str, library: liberty.Group, source: Path) -> str:
+    cell = library.one("cell", name)
+    rise, fall, slew, load = path_delays(cell)
+    checks = setup_hold_checks(cell, "D")
     return f"""{preamble(source, slew, load)}
 module {name} (D, CLK, Q);
   input D;
@@ -103,9 +110,45 @@ endmodule
 """
 
 
+def prescaler(name: str, library: liberty.Group, source: Path) -> str:
+    cell = library.one("cell", name)
+    rise, fall, slew, load = path_delays(cell)
+    return f"""{preamble(source, slew, load)}
+module {name} (CLK, MC, Q);
+  input CLK;
+  input MC;
+  output Q;
+  reg A;
+  reg B;
+
+  // The cell has no reset. Both registers start at 0, in state 00 with Q low, as in the Liberty's
+  // state 0. MC high divides by 3 through 00, 01 and 10, and MC low by 2 through 00 and 01.
+  initial begin
+    A = 1'b0;
+    B = 1'b0;
+  end
+
+  always @(posedge CLK) begin
+    A <= B & MC;
+    B <= !A & !B;
+  end
+
+  assign Q = B;
+
+  specify
+    (posedge CLK => (Q : !A & !B)) = ({rise:.4f}, {fall:.4f});
+{setup_hold_checks(cell, "MC")}
+{width_checks(cell)}
+  endspecify
+endmodule
+`endcelldefine
+"""
+
+
 MODELS = {
     "clad_tspcdff_1": flip_flop,
     "clad_tspcdiv2_1": divider,
+    "clad_dmp23_1": prescaler,
 }
 
 

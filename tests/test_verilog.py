@@ -9,6 +9,7 @@ import pytest
 from clad import spice
 from clad.characterise import library, liberty
 from clad.characterise.flipflop import FlipFlop, Grid
+from clad.characterise.prescaler import PULSE_STARTS, STATES, Prescaler, advance
 from clad.characterise.waveform import FALL, RISE
 from clad.template import root
 from clad.verilog import DELAY_POINT, HEADER, write_models
@@ -257,3 +258,170 @@ def test_iverilog_and_yosys_read_the_divider_model(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr + result.stdout
     assert "warning" not in (result.stderr + result.stdout).lower()
+
+
+# prescaler
+
+PRESCALER = Prescaler("clad_dmp23_1", ("Q", "CLK", "MC", "VDD", "VSS"))
+PRESCALER_GRID = Grid((0.01, 0.04), (0.001, 0.004), (0.01, 0.12), (0.01,), 4, divider_pulse_slews_ns=(0.01, 0.02, 0.04))
+# setup and hold of MC at each constraint point, in ns, for MC rising and falling
+SETUP_NS = {RISE: ((0.05, 0.06), (0.07, 0.09)), FALL: ((0.11, 0.04), (0.03, 0.02))}
+HOLD_NS = {RISE: ((0.02, 0.01), (0.0, -0.01)), FALL: ((-0.02, 0.03), (0.01, 0.0))}
+
+
+def prescaler_liberty(folder, setup_ns=SETUP_NS, hold_ns=HOLD_NS):
+    """A typical Liberty holding only the prescaler, written by the characteriser's writer."""
+    found = library.PrescalerResults(PRESCALER, CORNER, PRESCALER_GRID, 184.464)
+    for point in itertools.product(range(2), range(2)):
+        scale = 1e-9 if point == DELAY_POINT else 1e-10
+        found.sweep[point] = {
+            # the other side state is a tenth faster
+            "delay_rise": {0: RISE_DELAY_NS * scale, 1: 0.9 * RISE_DELAY_NS * scale},
+            "delay_fall": {0: 0.9 * FALL_DELAY_NS * scale, 1: FALL_DELAY_NS * scale},
+            "transition_rise": {0: 0.03e-9, 1: 0.03e-9}, "transition_fall": {0: 0.02e-9, 1: 0.02e-9},
+            "energy_rise": 19e-15, "energy_fall": 24e-15, "clock_energy_rise": 21e-15, "clock_energy_fall": 19e-15,
+            "mode_energy": [(RISE, 0, 4e-15), (FALL, 1, 2e-15), (RISE, 1, 3e-15), (FALL, 0, 9e-15)],
+            "mode_charge": [(RISE, 3e-15), (FALL, 3e-15)], "clock_charge": [(RISE, 11e-15), (FALL, 12e-15)],
+        }
+    for kind, table in (("setup", setup_ns), ("hold", hold_ns)):
+        for direction, i, j in itertools.product((RISE, FALL), range(2), range(2)):
+            found.constraints[kind, direction, i, j] = table[direction][i][j] * 1e-9
+    for level, i, start in itertools.product(("high", "low"), range(3), PULSE_STARTS):
+        found.pulses[level, i, start] = (0.15 + 0.01 * i + 0.02 * start) * 1e-9
+    for levels, state in itertools.product(itertools.product((0, 1), repeat=2), STATES):
+        found.leakage[levels + state] = 500e-12
+    path = folder / "clad_typ_1p20V_25C.lib"
+    path.write_text(library.liberty(CORNER, PRESCALER_GRID, [found]))
+    return path
+
+
+def prescaler_model(folder, **tables):
+    source = prescaler_liberty(folder, **tables)
+    written = write_models(folder / "verilog", source, ["clad_dmp23_1"])
+    assert written == [folder / "verilog" / "clad_dmp23_1.v"]
+    return written[0]
+
+
+def test_prescaler_model_ports_and_start(tmp_path):
+    text = prescaler_model(tmp_path).read_text()
+    assert text.splitlines()[0] == f"{HEADER} from clad_typ_1p20V_25C.lib"
+    assert "module clad_dmp23_1 (CLK, MC, Q);" in text
+    assert "initial begin\n    A = 1'b0;\n    B = 1'b0;\n  end" in text
+    assert "VDD" not in text and "#" not in text
+
+
+def transposed(table):
+    return {direction: tuple(zip(*rows)) for direction, rows in table.items()}
+
+
+@pytest.mark.parametrize("setup_ns, hold_ns", [(SETUP_NS, HOLD_NS), (transposed(SETUP_NS), transposed(HOLD_NS))])
+def test_prescaler_delays_and_limits_come_from_its_liberty(tmp_path, setup_ns, hold_ns):
+    text = prescaler_model(tmp_path, setup_ns=setup_ns, hold_ns=hold_ns).read_text()
+    # the slower side state of each edge, at DELAY_POINT
+    assert f"(posedge CLK => (Q : !A & !B)) = ({RISE_DELAY_NS:.4f}, {FALL_DELAY_NS:.4f});" in text
+    # the greatest entry of each table, wherever it lies
+    assert "$setuphold(posedge CLK, posedge MC, 0.0900, 0.0200);" in text
+    assert "$setuphold(posedge CLK, negedge MC, 0.1100, 0.0300);" in text
+    assert "$width(posedge CLK, 0.1900);" in text and "$width(negedge CLK, 0.1900);" in text
+
+
+def test_a_liberty_without_the_prescaler_stops_the_writer(tmp_path):
+    source = divider_liberty(tmp_path)
+    with pytest.raises(liberty.LibertyError, match=r"0 groups cell \(clad_dmp23_1\)"):
+        write_models(tmp_path / "verilog", source, ["clad_tspcdiv2_1", "clad_dmp23_1"])
+    assert not (tmp_path / "verilog").exists()
+
+
+def test_iverilog_and_yosys_read_the_prescaler_model(tmp_path):
+    model = prescaler_model(tmp_path)
+    result = subprocess.run([tool("iverilog"), "-Wall", "-o", str(tmp_path / "model.vvp"), str(model)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0 and result.stderr == "", result.stderr
+    result = subprocess.run([tool("yosys"), "-q", "-p", f"read_verilog {model}; hierarchy -top clad_dmp23_1"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr + result.stdout
+    assert "warning" not in (result.stderr + result.stdout).lower()
+
+
+def q_after_edges(state, mode, edges):
+    found = []
+    for _ in range(edges):
+        state = advance(state, mode)
+        found.append(state[1])
+    return "".join(map(str, found))
+
+
+def test_the_expected_sequences_divide_by_three_and_by_two():
+    for state in [*STATES, (1, 1)]:
+        for mode, period in ((1, "100"), (0, "10")):
+            # one edge leaves the unused state 11, and within three edges the loop is reached
+            assert period * 4 in q_after_edges(state, mode, 12 + len(period)), (state, mode)
+
+
+def test_prescaler_divides_by_three_or_two_from_every_state(tmp_path):
+    model = prescaler_model(tmp_path)
+    edges = 12
+    starts = [(mode, state) for mode in (1, 0) for state in [*STATES, (1, 1)]]
+    instances = "\n".join(f"  clad_dmp23_1 divider_{mode}_{a}{b} (.CLK(CLK), .MC(1'b{mode}), .Q(Q[{k}]));"
+                           for k, (mode, (a, b)) in enumerate(starts))
+    # 00 is the model's own start, and the others are forced once its initial block has run
+    forced = "\n".join(f"    divider_{mode}_{a}{b}.A = 1'b{a}; divider_{mode}_{a}{b}.B = 1'b{b};"
+                        for mode, (a, b) in starts if (a, b) != (0, 0))
+    checks = "\n".join(
+        f"    if (seen[{k}] !== \"{q_after_edges(state, mode, edges)}\") "
+        f"$display(\"mismatch from {state[0]}{state[1]} with MC {mode}: Q = %s\", seen[{k}]);"
+        for k, (mode, state) in enumerate(starts))
+    simulate_bench(tmp_path, f"""`timescale 1ns/1ps
+module bench;
+  reg CLK = 0;
+  wire [{len(starts) - 1}:0] Q;
+  reg [8 * {edges} - 1:0] seen [0:{len(starts) - 1}];
+  integer count, k;
+{instances}
+  initial begin
+    #0;
+{forced}
+    for (k = 0; k < {len(starts)}; k = k + 1)
+      seen[k] = "";
+    for (count = 0; count < {edges}; count = count + 1) begin
+      #1 CLK = 1;
+      #1 CLK = 0;
+      for (k = 0; k < {len(starts)}; k = k + 1)
+        seen[k] = {{seen[k], Q[k] ? "1" : "0"}};
+    end
+{checks}
+    $display("bench finished");
+    $finish;
+  end
+endmodule
+""", model)
+
+
+def test_prescaler_specify_delays_apply(tmp_path):
+    model = prescaler_model(tmp_path)
+    body = "\n".join([
+        "    #1 CLK = 1;",
+        f"    #{0.9 * RISE_DELAY_NS:.4f};",
+        f"    if (Q === 1'b1) $display(\"mismatch: Q rose before {RISE_DELAY_NS} ns\");",
+        f"    #{0.2 * RISE_DELAY_NS:.4f};",
+        check("1", "after the rise delay"),
+        "    #1 CLK = 0;",
+        "    #1 CLK = 1;",
+        f"    #{0.9 * FALL_DELAY_NS:.4f};",
+        check("1", f"before the fall delay of {FALL_DELAY_NS} ns"),
+        f"    #{0.2 * FALL_DELAY_NS:.4f};",
+        check("0", "after the fall delay"),
+    ])
+    simulate_bench(tmp_path, f"""`timescale 1ns/1ps
+module bench;
+  reg CLK = 0;
+  reg MC = 1;
+  wire Q;
+  clad_dmp23_1 divider (.CLK(CLK), .MC(MC), .Q(Q));
+  initial begin
+{body}
+    $display("bench finished");
+    $finish;
+  end
+endmodule
+""", model, "-gspecify")

@@ -12,6 +12,7 @@ from pathlib import Path
 from clad import kit, spice
 from clad.characterise import library
 from clad.characterise.flipflop import Bench, CharacterisationError, FlipFlop, Grid
+from clad.characterise.prescaler import PULSE_STARTS, STATES, Prescaler, PrescalerBench
 from clad.characterise.waveform import FALL, RISE
 from clad.files import write_atomically
 from clad.progress import Progress
@@ -25,10 +26,14 @@ GRID = Grid(
     # On its provisional schematic the divider still divided with a triangle pulse as wide as the
     # ramp at a CLK slew of 0.06 ns at typ_1p20V_25C, so that its bisection had no failing end there.
     divider_pulse_slews_ns=(0.01, 0.02, 0.04),
+    # MC changes once per change of modulus, and its setup and hold took 72% of the prescaler's runs
+    # on the 3 by 3 grid, so its tables keep the grid's outer slews only.
+    mode_constraint_slews_ns=(0.01, 1.0),
 )
 CELLS = {
     "clad_tspcdff_1": dict(data="D", clock="CLK", output="Q"),
     "clad_tspcdiv2_1": dict(data=None, clock="CLK", output="Q"),
+    "clad_dmp23_1": dict(mode="MC", clock="CLK", output="Q"),
 }
 
 
@@ -38,15 +43,22 @@ def liberty_name(corner: str) -> str:
 
 def tasks(bench: Bench, results: library.FlipFlopResults):
     grid = bench.grid
+    prescaler = isinstance(bench.cell, Prescaler)
     for i, j in itertools.product(range(len(grid.slews_ns)), range(len(grid.loads_pf))):
         yield results.sweep, (i, j), bench.sweep, (i, j)
-    if not bench.cell.divides:
-        count = len(grid.constraint_slews_ns)
+    if prescaler or not bench.cell.divides:
+        count = len(grid.constraint_slews(bench.cell))
         for kind, direction, i, j in itertools.product(("setup", "hold"), (RISE, FALL), range(count), range(count)):
             yield results.constraints, (kind, direction, i, j), bench.constraint, (kind, direction, i, j)
-    for level, i, capture in itertools.product(("high", "low"), range(len(grid.pulse_slews(bench.cell))), (0, 1)):
+    # a prescaler's pulse widths start from the states whose edge moves Q, a register's capture either value
+    captures = PULSE_STARTS if prescaler else (0, 1)
+    for level, i, capture in itertools.product(("high", "low"), range(len(grid.pulse_slews(bench.cell))), captures):
         yield results.pulses, (level, i, capture), bench.pulse, (level, i, capture)
-    for state in itertools.product((0, 1), repeat=len(bench.cell.state_pins)):
+    if prescaler:
+        states = [levels + state for levels in itertools.product((0, 1), repeat=2) for state in STATES]
+    else:
+        states = itertools.product((0, 1), repeat=len(bench.cell.state_pins))
+    for state in states:
         yield results.leakage, state, bench.leakage, state
 
 
@@ -58,9 +70,11 @@ def characterise(corners, netlists: Path, lefs: Path, work: Path, workers: int, 
         for name in cells:
             pins = CELLS[name]
             netlist = netlists / f"{name}.spice"
-            cell = FlipFlop(name, library.ports(netlist, name), **pins)
-            bench = Bench(cell, corner, netlist, work / corner.name / name, grid)
-            results = library.FlipFlopResults(cell, corner, grid, library.area(lefs / f"{name}.lef"))
+            kind, bench_kind, results_kind = ((Prescaler, PrescalerBench, library.PrescalerResults) if "mode" in pins
+                                              else (FlipFlop, Bench, library.FlipFlopResults))
+            cell = kind(name, library.ports(netlist, name), **pins)
+            bench = bench_kind(cell, corner, netlist, work / corner.name / name, grid)
+            results = results_kind(cell, corner, grid, library.area(lefs / f"{name}.lef"))
             benches.append(bench)
             found.append(results)
         collected[corner.name] = found

@@ -44,9 +44,16 @@ class Grid:
     pulse_slews_ns: tuple[float, ...]
     steps: int
     divider_pulse_slews_ns: tuple[float, ...] = ()
+    mode_constraint_slews_ns: tuple[float, ...] = ()
 
     def pulse_slews(self, cell: FlipFlop) -> tuple[float, ...]:
         return self.divider_pulse_slews_ns if cell.divides else self.pulse_slews_ns
+
+    def constraint_slews(self, cell) -> tuple[float, ...]:
+        """Slews of the setup and hold tables: a mode pin's own where the grid has them."""
+        if getattr(cell, "mode", None) and self.mode_constraint_slews_ns:
+            return self.mode_constraint_slews_ns
+        return self.constraint_slews_ns
 
 
 @dataclass(frozen=True)
@@ -88,6 +95,23 @@ FLIP_FLOP_SWEEP = SweepPlan(stored=(0, 1, 0, 0, 1, 1, 0), rise=1, fall=2, quiet=
 DIVIDER_SWEEP = SweepPlan(stored=(1, 0, 1, 0, 1, 0, 1), rise=2, fall=3, quiet=())
 
 
+def supply_power(waves: dict[str, Waveform], vdd: float) -> Waveform:
+    return Waveform(waves["i(vvdd)"].time, [-vdd * i for i in waves["i(vvdd)"].value], "supply power")
+
+
+def window_energy(supply: Waveform, start: float, span: float, charged: float = 0.0) -> float:
+    """The energy drawn over the window, less the power of its last tenth over the whole window, which
+    removes leakage, and less the charged energy given."""
+    total = integral(supply, start, start + span)
+    tail = integral(supply, start + 0.9 * span, start + span) / (0.1 * span)
+    return total - tail * span - charged
+
+
+def delivered_charge(current: Waveform, start: float, span: float, vdd: float) -> float:
+    """The charge that a source delivers over the window, divided by VDD."""
+    return abs(integral(current, start, start + span)) / vdd
+
+
 def ramp(slew: float) -> float:
     return slew / RAMP_SLEW_SHARE
 
@@ -124,10 +148,13 @@ class Run:
     stop: float
     max_step: float = MAX_STEP
     stored: int | None = None
+    state: tuple[int, ...] | None = None
 
 
 class Bench:
     """One cell at one corner on its extracted netlist, with one run folder per job."""
+
+    options = OPTIONS
 
     def __init__(self, cell: FlipFlop, corner: spice.Corner, netlist: Path, folder: Path, grid: Grid):
         self.cell = cell
@@ -157,12 +184,9 @@ class Bench:
             f"xdut {' '.join(cell.ports)} {cell.name}",
             f"cload {cell.output} 0 {run.load:.6e}",
         ]
-        # A divider has no input that sets its state, so Q is held at the stored value while the
-        # operating point is found. Q is a port, so this holds on the extracted netlist as well.
-        if run.stored is not None:
-            lines.append(f".ic v({cell.output})={run.stored * self.vdd:g}")
+        lines += self.initial_conditions(run)
         lines += [
-            OPTIONS,
+            self.options,
             ".control",
             "set num_threads=1",
             "set wr_singlescale",
@@ -172,6 +196,13 @@ class Bench:
             ".end",
         ]
         return "\n".join(lines) + "\n"
+
+    def initial_conditions(self, run: Run) -> list[str]:
+        # A divider has no input that sets its state, so Q is held at the stored value while the
+        # operating point is found. Q is a port, so this holds on the extracted netlist as well.
+        if run.stored is None:
+            return []
+        return [f".ic v({self.cell.output})={run.stored * self.vdd:g}"]
 
     def simulate(self, job: str, run: Run) -> dict[str, Waveform]:
         folder = self.folder / job
@@ -237,15 +268,13 @@ class Bench:
                     raise CharacterisationError(
                         f"{folder / job}.sp: Q is {level:.3f} V at {when:.4g} s where it should hold {expected}")
 
-        supply = Waveform(waves["i(vvdd)"].time, [-vdd * i for i in waves["i(vvdd)"].value], "supply power")
+        supply = supply_power(waves, vdd)
 
         def energy(start, span, charged=0.0):
-            total = integral(supply, start, start + span)
-            tail = integral(supply, start + 0.9 * span, start + span) / (0.1 * span)
-            return total - tail * span - charged
+            return window_energy(supply, start, span, charged)
 
         def charge(current: Waveform, start, span):
-            return abs(integral(current, start, start + span)) / vdd
+            return delivered_charge(current, start, span, vdd)
 
         rise, fall = edges[plan.rise], edges[plan.fall]
         measures = {

@@ -197,6 +197,12 @@ class Writer:
     def complex(self, name: str, *values: str):
         self.lines.append(f"{'  ' * self.depth}{name} ({', '.join(values)});")
 
+    def rows(self, name: str, rows: Sequence[str]):
+        """A quoted attribute of one row a line, such as a statetable's table."""
+        pad = " " * (len(name) + 4)
+        body = f", \\\n{'  ' * self.depth}{pad}".join(rows)
+        self.lines.append(f'{"  " * self.depth}{name} : "{body}";')
+
     def index(self, number: int, values: Sequence[float]):
         self.complex(f"index_{number}", f'"{format_numbers(values)}"')
 

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import itertools
 import re
 import statistics
 from collections.abc import Mapping
@@ -9,11 +10,15 @@ from pathlib import Path
 from clad import spice
 from clad.characterise.flipflop import SLEW_LOWER, SLEW_UPPER, DELAY_SHARE, FlipFlop, Grid
 from clad.characterise.liberty import Writer
+from clad.characterise.prescaler import PULSE_STARTS, STATES, Prescaler, statetable_rows
 from clad.characterise.waveform import FALL, RISE
 
 SOURCE = "clad/characterise"
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 DIVIDER_WIDTH_TEMPLATE = "divider_width_template"
+MODE_CONSTRAINT_TEMPLATE = "mode_constraint_template"
+# the statetable's nodes for the prescaler's registers A and B
+STATETABLE_NODES = ("IA", "IB")
 
 SIZE_LINE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
@@ -71,7 +76,7 @@ class FlipFlopResults:
                 for i in range(len(grid.slews_ns))]
 
     def constraint(self, kind: str, direction: str) -> list[list[float]]:
-        count = len(self.grid.constraint_slews_ns)
+        count = len(self.grid.constraint_slews(self.cell))
         return [[self.constraints[kind, direction, i, j] * NS for j in range(count)] for i in range(count)]
 
     def pulse(self, level: str) -> list[float]:
@@ -83,11 +88,11 @@ class FlipFlopResults:
         return [statistics.mean(self.sweep[i, j][key] for j in range(len(self.grid.loads_pf))) * PJ
                 for i in range(len(self.grid.slews_ns))]
 
-    def data_energy(self, direction: str, clock_level: int) -> list[float]:
+    def data_energy(self, direction: str, clock_level: int, key: str = "data_energy") -> list[float]:
         rows = []
         for i in range(len(self.grid.slews_ns)):
             values = [energy for j in range(len(self.grid.loads_pf))
-                      for kind, level, energy in self.sweep[i, j]["data_energy"]
+                      for kind, level, energy in self.sweep[i, j][key]
                       if kind == direction and level == clock_level]
             rows.append(statistics.mean(values) * PJ)
         return rows
@@ -96,6 +101,47 @@ class FlipFlopResults:
         values = [charge for point in self.sweep.values() for kind, charge in point[key]
                   if direction is None or kind == direction]
         return statistics.mean(values) * PF
+
+
+@dataclass
+class PrescalerResults(FlipFlopResults):
+    """The prescaler's measures. A sweep point keeps each delay and slew by MC at its edge, the pulse
+    widths are keyed by the starting state's index in STATES, and the leakage by CLK, MC, A and B."""
+
+    cell: Prescaler
+
+    def table(self, key: str, scale: float) -> list[list[float]]:
+        # the slower side state at each point, where the point keeps one value for each
+        grid = self.grid
+        return [[slowest(self.sweep[i, j][key]) * scale for j in range(len(grid.loads_pf))]
+                for i in range(len(grid.slews_ns))]
+
+    def pulse(self, level: str) -> list[float]:
+        # the width that both starting states need
+        return [max(self.pulses[level, i, start] for start in PULSE_STARTS) * NS
+                for i in range(len(self.grid.pulse_slews(self.cell)))]
+
+    def leakage_states(self) -> dict[tuple[int, int, int], float]:
+        """The leakage for each level of CLK, MC and Q. Q low holds in both 00 and 10, so those states
+        take the mean of the two."""
+        found = {}
+        for clock, mode, output in itertools.product((0, 1), repeat=3):
+            values = [self.leakage[clock, mode, a, b] for a, b in STATES if b == output]
+            found[clock, mode, output] = statistics.mean(values)
+        return found
+
+
+def slowest(value) -> float:
+    """The greater of a point's values by side state, or the point's one value."""
+    if isinstance(value, Mapping):
+        if not value:
+            raise LibraryError("a table point holds no side state")
+        return max(value.values())
+    return value
+
+
+def constraint_template(cell, grid: Grid) -> str:
+    return MODE_CONSTRAINT_TEMPLATE if grid.constraint_slews(cell) is not grid.constraint_slews_ns else "constraint_template"
 
 
 def width_template(cell: FlipFlop) -> str:
@@ -143,6 +189,11 @@ def header(writer: Writer, corner: spice.Corner, grid: Grid, cells: list[FlipFlo
     if any(cell.divides for cell in cells):
         templates += (("lu_table_template", DIVIDER_WIDTH_TEMPLATE, ("related_pin_transition",),
                        (grid.divider_pulse_slews_ns,)),)
+    modes = [cell for cell in cells if constraint_template(cell, grid) == MODE_CONSTRAINT_TEMPLATE]
+    if modes:
+        slews = grid.constraint_slews(modes[0])
+        templates += (("lu_table_template", MODE_CONSTRAINT_TEMPLATE,
+                       ("related_pin_transition", "constrained_pin_transition"), (slews, slews)),)
     for kind, name, variables, indices in templates:
         writer.open(kind, name)
         for number, variable in enumerate(variables, start=1):
@@ -152,57 +203,53 @@ def header(writer: Writer, corner: spice.Corner, grid: Grid, cells: list[FlipFlo
         writer.close()
 
 
-def input_pin(writer: Writer, results: FlipFlopResults, name: str, charge: str, kind: tuple[str, str]):
+def input_pin(writer: Writer, results: FlipFlopResults, name: str, charge: str, kind: tuple[str, str] | None = None):
     writer.open("pin", name)
     writer.attribute("direction", "input")
-    writer.attribute(*kind)
+    if kind is not None:
+        writer.attribute(*kind)
     writer.attribute("capacitance", results.capacitance(charge))
     writer.attribute("rise_capacitance", results.capacitance(charge, RISE))
     writer.attribute("fall_capacitance", results.capacitance(charge, FALL))
     writer.attribute("max_transition", results.grid.slews_ns[-1])
 
 
-def data_pin(writer: Writer, results: FlipFlopResults):
+def constrained_pin(writer: Writer, results: FlipFlopResults, name: str, charge: str, energy: str,
+                    kind: tuple[str, str] | None = None):
+    """An input with setup and hold against the rising clock and its energy at either clock level."""
     cell, grid = results.cell, results.grid
-    constraint_axes = (grid.constraint_slews_ns, grid.constraint_slews_ns)
-    input_pin(writer, results, cell.data, "data_charge", ("nextstate_type", "data"))
-    for kind in ("setup", "hold"):
+    slews = grid.constraint_slews(cell)
+    constraint_axes = (slews, slews)
+    template = constraint_template(cell, grid)
+    input_pin(writer, results, name, charge, kind)
+    for check in ("setup", "hold"):
         writer.open("timing")
         writer.attribute("related_pin", cell.clock, quoted=True)
-        writer.attribute("timing_type", f"{kind}_rising")
-        writer.table("rise_constraint", "constraint_template", constraint_axes, results.constraint(kind, RISE))
-        writer.table("fall_constraint", "constraint_template", constraint_axes, results.constraint(kind, FALL))
+        writer.attribute("timing_type", f"{check}_rising")
+        writer.table("rise_constraint", template, constraint_axes, results.constraint(check, RISE))
+        writer.table("fall_constraint", template, constraint_axes, results.constraint(check, FALL))
         writer.close()
     for clock_level in (0, 1):
         writer.open("internal_power")
         writer.attribute("when", ("" if clock_level else "!") + cell.clock, quoted=True)
-        writer.table("rise_power", "input_energy_template", (grid.slews_ns,), [results.data_energy(RISE, clock_level)])
-        writer.table("fall_power", "input_energy_template", (grid.slews_ns,), [results.data_energy(FALL, clock_level)])
+        writer.table("rise_power", "input_energy_template", (grid.slews_ns,),
+                     [results.data_energy(RISE, clock_level, energy)])
+        writer.table("fall_power", "input_energy_template", (grid.slews_ns,),
+                     [results.data_energy(FALL, clock_level, energy)])
         writer.close()
     writer.close()
 
 
-def flip_flop(writer: Writer, results: FlipFlopResults):
+def data_pin(writer: Writer, results: FlipFlopResults):
+    constrained_pin(writer, results, results.cell.data, "data_charge", "data_energy", ("nextstate_type", "data"))
+
+
+def output_pin(writer: Writer, results: FlipFlopResults, function: str):
     cell, grid = results.cell, results.grid
     delay_axes = (grid.slews_ns, grid.loads_pf)
-    writer.open("cell", cell.name)
-    writer.attribute("area", results.area)
-    states = sorted(results.leakage)
-    writer.attribute("cell_leakage_power", statistics.mean(results.leakage.values()) * PW)
-    for state in states:
-        condition = "&".join(("" if level else "!") + pin for pin, level in zip(cell.state_pins, state))
-        writer.open("leakage_power")
-        writer.attribute("when", condition, quoted=True)
-        writer.attribute("value", results.leakage[state] * PW)
-        writer.close()
-    writer.open("ff", "IQ, IQN")
-    writer.attribute("clocked_on", cell.clock, quoted=True)
-    writer.attribute("next_state", "IQN" if cell.divides else cell.data, quoted=True)
-    writer.close()
-
     writer.open("pin", cell.output)
     writer.attribute("direction", "output")
-    writer.attribute("function", "IQ", quoted=True)
+    writer.attribute("function", function, quoted=True)
     writer.attribute("max_capacitance", grid.loads_pf[-1])
     writer.open("timing")
     writer.attribute("related_pin", cell.clock, quoted=True)
@@ -220,9 +267,9 @@ def flip_flop(writer: Writer, results: FlipFlopResults):
     writer.close()
     writer.close()
 
-    if not cell.divides:
-        data_pin(writer, results)
 
+def clock_pin(writer: Writer, results: FlipFlopResults):
+    cell, grid = results.cell, results.grid
     input_pin(writer, results, cell.clock, "clock_charge", ("clock", "true"))
     writer.open("timing")
     writer.attribute("related_pin", cell.clock, quoted=True)
@@ -236,6 +283,47 @@ def flip_flop(writer: Writer, results: FlipFlopResults):
     writer.table("fall_power", "input_energy_template", (grid.slews_ns,), [results.per_slew("clock_energy_fall")])
     writer.close()
     writer.close()
+
+
+def leakage_groups(writer: Writer, pins: tuple[str, ...], states: Mapping[tuple[int, ...], float]):
+    for state in sorted(states):
+        condition = "&".join(("" if level else "!") + pin for pin, level in zip(pins, state))
+        writer.open("leakage_power")
+        writer.attribute("when", condition, quoted=True)
+        writer.attribute("value", states[state] * PW)
+        writer.close()
+
+
+def flip_flop(writer: Writer, results: FlipFlopResults):
+    cell = results.cell
+    writer.open("cell", cell.name)
+    writer.attribute("area", results.area)
+    writer.attribute("cell_leakage_power", statistics.mean(results.leakage.values()) * PW)
+    leakage_groups(writer, cell.state_pins, results.leakage)
+    writer.open("ff", "IQ, IQN")
+    writer.attribute("clocked_on", cell.clock, quoted=True)
+    writer.attribute("next_state", "IQN" if cell.divides else cell.data, quoted=True)
+    writer.close()
+    output_pin(writer, results, "IQ")
+    if not cell.divides:
+        data_pin(writer, results)
+    clock_pin(writer, results)
+    writer.close()
+
+
+def prescaler(writer: Writer, results: PrescalerResults):
+    cell = results.cell
+    writer.open("cell", cell.name)
+    writer.attribute("area", results.area)
+    # each of the three states that the divider runs through counts alike
+    writer.attribute("cell_leakage_power", statistics.mean(results.leakage.values()) * PW)
+    leakage_groups(writer, (cell.clock, cell.mode, cell.output), results.leakage_states())
+    writer.open("statetable", f'"{cell.clock} {cell.mode}", "{" ".join(STATETABLE_NODES)}"')
+    writer.rows("table", statetable_rows())
+    writer.close()
+    output_pin(writer, results, STATETABLE_NODES[1])
+    constrained_pin(writer, results, cell.mode, "mode_charge", "mode_energy")
+    clock_pin(writer, results)
     writer.close()
 
 
@@ -244,6 +332,6 @@ def liberty(corner: spice.Corner, grid: Grid, cells: list[FlipFlopResults]) -> s
     writer.lines.append(f"/* generated by {SOURCE} from the netlists that signoff extract writes */")
     header(writer, corner, grid, [results.cell for results in cells])
     for results in cells:
-        flip_flop(writer, results)
+        (prescaler if isinstance(results, PrescalerResults) else flip_flop)(writer, results)
     writer.close()
     return writer.text()

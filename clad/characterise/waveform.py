@@ -99,12 +99,15 @@ def transition(wave: Waveform, direction: str, supply: float, start: float,
     return second - first
 
 
-def settles(wave: Waveform, level: float, band: float, start: float) -> bool:
-    """Whether the waveform comes within band of level after start and stays there to its end."""
+def settles(wave: Waveform, level: float, band: float, start: float, stop: float = math.inf) -> bool:
+    """Whether the waveform comes within band of level after start and stays there until stop, or to
+    its end."""
     inside = False
     for time, value in zip(wave.time, wave.value):
         if time <= start:
             continue
+        if time > stop:
+            break
         close = abs(value - level) <= band
         if inside and not close:
             return False
