@@ -11,12 +11,13 @@ from pathlib import Path
 
 from clad import spice
 from clad.bench import BenchError, check_inputs, environment, subckt
-from clad.cells import tspcdff, tspcdiv2
+from clad.cells import dmp23, tspcdff, tspcdiv2
 from clad.characterise.waveform import FALL, RISE, MeasureError, Waveform, crossings, read_columns
 from clad.progress import Progress
 
 KIT_CELL = "sg13g2_dfrbpq_1"
 DIVIDER_CELL = "clad_tspcdiv2_1"
+PRESCALER_CELL = "clad_dmp23_1"
 DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # strike current, I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr))
@@ -59,6 +60,11 @@ HELD = 0.1
 OUTPUT_PERIODS = 4
 # Q starts at 0 by .ic, so it is 1 before the second edge and 0 before the third.
 DIVIDER_EDGE = {1: 1, 0: 2}
+# The prescaler starts in AB = 10 by .ic, with MC tied high, so it holds 00, 01 and 10 before the
+# second, third and fourth edges. Its states are written AB, and Q is B.
+PRESCALER_EDGE = {"00": 1, "01": 2, "10": 3}
+PRESCALER_START = (("ab", 0), ("a", 1), ("qb", 1), ("s", 0), ("q", 0))
+PRESCALER_REGISTER = ("a", "q")
 # a divider run goes on this long past its last count window, or a trial past its last strike
 TAIL_NS = 0.1
 
@@ -85,20 +91,52 @@ class Subject:
     tied_high: tuple = ()
     pairs: tuple = ()
     divides: bool = False
+    # input periods per output period
+    ratio: int = 2
+    # each stored state and the index of the clock edge that its strikes fall before
+    edges: tuple = ((0, 1), (1, 1))
+    # levels that .ic sets at the start of a divider's unstruck run
+    start: tuple = ()
+    # For a cell struck over its whole loop, the nets whose levels spell a state. Each of its
+    # targets then holds the struck nets at one set of levels, in every state where they hold them.
+    register: tuple = ()
+    state_name: str = "Q"
+    # whether a runt of the output across VDD/2 is an upset even where the edge count agrees
+    runts: bool = False
 
     @property
     def inputs(self) -> tuple:
         return ("clk", "vdd", "vss") if self.divides else tuple(DRIVEN)
 
-    def edge(self, state: int) -> int:
+    @property
+    def states(self) -> tuple:
+        return tuple(state for state, _ in self.edges)
+
+    def edge(self, state) -> int:
         """Index of the clock edge that the strikes of a stored state fall before."""
-        return DIVIDER_EDGE[state] if self.divides else 1
+        for known, edge in self.edges:
+            if known == state:
+                return edge
+        raise BenchError(f"{self.cell} has no state {state}")
+
+    def state_before(self, start_ps: float):
+        """The state whose edge is the first after a strike's start."""
+        for state, edge in sorted(self.edges, key=lambda item: item[1]):
+            if start_ps < (edge_ns(edge) + RAMP_NS / 2) * 1000:
+                return state
+        raise BenchError(f"{self.cell}: no struck state ends after {start_ps:g} ps")
+
+    def levels(self, state) -> dict[str, int]:
+        """The nets that name a state, with their levels in it."""
+        if self.register:
+            return {net: int(bit) for net, bit in zip(self.register, state)}
+        return {OUTPUT: state}
 
     def stop_ns(self, trial: bool = False) -> float:
         if not self.divides:
             return STOP_NS
-        latest = strike_start_ps(min(BEFORE_EDGE_PS), max(DIVIDER_EDGE.values())) / 1000
-        return latest + (SHAPE_PS[-1] / 1000 if trial else count_window_ns()) + TAIL_NS
+        latest = strike_start_ps(min(BEFORE_EDGE_PS), max(edge for _, edge in self.edges)) / 1000
+        return latest + (SHAPE_PS[-1] / 1000 if trial else count_window_ns(self.ratio)) + TAIL_NS
 
 
 def lower_pairs(pairs) -> tuple:
@@ -108,7 +146,11 @@ def lower_pairs(pairs) -> tuple:
 SUBJECTS = (
     Subject("clad_tspcdff_1", "tspcdff", pairs=lower_pairs(tspcdff.PROTECTED_PAIRS)),
     Subject(KIT_CELL, "kit", tied_high=("reset_b",)),
-    Subject(DIVIDER_CELL, "tspcdiv2", pairs=lower_pairs(tspcdiv2.PROTECTED_PAIRS), divides=True),
+    Subject(DIVIDER_CELL, "tspcdiv2", pairs=lower_pairs(tspcdiv2.PROTECTED_PAIRS), divides=True,
+            edges=tuple(sorted(DIVIDER_EDGE.items())), start=((OUTPUT, 0),)),
+    Subject(PRESCALER_CELL, "dmp23", tied_high=("mc",), pairs=lower_pairs(dmp23.PROTECTED_PAIRS), divides=True,
+            ratio=3, edges=tuple(PRESCALER_EDGE.items()), start=PRESCALER_START, register=PRESCALER_REGISTER,
+            state_name="AB", runts=True),
 )
 
 
@@ -123,19 +165,29 @@ class Strike:
 @dataclasses.dataclass(frozen=True)
 class Target:
     subject: Subject
-    state: int
+    # the stored state, or for a cell struck over its loop the struck nets' levels, as "high+low"
+    state: int | str
     strikes: tuple
     short: bool = False
+    # for a cell struck over its loop, every state in which the struck nets hold those levels
+    states: tuple = ()
 
     @property
     def name(self) -> str:
         return "+".join(strike.net for strike in self.strikes)
 
+    @property
+    def struck_states(self) -> tuple:
+        return self.states or (self.state,)
+
+    def state_at(self, start_ps: float):
+        return self.subject.state_before(start_ps) if self.states else self.state
+
 
 @dataclasses.dataclass(frozen=True)
 class Run:
     target: Target | None
-    state: int
+    state: int | str
     start_ps: float
     charge_fc: float
     stop_ns: float = STOP_NS
@@ -159,8 +211,8 @@ def before_edge_ps(start_ps: float, edge: int = 1) -> float:
     return (edge_ns(edge) + RAMP_NS / 2) * 1000 - start_ps
 
 
-def count_window_ns() -> float:
-    return OUTPUT_PERIODS * 2 * PERIOD_NS
+def count_window_ns(ratio: int = 2) -> float:
+    return OUTPUT_PERIODS * ratio * PERIOD_NS
 
 
 def clock_points(vdd: float, stop_ns: float = STOP_NS) -> str:
@@ -274,8 +326,9 @@ def deck(subject: Subject, ports: list[str], nets: list[str], runs: list[Run], s
     ]
     for net in nets:
         lines.append(f"{source_name(net)} {probe(subject, net)} 0 shape 0 0")
-    if subject.divides:
-        lines.append(f".ic v(q_{subject.label})=0")
+    if subject.start:
+        held = " ".join(f"v({probe(subject, net)})={vdd * level:g}" for net, level in subject.start)
+        lines.append(f".ic {held}")
     lines += [".options method=gear reltol=1e-4", ".control", "set wr_singlescale"]
     saved = " ".join(f"v({probe(subject, net)})" for net in [OUTPUT] + [n for n in nets if n != OUTPUT])
     for index, run in enumerate(runs):
@@ -329,26 +382,64 @@ def edge_count(wave: Waveform, start_s: float, stop_s: float, vdd: float) -> int
     return len(crossings(wave, level, RISE, start_s, stop_s)) + len(crossings(wave, level, FALL, start_s, stop_s))
 
 
-def slipped(output: Waveform, reference: Waveform, start_s: float, vdd: float) -> bool:
-    """Whether Q crosses VDD/2 a different number of times from the reference over the count window.
+def runt_count(wave: Waveform, start_s: float, stop_s: float, vdd: float) -> int:
+    """Crossings of VDD/2 after which the wave turns back before it comes within HELD of the far rail.
+
+    A crossing whose swing is still under way when the window closes is not counted.
+    """
+    level = vdd / 2
+    found = 0
+    heading = 0
+    above = wave.at(start_s) > level
+    for t, v in zip(wave.time, wave.value):
+        if not start_s < t <= stop_s:
+            continue
+        if (v > level) != above:
+            above = v > level
+            found += heading != 0
+            heading = 1 if above else -1
+        if (heading > 0 and v >= (1 - HELD) * vdd) or (heading < 0 and v <= HELD * vdd):
+            heading = 0
+    return found
+
+
+def slipped(output: Waveform, reference: Waveform, start_s: float, vdd: float, ratio: int = 2,
+            runts: bool = False) -> bool:
+    """Whether Q crosses VDD/2 a different number of times from the reference over the count window,
+    or, where runts count, shows a runt across VDD/2 that the reference lacks.
 
     Both directions are counted, so a divider left in the opposite phase differs by an odd count, and
-    one that lost or gained a whole output period, or passed a glitch, by an even one.
+    one that lost or gained a whole output period, or passed a glitch, by an even one. A glitch that
+    falls where the cell also loses an output period leaves the count as it was, and only the runt
+    shows it.
     """
-    stop_s = start_s + count_window_ns() * 1e-9
-    return edge_count(output, start_s, stop_s, vdd) != edge_count(reference, start_s, stop_s, vdd)
+    stop_s = start_s + count_window_ns(ratio) * 1e-9
+    if edge_count(output, start_s, stop_s, vdd) != edge_count(reference, start_s, stop_s, vdd):
+        return True
+    return runts and runt_count(output, start_s, stop_s, vdd) > runt_count(reference, start_s, stop_s, vdd)
 
 
-def reference_divides(reference: Waveform, state: int, edge: int, vdd: float) -> bool:
-    """Whether the unstruck divider holds Q at the state's rail from the first strike time to the
-    edge, and toggles once per clock edge over the count window of every strike time."""
+def reference_divides(waves: dict[str, Waveform], levels: dict[str, int], edge: int, vdd: float,
+                      ratio: int = 2) -> bool:
+    """Whether the unstruck divider holds the nets that name a state at their rails from the first
+    strike time to the state's edge, and over the count window of every strike time turns Q over twice
+    per output period, rising once every ratio input periods, with no runt across VDD/2."""
     starts = [strike_start_ps(before, edge) * 1e-12 for before in BEFORE_EDGE_PS]
     first, last = min(starts), edge_ns(edge) * 1e-9
-    held = [reference.at(first), reference.at(last)] + reference.window(first, last)
-    if any(abs(v - vdd * state) > HELD * vdd for v in held):
-        return False
-    return all(edge_count(reference, start, start + count_window_ns() * 1e-9, vdd) == 2 * OUTPUT_PERIODS
-               for start in starts)
+    for net, level in levels.items():
+        held = [waves[net].at(first), waves[net].at(last)] + waves[net].window(first, last)
+        if any(abs(v - vdd * level) > HELD * vdd for v in held):
+            return False
+    output = waves[OUTPUT]
+    for start in starts:
+        stop = start + count_window_ns(ratio) * 1e-9
+        if edge_count(output, start, stop, vdd) != 2 * OUTPUT_PERIODS or runt_count(output, start, stop, vdd):
+            return False
+        rises = crossings(output, vdd / 2, RISE, start, stop)
+        period = PERIOD_NS * 1e-9
+        if any(abs(later - earlier - ratio * period) > period / 2 for earlier, later in zip(rises, rises[1:])):
+            return False
+    return True
 
 
 def approach(waves: dict[str, Waveform], strikes, start_s: float, stop_s: float, vdd: float) -> float:
@@ -399,14 +490,17 @@ class Search:
     A trial's result may seed either end. A search that sees no upset up to its ceiling ends not
     upset, and an upset at LOWEST_FC stops the bench. Once the bracket closes, the charges at
     CHECK_SHARES of its calm end are tried, and one that upsets reopens the bracket below it.
+    With ceiling_first the ceiling is struck before any bisection, and with ceiling_checks a calm
+    ceiling is followed by CHECK_SHARES of the ceiling before the search ends not upset.
     """
 
     def __init__(self, calm: float | None = None, upset: float | None = None, ceiling: float = HIGHEST_FC,
-                 ceiling_first: bool = False):
+                 ceiling_first: bool = False, ceiling_checks: bool = False):
         self.ceiling = ceiling
         self.ceiling_first = ceiling_first
         self.tried = {}
         self.shares = list(CHECK_SHARES)
+        self.ceiling_shares = list(CHECK_SHARES) if ceiling_checks else []
         self.reversals = []
         self.result = None
         if calm is not None:
@@ -432,6 +526,10 @@ class Search:
             return None
         upset, calm, low, high = self.ends()
         if upset is None and calm is not None and calm >= self.ceiling:
+            while self.ceiling_shares:
+                charge = self.ceiling_shares.pop(0) * self.ceiling
+                if charge not in self.tried:
+                    return charge
             self.result = Bracket(self.ceiling, math.inf)
             return None
         if upset is None and self.ceiling_first and self.ceiling not in self.tried:
@@ -456,6 +554,7 @@ class Search:
         if is_upset and charge <= LOWEST_FC:
             raise BenchError(f"upset at {charge:g} fC, the bottom of the search range")
         if is_upset:
+            self.ceiling_shares = []
             self.reversals += [(other, charge) for other, upset in self.tried.items() if not upset and other > charge]
         else:
             self.reversals += [(charge, other) for other, upset in self.tried.items() if upset and other < charge]
@@ -468,7 +567,7 @@ class Search:
         upset, calm, low, high = self.ends()
         count = bisections(low, high) if high > low else 0
         count += (upset is None and self.ceiling not in self.tried) + (calm is None)
-        return count + len(self.shares)
+        return count + len(self.shares) + len(self.ceiling_shares)
 
 
 def least_upset(brackets: dict[float, Bracket]) -> float:
@@ -486,19 +585,36 @@ def least(results: dict[str, float]) -> tuple[str, float]:
     return min(finite.items(), key=lambda item: (item[1], item[0]))
 
 
+def state_key(target) -> str:
+    """A target's stored state as least() keys it, qSTATE, or the levels of a cell struck over its loop."""
+    return target.state if isinstance(target.state, str) else f"q{target.state}"
+
+
 def single_strikes(found: dict, end: str = "upset") -> dict[str, float]:
     """One end of each single-net target's bracket, keyed "net qSTATE" as least() reads it."""
-    return {f"{t.name} q{t.state}": getattr(value, end) for t, value in found.items() if len(t.strikes) == 1}
+    return {f"{t.name} {state_key(t)}": getattr(value, end) for t, value in found.items() if len(t.strikes) == 1}
 
 
-def node_least(results: dict[str, float]) -> dict[str, tuple[float, int]]:
-    """Least critical charge of each net over the stored states, keyed "net qSTATE" as for least()."""
-    found = {}
-    for name, value in results.items():
-        net, state = name.rsplit(" q", 1)
-        if net not in found or (value, int(state)) < found[net]:
-            found[net] = (value, int(state))
-    return found
+def net_least(found: dict) -> dict[str, tuple]:
+    """Each struck net's single-net target and result with the least upset end over its states."""
+    least_found = {}
+    for target, critical in found.items():
+        if len(target.strikes) != 1:
+            continue
+        kept = least_found.get(target.name)
+        if kept is None or (critical.upset, state_key(target)) < (kept[1].upset, state_key(kept[0])):
+            least_found[target.name] = (target, critical)
+    return least_found
+
+
+def state_text(target: Target, start_ps: float | None = None) -> str:
+    """The state a target is struck in, as the log gives it, with the loop state at a strike's start."""
+    subject = target.subject
+    if not target.states:
+        return f"with {subject.state_name} at {target.state}"
+    if start_ps is None:
+        return target.state
+    return f"{target.state} with {subject.state_name} at {target.state_at(start_ps)}"
 
 
 def hand_check_error_pct(measured_fc: float, predicted_fc: float) -> float:
@@ -535,6 +651,9 @@ class Bench:
             if subject.divides:
                 paired = {net for pair in subject.pairs for net in pair}
                 nets = sorted(set(gate_nets(text, subject.cell)) | paired | {OUTPUT})
+            for net in sorted({net for net, _ in subject.start} | set(subject.register)):
+                if net not in nets:
+                    raise BenchError(f"{subject.cell}: net {net}, which sets or names a state, is not in the netlist")
             self.cells[subject.cell] = (ports, nets)
         self.references = {}
 
@@ -571,15 +690,16 @@ class Bench:
                 results[k + j * len(chunks)] = waves
         return results
 
-    def reference(self, subject: Subject) -> dict[int, dict[str, Waveform]]:
+    def reference(self, subject: Subject) -> dict:
         if subject.divides and subject.cell not in self.references:
-            # one unstruck run holds both states, at their own edges
-            waves = self.simulate(subject, [Run(None, 0, 0.0, 0.0, subject.stop_ns())])[0]
-            for state in (0, 1):
-                if not reference_divides(waves[OUTPUT], state, subject.edge(state), self.vdd):
-                    raise BenchError(f"{subject.cell}: the unstruck reference does not hold Q at {state} before"
-                                     f" edge {subject.edge(state)} and divide by 2 after it")
-            self.references[subject.cell] = {0: waves, 1: waves}
+            # one unstruck run holds every state, at its own edge
+            waves = self.simulate(subject, [Run(None, subject.states[0], 0.0, 0.0, subject.stop_ns())])[0]
+            for state in subject.states:
+                if not reference_divides(waves, subject.levels(state), subject.edge(state), self.vdd, subject.ratio):
+                    raise BenchError(f"{subject.cell}: the unstruck reference does not hold {subject.state_name} at"
+                                     f" {state} before edge {subject.edge(state)} and divide by {subject.ratio}"
+                                     " after it")
+            self.references[subject.cell] = {state: waves for state in subject.states}
         if subject.cell not in self.references:
             runs = [Run(None, state, 0.0, 0.0) for state in (0, 1)]
             found = dict(zip((0, 1), self.simulate(subject, runs)))
@@ -595,8 +715,10 @@ class Bench:
 
     def targets(self, subject: Subject) -> list[Target]:
         _, nets = self.cells[subject.cell]
+        if subject.register:
+            return self.loop_targets(subject, nets)
         found = []
-        for state in (0, 1):
+        for state in subject.states:
             first = strike_start_ps(max(BEFORE_EDGE_PS), subject.edge(state))
             for net in nets:
                 found.append(Target(subject, state, (Strike(net, self.sense(subject, state, net, first)),)))
@@ -605,27 +727,46 @@ class Bench:
                                                      Strike(b, self.sense(subject, state, b, first), 0.5))))
         return found
 
+    def loop_targets(self, subject: Subject, nets: list[str]) -> list[Target]:
+        """One target for each set of levels that a net or a pair holds in some state of the loop."""
+        found = []
+        for group in [(net,) for net in nets] + list(subject.pairs):
+            by_levels = {}
+            for state in subject.states:
+                first = strike_start_ps(max(BEFORE_EDGE_PS), subject.edge(state))
+                senses = tuple(self.sense(subject, state, net, first) for net in group)
+                by_levels.setdefault(senses, []).append(state)
+            for senses, states in by_levels.items():
+                share = 1.0 / len(group)
+                strikes = tuple(Strike(net, sense, share) for net, sense in zip(group, senses))
+                levels = "+".join("high" if sense > 0 else "low" for sense in senses)
+                found.append(Target(subject, levels, strikes, states=tuple(states)))
+        return found
+
     def judge(self, run: Run, waves: dict[str, Waveform]) -> bool:
-        reference = self.reference(run.target.subject)[run.state][OUTPUT]
-        if run.target.subject.divides:
-            return slipped(waves[OUTPUT], reference, run.start_ps * 1e-12, self.vdd)
+        subject = run.target.subject
+        reference = self.reference(subject)[run.state][OUTPUT]
+        if subject.divides:
+            return slipped(waves[OUTPUT], reference, run.start_ps * 1e-12, self.vdd, subject.ratio, subject.runts)
         return upset(waves[OUTPUT], reference, run.start_ps * 1e-12, window_end_ns() * 1e-9, self.vdd)
 
     def search(self, searches: dict, short: bool = False, later: int = 0) -> dict:
         """Step every search in lockstep, one batch per step; later is the runs planned after these."""
         while True:
+            # A search that asks for a check charge drops it from its plan, so the plan is summed first.
+            planned = sum(search.most() for search in searches.values()) + later
             pending = {key: search.next_charge() for key, search in searches.items()}
             pending = {key: charge for key, charge in pending.items() if charge is not None}
             if not pending:
                 break
             by_subject = {}
             for (target, start), charge in pending.items():
-                run = Run(target, target.state, start, charge, target.subject.stop_ns())
+                run = Run(target, target.state_at(start), start, charge, target.subject.stop_ns())
                 by_subject.setdefault(target.subject, []).append(((target, start), run))
             for subject, items in by_subject.items():
                 progress = self.progress.get(subject.cell)
                 if progress is not None:
-                    progress.plan(sum(search.most() for search in searches.values()) + later)
+                    progress.plan(planned)
                 results = self.simulate(subject, [run for _, run in items], short)
                 for (key, run), waves in zip(items, results):
                     searches[key].record(run.charge_fc, self.judge(run, waves))
@@ -639,13 +780,14 @@ class Bench:
         started = clock_time.monotonic()
         runs = self.runs_by_cell.get(subject.cell, 0)
         # a rough plan, with the two reference runs, until the trials have ranked the times
-        count = 2 * (len(self.cells[subject.cell][1]) + len(subject.pairs))
+        count = len(subject.states) * (len(self.cells[subject.cell][1]) + len(subject.pairs))
         progress = self.progress[subject.cell] = Progress(
             f"qcrit: {subject.cell} at {self.settings['corner']}",
             2 + count * (len(BEFORE_EDGE_PS) + Search().most() + WORST_TIMES - 1))
         targets = self.targets(subject)
-        trials = [Run(target, target.state, strike_start_ps(before, subject.edge(target.state)), TRIAL_FC,
-                      subject.stop_ns(trial=True)) for target in targets for before in BEFORE_EDGE_PS]
+        trials = [Run(target, state, strike_start_ps(before, subject.edge(state)), TRIAL_FC,
+                      subject.stop_ns(trial=True))
+                  for target in targets for state in target.struck_states for before in BEFORE_EDGE_PS]
         results = self.simulate(subject, trials)
         approaches, seeds = {}, {}
         for run, waves in zip(trials, results):
@@ -658,7 +800,10 @@ class Bench:
                 end = "upset" if self.judge(run, waves) else "calm"
                 seeds[(run.target, run.start_ps)] = {end: TRIAL_FC}
         worst = {target: worst_times(approaches[target]) for target in targets}
-        first = self.search({(target, worst[target][0]): Search(**seeds.get((target, worst[target][0]), {}))
+        # Most targets are not upset at the ceiling, so it is struck first, and a calm ceiling is
+        # checked at CHECK_SHARES of it rather than approached by bisection.
+        first = self.search({(target, worst[target][0]): Search(**seeds.get((target, worst[target][0]), {}),
+                                                                ceiling_first=True, ceiling_checks=True)
                              for target in targets}, later=len(targets) * (WORST_TIMES - 1))
         # A second time matters only where it upsets below the first time's calm end.
         second = {}
@@ -777,32 +922,36 @@ def report(found: dict[str, dict], hand: dict[str, float], bench: Bench, seconds
     notes = sys.stderr if notes is None else notes
     figures = {}
     least_by_subject = {}
-    singles_by_subject = {}
     for subject in bench.subjects:
         results = found[subject.cell]
         singles = single_strikes(results)
-        singles_by_subject[subject.label] = singles
         name, value = least(singles)
         calm = single_strikes(results, "calm")[name]
+        target = next(t for t in results if len(t.strikes) == 1 and f"{t.name} {state_key(t)}" == name)
+        if target.states:
+            name = f"{target.name} {state_text(target, results[target].start)}"
         least_by_subject[subject.label] = (name, value, calm)
         figures[f"{subject.label}_least_fc"] = value
         figures[f"{subject.label}_least_calm_fc"] = calm
-        for target, critical in sorted(results.items(), key=lambda item: (item[0].state, item[0].name)):
-            before = before_edge_ps(critical.start, subject.edge(target.state))
+        for target, critical in sorted(results.items(), key=lambda item: (state_key(item[0]), item[0].name)):
+            before = before_edge_ps(critical.start, subject.edge(target.state_at(critical.start)))
             if math.isfinite(critical.upset):
                 text = (f"upset at {fc(critical.upset)} fC, calm at {fc(critical.calm)} fC, struck {before:g} ps"
                         " before the edge")
+                if target.states:
+                    text += f" with {subject.state_name} at {target.state_at(critical.start)}"
             else:
                 text = f"not upset at {fc(critical.calm)} fC"
             kind = "pair" if len(target.strikes) > 1 else "net"
-            print(f"qcrit: {subject.cell} {kind} {target.name} with Q at {target.state}: {text}", file=notes)
+            print(f"qcrit: {subject.cell} {kind} {target.name} {state_text(target)}: {text}", file=notes)
     kit_least = least_by_subject["kit"][1]
     for subject in bench.subjects:
         if not subject.divides:
             continue
-        for net, (value, state) in sorted(node_least(singles_by_subject[subject.label]).items()):
-            text = (f"{fc(value)} fC with Q at {state}, {value / kit_least:.4g} times" if math.isfinite(value)
-                    else f"not upset at {HIGHEST_FC:g} fC, against")
+        for net, (target, critical) in sorted(net_least(found[subject.cell]).items()):
+            value = critical.upset
+            text = (f"{fc(value)} fC {state_text(target, critical.start)}, {value / kit_least:.4g} times"
+                    if math.isfinite(value) else f"not upset at {HIGHEST_FC:g} fC, against")
             print(f"qcrit: {subject.cell} net {net}: {text} the {KIT_CELL} least of {fc(kit_least)} fC", file=notes)
     for subject in bench.subjects:
         if subject.label != "kit":
@@ -818,8 +967,8 @@ def report(found: dict[str, dict], hand: dict[str, float], bench: Bench, seconds
     for label, (name, value, calm) in least_by_subject.items():
         print(f"qcrit: least of {label} is {fc(value)} fC on {name}, calm at {fc(calm)} fC", file=notes)
     for target, start, calm, upset in bench.reversals:
-        before = before_edge_ps(start, target.subject.edge(target.state))
-        print(f"qcrit: {target.subject.cell} {target.name} with Q at {target.state}, struck {before:g} ps before"
+        before = before_edge_ps(start, target.subject.edge(target.state_at(start)))
+        print(f"qcrit: {target.subject.cell} {target.name} {state_text(target, start)}, struck {before:g} ps before"
               f" the edge, stays calm at {fc(calm)} fC above an upset at {fc(upset)} fC", file=notes)
     print(f"qcrit: {bench.runs} runs in {bench.sessions} batches and two single decks, {seconds:.0f} s on"
           f" {bench.workers} workers", file=notes)

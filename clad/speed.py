@@ -26,6 +26,8 @@ STEPS = 8
 # result are tried as well.
 CHECK_SHARES = (0.5, 0.6, 0.7, 0.8, 0.9, 0.95, 0.99)
 SETTLE_CYCLES = 8
+# Each subject counts the least multiple of its division ratio not below this, 16 for a
+# divide-by-2 and 18 for the prescaler, so that the count holds whole output periods.
 COUNT_CYCLES = 16
 # output samples per input period, which sets the step ngspice may take
 POINTS_PER_PERIOD = 40
@@ -46,6 +48,12 @@ class Subject:
     # how D is fed: inside the cell, from Q through a kit inverter, or from the cell's own Q_N
     feedback: str
     tied_high: tuple = ()
+    ratio: int = 2
+
+    @property
+    def cycles(self) -> int:
+        """Input cycles counted after the settling ones."""
+        return math.ceil(COUNT_CYCLES / self.ratio) * self.ratio
 
 
 SUBJECTS = (
@@ -53,12 +61,13 @@ SUBJECTS = (
     Subject("tspcdff", "clad_tspcdff_1", "inverter"),
     Subject("dfrbpq", "sg13g2_dfrbpq_1", "inverter", tied_high=("reset_b",)),
     Subject("dfrbp", "sg13g2_dfrbp_1", "q_n", tied_high=("reset_b",)),
+    Subject("dmp23", "clad_dmp23_1", "internal", tied_high=("mc",), ratio=3),
 )
 CELLS = tuple(subject.cell for subject in SUBJECTS) + (BUFFER, INVERTER)
 
 
 class DivisionError(BenchError):
-    """A waveform does not show division by two."""
+    """A waveform does not show division."""
 
 
 # division
@@ -88,15 +97,17 @@ def upward_edges(wave: Waveform, vdd: float, start: float, stop: float) -> list[
     return edges
 
 
-def divides(wave: Waveform, vdd: float, period: float, start: float, cycles: int) -> bool:
-    """Exactly one full upward swing per two input periods over the counted cycles."""
+def divides(wave: Waveform, vdd: float, period: float, start: float, cycles: int, ratio: int = 2) -> bool:
+    """Exactly one full upward swing per ratio input periods over the counted cycles."""
+    if cycles % ratio:
+        raise BenchError(f"{cycles} counted cycles are no whole number of periods of division by {ratio}")
     try:
         edges = upward_edges(wave, vdd, start, start + cycles * period)
     except DivisionError:
         return False
-    if len(edges) != cycles // 2:
+    if len(edges) != cycles // ratio:
         return False
-    return all(abs((b - a) - 2 * period) < period / 2 for a, b in zip(edges, edges[1:]))
+    return all(abs((b - a) - ratio * period) < period / 2 for a, b in zip(edges, edges[1:]))
 
 
 def output_period(wave: Waveform, vdd: float, start: float, stop: float) -> float:
@@ -195,11 +206,11 @@ def deck(subject: Subject, ports: list[str], settings: dict, ghz: float, saved: 
     vdd = settings["vdd"]
     period_ps = 1000 / ghz
     edge = SOURCE_EDGE_PS
-    stop_ps = (SETTLE_CYCLES + COUNT_CYCLES) * period_ps
+    stop_ps = (SETTLE_CYCLES + subject.cycles) * period_ps
     step_ps = period_ps / POINTS_PER_PERIOD
     probes = " ".join(f"v({net})" for net in saved)
     lines = [
-        f"* {subject.cell} divided by two at {ghz:.6g} GHz",
+        f"* {subject.cell} divided by {subject.ratio} at {ghz:.6g} GHz",
         f'.include "{settings["header"]}"',
         f'.include "{settings["netlist"]}"',
         f"vdd vdd 0 {vdd:g}",
@@ -265,7 +276,7 @@ class Bench:
     def passes(self, subject: Subject, ghz: float, name: str) -> bool:
         waves = self.run(subject, ghz, name)
         period = 1e-9 / ghz
-        return divides(waves["q"], self.vdd, period, SETTLE_CYCLES * period, COUNT_CYCLES)
+        return divides(waves["q"], self.vdd, period, SETTLE_CYCLES * period, subject.cycles, subject.ratio)
 
     def fmax(self, subject: Subject) -> float:
         search = Search()
@@ -290,20 +301,20 @@ class Bench:
         waves = self.run(subject, ENERGY_GHZ, "energy", inner)
         period = 1e-9 / ENERGY_GHZ
         start = SETTLE_CYCLES * period
-        if not divides(waves["q"], self.vdd, period, start, COUNT_CYCLES):
-            raise BenchError(f"{subject.cell} does not divide at {ENERGY_GHZ:g} GHz")
+        if not divides(waves["q"], self.vdd, period, start, subject.cycles, subject.ratio):
+            raise BenchError(f"{subject.cell} does not divide by {subject.ratio} at {ENERGY_GHZ:g} GHz")
         current = waves["i_vdut"]
         charge = -integral(current, start, current.time[-1])
-        return charge * self.vdd / COUNT_CYCLES * 1e15, waves
+        return charge * self.vdd / subject.cycles * 1e15, waves
 
     def period_check(self, subject: Subject, fmax_ghz: float) -> float:
-        """Relative error of Q's period against two input periods, at a share of fmax."""
+        """Relative error of Q's period against ratio input periods, at a share of fmax."""
         ghz = PERIOD_CHECK_SHARE * fmax_ghz
         waves = self.run(subject, ghz, "period")
         period = 1e-9 / ghz
         measured = output_period(waves["q"], self.vdd, SETTLE_CYCLES * period,
-                                 (SETTLE_CYCLES + COUNT_CYCLES) * period)
-        return abs(measured - 2 * period) / (2 * period)
+                                 (SETTLE_CYCLES + subject.cycles) * period)
+        return abs(measured - subject.ratio * period) / (subject.ratio * period)
 
     def switched_energy(self, subject: Subject, waves: dict[str, Waveform]) -> float:
         """C times VDD squared, summed over the nets the cell's supply charges, per input cycle, in fJ."""
@@ -311,12 +322,12 @@ class Bench:
         charged = nets + ["q"]
         capacitance = self.capacitances(subject, charged, waves)
         period = 1e-9 / ENERGY_GHZ
-        start, stop = SETTLE_CYCLES * period, (SETTLE_CYCLES + COUNT_CYCLES) * period
+        start, stop = SETTLE_CYCLES * period, (SETTLE_CYCLES + subject.cycles) * period
         total = 0.0
         for net in charged:
             wave = waves[net if net == "q" else f"xdut.{net}"]
             rises = len(crossings(wave, self.vdd / 2, "rise", start, stop))
-            total += capacitance[net] * self.vdd ** 2 * rises / COUNT_CYCLES
+            total += capacitance[net] * self.vdd ** 2 * rises / subject.cycles
         return total
 
     def capacitances(self, subject: Subject, nets: list[str], waves: dict[str, Waveform]) -> dict[str, float]:
@@ -371,15 +382,19 @@ def main(environ=None) -> int:
         bench = Bench(settings)
         bench.progress = {subject.label: Progress(f"speed: {subject.cell} at {settings['corner']}",
                                                   planned_runs(subject)) for subject in SUBJECTS}
+        # Each worker takes a subject's search, checks and energy run in turn. The subjects with the
+        # longest runs start first, so that no worker is left running one alone at the end.
+        order = sorted(SUBJECTS, key=lambda subject: -subject.cycles)
         with ThreadPoolExecutor(max_workers=min(bench.workers, len(SUBJECTS))) as pool:
-            fmax = dict(zip([s.label for s in SUBJECTS], pool.map(bench.fmax, SUBJECTS)))
-            energies = dict(zip([s.label for s in SUBJECTS],
-                                pool.map(lambda s: bench.energy(s, inner=(s is SUBJECTS[0])), SUBJECTS)))
+            found = dict(zip([s.label for s in order], pool.map(
+                lambda s: (bench.fmax(s), bench.energy(s, inner=(s is SUBJECTS[0]))), order)))
+        fmax = {label: value for label, (value, _) in found.items()}
+        energies = {label: energy for label, (_, energy) in found.items()}
         first = SUBJECTS[0]
         period_error = bench.period_check(first, fmax[first.label])
         if period_error > PERIOD_TOLERANCE:
             raise BenchError(f"{first.cell}: Q's period at {PERIOD_CHECK_SHARE:.0%} of fmax is"
-                             f" {period_error:.2%} away from two input periods")
+                             f" {period_error:.2%} away from {first.ratio} input periods")
         measured, waves = energies[first.label]
         estimated = bench.switched_energy(first, waves)
         energy_error = abs(measured - estimated) / estimated

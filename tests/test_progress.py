@@ -1,3 +1,4 @@
+import dataclasses
 import io
 import re
 import sys
@@ -6,7 +7,7 @@ import pytest
 
 from clad import qcrit, speed, spice
 from clad.characterise import __main__ as characteriser
-from clad.characterise import flipflop
+from clad.characterise import flipflop, prescaler
 from clad.progress import Progress
 from clad.template import root
 
@@ -73,7 +74,8 @@ GRID = flipflop.Grid((0.01, 0.1), (0.001, 0.01), (0.01, 0.1), (0.01, 0.1), 4, (0
 
 
 def fake_views(tmp_path):
-    for name, ports in (("clad_tspcdff_1", "Q D CLK VDD VSS"), ("clad_tspcdiv2_1", "Q CLK VDD VSS")):
+    for name, ports in (("clad_tspcdff_1", "Q D CLK VDD VSS"), ("clad_tspcdiv2_1", "Q CLK VDD VSS"),
+                        ("clad_dmp23_1", "Q CLK MC VDD VSS")):
         (tmp_path / f"{name}.spice").write_text(f".subckt {name} {ports}\n.ends\n")
         (tmp_path / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 14.400 BY 6.300 ;\nEND {name}\n")
 
@@ -90,6 +92,7 @@ def fake_jobs(monkeypatch, short=None):
 
     for kind in ("sweep", "constraint", "pulse", "leakage"):
         monkeypatch.setattr(flipflop.Bench, kind, job(kind))
+        monkeypatch.setattr(prescaler.PrescalerBench, kind, job(kind))
 
 
 def test_the_characteriser_prints_ten_lines_per_cell_and_corner(tmp_path, monkeypatch, capsys):
@@ -98,14 +101,19 @@ def test_the_characteriser_prints_ten_lines_per_cell_and_corner(tmp_path, monkey
     slow = spice.Corner("slow_1p08V_125C", "ss", 1.08, 125)
     _, runs = characteriser.characterise([CORNER, slow], tmp_path, tmp_path, tmp_path / "work", 2, GRID)
     out = capsys.readouterr().out
+    # a prescaler's bisection runs its high end once, as its reference
+    prescaler_runs = 4 + 16 * 6 + 8 * 6 + 12
     for corner in (CORNER, slow):
         flop = lines(out, f"characterise: clad_tspcdff_1 at {corner.name}")
         divider = lines(out, f"characterise: clad_tspcdiv2_1 at {corner.name}")
-        assert len(flop) == 10 and len(divider) == 10
+        dual_modulus = lines(out, f"characterise: clad_dmp23_1 at {corner.name}")
+        assert len(flop) == 10 and len(divider) == 10 and len(dual_modulus) == 10
         # four sweep points, eight setup and hold bisections and eight leakage states for the flip-flop
         assert flop[-1].startswith(f"characterise: clad_tspcdff_1 at {corner.name}: {4 + 16 * 7 + 8 * 7 + 8} of"
                                    f" {4 + 16 * 7 + 8 * 7 + 8} runs")
-    assert sum(runs.values()) == 2 * (4 + 16 * 7 + 8 * 7 + 8) + 2 * (4 + 8 * 7 + 4)
+        assert dual_modulus[-1].startswith(f"characterise: clad_dmp23_1 at {corner.name}: {prescaler_runs} of"
+                                           f" {prescaler_runs} runs")
+    assert sum(runs.values()) == 2 * (4 + 16 * 7 + 8 * 7 + 8) + 2 * (4 + 8 * 7 + 4) + 2 * prescaler_runs
 
 
 def test_a_job_that_runs_other_than_planned_stops_the_characteriser(tmp_path, monkeypatch):
@@ -120,7 +128,7 @@ def test_a_job_that_runs_other_than_planned_stops_the_characteriser(tmp_path, mo
 SPEED_NETLIST = "".join(f".subckt {cell} {ports}\n.ends\n" for cell, ports in (
     ("clad_tspcdiv2_1", "Q CLK VDD VSS"), ("clad_tspcdff_1", "Q D CLK VDD VSS"),
     ("sg13g2_dfrbpq_1", "Q CLK D RESET_B VDD VSS"), ("sg13g2_dfrbp_1", "Q Q_N CLK D RESET_B VDD VSS"),
-    ("sg13g2_buf_4", "X A VDD VSS"), ("sg13g2_inv_1", "Y A VDD VSS")))
+    ("clad_dmp23_1", "Q CLK MC VDD VSS"), ("sg13g2_buf_4", "X A VDD VSS"), ("sg13g2_inv_1", "Y A VDD VSS")))
 
 
 def fake_divider(folder, deck):
@@ -159,8 +167,8 @@ def test_the_speed_bench_prints_ten_lines_per_subject(tmp_path, monkeypatch, cap
 
 # critical charge study
 
-def test_the_critical_charge_study_prints_at_most_ten_lines_ending_at_its_runs(tmp_path, monkeypatch, capsys):
-    cases = root() / "tests" / "cases" / "qcrit_divider"
+def study_lines(tmp_path, monkeypatch, capsys, cases, cell, nets=None):
+    """The progress lines of one subject's study, run on a stand-in for ngspice, and its runs."""
     tools = tmp_path / "tools"
     tools.mkdir()
     script = tools / "ngspice"
@@ -169,11 +177,30 @@ def test_the_critical_charge_study_prints_at_most_ten_lines_ending_at_its_runs(t
     monkeypatch.setenv("PATH", str(tools))
     folder = tmp_path / "run"
     folder.mkdir()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((root() / "tests" / "cases" / "qcrit_divider" / "cells.spice").read_text()
+                       + (root() / "tests" / "cases" / "prescaler_benches" / "clad_dmp23_1.spice").read_text())
     bench = qcrit.Bench({"vdd": 1.08, "folder": folder, "header": tmp_path / "header.sp",
-                         "netlist": cases / "cells.spice", "corner": "slow_1p08V_125C"}, workers=2)
-    divider = next(subject for subject in qcrit.SUBJECTS if subject.divides)
-    bench.study(divider)
-    found = lines(capsys.readouterr().err, "qcrit: clad_tspcdiv2_1 at slow_1p08V_125C")
-    runs, _ = bench.studied["clad_tspcdiv2_1"]
+                         "netlist": netlist, "corner": "slow_1p08V_125C"}, workers=2)
+    subject = next(subject for subject in qcrit.SUBJECTS if subject.cell == cell)
+    if nets is not None:
+        ports, _ = bench.cells[cell]
+        bench.cells[cell] = (ports, nets)
+        subject = dataclasses.replace(subject, pairs=subject.pairs[:1])
+    bench.study(subject)
+    runs, _ = bench.studied[cell]
+    return lines(capsys.readouterr().err, f"qcrit: {cell} at slow_1p08V_125C"), runs
+
+
+def test_the_critical_charge_study_prints_at_most_ten_lines_ending_at_its_runs(tmp_path, monkeypatch, capsys):
+    found, runs = study_lines(tmp_path, monkeypatch, capsys, root() / "tests" / "cases" / "qcrit_divider",
+                              "clad_tspcdiv2_1")
+    assert 5 <= len(found) <= 10
+    assert f": {runs} of {runs} runs, " in found[-1]
+
+
+def test_the_prescalers_study_prints_at_most_ten_lines_ending_at_its_runs(tmp_path, monkeypatch, capsys):
+    found, runs = study_lines(tmp_path, monkeypatch, capsys, root() / "tests" / "cases" / "prescaler_benches",
+                              "clad_dmp23_1", nets=["a", "q", "x1", "xb1"])
     assert 5 <= len(found) <= 10
     assert f": {runs} of {runs} runs, " in found[-1]

@@ -317,3 +317,45 @@ def test_the_hand_check_on_the_extracted_flip_flop(tmp_path, monkeypatch):
     assert qcrit.hand_check_error_pct(hand["measured_fc"], hand["predicted_fc"] / 2) > qcrit.HAND_LIMIT_PCT
     assert 1.0 < hand["node_ff"] < 20.0
     assert 0.3 * corner.vdd < hand["trip_v"] < 0.7 * corner.vdd
+
+
+# ceiling first
+
+def test_a_calm_ceiling_is_checked_below_it_and_ends_not_upset():
+    for seed in ({}, {"calm": qcrit.TRIAL_FC}):
+        bracket, asked = run_search(101.0, qcrit.Search(**seed, ceiling_first=True, ceiling_checks=True))
+        assert asked == [qcrit.HIGHEST_FC] + [share * qcrit.HIGHEST_FC for share in qcrit.CHECK_SHARES]
+        assert bracket == qcrit.Bracket(qcrit.HIGHEST_FC, math.inf)
+
+
+def test_an_upset_at_a_check_below_a_calm_ceiling_reopens_the_search():
+    window = lambda charge: 45.0 <= charge < 55.0
+    bracket, asked = run_search(window, qcrit.Search(ceiling_first=True, ceiling_checks=True))
+    assert closed(bracket) and bracket.calm < 45.0 <= bracket.upset
+    assert asked[:2] == [qcrit.HIGHEST_FC, 0.5 * qcrit.HIGHEST_FC]
+
+
+def test_striking_the_ceiling_first_leaves_an_upset_targets_bracket_as_it_was():
+    for threshold in (0.105, 0.5, 3.3, 7.1, 99.0):
+        for seed in ({}, {"calm": qcrit.TRIAL_FC} if threshold > 1 else {"upset": qcrit.TRIAL_FC}):
+            plain, plain_asked = run_search(threshold, qcrit.Search(**seed))
+            first, first_asked = run_search(threshold, qcrit.Search(**seed, ceiling_first=True, ceiling_checks=True))
+            assert first == plain
+            assert len(first_asked) <= len(plain_asked) + 1
+
+
+def test_the_plan_of_a_ceiling_first_search_bounds_its_runs():
+    for threshold in (0.105, 7.1, 99.0, 101.0, lambda charge: 45.0 <= charge < 55.0):
+        search = qcrit.Search(ceiling_first=True, ceiling_checks=True)
+        planned = search.most()
+        _, asked = run_search(threshold, search)
+        assert len(asked) <= planned
+        assert search.most() == 0
+
+
+@pytest.mark.xfail(strict=True, reason="a calm ceiling is checked at 0.5 and 0.8 times it only, so a window of"
+                                       " upsets below both checks is not tried")
+def test_a_window_of_upsets_below_a_calm_ceiling_is_found():
+    window = lambda charge: 20.0 <= charge < 30.0
+    bracket, _ = run_search(window, qcrit.Search(ceiling_first=True, ceiling_checks=True))
+    assert bracket.upset <= 30.0

@@ -12,6 +12,7 @@ from clad.template import root
 
 VDD = 1.08
 CASES = root() / "tests" / "cases" / "qcrit_divider"
+PRESCALER_CASE = root() / "tests" / "cases" / "prescaler_benches" / "clad_dmp23_1.spice"
 SCHEMATIC = root() / "cells" / "clad_tspcdiv2_1.spice"
 DIVIDER = next(subject for subject in qcrit.SUBJECTS if subject.divides)
 WINDOW_S = qcrit.count_window_ns() * 1e-9
@@ -92,11 +93,11 @@ def test_a_run_too_short_for_four_output_periods_fails():
 
 def test_the_reference_must_hold_each_state_and_divide():
     for state in (0, 1):
-        assert qcrit.reference_divides(REFERENCE, state, DIVIDER.edge(state), VDD)
+        assert qcrit.reference_divides({"q": REFERENCE}, DIVIDER.levels(state), DIVIDER.edge(state), VDD)
     stuck = divided(toggles(count=5), STOP_S)
-    assert not qcrit.reference_divides(stuck, 0, DIVIDER.edge(0), VDD)
+    assert not qcrit.reference_divides({"q": stuck}, DIVIDER.levels(0), DIVIDER.edge(0), VDD)
     inverted = divided(toggles(), STOP_S, level=VDD)
-    assert not qcrit.reference_divides(inverted, 1, DIVIDER.edge(1), VDD)
+    assert not qcrit.reference_divides({"q": inverted}, DIVIDER.levels(1), DIVIDER.edge(1), VDD)
 
 
 # picking
@@ -109,8 +110,12 @@ def test_the_least_over_the_divider_nets_is_picked_in_either_order():
 
 
 def test_each_net_keeps_its_least_state_in_either_order():
-    assert qcrit.node_least({"x q0": 12.2, "x q1": 8.1, "qb q0": math.inf}) == {"x": (8.1, 1), "qb": (math.inf, 0)}
-    assert qcrit.node_least({"x q1": 8.1, "x q0": 12.2, "qb q0": math.inf}) == {"x": (8.1, 1), "qb": (math.inf, 0)}
+    found = results_for(DIVIDER, {"x q0": 12.2, "x q1": 8.1, "qb q0": math.inf})
+    least = {net: (target.state, critical.upset) for net, (target, critical) in qcrit.net_least(found).items()}
+    assert least == {"x": (1, 8.1), "qb": (0, math.inf)}
+    reverse = dict(reversed(found.items()))
+    assert {net: (target.state, critical.upset) for net, (target, critical) in qcrit.net_least(reverse).items()} == least
+    assert qcrit.net_least(results_for(DIVIDER, {"x q1": 12.2, "x q0": 8.1}))["x"][0].state == 0
 
 
 # netlist and deck
@@ -122,9 +127,17 @@ def settings_for(tmp_path, netlist):
             "corner": "slow_1p08V_125C"}
 
 
+def with_prescaler(tmp_path):
+    """The divider's case netlist with the prescaler's, since the bench reads every subject."""
+    netlist = tmp_path / "with_prescaler.spice"
+    netlist.write_text((CASES / "cells.spice").read_text() + PRESCALER_CASE.read_text())
+    return netlist
+
+
 def test_the_divider_is_struck_on_its_gate_nets_and_q(tmp_path):
-    bench = qcrit.Bench(settings_for(tmp_path, CASES / "cells.spice"), workers=1)
-    assert [subject.cell for subject in bench.subjects] == ["clad_tspcdff_1", "sg13g2_dfrbpq_1", "clad_tspcdiv2_1"]
+    bench = qcrit.Bench(settings_for(tmp_path, with_prescaler(tmp_path)), workers=1)
+    assert [subject.cell for subject in bench.subjects] == ["clad_tspcdff_1", "sg13g2_dfrbpq_1", "clad_tspcdiv2_1",
+                                                            "clad_dmp23_1"]
     assert bench.cells["clad_tspcdiv2_1"] == (["q", "clk", "vdd", "vss"], ["q", "qb", "x", "xb", "y", "yb"])
 
 
@@ -157,7 +170,7 @@ def test_a_divider_missing_a_protected_net_stops_the_bench(tmp_path):
 
 
 def test_the_divider_deck_starts_q_low_and_clocks_to_the_end_of_its_runs(tmp_path):
-    settings = settings_for(tmp_path, CASES / "cells.spice")
+    settings = settings_for(tmp_path, with_prescaler(tmp_path))
     bench = qcrit.Bench(settings, workers=1)
     ports, nets = bench.cells["clad_tspcdiv2_1"]
     target = qcrit.Target(DIVIDER, 0, (qcrit.Strike("x", -1),))
@@ -185,7 +198,7 @@ def divider_bench(tmp_path, monkeypatch):
     tools = tmp_path / "tools"
     tools.mkdir()
     monkeypatch.setenv("PATH", str(tools))
-    return tools, qcrit.Bench(settings_for(tmp_path, CASES / "cells.spice"), workers=2)
+    return tools, qcrit.Bench(settings_for(tmp_path, with_prescaler(tmp_path)), workers=2)
 
 
 def test_the_fake_ngspice_gives_a_dividing_reference_and_no_upset(divider_bench):
@@ -243,7 +256,7 @@ def report(subjects):
 
 
 def test_the_report_gives_the_divider_beside_the_kit():
-    figures, out, notes = report(qcrit.SUBJECTS)
+    figures, out, notes = report(qcrit.SUBJECTS[:3])
     assert figures["tspcdiv2_least_fc"] == 8.1
     assert figures["tspcdiv2_ratio_to_kit"] == pytest.approx(8.1 / 6.73)
     assert "tspcdiv2_ratio_to_kit = 1.204\n" in out

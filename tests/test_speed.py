@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 from clad import speed, spice
@@ -8,6 +10,7 @@ VDD = 1.2
 PERIOD = 1e-9
 START = speed.SETTLE_CYCLES * PERIOD
 CYCLES = speed.COUNT_CYCLES
+PRESCALER = next(subject for subject in speed.SUBJECTS if subject.label == "dmp23")
 
 
 def square(levels, period=PERIOD, edge=20e-12):
@@ -56,6 +59,47 @@ def test_a_fall_that_stops_above_twenty_percent_fails():
     levels = pattern([0, 1])
     levels[speed.SETTLE_CYCLES + 4] = 0.5
     assert not speed.divides(square(levels), VDD, PERIOD, START, CYCLES)
+
+
+def test_division_by_three_passes_on_its_own_count():
+    cycles = PRESCALER.cycles
+    levels = pattern([0, 0, 1], total=speed.SETTLE_CYCLES + cycles + 1)
+    assert speed.divides(square(levels), VDD, PERIOD, START, cycles, 3)
+    assert not speed.divides(square(levels), VDD, PERIOD, START, cycles, 2)
+
+
+def test_a_period_of_two_where_three_is_asked_fails():
+    cycles = PRESCALER.cycles
+    levels = pattern([0, 1], total=speed.SETTLE_CYCLES + cycles + 1)
+    assert not speed.divides(square(levels), VDD, PERIOD, START, cycles, 3)
+    slow = pattern([0, 0, 0, 1], total=speed.SETTLE_CYCLES + cycles + 1)
+    assert not speed.divides(square(slow), VDD, PERIOD, START, cycles, 3)
+
+
+def test_a_missing_edge_in_division_by_three_fails():
+    cycles = PRESCALER.cycles
+    levels = pattern([0, 0, 1], total=speed.SETTLE_CYCLES + cycles + 1)
+    assert levels[speed.SETTLE_CYCLES + 6] == 1
+    levels[speed.SETTLE_CYCLES + 6] = 0
+    assert not speed.divides(square(levels), VDD, PERIOD, START, cycles, 3)
+
+
+def test_a_runt_in_division_by_three_fails_and_a_full_swing_passes():
+    cycles = PRESCALER.cycles
+    for peak, expected in ((0.79, False), (0.81, True)):
+        levels = pattern([0, 0, 1], total=speed.SETTLE_CYCLES + cycles + 1)
+        assert levels[speed.SETTLE_CYCLES + 3] == 1
+        levels[speed.SETTLE_CYCLES + 3] = peak
+        assert speed.divides(square(levels), VDD, PERIOD, START, cycles, 3) is expected
+
+
+def test_every_subject_counts_whole_output_periods():
+    for subject in speed.SUBJECTS:
+        assert subject.cycles % subject.ratio == 0 and subject.cycles >= speed.COUNT_CYCLES
+    assert [subject.cycles for subject in speed.SUBJECTS if subject.ratio == 2] == [16] * 4
+    assert PRESCALER.cycles == 18
+    with pytest.raises(BenchError, match="17 counted cycles"):
+        speed.divides(square(pattern([0, 0, 1])), VDD, PERIOD, START, 17, 3)
 
 
 def test_the_output_period_comes_from_its_own_crossings():
@@ -166,6 +210,10 @@ X0 net1 D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS
 X0 net1 D VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends
+.subckt clad_dmp23_1 Q CLK MC VDD VSS
+X0 s MC VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X1 Q qb VDD VDD sg13_lv_pmos w=0.3u l=0.13u
+.ends
 .subckt sg13g2_buf_4 X A VDD VSS
 .ends
 .subckt sg13g2_inv_1 Y A VDD VSS
@@ -204,6 +252,18 @@ def test_the_divider_feeds_itself_and_takes_no_d(tmp_path):
         speed.instances(divider, ["q", "vdd", "vss"])
 
 
+def test_the_prescaler_runs_with_mc_high_for_its_own_count(tmp_path):
+    found = bench(tmp_path)
+    ports, nets = found.cells["dmp23"]
+    assert ports == ["q", "clk", "mc", "vdd", "vss"] and nets == ["qb", "s"]
+    assert speed.instances(PRESCALER, ports)[0] == "xdut q clk vdd vdd_dut 0 clad_dmp23_1"
+    text = speed.deck(PRESCALER, ports, {"vdd": VDD, "header": "h.sp", "netlist": "n.sp"}, 2.0, ["q"])
+    assert text.startswith("* clad_dmp23_1 divided by 3 at 2 GHz")
+    assert "tran 12.5p 13000p" in text
+    with pytest.raises(BenchError, match="no .subckt clad_dmp23_1"):
+        bench(tmp_path, NETLIST.replace("clad_dmp23_1", "clad_dmp23_2"))
+
+
 def test_a_missing_reference_cell_stops_the_bench(tmp_path):
     with pytest.raises(BenchError, match="no .subckt sg13g2_buf_4"):
         bench(tmp_path, NETLIST.replace("sg13g2_buf_4", "sg13g2_buf_2"))
@@ -223,3 +283,47 @@ def test_a_missing_or_garbled_ngspice_output_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(spice, "simulate", garbled)
     with pytest.raises(BenchError, match="not a number"):
         found.run(subject, 1.0, "garbled")
+
+
+# the whole bench on a stand-in for ngspice
+
+def fake_ngspice(folder, deck):
+    """Q that divides by the deck's ratio below 3.4 GHz, written as ngspice would, and 0.8 fF for every net."""
+    text = (folder / deck).read_text()
+    if deck == "capacitance.sp":
+        return "\n".join(f"c{index} = 8.0e-01" for index in range(text.count("ac lin")))
+    ratio = int(re.search(r"divided by (\d+)", text).group(1))
+    period = float(re.search(r"pulse\(\S+ \S+ \S+ \S+ \S+ \S+ (\S+)p\)", text).group(1)) * 1e-12
+    stop = float(re.search(r"tran \S+ (\S+)p", text).group(1)) * 1e-12
+    columns = len(re.search(r"wrdata out.txt (.*)", text).group(1).split()) - 1
+    divides = period > 1e-9 / 3.4
+    rows, t, index = [], 0.0, 0
+    while t <= stop:
+        level = VDD if divides and index % ratio == ratio - 1 else 0.0
+        after = VDD if divides and (index + 1) % ratio == ratio - 1 else 0.0
+        rows += [f"{t:.6e} " + f"{level:g} " * columns + "-1e-6",
+                 f"{t + period - 20e-12:.6e} " + f"{level:g} " * columns + "-1e-6",
+                 f"{t + period - 1e-12:.6e} " + f"{after:g} " * columns + "-1e-6"]
+        t += period
+        index += 1
+    (folder / "out.txt").write_text("\n".join(rows) + "\n")
+    return ""
+
+
+def test_the_bench_prints_every_subject_with_the_prescaler_dividing_by_three(tmp_path, monkeypatch, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST)
+    (tmp_path / "header.sp").write_text("* models\n")
+    monkeypatch.setattr(spice, "simulate", fake_ngspice)
+    monkeypatch.setattr(spice, "prepare", lambda folder: folder.mkdir(parents=True, exist_ok=True))
+    environ = {"SIGNOFF_CORNER": "typ_1p20V_25C", "SIGNOFF_DIR": str(tmp_path / "work"),
+               "SIGNOFF_HEADER": str(tmp_path / "header.sp"), "SIGNOFF_NETLIST": str(netlist), "SIGNOFF_VDD": "1.2"}
+    assert speed.main(environ) == 0
+    out, err = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert list(figures)[:10] == [f"{subject.label}_{figure}" for subject in speed.SUBJECTS
+                                  for figure in ("fmax_ghz", "energy_fj")]
+    assert 3.3 < float(figures["dmp23_fmax_ghz"]) <= 3.4
+    assert (tmp_path / "work" / "dmp23_search_9").is_dir()
+    runs = sum(speed.planned_runs(subject) for subject in speed.SUBJECTS)
+    assert f"speed: typ_1p20V_25C, {runs} runs in" in err
