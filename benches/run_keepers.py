@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = {
     "clad_tspcdff_1": ROOT / "benches" / "tspcdff_keepers.sp",
     "clad_tspcdiv2_1": ROOT / "benches" / "tspcdiv2_keepers.sp",
+    "clad_dmp23_1": ROOT / "benches" / "dmp23_keepers.sp",
 }
 DECK = DECKS["clad_tspcdff_1"]
 LIMITS = spice.LIMITS
@@ -24,21 +25,49 @@ KEEPERS = [
     ("keeper_qb_high_clk_v", "keeper_qb_high_margin_v", "QB high", "CLK rising"),
     ("keeper_qb_low_y_v", "keeper_qb_low_margin_v", "QB low", "Y falling"),
 ]
-# keepers of one cell alone
+PRESCALER_KEEPERS = [
+    ("keeper_x1_low_mc_clk_v", "keeper_x1_low_mc_margin_v", "X1 low", "CLK falling, MC low, S high"),
+    ("keeper_x1_low_s_clk_v", "keeper_x1_low_s_margin_v", "X1 low", "CLK falling, S low, MC high"),
+    ("keeper_x1_high_s_v", "keeper_x1_high_s_margin_v", "X1 high", "S rising, MC high"),
+    ("keeper_x1_high_mc_v", "keeper_x1_high_mc_margin_v", "X1 high", "MC rising, S high"),
+    ("keeper_y1_low_clk_v", "keeper_y1_low_margin_v", "Y1 low", "CLK falling"),
+    ("keeper_y1_high_x_v", "keeper_y1_high_margin_v", "Y1 high", "X1 rising"),
+    ("keeper_ab_high_clk_v", "keeper_ab_high_margin_v", "AB high", "CLK rising"),
+    ("keeper_ab_low_y_v", "keeper_ab_low_margin_v", "AB low", "Y1 falling"),
+    ("keeper_x2_low_ab_clk_v", "keeper_x2_low_ab_margin_v", "X2 low", "CLK falling, AB low, QB high"),
+    ("keeper_x2_low_qb_clk_v", "keeper_x2_low_qb_margin_v", "X2 low", "CLK falling, QB low, AB high"),
+    ("keeper_x2_high_qb_v", "keeper_x2_high_qb_margin_v", "X2 high", "QB rising, AB high"),
+    ("keeper_x2_high_ab_v", "keeper_x2_high_ab_margin_v", "X2 high", "AB rising, QB high"),
+    ("keeper_y2_low_clk_v", "keeper_y2_low_margin_v", "Y2 low", "CLK falling"),
+    ("keeper_y2_high_x_v", "keeper_y2_high_margin_v", "Y2 high", "X2 rising"),
+    ("keeper_qb_high_clk_v", "keeper_qb_high_margin_v", "QB high", "CLK rising"),
+    ("keeper_qb_low_y_v", "keeper_qb_low_margin_v", "QB low", "Y2 falling"),
+]
 CELL_KEEPERS = {
-    "clad_tspcdff_1": [],
-    "clad_tspcdiv2_1": [("keeper_x_high_qb_v", "keeper_x_high_margin_v", "X high", "QB rising")],
+    "clad_tspcdff_1": KEEPERS,
+    "clad_tspcdiv2_1": KEEPERS + [("keeper_x_high_qb_v", "keeper_x_high_margin_v", "X high", "QB rising")],
+    "clad_dmp23_1": PRESCALER_KEEPERS,
 }
-# the devices of each keeper, in the order of KEEPERS and then the cell's own
+# the devices of each keeper in the order of CELL_KEEPERS, each stack named from its VDD end
 KEEPER_DEVICES = {
     "clad_tspcdff_1": ("MN2-MN3-MN4", "MN8B-MN7", "MP7-MP6", "MP11-MP10", "MN12-MN11B"),
     "clad_tspcdiv2_1": ("MN2-MN4", "MN8B-MN7", "MP7-MP6", "MP11-MP10", "MN11B-MN12", "MP13-MP3"),
+    "clad_dmp23_1": (
+        "MN2-MN4", "MN2-MN4", "MP1S-MP3", "MP1M-MP3", "MN8B-MN7", "MP7-MP6", "MP11-MP10", "MN11B-MN12",
+        "MN22-MN24", "MN22-MN24", "MP21B-MP23", "MP21A-MP23", "MN28B-MN27", "MP27-MP26", "MP31-MP30",
+        "MN31B-MN32",
+    ),
 }
 REFERENCE = "inverter_threshold_v"
+REFERENCE_INVERTER = {
+    "clad_tspcdff_1": "MP12/MN13",
+    "clad_tspcdiv2_1": "MP12/MN13",
+    "clad_dmp23_1": "MP32/MN34",
+}
 
 
 def keepers(cell="clad_tspcdff_1"):
-    return KEEPERS + CELL_KEEPERS[cell]
+    return CELL_KEEPERS[cell]
 
 
 def margins(cell="clad_tspcdff_1"):
@@ -108,10 +137,12 @@ def simulate(folder, deck):
 
 def run_corner(corner, folder=None, cell="clad_tspcdff_1"):
     folder = RUNS / cell / corner if folder is None else folder
+    deck = DECKS[cell]
+    if not deck.is_file():
+        raise BenchError(f"the keeper deck {deck} is missing")
     if folder.exists():
         shutil.rmtree(folder)
     prepare(folder, corner)
-    deck = DECKS[cell]
     shutil.copyfile(deck, folder / deck.name)
     figures = parse_figures(simulate(folder, deck.name), cell)
     check_margins(figures, cell)
@@ -130,7 +161,7 @@ def table(results, cell="clad_tspcdff_1"):
         cells = [f"{results[corner][level]:.3f}, {results[corner][margin]:.3f}" for corner in corners]
         lines.append(f"| {holding} by {devices} | {swept} | " + " | ".join(cells) + " |")
     cells = [f"{results[corner][REFERENCE]:.3f}" for corner in corners]
-    lines.append("| reference inverter MP12/MN13 | QB rising | " + " | ".join(cells) + " |")
+    lines.append(f"| reference inverter {REFERENCE_INVERTER[cell]} | QB rising | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
 

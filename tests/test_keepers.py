@@ -28,6 +28,46 @@ inverter_threshold_v=  5.466384e-01
 Note: Simulation executed from .control section
 """
 
+PRESCALER_LOG = """\
+Circuit: clad_dmp23_1 keepers against the drivers that overwrite them, dc sweeps
+Doing analysis at TEMP = 125.000000 and TNOM = 27.000000
+keeper_x1_low_mc_clk_v=  6.139353e-01
+keeper_x1_low_mc_margin_v = 6.139353e-01
+keeper_x1_low_s_clk_v=  6.139353e-01
+keeper_x1_low_s_margin_v = 6.139353e-01
+keeper_x1_high_s_v  =  5.590150e-01
+keeper_x1_high_s_margin_v = 5.209850e-01
+keeper_x1_high_mc_v =  5.606330e-01
+keeper_x1_high_mc_margin_v = 5.193670e-01
+keeper_y1_low_clk_v =  5.621678e-01
+keeper_y1_low_margin_v = 5.621678e-01
+keeper_y1_high_x_v  =  4.636466e-01
+keeper_y1_high_margin_v = 6.163534e-01
+keeper_ab_high_clk_v=  4.497176e-01
+keeper_ab_high_margin_v = 6.302824e-01
+keeper_ab_low_y_v   =  6.081750e-01
+keeper_ab_low_margin_v = 6.081750e-01
+keeper_x2_low_ab_clk_v=  6.139353e-01
+keeper_x2_low_ab_margin_v = 6.139353e-01
+keeper_x2_low_qb_clk_v=  6.139353e-01
+keeper_x2_low_qb_margin_v = 6.139353e-01
+keeper_x2_high_qb_v =  5.590150e-01
+keeper_x2_high_qb_margin_v = 5.209850e-01
+keeper_x2_high_ab_v =  5.606330e-01
+keeper_x2_high_ab_margin_v = 5.193670e-01
+keeper_y2_low_clk_v =  5.621678e-01
+keeper_y2_low_margin_v = 5.621678e-01
+keeper_y2_high_x_v  =  4.636466e-01
+keeper_y2_high_margin_v = 6.163534e-01
+keeper_qb_high_clk_v=  4.497176e-01
+keeper_qb_high_margin_v = 6.302824e-01
+keeper_qb_low_y_v   =  6.081750e-01
+keeper_qb_low_margin_v = 6.081750e-01
+inverter_threshold_v=  5.466384e-01
+Note: Simulation executed from .control section
+"""
+PRESCALER = "clad_dmp23_1"
+
 # CLK ramps to VDD over 1 us in 1 ns steps, about 1 mV a step
 TRANSIENT = """\
 clad_tspcdff_1 QB kept high, CLK ramped slowly
@@ -148,3 +188,58 @@ def test_slow_corner_against_a_slow_ramp(tmp_path):
     assert match, log
 
     assert float(match.group(1)) == pytest.approx(figures["keeper_qb_high_clk_v"], abs=0.020)
+
+
+def test_prescaler_log_parses():
+    figures = run_keepers.parse_figures(PRESCALER_LOG, PRESCALER)
+    assert set(figures) == set(run_keepers.figures_of(PRESCALER))
+    assert figures["keeper_x1_high_mc_v"] == pytest.approx(0.560633)
+    assert figures["keeper_x2_high_qb_margin_v"] == pytest.approx(0.520985)
+    run_keepers.check_margins(figures, PRESCALER)
+
+
+def test_prescaler_missing_figure_fails():
+    text = PRESCALER_LOG.replace("keeper_x2_high_ab_margin_v = 5.193670e-01\n", "")
+    with pytest.raises(run_keepers.BenchError, match="missing from the log: keeper_x2_high_ab_margin_v"):
+        run_keepers.parse_figures(text, PRESCALER)
+
+
+@pytest.mark.parametrize("value", ["5.6O6330e-01", "inf", ""])
+def test_prescaler_garbled_value_fails(value):
+    text = replace_line(PRESCALER_LOG, "keeper_x1_high_mc_v", value)
+    with pytest.raises(run_keepers.BenchError, match="keeper_x1_high_mc_v has no readable value"):
+        run_keepers.parse_figures(text, PRESCALER)
+
+
+@pytest.mark.parametrize("name", ["keeper_x1_high_s_margin_v", "keeper_x2_high_ab_margin_v"])
+@pytest.mark.parametrize("margin, passes", [("0", False), ("-0.001", False), ("0.001", True)])
+def test_prescaler_margin_limit(name, margin, passes):
+    figures = run_keepers.parse_figures(replace_line(PRESCALER_LOG, name, margin), PRESCALER)
+    if passes:
+        run_keepers.check_margins(figures, PRESCALER)
+    else:
+        with pytest.raises(run_keepers.BenchError, match=name):
+            run_keepers.check_margins(figures, PRESCALER)
+
+
+def test_prescaler_table_names_its_own_reference():
+    figures = run_keepers.parse_figures(PRESCALER_LOG, PRESCALER)
+    text = run_keepers.table({"slow_1p08V_125C": figures}, PRESCALER)
+    assert "| X2 high by MP21A-MP23 | AB rising, QB high | 0.561, 0.519 |" in text
+    assert "| reference inverter MP32/MN34 | QB rising | 0.547 |" in text
+    assert len([line for line in text.splitlines() if line.startswith("| ")]) == 18
+
+
+def test_missing_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setitem(run_keepers.DECKS, PRESCALER, tmp_path / "absent.sp")
+    with pytest.raises(run_keepers.BenchError, match="absent.sp"):
+        run_keepers.run_corner("slow_1p08V_125C", tmp_path / "run", cell=PRESCALER)
+
+
+def test_the_prescaler_keepers_leave_margin_at_the_slow_corner(tmp_path):
+    figures = run_keepers.run_corner("slow_1p08V_125C", tmp_path, cell=PRESCALER)
+    names = run_keepers.margins(PRESCALER)
+    both_orders = {"keeper_x1_high_s_margin_v", "keeper_x1_high_mc_margin_v",
+                   "keeper_x2_high_qb_margin_v", "keeper_x2_high_ab_margin_v"}
+    assert both_orders <= set(names)
+    assert min(figures[name] for name in names) > 0.4
