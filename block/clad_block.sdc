@@ -1,5 +1,7 @@
 create_clock -name clk -period 2.0 [get_ports CLK]
 set_input_delay 0.2 -clock clk [get_ports D]
+set_input_delay 0.2 -clock clk [get_ports MC]
 set_output_delay 0.2 -clock clk [get_ports Q]
 set_load 0.005 [get_ports Q]
 set_load 0.005 [get_ports CLK_DIV2]
+set_load 0.005 [get_ports CLK_DIV23]

@@ -1,8 +1,10 @@
-module clad_block (CLK, D, Q, CLK_DIV2);
+module clad_block (CLK, D, MC, Q, CLK_DIV2, CLK_DIV23);
   input CLK;
   input D;
+  input MC;
   output Q;
   output CLK_DIV2;
+  output CLK_DIV23;
 
   wire q0;
   wire q1;
@@ -16,4 +18,7 @@ module clad_block (CLK, D, Q, CLK_DIV2);
 
   // clock divided by two
   clad_tspcdiv2_1 divider (.Q(CLK_DIV2), .CLK(CLK));
+
+  // clock divided by three while MC is high and by two while it is low
+  clad_dmp23_1 prescaler (.Q(CLK_DIV23), .CLK(CLK), .MC(MC));
 endmodule

@@ -11,12 +11,38 @@ Design
 ------
 
 The netlist, ``block/clad_block.v``, is a chain of four clad_tspcdff_1
-registers with its clock and data from block pins, and a clad_tspcdiv2_1 that
-divides the block clock onto the pin CLK_DIV2. Each cell that a later issue
-brings is added to the netlist in that issue. The taps and fillers are not in
-the netlist, since the flow places them. ``block/clad_block.sdc`` gives a
-2 ns clock on CLK, 0.2 ns of input and output delay, and 5 fF on Q and on
-CLK_DIV2.
+registers with its clock and data from block pins, a clad_tspcdiv2_1 that
+divides the block clock onto the pin CLK_DIV2, and a clad_dmp23_1 that divides
+it onto the pin CLK_DIV23 by three while the pin MC is high and by two while
+it is low. Each cell that a later issue brings is added to the netlist in that
+issue. The taps and fillers are not in the netlist, since the flow places
+them. ``block/clad_block.sdc`` gives a 2 ns clock on CLK, 0.2 ns of input
+delay on D and MC and of output delay on Q, and 5 fF on Q, CLK_DIV2 and
+CLK_DIV23.
+
+.. list-table::
+   :header-rows: 1
+
+   * - instance
+     - cell
+     - inputs
+     - output
+   * - stage0 to stage3
+     - clad_tspcdff_1
+     - CLK, and D or the previous stage's Q
+     - the next stage's D, or Q from stage3
+   * - divider
+     - clad_tspcdiv2_1
+     - CLK
+     - CLK_DIV2
+   * - prescaler
+     - clad_dmp23_1
+     - CLK, MC
+     - CLK_DIV23
+
+The architecture also asks for a second prescaler whose MC comes from
+clad_tie_1. That cell is not built yet and stands in ``signoff/pending``, so
+the netlist leaves this instance out until it is.
 
 .. list-table::
    :header-rows: 1
@@ -28,15 +54,27 @@ CLK_DIV2.
    * - CLK
      - input
      - Metal2
-     - clock of every register
+     - clock of every register and of both dividers
    * - D
      - input
      - Metal2
      - data into the first register
+   * - MC
+     - input
+     - Metal2
+     - modulus control of the prescaler
    * - Q
      - output
      - Metal2
      - output of the last register
+   * - CLK_DIV2
+     - output
+     - Metal2
+     - the clock divided by two
+   * - CLK_DIV23
+     - output
+     - Metal2
+     - the clock divided by two or three
    * - VDD, VSS
      - inout
      - Metal4
@@ -45,8 +83,12 @@ CLK_DIV2.
 Floorplan
 ---------
 
-``python -m clad.block floorplan`` writes the floorplan script from the row
-template, so that no template number is typed in the flow.
+``python -m clad.block floorplan NETLIST OUT`` writes the floorplan script
+from the row template and the floorplan in ``clad/block.py``, so that no
+template number is typed in the flow. It first checks the fixed places
+against the netlist, and stops when a fixed place names an instance that the
+netlist lacks or makes of another cell, or when an instance of a self-tied
+cell has no fixed place.
 
 .. list-table::
    :header-rows: 1
@@ -54,17 +96,21 @@ template, so that no template number is typed in the flow.
    * - item
      - value
    * - rows
-     - 4 rows of 83 CladSite sites (39.84 um), flipped in pairs so that they
-       share rails
+     - 5 rows of 83 CladSite sites (39.84 um), every other one flipped so
+       that neighbours share rails
    * - core
-     - 4.80 to 44.64 um across and 6.30 to 31.50 um up
+     - 4.80 to 44.64 um across and 6.30 to 37.80 um up
    * - die
-     - 49.44 by 37.80 um
+     - 49.44 by 44.10 um
    * - tracks
      - Metal1 to Metal5 at x = 0.24 + 0.48 k and y = 0.21 + 0.42 k from the
        core origin, as the cells' pins expect
+   * - prescaler
+     - instance prescaler at site 5 of row 0, the bottom row, in the row's
+       own orientation, fixed before placement
    * - taps
-     - clad_tap_1 at sites 0, 40 and 81 of every row, fixed before placement
+     - clad_tap_1 at sites 0 and 81 of row 0 and at sites 0, 40 and 81 of
+       rows 1 to 4, fixed before placement
    * - supply
      - Metal1 rails over the cells' rails, joined by two Metal4 straps of
        1.2 um for each of VDD and VSS
@@ -72,17 +118,63 @@ template, so that no template number is typed in the flow.
 The row width is an odd number of sites on purpose. Every other cell is an
 even number of sites wide, so each row keeps at least one gap that only
 clad_fill_1 can fill, and the block therefore always uses both fillers. The
-gaps between taps are 38 and 39 sites, wide enough for the 32-site
-flip-flop.
+gaps between taps in rows 1 to 4 are 38 and 39 sites, wide enough for the
+32-site flip-flop.
+
+The prescaler is 64 sites wide, so it cannot stand between two taps 20 um
+apart, and it ties its own strips. The floorplan places it before global
+placement and puts taps in its row only where its ties leave a gap too long.
+At site 5 its outer ties lie 12.075 and 12.405 um from the end taps' ties, the
+most even split, and the row needs no tap between the ends. The 15 sites left
+in that row take only filler.
+
+The block has five rows because the prescaler takes most of one. On four rows
+the movable cells take 67% of the area left free, and global placement
+raises its target density from 0.6 to 0.68 on its own (GPL-0302), which a
+trial run of the flow showed.
 
 Tap rule
 --------
 
-A tap sits at both ends of every row, and the origins of neighbouring taps
-are at most 20 um apart, which keeps every point of a middle strip within
-10 um of a tie to the rails. ``clad.block.tap_sites`` takes the fewest taps
-that meet this. On the 0.48 um site the largest pitch is 41 sites (19.68 um),
-so a row of 43 sites takes two taps and a row of 44 sites takes three.
+A tap sits at both ends of every row, and neighbouring Metal1 ties to the
+rails in a row lie at most 20 um apart, which keeps every point of a middle
+strip within 10 um of a tie. A tie is a Metal1 bar from a strip contact to
+its rail. clad_tap_1 has two, 0.17 um in from either side. The rule counts a
+tap as one tie at its left bar, so two taps are held to the pitch of their
+origins, and a gap beside a tap is never measured shorter than it is.
+
+A self-tied cell carries such bars on some of its own strip contacts. The
+check and the floorplan read them from the generator modules that
+``clad.block.SELF_TIED_GENERATORS`` lists, from each module's NAME, CELL and
+STRIP_CONTACTS. Both refuse a list that is not of module names, a module that
+cannot be imported or has no STRIP_CONTACTS, a contact that is not a number
+or lies outside the cell, and a contact without a bar to both rails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width
+     - ties from its left edge
+     - ties when mirrored
+   * - clad_dmp23_1
+     - 30.72 um
+     - 9.845, 14.55 and 24.245 um
+     - 6.475, 16.17 and 20.875 um
+
+The check takes each instance's orientation from the DEF. N and FS keep the
+ties where they are drawn, FN and S mirror them about the cell's centre, and
+any other orientation is a fault. A fault names the row and both ties of a gap
+by instance and by position from the row's left end.
+
+In a row without a self-tied cell, ``clad.block.tap_sites`` takes the fewest
+taps that meet the rule. On the 0.48 um site the largest pitch is 41 sites
+(19.68 um), so a row of 43 sites takes two taps and a row of 44 sites takes
+three. In a row with a self-tied cell, ``clad.block.row_tap_sites`` places a
+tap at each end and, in each gap too long between two neighbouring ties, the
+fewest evenly spread taps that close it. It stops when a cell overlaps an end
+tap or another fixed cell, when a gap has no room for the taps it needs, or
+when the ties inside a cell lie too far apart.
 
 Flow
 ----
@@ -99,12 +191,12 @@ error and prints ``flow: step NAME failed``.
      - the kit's technology LEF, the site LEF, the cells' LEF, the typical
        Liberty, the netlist and the SDC; every cell must have its site
    * - floorplan
-     - the generated script: rows, tracks and taps
+     - the generated script: rows, tracks, the fixed prescaler and taps
    * - power
      - global connections of VDD and VSS, Metal1 rails and Metal4 straps
    * - pins
      - block pins, on Metal2 at the top and bottom edges and on Metal3 at the
-       sides; all three signal pins of this block land on the bottom edge
+       sides; all six signal pins of this block land on the bottom edge
    * - place
      - global placement at a target density of 0.6, detailed placement and
        the placement check
@@ -117,7 +209,9 @@ error and prints ``flow: step NAME failed``.
      - ``clad_block.odb`` and ``clad_block.def``
 
 The flow reads the committed typical Liberty, because nothing in it is timing
-driven.
+driven. Until the prescaler's Liberty is committed, OpenROAD warns that
+clad_dmp23_1 has no Liberty cell (ORD-2011) and goes on. A trial run with a
+Liberty that holds the cell's pins and area wrote the same DEF.
 
 Checks around the flow
 ----------------------
@@ -137,9 +231,16 @@ run leaves only ``flow.log`` behind.
      - the netlist names a cell that no LEF defines (the cell and its first
        instance are named), has no instance, or has a statement it cannot
        read
+   * - before the flow
+     - ``python -m clad.block floorplan``
+     - a fixed place does not match the netlist, a self-tied instance has no
+       fixed place, the generator list cannot be read, or no tap plan meets
+       the tap rule
    * - after the flow
      - ``python -m clad.block report``, tap rule
-     - a row lacks a tap at either end, or two taps are more than 20 um apart
+     - a row lacks a tap at either end, two neighbouring ties are more than
+       20 um apart, or a tap or self-tied cell is off the row's sites or
+       turned
    * - after the flow
      - ``python -m clad.block report``, router totals
      - the wire length or via count read from the DEF differs from the
@@ -162,7 +263,8 @@ Results
 -------
 
 ``build/block/report.txt`` holds the block's routability figures. The values
-below come from ``make block`` on commit 1bb5f70.
+below come from ``make gds lef block`` on the uncommitted working tree over
+commit 6bc8e3e, with the committed typical Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -170,17 +272,19 @@ below come from ``make block`` on commit 1bb5f70.
    * - figure
      - value
    * - wire length
-     - 171.2 um (the router printed 171 um)
+     - 213.9 um (the router printed 213 um)
    * - vias
-     - 35
+     - 40
    * - router violations
      - 0
    * - instances
-     - 4 clad_tspcdff_1, 1 clad_tspcdiv2_1, 12 clad_tap_1, 73 clad_fill_2, 4 clad_fill_1
+     - 4 clad_tspcdff_1, 1 clad_tspcdiv2_1, 1 clad_dmp23_1, 14 clad_tap_1,
+       80 clad_fill_2, 5 clad_fill_1
 
-In the same run, signoff's routed check found the block's GDS clean in the
-kit's KLayout DRC, matched 116 devices in LVS, and found every row cell
-used as it is drawn now.
+On the same views, ``signoff run signoff/clad.toml --only routed`` passed all
+8 of its items. It found the block's GDS clean in the kit's KLayout DRC,
+matched 201 devices in LVS, and found every row cell, the prescaler among
+them, used as it is drawn now, in 105 instances.
 
 Faults
 ------
@@ -198,13 +302,15 @@ a copy of the project.
      - takes clad_fill_1 out of the filler list
      - the fill step fails, since the one-site gaps cannot be filled
    * - drop_end_tap
-     - leaves out the last tap of every row
+     - leaves the last tap of every row out of the floorplan script
      - the tap rule stops ``make block`` and names each row
 
 ``tests/test_block.py`` runs ``make block`` on a copy of the project with a
 netlist that names a missing cell, and with a patch that cuts the floorplan
 to one row, and checks that each stops with the cell or the step named and
-leaves no routed view.
+leaves no routed view. Its tap cases in ``tests/cases/block`` hold the
+prescaler one site within and one site past the pitch on either side, drawn
+and mirrored.
 
 Not checked
 -----------

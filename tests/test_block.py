@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import random
 import shutil
 import subprocess
 from pathlib import Path
@@ -7,15 +8,29 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from clad.block import (BlockError, FLOORPLAN, MAX_TAP_PITCH_UM, Routed, check_netlist, check_taps, compare_totals,
-                        drc_violations, floorplan_tcl, netlist_instances, read_def, router_totals, tap_gaps, tap_sites)
-from clad.cells import physical
+from clad.block import (FLOORPLAN, MAX_TAP_PITCH_UM, BlockError, Fixed, Floorplan, Routed, Tie, Ties, check_fixed,
+                        check_netlist, check_taps, compare_totals, drc_violations, floorplan_tcl, netlist_instances,
+                        read_def, router_totals, row_faults, row_tap_sites, self_tied, tap_gaps, tap_sites, tap_ties)
+from clad.cells import dmp23, physical
 from clad.gds import library
 from clad.kit import layer_map, technology_lef
 from clad.template import LAYERS, TEMPLATE, root
 
 CASES = root() / "tests" / "cases" / "block"
-LEFS = sorted((root() / "lef").glob("*.lef"))
+NETLIST = root() / "block" / "clad_block.v"
+PRESCALER = Ties("clad_dmp23_1", 30.72, (9.845, 14.55, 24.245))
+
+
+def built_lefs() -> list[Path]:
+    # make block checks the netlist against the built LEF, so these tests read the same
+    lefs = sorted((root() / "build" / "lef").glob("*.lef"))
+    assert lefs, "build/lef holds no LEF; run make lef"
+    return lefs
+
+
+@pytest.fixture
+def generators(monkeypatch):
+    monkeypatch.syspath_prepend(str(CASES / "generators"))
 
 
 # tap spacing
@@ -54,7 +69,8 @@ def test_a_row_that_cannot_hold_the_taps_fails():
 
 def test_gaps_just_past_the_pitch_and_missing_end_taps_are_named():
     assert tap_gaps([0, 41], 43) == []
-    assert any("20.16 um apart" in fault for fault in tap_gaps([0, 42], 44))
+    assert tap_gaps([0, 42], 44) == ["ties at 0.170 um (tap at site 0) and 20.330 um (tap at site 42)"
+                                     " are 20.160 um apart, more than 20 um"]
     assert any("first tap starts 0.96 um" in fault for fault in tap_gaps([2, 41], 43))
     assert any("last tap ends 0.48 um" in fault for fault in tap_gaps([0, 40], 43))
     assert tap_gaps([], 43) == ["no tap in a row of 43 sites"]
@@ -64,7 +80,7 @@ def test_taps_read_from_a_placed_block():
     assert check_taps(read_def(CASES / "taps_19p68.def.txt")) == []
     faults = check_taps(read_def(CASES / "taps_20p16.def.txt"))
     assert len(faults) == 2
-    assert faults[0].startswith("ROW_0: ") and "20.16 um apart" in faults[0]
+    assert faults[0].startswith("ROW_0: ") and "20.160 um apart" in faults[0]
     assert faults[1].startswith("ROW_1: ")
 
 
@@ -72,32 +88,192 @@ def test_a_tap_off_the_row_sites_is_named():
     routed = read_def(CASES / "taps_19p68.def.txt")
     routed.components[1].x += 240
     faults = check_taps(routed)
-    assert any("ROW_0: a tap at x = 24.720 um is off the row's sites" == fault for fault in faults)
+    assert "ROW_0: tap_0_41 at x = 24.720 um is off the row's sites" in faults
 
 
 def test_a_block_without_rows_fails_the_tap_check():
     assert check_taps(Routed(1000, [], [], 0.0, 0)) == ["the block has no row"]
 
 
-def test_the_floorplan_script_places_the_computed_taps():
+# ties of self-tied cells
+
+def test_the_ties_are_read_from_the_generators():
+    assert self_tied() == {"clad_dmp23_1": PRESCALER}
+    assert PRESCALER.positions == tuple(sorted(dmp23.STRIP_CONTACTS))
+    assert PRESCALER.width == TEMPLATE.width(dmp23.CELL.sites)
+    # the tap's left bar, 0.17 um in from its side
+    assert tap_ties().positions == (TEMPLATE.strip_contact_inset,)
+
+
+def test_a_mirrored_cell_mirrors_its_ties_about_its_centre():
+    assert PRESCALER.placed(False) == (9.845, 14.55, 24.245)
+    assert PRESCALER.placed(True) == (6.475, 16.17, 20.875)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_ties_just_within_and_just_past_the_pitch_beside_a_self_tied_cell(side):
+    def faults(gap):
+        # a 30.72 um cell between a tap at each end; the gap on one side is set, the other is 10 um
+        cell_left = 0.17 + (gap if side == "left" else 10.0) - 9.845
+        ties = [Tie(0.17, "left tap")] + [Tie(round(cell_left + x, 3), "cell") for x in PRESCALER.positions]
+        ties.append(Tie(round(ties[-1].x + (gap if side == "right" else 10.0), 3), "right tap"))
+        found = row_faults(200, [0, 198], ties)
+        shuffled = ties[::-1]
+        random.Random(1).shuffle(shuffled)
+        assert row_faults(200, [0, 198], shuffled) == found
+        return found
+    assert faults(20.0) == []
+    past = faults(20.005)
+    assert len(past) == 1 and "20.005 um apart" in past[0]
+    assert ("(left tap)" if side == "left" else "(right tap)") in past[0] and "(cell)" in past[0]
+
+
+def test_the_prescaler_case_names_each_gap_with_its_two_ties():
+    # ROW_0 unflipped and ROW_2 mirrored lie one site within the pitch on both sides,
+    # ROW_1 unflipped one site past it on the left, and ROW_3 mirrored on both sides
+    faults = check_taps(read_def(CASES / "prescaler.def.txt"))
+    assert faults == [
+        "ROW_1: ties at 0.170 um (tap_1_0) and 20.405 um (prescaler_1) are 20.235 um apart, more than 20 um",
+        "ROW_3: ties at 0.170 um (tap_3_0) and 20.395 um (prescaler_3) are 20.225 um apart, more than 20 um",
+        "ROW_3: ties at 34.795 um (prescaler_3) and 54.890 um (tap_3_114) are 20.095 um apart, more than 20 um",
+    ]
+
+
+def test_the_orientation_decides_which_side_of_a_self_tied_cell_is_short():
+    routed = read_def(CASES / "prescaler.def.txt")
+    # ROW_1 holds its prescaler unflipped, whose left gap is too long; mirrored, its right one is
+    prescaler = next(c for c in routed.components if c.name == "prescaler_1")
+    assert prescaler.orient == "FS"
+    prescaler.orient = "S"
+    row_1 = [fault for fault in check_taps(routed) if fault.startswith("ROW_1")]
+    assert row_1 == ["ROW_1: ties at 31.435 um (prescaler_1) and 54.410 um (tap_1_113) are 22.975 um apart,"
+                     " more than 20 um"]
+
+
+def test_a_missing_tap_at_either_end_of_a_row_with_a_self_tied_cell_fails():
+    for gone, fault in (("tap_0_112", "ROW_0: the last tap ends 53.76 um from the row's right end"),
+                        ("tap_0_0", "ROW_0: the first tap starts 53.76 um from the row's left end")):
+        routed = read_def(CASES / "prescaler.def.txt")
+        routed.components = [c for c in routed.components if c.name != gone]
+        assert fault in check_taps(routed)
+
+
+def test_a_self_tied_cell_missing_from_the_generator_list_leaves_a_gap():
+    routed = read_def(CASES / "prescaler.def.txt")
+    faults = check_taps(routed, {})
+    assert "ROW_0: ties at 0.170 um (tap_0_0) and 53.930 um (tap_0_112) are 53.760 um apart, more than 20 um" in faults
+    assert len(faults) == 4
+
+
+def test_a_self_tied_cell_turned_off_its_row_fails():
+    routed = read_def(CASES / "prescaler.def.txt")
+    next(c for c in routed.components if c.name == "prescaler_0").orient = "E"
+    assert "ROW_0: prescaler_0 is turned to E, which no row allows" in check_taps(routed)
+
+
+def test_a_garbled_or_missing_generator_list_fails(generators):
+    cases = [
+        ("clad.cells.absent", "generator clad.cells.absent: no such module"),
+        ("clad.cells.tspcdff", "lists no STRIP_CONTACTS"),
+        ("garbled_ties", r"cannot read STRIP_CONTACTS \('4.845', 'six'\)"),
+        ("unbarred_ties", "strip contact at 6 um has no Metal1 bar to both rails"),
+        ("outside_ties", "strip contact at 10 um lies outside the 9.6 um cell"),
+    ]
+    for module, message in cases:
+        with pytest.raises(BlockError, match=message):
+            self_tied(["clad.cells.dmp23", module])
+    for garbled in ("clad.cells.dmp23", [""], [None], ["clad.cells.dmp23", 3]):
+        with pytest.raises(BlockError, match="cannot read the generator list"):
+            self_tied(garbled)
+    with pytest.raises(BlockError, match="listed twice"):
+        self_tied(["clad.cells.dmp23", "clad.cells.dmp23"])
+
+
+# floorplan
+
+def test_the_floorplan_fixes_the_prescaler_with_taps_only_at_its_row_ends():
+    rows = FLOORPLAN.tap_plan()
+    (place,) = FLOORPLAN.fixed
+    assert (place.instance, place.cell, place.row, place.mirrored) == ("prescaler", "clad_dmp23_1", 0, False)
+    assert rows[place.row] == [0, FLOORPLAN.row_sites - 2]
+    assert all(starts == tap_sites(FLOORPLAN.row_sites) for row, starts in enumerate(rows) if row != place.row)
+    left = place.site * TEMPLATE.site_width + PRESCALER.positions[0] - 0.17
+    right = (FLOORPLAN.row_sites - 2 - place.site) * TEMPLATE.site_width + 0.17 - PRESCALER.positions[-1]
+    assert left <= MAX_TAP_PITCH_UM and right <= MAX_TAP_PITCH_UM
+    # the site splits the two gaps most evenly
+    assert abs(left - right) < TEMPLATE.site_width
+
+
+def test_the_floorplan_script_places_the_planned_taps_and_the_prescaler():
     text = floorplan_tcl()
     assert text.splitlines()[0].startswith("# generated by clad/block.py")
-    assert f"set tap_sites {{{' '.join(map(str, tap_sites(FLOORPLAN.row_sites)))}}}" in text
+    plan = " ".join("{" + " ".join(map(str, starts)) + "}" for starts in FLOORPLAN.tap_plan())
+    assert f"set tap_plan {{{plan}}}" in text
+    assert "set fixed {{prescaler 0 5 0}}" in text
     assert f"-site {TEMPLATE.site_name}" in text
     assert FLOORPLAN.row_sites % 2 == 1
+
+
+def test_a_row_with_a_self_tied_cell_takes_taps_only_in_the_gaps_its_ties_leave():
+    # at site 2 the prescaler's left tie is 10.6 um from the end tap's; 41.2 um lie on its right
+    assert row_tap_sites(140, [(2, PRESCALER, False, "p")]) == [0, 81, 109, 138]
+    assert row_tap_sites(140, [(2, PRESCALER, True, "p")]) == [0, 76, 107, 138]
+    assert row_tap_sites(140, [(60, PRESCALER, False, "p")]) == [0, 40, 138]
+    for mirrored in (False, True):
+        for site in (2, 30, 60, 74):
+            starts = row_tap_sites(140, [(site, PRESCALER, mirrored, "p")])
+            assert not any(site - 2 < start < site + 64 for start in starts)
+            ties = [Tie(start * 0.48 + 0.17, "tap") for start in starts]
+            ties += [Tie(site * 0.48 + x, "p") for x in PRESCALER.placed(mirrored)]
+            assert row_faults(140, starts, ties) == []
+
+
+def test_a_fixed_cell_on_an_end_tap_or_with_a_gap_no_tap_closes_fails(generators):
+    for site, owner in ((1, "the left end tap"), (18, "p")):
+        with pytest.raises(BlockError, match=f"overlaps {owner}"):
+            row_tap_sites(83, [(site, PRESCALER, False, "p")])
+    wide = self_tied(["wide_ties"])
+    plan = Floorplan(rows=1, row_sites=120, margin_sites=0, margin_rows=0,
+                     fixed=(Fixed("w", "case_wide_1", row=0, site=10),))
+    with pytest.raises(BlockError, match=r"ties at 6.800 um \(w\) and 32.800 um \(w\) are 26.000 um apart"):
+        plan.tap_plan(wide)
+    # two cells abut, with ties 29.72 um apart across their common side and no room for a tap
+    left_tied = Ties("left_tied", 15.36, (0.5,))
+    right_tied = Ties("right_tied", 15.36, (14.86,))
+    with pytest.raises(BlockError, match="no taps between a and b close the 29.720 um"):
+        row_tap_sites(83, [(10, left_tied, False, "a"), (42, right_tied, False, "b")])
+    with pytest.raises(BlockError, match="is not listed as tying its own strips"):
+        plan.tap_plan({})
+
+
+def test_every_self_tied_instance_of_the_netlist_has_its_fixed_place(tmp_path):
+    instances = netlist_instances(NETLIST)
+    check_fixed(FLOORPLAN, instances)
+    with pytest.raises(BlockError, match=r"prescaler \(clad_dmp23_1\) ties its own strips but has no fixed place"):
+        check_fixed(Floorplan(rows=5, row_sites=83, margin_sites=10, margin_rows=1), instances)
+    with pytest.raises(BlockError, match="fixes prescaler, which the netlist lacks"):
+        check_fixed(FLOORPLAN, [pair for pair in instances if pair[1] != "prescaler"])
+    with pytest.raises(BlockError, match="the netlist makes it clad_tspcdiv2_1"):
+        check_fixed(FLOORPLAN, [("clad_tspcdiv2_1", name) if name == "prescaler" else (cell, name)
+                                for cell, name in instances])
+
+
+def test_a_fixed_place_outside_the_rows_is_refused():
+    with pytest.raises(BlockError, match="fixed in row 5 of a floorplan of 5 rows"):
+        Floorplan(rows=5, row_sites=83, margin_sites=10, margin_rows=1, fixed=(Fixed("p", "clad_dmp23_1", 5, 5),))
 
 
 # netlist
 
 def test_the_block_netlist_uses_every_logic_cell_of_the_library():
-    instances = check_netlist(root() / "block" / "clad_block.v", LEFS)
+    instances = check_netlist(NETLIST, built_lefs())
     placed_by_the_flow = {cell.name for cell in physical.CELLS}
     assert {cell for cell, _ in instances} == set(library()) - placed_by_the_flow
 
 
 def test_a_cell_missing_from_the_library_is_named_with_its_instance():
     with pytest.raises(BlockError, match=r"not in the library: clad_nand2_1 \(instance gate0\)"):
-        check_netlist(CASES / "missing_cell.v", LEFS)
+        check_netlist(CASES / "missing_cell.v", built_lefs())
 
 
 def test_a_garbled_or_missing_netlist_fails(tmp_path):
@@ -108,9 +284,9 @@ def test_a_garbled_or_missing_netlist_fails(tmp_path):
     empty = tmp_path / "empty.v"
     empty.write_text("module clad_block (A);\n  input A;\nendmodule\n")
     with pytest.raises(BlockError, match="no cell instance"):
-        check_netlist(empty, LEFS)
+        check_netlist(empty, built_lefs())
     with pytest.raises(BlockError, match="no such LEF file"):
-        check_netlist(root() / "block" / "clad_block.v", [tmp_path / "absent.lef"])
+        check_netlist(NETLIST, [tmp_path / "absent.lef"])
 
 
 # routed figures
@@ -173,6 +349,19 @@ def test_the_def_figures_must_match_the_routers_own_in_both_directions(tmp_path)
         router_totals(log)
 
 
+def test_the_routed_block_holds_the_prescaler_at_its_fixed_place_within_the_tap_rule():
+    routed = read_def(root() / "build" / "block" / "clad_block.def")
+    (place,) = FLOORPLAN.fixed
+    row = routed.rows[place.row]
+    (prescaler,) = [c for c in routed.components if c.cell == "clad_dmp23_1"]
+    assert prescaler.name == place.instance
+    assert (prescaler.x, prescaler.y) == (row[1] + place.site * row[6], row[2])
+    assert prescaler.orient == row[3]
+    assert check_taps(routed) == []
+    starts = sorted((c.x - row[1]) // row[6] for c in routed.components if c.cell == "clad_tap_1" and c.y == row[2])
+    assert starts == FLOORPLAN.tap_plan()[place.row]
+
+
 # make block on a copy of the project
 
 def _project_copy(destination: Path) -> Path:
@@ -233,7 +422,7 @@ def _merge_module():
 def test_the_merge_refuses_a_placed_cell_without_gds(tmp_path):
     merge = _merge_module()
     with pytest.raises(BlockError, match="no GDS for clad_tspcdff_1"):
-        merge.merge(CASES / "routes.def.txt", [technology_lef(), *LEFS],
+        merge.merge(CASES / "routes.def.txt", [technology_lef(), *built_lefs()],
                     [root() / "build" / "gds" / "clad_tap_1.gds"], layer_map(), tmp_path / "out.gds")
     assert not (tmp_path / "out.gds").exists()
 
@@ -254,7 +443,7 @@ def test_the_merged_block_holds_each_cells_own_layout_and_the_block_pins():
     top = layout.top_cell()
     labels = {shape.text.string for index in layout.layer_indexes() for shape in top.shapes(index).each()
               if shape.is_text()}
-    assert labels == {"CLK", "D", "Q", "CLK_DIV2", "VDD", "VSS"}
+    assert labels == {"CLK", "D", "MC", "Q", "CLK_DIV2", "CLK_DIV23", "VDD", "VSS"}
     for number, datatype in ((189, 0), (63, 0)):
         index = layout.find_layer(number, datatype)
         assert index is None or kdb.Region(top.begin_shapes_rec(index)).is_empty()
