@@ -4,7 +4,7 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
-LOGIC_CELLS = clad_tspcdff_1 clad_tspcdiv2_1
+LOGIC_CELLS = clad_tspcdff_1 clad_tspcdiv2_1 clad_dmp23_1
 PHYSICAL_CELLS = clad_tap_1 clad_fill_1 clad_fill_2
 CELLS = $(LOGIC_CELLS) $(PHYSICAL_CELLS)
 LIB_CORNERS = typ_1p20V_25C slow_1p08V_125C
@@ -34,7 +34,8 @@ LIB = $(LIB_CORNERS:%=$(BUILD)/lib/clad_%.lib)
 LEF = $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/clad_site.lef
 VERILOG = $(LOGIC_CELLS:%=$(BUILD)/verilog/%.v)
 BLOCK = $(BUILD)/block
-BLOCK_SOURCES = block/clad_block.v block/clad_block.sdc block/flow.tcl block/merge.py clad/block.py clad/template.py
+BLOCK_SOURCES = block/clad_block.v block/clad_block.sdc block/flow.tcl block/merge.py clad/block.py clad/template.py \
+  clad/cells/physical.py clad/cells/dmp23.py
 # the site first, since a macro read before its site loses it
 BLOCK_LEFS = $(BUILD)/lef/clad_site.lef $(CELLS:%=$(BUILD)/lef/%.lef)
 BLOCK_VIEWS = $(BLOCK)/clad_block.odb $(BLOCK)/clad_block.def $(BLOCK)/clad_block.gds $(BLOCK)/report.txt
@@ -173,7 +174,7 @@ $(BLOCK_VIEWS) &: $(GDS) $(LEF) $(BLOCK_SOURCES) lib/clad_$(TYPICAL).lib $(INSTA
 	mkdir -p $(BLOCK)
 	scratch=$$(mktemp -d $(BUILD)/block.XXXXXX)
 	$(PY) -m clad.block netlist block/clad_block.v $(LEF)
-	$(PY) -m clad.block floorplan "$$scratch/floorplan.tcl"
+	$(PY) -m clad.block floorplan block/clad_block.v "$$scratch/floorplan.tcl"
 	status=0
 	CLAD_TECH_LEF="$$technology_lef" CLAD_LEFS="$(BLOCK_LEFS)" CLAD_LIBERTY=lib/clad_$(TYPICAL).lib \
 	CLAD_NETLIST=block/clad_block.v CLAD_SDC=block/clad_block.sdc CLAD_FLOORPLAN="$$scratch/floorplan.tcl" \
@@ -289,7 +290,8 @@ study-resize: tools extract
 	$(call need_module,clad.resize,doc/tspcdff_resize.txt)
 	$(PY) -m clad.resize doc/tspcdff_resize.txt --work $(BUILD)/resize --jobs $$(nproc) \
 	  --with "$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" \
-	  --with $(BUILD)/extracted/clad_tspcdiv2_1.spice
+	  --with $(BUILD)/extracted/clad_tspcdiv2_1.spice \
+	  --with $(BUILD)/extracted/clad_dmp23_1.spice
 
 # Review case on a leaked node: the classic register loses X while the clock is
 # stopped high, and the flip-flop keeps it. Not part of check.

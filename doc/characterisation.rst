@@ -225,6 +225,13 @@ for a capacitance off by a factor of two. The waveform measures, the
 bisection, the Liberty reader and writer, and the runner's handling of a
 garbled or missing ngspice output have unit tests of their own.
 
+signoff's arcs check does not simulate the setup and hold of the prescaler's
+MC. It tries a constraint only where the two orders of the pin and the clock
+leave the outputs apart, and from 01 Q falls at the edge whichever MC it
+takes. ``tests/test_characterise_prescaler.py`` holds the capture criterion
+to synthetic waveforms and the bisections to a stand-in that takes MC at a
+known time.
+
 Run count
 ---------
 
@@ -252,9 +259,130 @@ flip-flop therefore takes 657 runs per corner and 1,314 for the two corners.
 
 The divider clad_tspcdiv2_1 has no D, so it has no setup or hold and four
 leakage states, CLK by Q. Its 25 table points, 12 pulse widths of 13 runs and
-4 leakage states come to 185 runs per corner, and the library to 842 runs per
-corner and 1,684 for the two corners. Each divider run sets Q by ``.ic`` while
+4 leakage states come to 185 runs per corner, and with the flip-flop to 842
+runs per corner. Each divider run sets Q by ``.ic`` while
 the operating point is found, measures rise and fall at the third and fourth
 rising edges, and takes its pulse widths at CLK slews of 0.01, 0.02 and
 0.04 ns, because on its schematic the divider still divided with a triangle
 pulse as wide as a 0.1 ns ramp, which left the search no failing end.
+
+Prescaler
+---------
+
+The prescaler clad_dmp23_1 holds two registers, A and B, and Q is B. At each
+rising CLK edge A takes B and MC, and B takes neither A nor B, so that it
+divides by 3 through 00, 01 and 10 while MC is high and by 2 through 00 and
+01 while MC is low. Its Liberty states this as a statetable on CLK and MC
+with the nodes IA and IB, whose rows the characteriser derives from that
+rule, and Q's function is IB. State 00 is the Liberty's state 0 and the
+Verilog model's initial state.
+
+Every prescaler run sets its starting state by ``.ic`` on AB, A, QB, S and Q
+with CLK low and writes A beside Q. A run stops the characteriser where Q or
+A is more than 10% of VDD from the state it should hold. The runs add
+``trtol=0.15`` to the options and take a maximum step of 50 ps. On the
+schematic at typ_1p20V_25C, against a 1 ps step at ``reltol=1e-5``, this
+keeps the slews within 1.1% and the delays within 0.05%, where a 10 ps step
+without it read the slews of the fastest table point 11% and 19% high.
+
+Clock to output
+~~~~~~~~~~~~~~~
+
+One run per delay table point clocks five rising edges from 00. Q rises with
+MC low, falls to 10 with MC high, stays low as 10 goes to 00, rises with MC
+high and falls to 00 with MC low. The arc has no ``when``, and signoff's arcs
+check holds such an arc to its slowest side state, so each delay and slew
+table takes the greater of its two edges at each point. MC rises and falls
+once in a low phase of 01, where S is high and MC switches X1, and once in a
+high phase. The pin capacitances come from these events as the flip-flop's
+do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty group
+     - Events
+   * - Q from CLK, ``rise_power`` and ``fall_power``
+     - the two rising and the two falling Q edges, each pair averaged
+   * - CLK, ``rise_power``
+     - the edge from 10 to 00, which leaves Q as it was
+   * - CLK, ``fall_power``
+     - the falling edges after the first four rising edges
+   * - MC, when ``!CLK``
+     - MC rising and falling in the low phases of 01
+   * - MC, when ``CLK``
+     - MC falling in the high phase of 10 and rising in that of 00
+
+Setup and hold of MC
+~~~~~~~~~~~~~~~~~~~~
+
+MC matters only at an edge from 01, and the value it captures shows on Q only
+at the next edge. A captured low leads to 00, where Q rises at the next edge,
+and a captured high leads to 10, where Q stays low. A capture run leads from
+00 to 01 with a first edge, captures MC at the second and watches Q at the
+third. It passes where Q follows those states and at the third edge rises no
+more than 1% later than in the reference, or stays within 10% of VDD of VSS.
+A marginal capture leaves AB between the rails, which shows as a late or
+missing rise or as a runt where Q should stay low. Captures that started in
+01 set by ``.ic`` came out 2 to 7 ps from those that reached 01 by an edge,
+which is why the first edge is run. The brackets are the flip-flop's, except
+that the hold bracket ends where the 50% points of CLK and MC lie a quarter
+period apart. The run at each bracket's high end is the reference, so a
+bisection takes 12 runs.
+
+MC changes once per change of modulus, so its setup and hold tables take the
+grid's two outer slews, 0.01 ns and 1 ns, on a template of their own,
+``mode_constraint_template``. On the 3 by 3 grid they took 72% of the
+prescaler's runs. Capture runs take a maximum step of 200 ps. On the extracted
+cell at slow_1p08V_125C, three bisections gave the same setup and hold with
+that step as with 50 ps.
+
+Pulse width
+~~~~~~~~~~~
+
+The pulse widths are searched with MC high from 00 and from 01, the two
+states whose edge moves Q, each reached by a first edge, and the greater of
+the two is written. The searches take the divider's CLK slews and template.
+A low pulse is judged by Q's push-out at the edge after it, and from 01,
+whose edge sets A, also at the next edge. The falling edge of a high pulse
+about as wide as the clock-to-Q delay couples into Q's own edge, and on the
+schematic at typ_1p20V_25C it pushed Q out by up to 1.9% between widths that
+passed on either side. A high pulse is therefore judged by Q's levels at its
+own edge and by the push-out at the next. The searches from 10, whose edge
+only clears A, stayed below the greater of the other two at every slew and
+corner on the schematic, and are not run.
+
+Leakage
+~~~~~~~
+
+Liberty's ``when`` names pins only, so the leakage is written for the eight
+states of CLK, MC and Q. Twelve runs hold each of 00, 01 and 10 at each level
+of CLK and MC, reaching the state by one rising edge where CLK is high. Q low
+is written as the mean of 00 and 10, and Q high as 01.
+``cell_leakage_power`` is the mean of the twelve runs, which counts each state
+of the divider alike.
+
+Runs
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Jobs per corner
+     - Runs each
+     - Runs per corner
+   * - 25 delay table points
+     - 1
+     - 25
+   * - 16 setup and hold points, MC rising and falling
+     - 12
+     - 192
+   * - 12 pulse widths, 3 slews by 2 levels by 2 starting states
+     - 12
+     - 144
+   * - 12 leakage states
+     - 1
+     - 12
+
+The prescaler takes 373 runs per corner, and the library 1,215 per corner and
+2,430 for the two corners.

@@ -23,35 +23,41 @@ Speed and energy
 ``clad/speed.py`` runs as the signoff bench ``speed`` at both corners. Its
 ``cell`` key lists every cell it simulates, the kit's included, and it reads
 them all from ``$SIGNOFF_NETLIST`` as extracted. It runs the TSPC
-divide-by-2 and the references below. The 2/3 prescaler and the CML
-divide-by-2 are not built yet, so their fmax rows stand in
-``signoff/pending``.
+divide-by-2, the 2/3 prescaler and the references below. The CML divide-by-2
+is not built yet, so its fmax row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
 
    * - Label
      - Cell
-     - Division by two
+     - Division
    * - ``tspcdiv2``
      - clad_tspcdiv2_1
-     - inside the cell
+     - by 2, inside the cell
+   * - ``dmp23``
+     - clad_dmp23_1, MC high
+     - by 3, inside the cell
    * - ``tspcdff``
      - clad_tspcdff_1
-     - a kit sg13g2_inv_1 from Q to D
+     - by 2, a kit sg13g2_inv_1 from Q to D
    * - ``dfrbpq``
      - sg13g2_dfrbpq_1, RESET_B high
-     - a kit sg13g2_inv_1 from Q to D
+     - by 2, a kit sg13g2_inv_1 from Q to D
    * - ``dfrbp``
      - sg13g2_dfrbp_1, RESET_B high
-     - Q_N to D
+     - by 2, Q_N to D
 
 CLK comes from an ideal source with 20 ps edges through a kit sg13g2_buf_4,
 and Q drives one sg13g2_inv_1. The cell has its own supply, and the buffer
-and the inverters share another. A run divides correctly when, over 16 input
-cycles after 8 cycles of settling, Q rises from below 20% to above 80% of VDD
-exactly once per two input cycles, with the rises two input periods apart
-within half a period. A rise that turns back below 20% before it reaches 80%
+and the inverters share another. A run divides correctly when, over the
+counted cycles after 8 cycles of settling, Q rises from below 20% to above 80%
+of VDD exactly once per N input cycles, with the rises N input periods apart
+within half a period, where N is 3 for the prescaler and 2 for the others. A
+subject counts 16 cycles, or 18 for the prescaler, so that the count holds
+whole output periods. Each worker takes one subject at a time through its
+search, checks and energy run, and the prescaler, whose runs are the longest,
+starts first. A rise that turns back below 20% before it reaches 80%
 is a runt and fails the run. The highest dividing frequency is first found on
 a log scale from 0.5 GHz to 8 GHz, both ends tried first, in 8 bisection
 steps, a resolution of 1.1%. A cell that does not divide at 0.5 GHz, or still
@@ -70,7 +76,7 @@ window that falls between two of these fractions is not tried, which
 ``tests/test_speed.py`` keeps as an expected failure.
 
 The energy per input cycle is the charge drawn from the cell's own supply
-over the 16 counted cycles at 1 GHz, times VDD, divided by 16.
+over the counted cycles at 1 GHz, times VDD, divided by their number.
 
 Two second methods run on clad_tspcdiv2_1 at each corner, and each stops the
 bench when it misses. The period of Q at 90% of fmax, from its own rising
@@ -339,16 +345,38 @@ from the held state.
 Prescaler recovery
 ------------------
 
-Not built yet (``clad-project:bench:recovery``, with the cell
-``clad-project:cell:clad_dmp23_1`` and the fault
-``clad-project:fault:prescaler-self-loop``).
+``clad/recovery.py`` runs as the signoff bench ``recovery`` at both corners
+on the extracted clad_dmp23_1. signoff's ``start`` key gives the logic check
+one power-up state, which never reaches the prescaler's unused register
+state. The bench therefore starts the cell in each of its four register
+states by ``.ic`` on AB, A, QB, S and Q, at both MC levels, in eight runs. MC
+comes from a DC source. CLK comes from a kit sg13g2_buf_4 driven by an ideal
+1 GHz pulse with 20 ps edges, and Q drives one kit sg13g2_inv_1. Each run
+lasts 12 clock cycles.
 
-signoff's ``start`` key gives the logic check one power-up state, which never
-reaches the prescaler's unused register state. The bench therefore starts the
-extracted clad_dmp23_1 in each of its four register states by ``.ic``, at both
-MC levels, and prints the clock cycles each start takes to reach its division
-loop. The figure is the largest of the eight. A planted patch that makes one
-unused state map to itself must fail the row.
+The bench reads the state 50 ps before each rise of the ideal source, late in
+the low phase where the keepers hold the stage 3 nodes. A is taken from AB
+and B from QB. A level between 20% and 80% of VDD stops the bench with an
+error, and so does a state before the first edge other than the start. A
+start's count is the number of cycles before its states enter the division
+loop of its MC level and follow it to the end of the run, with at least one
+whole loop after the entry. A start that never enters its loop, leaves it or
+enters it too late counts 13, one more than the run's cycles, so that the row
+fails on a figure. The figure ``recovery.cycles_max`` is the largest count of
+the eight.
+
+As a second method the bench walks the state table of the cell document from
+each start to its loop. It prints both counts for state 11 at MC high, and
+``recovery.table_disagreements``, the number of starts where they differ. A
+disagreement does not stop the bench, because the planted self-loop fault
+makes the waveform and the unchanged table differ by design.
+
+The fault ``prescaler_self_loop`` (``tests/faults/prescaler_self_loop.patch``)
+gives register 2 a second pull-down through A and S, so that state 11 maps to
+itself while MC is high. It changes the schematic and the generator
+together, so the patched cell still draws and matches its schematic. The
+loops from state 00, where the logic check starts, are unchanged, so this
+row is the check that catches it.
 
 .. list-table::
    :header-rows: 1
@@ -365,11 +393,11 @@ Critical charge
 
 ``clad/qcrit.py`` runs as the signoff bench ``qcrit`` at slow_1p08V_125C
 only, where restoring currents are weakest. Its ``cell`` key lists
-clad_tspcdff_1, the kit's sg13g2_dfrbpq_1 and the TSPC divide-by-2
-clad_tspcdiv2_1, and it reads all three from ``$SIGNOFF_NETLIST`` as
+clad_tspcdff_1, the kit's sg13g2_dfrbpq_1, the TSPC divide-by-2
+clad_tspcdiv2_1 and the 2/3 prescaler clad_dmp23_1, and it reads all four from ``$SIGNOFF_NETLIST`` as
 extracted. The kit flip-flop runs with RESET_B tied high on the same bench,
-so that every figure has the kit's beside it. The subsection Divide-by-2
-below describes how the divider is struck.
+so that every figure has the kit's beside it. The subsections Divide-by-2 and
+2/3 prescaler below describe how the dividers are struck.
 
 Each cell is clocked at 1 GHz with 50 ps clock ramps and D held at the stored
 value, and drives 2 fF. The first rising edge stores the state, the strikes
@@ -401,8 +429,13 @@ The flip-flops' trials run as long as their bisection runs, so a trial
 already tells whether 1 fC upsets at its time, and the bisection starts from
 that end, 0.1 fC to 1 fC or 1 fC to 100 fC. A divider's trial ends soon after
 its strike, before its output edges can be counted, so its bisection starts
-from the whole range. The search runs at the worst-ranked time first. The
-second time is then struck once at the first time's calm end. Where it stays
+from the whole range. The search runs at the worst-ranked time first, and
+strikes 100 fC before it bisects, because most nets are not upset there. An
+upset at 100 fC leaves the bisection and its bracket as they would be without
+it. A calm 100 fC is checked at 50 fC and 80 fC, and where both stay calm the
+net is not upset at that time after three runs, where a bisection toward
+100 fC took about a dozen. An upset at either check reopens the search below
+it. The second time is then struck once at the first time's calm end. Where it stays
 calm there, the first time's bracket stands. Where it upsets, the second
 time is bisected below that charge, and its bracket stands.
 
@@ -412,8 +445,8 @@ times its calm end as well. A check that upsets reopens the bracket below it,
 and the bench logs each pair of a calm charge above an upset one and prints
 their count as ``reversals``. A window of upsets that lies between the checked
 charges is not tried, which ``tests/test_qcrit.py`` keeps as an expected
-failure. A search that never upsets is run once more at
-100 fC, and one that always upsets once more at 0.1 fC. A net not upset at
+failure, and a window below a calm 100 fC that misses both of its checks is
+not tried either. A search that always upsets is run once more at 0.1 fC. A net not upset at
 100 fC is listed as such, never as a critical charge of 100 fC, and a net
 upset at 0.1 fC stops the bench. The figure of a net is the upper end of its
 bracket, the least charge seen to upset it, and the log gives the lower end
@@ -473,7 +506,7 @@ the node's keeper restores it, so it is made at Q.
      - slow
    * - ``qcrit_dmp23_vs_kit``
      - ``qcrit.dmp23_ratio_to_kit``
-     - at least 1.0, not built yet
+     - at least 1.0
      - slow
 
 SPICE cannot relate charge sharing to the distance between two junctions, so
@@ -504,8 +537,11 @@ a slip of a whole output period that ends in phase, changes it by two. A
 strike that only moves an edge within the window is no upset.
 
 The unstruck run must keep Q within 10% of VDD of the stored state's rail
-from the first strike time to the edge, and cross VDD/2 exactly eight times
-in the window of every strike time, or the bench stops. A waveform that ends
+from the first strike time to the edge, and in the window of every strike
+time cross VDD/2 exactly eight times, rise once every two input periods
+within half a period and show no runt, or the bench stops. A runt is a
+crossing of VDD/2 after which Q turns back before it comes within 10% of VDD
+of the far rail. A waveform that ends
 before a window closes stops the bench. Trial runs end 0.1 ns after the last
 strike, and bisection runs 0.1 ns after the last window closes, at 10.42 ns.
 
@@ -574,3 +610,37 @@ provisional schematic, single nets were also struck 300 ps before the edge
 and 250 ps and 400 ps after the previous edge, and Q, QB, Y and YB then
 upset in states where the six times leave them not upset. That probe was not
 repeated on the extracted cell.
+
+2/3 prescaler
+~~~~~~~~~~~~~
+
+clad_dmp23_1 has the ports Q, CLK, MC, VDD and VSS, and its registers hold A
+and B, with Q equal to B. The bench ties MC high, so the cell divides by 3
+through the states 00, 01 and 10, written AB. It strikes Q and each inner net
+that drives a gate, which leaves out the stack and keeper nodes, and each
+protected pair from ``PROTECTED_PAIRS`` in ``clad/cells/dmp23.py``. These are
+the nets Q, S, QB, A, AB, X1, XB1, Y1, YB1, X2, XB2, Y2 and YB2 and eight
+pairs. The unstruck run starts in state 10, set by ``.ic`` on AB, A, QB, S
+and Q with CLK low, so the cell holds 00, 01 and 10 before the second, third
+and fourth rising edges. The strikes of a state fall before the edge that
+leaves it. The clock, load, strike shape and search are those of the
+divide-by-2.
+
+A net holds one level in several states of the loop. Each target is
+therefore a net or a pair at one set of levels, struck in every state in
+which it holds them, so a net that is high in 00 and 10 and low in 01 gives
+two targets. The 1 fC trial strikes each such state at the six times and
+ranks them all together, and the charge is bisected at the worst two. The
+13 nets and 8 pairs give 36 targets and 378 trial runs.
+
+A struck run is upset when Q crosses VDD/2 a different number of times from
+the unstruck run over four output periods, 12 ns, from the start of the
+strike, or when Q shows a runt that the unstruck run lacks. The runt catches
+a glitch that falls where the cell also loses an output period, which leaves
+the count unchanged. The unstruck run must hold A and Q at the state's rails
+from the first strike time to each edge, and in the window of every strike
+time cross VDD/2 eight times, rise once every three input periods within half
+a period and show no runt, or the bench stops. Trial runs end at 3.72 ns and
+bisection runs at 15.42 ns. The bench prints ``dmp23_least_fc``,
+``dmp23_least_calm_fc`` and ``dmp23_ratio_to_kit``, and the log names each
+target by its nets and levels, as xb2 high, with the state of its least.

@@ -11,7 +11,7 @@ Every cell also has VDD and VSS.
 | clad_tspcdff_1 | TSPC D flip-flop, rising edge, static at either clock level | D, CLK, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and STRIKE.1, meets both critical charge rows, and is routed in the block |
 | clad_tspcdiv2_1 | TSPC divide-by-2 | CLK, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and STRIKE.1, meets its speed and critical charge rows, and is routed in the block |
 | clad_cmldiv2_1 | static CML master-slave divide-by-2 with full-swing I and Q | CLK, IB, I, Q | not built |
-| clad_dmp23_1 | TSPC 2/3 dual-modulus prescaler, divides by 3 while MC is high | CLK, MC, Q | not built |
+| clad_dmp23_1 | TSPC 2/3 dual-modulus prescaler, divides by 3 while MC is high | CLK, MC, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and STRIKE.1, recovers from every register state within one cycle, and is routed in the block; its speed and critical charge rows stand in `signoff/pending` |
 | clad_inv_1 | inverter | A, Y | not built |
 | clad_buf_2 | buffer, also the block's clock driver | A, X | not built |
 | clad_tie_1 | tie-high and tie-low outputs | HI, LO | not built |
@@ -22,6 +22,8 @@ Every cell also has VDD and VSS.
 The flip-flop is a positive-edge TSPC register of 29 transistors. The classic nine-transistor register leaves node X floating while CLK is high and D is low, node Y while CLK is high and X is low, and node QB while CLK is low. Here each of these nodes has a conditional keeper, whose series devices switch it off whenever a driver pulls the node the other way, so no keeper fights a driver once the clock has settled. A device gated by XB keeps the output stage from pulling QB down before Y has fallen, so Q shows no runt at a rising edge. With the clock stopped at either level every gate-driving node is driven or kept, so the cell holds its state down to DC. The hold bench `benches/hold.py` shows this on the extracted cell at the slow corner, where every gate-driving net stays at its rail through 100 us with CLK stopped high or low. The standby bench that is to measure its current with the clock stopped is not built yet. `doc/clad_tspcdff_1.rst` describes the cell.
 
 The divide-by-2 is the same register with QB fed back to its first stage, in 27 transistors, with every keeper at the least width of 0.15 um and one more keeper that holds X high after a rising edge until QB rises. Its devices face the gate rows rather than the rails, which keeps its drain wiring short, and its clock and evaluation devices were sized on the extracted netlist. `doc/clad_tspcdiv2_1.rst` describes the cell.
+
+The 2/3 prescaler holds two such registers, in 58 transistors. Register 1 takes B and MC and register 2 takes the NOR of A and B, each through a complementary first stage whose pull-up runs through a CLK device, so it divides by 3 while MC is high and by 2 while MC is low, and its unused state 11 reaches its loop at the first edge. Its high keepers on X share the first stage's pull-up network, so they never meet a pull-down. At 64 sites it is wider than the block's tap pitch, so it ties its own middle strips to the rails. `doc/clad_dmp23_1.rst` describes the cell, with its state table.
 
 ## Row template
 
@@ -49,7 +51,7 @@ CI wall time: 1,883 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of comm
 
 ## Characterisation
 
-`make lib` runs the characteriser, `clad/characterise`, on the netlists that `signoff extract` writes, and puts one Liberty file per corner into `build/lib`. `make views` copies them into `lib/`, and the Verilog models take their delays and limits from the typical file. The flip-flop takes 657 ngspice runs per corner and the divider 185, 1,684 for the library at both corners, in a pool of one worker per core. It prints a line for each cell and corner at every tenth of those runs. `doc/characterisation.rst` gives the method, the grid and the checks of the characteriser.
+`make lib` runs the characteriser, `clad/characterise`, on the netlists that `signoff extract` writes, and puts one Liberty file per corner into `build/lib`. `make views` copies them into `lib/`, and the Verilog models take their delays and limits from the typical file. The flip-flop takes 657 ngspice runs per corner, the divider 185 and the prescaler 373, 2,430 for the library at both corners, in a pool of one worker per core. It prints a line for each cell and corner at every tenth of those runs. `doc/characterisation.rst` gives the method, the grid and the checks of the characteriser.
 
 ## Speed
 
