@@ -165,11 +165,14 @@ def divider_liberty(folder, high_ns=(0.12, 0.14, 0.17), low_ns=(0.2, 0.18, 0.19)
     return path
 
 
-def divider_model(folder, **widths):
-    source = divider_liberty(folder, **widths)
-    written = write_models(folder / "verilog", source, ["clad_tspcdiv2_1"])
-    assert written == [folder / "verilog" / "clad_tspcdiv2_1.v"]
+def one_model(folder, source, cell):
+    written = write_models(folder / "verilog", source, [cell])
+    assert written == [folder / "verilog" / f"{cell}.v"]
     return written[0]
+
+
+def divider_model(folder, **widths):
+    return one_model(folder, divider_liberty(folder, **widths), "clad_tspcdiv2_1")
 
 
 def test_divider_model_ports_and_start(tmp_path):
@@ -296,10 +299,7 @@ def prescaler_liberty(folder, setup_ns=SETUP_NS, hold_ns=HOLD_NS):
 
 
 def prescaler_model(folder, **tables):
-    source = prescaler_liberty(folder, **tables)
-    written = write_models(folder / "verilog", source, ["clad_dmp23_1"])
-    assert written == [folder / "verilog" / "clad_dmp23_1.v"]
-    return written[0]
+    return one_model(folder, prescaler_liberty(folder, **tables), "clad_dmp23_1")
 
 
 def test_prescaler_model_ports_and_start(tmp_path):

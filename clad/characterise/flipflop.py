@@ -112,6 +112,17 @@ def delivered_charge(current: Waveform, start: float, span: float, vdd: float) -
     return abs(integral(current, start, start + span)) / vdd
 
 
+def take(measures: dict, deck: Path) -> dict:
+    """Every measure's value, or an error naming the deck and the measure that failed."""
+    result = {}
+    for key, measure in measures.items():
+        try:
+            result[key] = measure()
+        except MeasureError as error:
+            raise CharacterisationError(f"{deck}, {key}: {error}") from None
+    return result
+
+
 def ramp(slew: float) -> float:
     return slew / RAMP_SLEW_SHARE
 
@@ -305,13 +316,7 @@ class Bench:
             [(RISE, charge(waves[f"i(v{cell.clock})"], edges[k], step)) for k in range(1, 7)]
             + [(FALL, charge(waves[f"i(v{cell.clock})"], edges[k] + 2 * step, step)) for k in range(1, 6)]
         )
-        result = {}
-        for key, measure in measures.items():
-            try:
-                result[key] = measure()
-            except MeasureError as error:
-                raise CharacterisationError(f"{folder / job}.sp, {key}: {error}") from None
-        return result
+        return take(measures, folder / f"{job}.sp")
 
     # setup, hold and pulse width
 

@@ -6,7 +6,8 @@ from dataclasses import dataclass
 
 from clad.characterise import search
 from clad.characterise.flipflop import DELAY_SHARE, HOLD_MAX_STEP, LEAKAGE_AVERAGE, LEAKAGE_HOLD, OPTIONS, PUSH_OUT, \
-    SETTLED, Bench, CharacterisationError, Run, Stimulus, delivered_charge, quarter, ramp, supply_power, window_energy
+    SETTLED, Bench, CharacterisationError, Run, Stimulus, delivered_charge, quarter, ramp, supply_power, take, \
+    window_energy
 from clad.characterise.waveform import FALL, RISE, MeasureError, Waveform, crossings, delay, integral, settles, \
     transition
 
@@ -242,13 +243,7 @@ class PrescalerBench(Bench):
             "clock_charge": lambda: ([(RISE, charge(cell.clock, edge)) for edge in edges]
                                      + [(FALL, charge(cell.clock, edge + 2 * step)) for edge in edges[:-1]]),
         }
-        result = {}
-        for key, measure in measures.items():
-            try:
-                result[key] = measure()
-            except MeasureError as error:
-                raise CharacterisationError(f"{self.folder / job / job}.sp, {key}: {error}") from None
-        return result
+        return take(measures, self.folder / job / f"{job}.sp")
 
     # setup, hold and pulse width
 
