@@ -209,9 +209,9 @@ error and prints ``flow: step NAME failed``.
      - ``clad_block.odb`` and ``clad_block.def``
 
 The flow reads the committed typical Liberty, because nothing in it is timing
-driven. Until the prescaler's Liberty is committed, OpenROAD warns that
-clad_dmp23_1 has no Liberty cell (ORD-2011) and goes on. A trial run with a
-Liberty that holds the cell's pins and area wrote the same DEF.
+driven. A cell that the Liberty lacks only draws a warning from OpenROAD
+(ORD-2011), and before the prescaler's Liberty was committed a trial run with
+a Liberty that held only its pins and area wrote the same DEF.
 
 Checks around the flow
 ----------------------
@@ -263,8 +263,7 @@ Results
 -------
 
 ``build/block/report.txt`` holds the block's routability figures. The values
-below come from ``make gds lef block`` on the uncommitted working tree over
-commit 6bc8e3e, with the committed typical Liberty.
+below come from ``make block`` in the CI run of commit 42f3e0b.
 
 .. list-table::
    :header-rows: 1
@@ -281,8 +280,7 @@ commit 6bc8e3e, with the committed typical Liberty.
      - 4 clad_tspcdff_1, 1 clad_tspcdiv2_1, 1 clad_dmp23_1, 14 clad_tap_1,
        80 clad_fill_2, 5 clad_fill_1
 
-On the same views, ``signoff run signoff/clad.toml --only routed`` passed all
-8 of its items. It found the block's GDS clean in the kit's KLayout DRC,
+In that run signoff's routed check passed all 8 of its items. It found the block's GDS clean in the kit's KLayout DRC,
 matched 201 devices in LVS, and found every row cell, the prescaler among
 them, used as it is drawn now, in 105 instances.
 

@@ -44,10 +44,9 @@ A TSPC first stage gives X as the inverse of a function that rises with each
 of its inputs. ``tests/test_dmp23_logic.py`` tries every such pair of
 functions of AB, QB, MC and the inverse of MC, and none of them divides by 3
 with MC high and by 2 with MC low, so one true state bit must pass through an
-inverter. Here that is S, a separate inverter
-of QB, which runs the length of the cell to register 1. Q has an inverter of
-its own, which also gates register 2's stage 3 keepers, so a load on Q does
-not slow the mode gate.
+inverter. Here that is S, a separate inverter of QB, which runs the length
+of the cell to register 1. Q has an inverter of its own, which also gates
+register 2's stage 3 keepers, so a load on Q does not slow the mode gate.
 
 Stages 2 and 3 of both registers, and their keepers, are those of
 clad_tspcdiv2_1. Each first stage keeps X high while CLK is high through a
@@ -142,7 +141,9 @@ Devices
 ~~~~~~~
 
 Every keeper and keeper inverter not listed is drawn at the least width of
-0.15 um. Register 2's devices are numbered as register 1's plus 20.
+0.15 um. Register 2's devices carry register 1's numbers plus 20, except that
+the inputs of its first stage end in A and B, for AB and QB, and its output
+inverter is MP32 and MN34.
 
 .. list-table::
    :header-rows: 1
@@ -171,6 +172,10 @@ Every keeper and keeper inverter not listed is drawn at the least width of
      - 0.15
      - CLK, XB1
      - X1 low keeper
+   * - MP4, MN5
+     - 0.45, 0.3
+     - X1
+     - XB1 inverter, which gates X1's keepers
    * - MP5
      - 0.46
      - CLK
@@ -228,8 +233,9 @@ The table lists each node that the classic register leaves floating, the
 devices that keep it here and the driver that overwrites them when the
 register moves on. ``python benches/run_keepers.py --cell clad_dmp23_1``
 measures each keeper against its driver with the deck
-``benches/dmp23_keepers.sp``, in the manner of the divider's. Each X high row
-gives the lesser of two sweeps, with either input rising last.
+``benches/dmp23_keepers.sp``, in the manner of the divider's, and the margins
+below come from its run on commit 42f3e0b. Each X high row gives the lesser
+of two sweeps, with either input rising last.
 
 .. list-table::
    :header-rows: 1
@@ -375,15 +381,16 @@ keeps each pair's drain diffusions 2.0 um apart.
      - a strike raising X and lowering Y while CLK is high passes a wrong value to stage 3
      - 3.940
 
-The distances come from ``make check-strike`` on the layout of this
-document.
+The distances come from ``make check-strike`` in the CI run of commit
+42f3e0b.
 
 Speed and energy
 ----------------
 
 The speed bench (``clad/speed.py``, the document Studies, section Speed and
 energy) ties MC high, clocks the cell through a kit sg13g2_buf_4 and loads Q
-with one kit sg13g2_inv_1, and judges division by 3.
+with one kit sg13g2_inv_1, and judges division by 3. The extracted figures
+come from the speed bench in the CI run of commit 42f3e0b.
 
 .. list-table::
    :header-rows: 1
@@ -392,24 +399,28 @@ with one kit sg13g2_inv_1, and judges division by 3.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - highest frequency dividing by 3, schematic (GHz)
-     - 4.605
-     - 2.859
+     - 4.506
+     - 2.768
    * - highest frequency dividing by 3, extracted (GHz)
      - 2.89
      - 1.775
    * - loss to wiring and diffusion
-     - 37%
-     - 38%
+     - 36%
+     - 36%
    * - energy per input cycle at 1 GHz, extracted (fJ)
      - 81.54
      - 65.84
 
+The schematic figures come from ``python -m clad.speed`` run on commit
+42f3e0b with ``SIGNOFF_NETLIST`` set to the speed bench's netlist with the
+prescaler's schematic in place of its extracted cell, at both corners.
+
 The specification's row fmax_dmp23 asks for at least 2.0 GHz dividing by 3
 at both corners, and the extracted cell misses it at slow_1p08V_125C by 11%.
-The row stands in ``signoff/pending`` with its figure. Before the layout the
-schematic divided by 3 at 2.86 GHz at the slow corner, above the 2.60 GHz
-that 2.0 GHz and the divider's 23% loss ask for, but the prescaler loses 38%,
-as the flip-flop does.
+The row stands in ``signoff/pending`` with its figure. The schematic divides
+by 3 at 2.77 GHz at the slow corner, above the 2.60 GHz that 2.0 GHz and the
+divider's 23% loss ask for, but the prescaler loses 36%, about as the
+flip-flop does.
 
 The loss is the cross-register path that division by 3 adds. At the edge
 that leaves state 01, QB rises late in the high phase, S must then fall
@@ -452,7 +463,49 @@ Timing
 ``lib/`` holds the cell at both corners from the project's characteriser,
 run on the extracted netlist (the document Characterisation, section
 Prescaler). MC's setup and hold are taken at the edge that leaves state 01,
-the only one at which MC matters.
+the only one at which MC matters. The figures below are those of the
+committed Liberty, which the CI run of commit 42f3e0b rebuilt within
+signoff's 1%. At a CLK slew of 0.04 ns into 4 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - CLK to Q rise (ps)
+     - 152.1
+     - 237.5
+   * - CLK to Q fall (ps)
+     - 209.1
+     - 331.7
+   * - least CLK high pulse at 0.01 ns slew (ps)
+     - 103.0
+     - 167.2
+   * - least CLK low pulse at 0.01 ns slew (ps)
+     - 209.1
+     - 332.5
+   * - greatest MC setup over the table (ps)
+     - 374.6
+     - 538.4
+   * - greatest MC hold over the table (ps)
+     - 200.7
+     - 304.0
+   * - CLK capacitance (fF)
+     - 21.86
+     - 21.48
+   * - MC capacitance (fF)
+     - 2.86
+     - 2.76
+   * - leakage, mean of the twelve states (pW)
+     - 595.2
+     - 2880.5
+
+CLK drives both registers, so its capacitance is about twice the
+divider's. The Liberty states the next state as a statetable on CLK and MC,
+and Q's function is the state of register 2. signoff's arcs check does not
+simulate MC's setup and hold, because from state 01 Q falls whichever MC is
+taken.
 
 Critical charge
 ---------------
@@ -460,10 +513,10 @@ Critical charge
 The critical charge study (the document Studies, section 2/3 prescaler)
 strikes the extracted cell at slow_1p08V_125C with MC high. An upset is a
 change of Q's edge count over four output periods after the strike, or a
-runt on Q. The least was 11.74 fC, on X1 while high in state 10, struck 5 ps
-before the edge, with the greatest calm charge below it at 11.72 fC. That is
-1.756 times the kit sg13g2_dfrbpq_1's least of 6.686 fC, so the row
-qcrit_dmp23_vs_kit holds.
+runt on Q. In the CI run of commit 42f3e0b the least was 11.74 fC, on X1
+while high in state 10, struck 5 ps before the edge, with the greatest calm
+charge below it at 11.72 fC. That is 1.756 times the kit sg13g2_dfrbpq_1's
+least of 6.686 fC, so the row qcrit_dmp23_vs_kit holds.
 
 .. list-table::
    :header-rows: 1
@@ -509,10 +562,11 @@ Recovery
 --------
 
 The recovery bench (the document Studies, section Prescaler recovery)
-starts the extracted cell in each of its four states at both MC levels. At
-both corners state 11 reaches its loop after one cycle with MC high, states
+starts the extracted cell in each of its four states at both MC levels. In
+the CI run of commit 42f3e0b, at both corners state 11 reaches its loop after one cycle with MC high, states
 10 and 11 after one cycle with MC low, and every other start is already in
 its loop, so ``cycles_max`` is 1 against the specification's 3. For state 11
 with MC high the waveform and the state table both give one cycle. The fault
 ``prescaler_self_loop`` maps state 11 to itself, and the bench then reports
-13 cycles, one more than its run, and the row fails.
+13 cycles, one more than its run, so the row fails and signoff's faults
+check counts the fault as caught.

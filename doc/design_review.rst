@@ -145,10 +145,10 @@ the same way from the first run of the flip-flop, clad_tspcdff_1.
      - A recovery bench starts the extracted prescaler in each of its four
        states by ``.ic``, at both MC levels, and prints the cycles it takes
        to reach the division loop, held to row ``dmp23_recovery``.
-     - That bench, and a patch that makes one unused state map to itself,
-       which must fail it. Not built yet: ``clad-project:bench:recovery``,
-       ``clad-project:fault:prescaler-self-loop`` and
-       ``clad:spec:dmp23_recovery``.
+     - That bench, ``clad/recovery.py``, and the fault
+       ``prescaler_self_loop``, which maps state 11 to itself and which
+       signoff's faults check catches on row ``dmp23_recovery``. The logic
+       check still starts from state 00 only.
    * - 10
      - signoff drives every Liberty input that ``bias`` does not name from a
        voltage source. The 20 uA fixture alone would leave IB at 0 V or VDD,
@@ -346,8 +346,9 @@ manual. Each finding is entered here with the issue that builds the part.
        violation prints.
      - The fault ``strike_pair`` has ``build = "make gds"`` and looks for
        ``STRIKE.1 violation: clad_tspcdff_1 pair Y, YB``. signoff's faults
-       check runs it. The prescaler fault is not built yet:
-       ``clad-project:fault:prescaler-self-loop``.
+       check runs it. The fault ``prescaler_self_loop`` patches the
+       prescaler's schematic and generator together and has
+       ``build = "make gds"``.
 
 Findings on the landed benches
 ------------------------------

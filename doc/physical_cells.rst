@@ -91,6 +91,7 @@ transistor's body in the block instead.
 Use in the block
 ----------------
 
-The block flow places clad_tap_1 at both ends of every row and at most
-20 um apart, and fills every gap with clad_fill_2 and then clad_fill_1. The
+The block flow places clad_tap_1 at both ends of every row, and so that no
+two neighbouring Metal1 ties to the rails in a row lie more than 20 um apart,
+and fills every gap with clad_fill_2 and then clad_fill_1. The
 Routed block document gives the rule and the check.

@@ -174,8 +174,9 @@ Results
 -------
 
 The flip-flop's figures below come from ``make check-strike`` in the CI run
-of commit dc11089, and the divider's from ``make check-strike`` in the CI
-run of commit 862a132, which gave the same flip-flop figures. Every cell matched its
+of commit dc11089, the divider's from ``make check-strike`` in the CI run of
+commit 862a132, which gave the same flip-flop figures, and the prescaler's
+from ``make check-strike`` in the CI run of commit 42f3e0b. Every cell matched its
 schematic and every protected net had diffusion. clad_tap_1, clad_fill_1 and
 clad_fill_2 have no pairs.
 
@@ -232,6 +233,27 @@ clad_fill_2 have no pairs.
      - as for the flip-flop
      - 3.745
      - 1.745
+   * - clad_dmp23_1
+     - X1, XB1 and X2, XB2
+     - as for the divider, for each register
+     - 2.205
+     - 0.205
+   * - clad_dmp23_1
+     - Y1, YB1 and Y2, YB2
+     - as for the flip-flop, for each register
+     - 2.000
+     - 0.000
+   * - clad_dmp23_1
+     - AB, A and QB, Q
+     - AB and A, and QB and Q, close the keeper loops that store each register
+       while CLK is low.
+     - 2.000
+     - 0.000
+   * - clad_dmp23_1
+     - X1, Y1 and X2, Y2
+     - as for the flip-flop, for each register
+     - 3.940
+     - 1.940
 
 The first layout of the flip-flop broke the rule on all four pairs, with
 0.210, 1.120, 1.120 and 1.805 um in the same order. X ended the stage 1

@@ -86,7 +86,8 @@ C times VDD squared times the net's rising crossings per input cycle, where C
 comes from an AC run of the extracted netlist held at the state the energy
 run ends in.
 
-The figures below come from the speed bench in the CI run of commit 0003d89.
+The figures below come from the speed bench in the CI run of commit 42f3e0b,
+and the older subjects' figures equal those of the CI run of commit 0003d89.
 At both corners the divider failed at 0.99 times its bisection's result, 4.51
 and 2.861 GHz, so its figures are the highest bisection points below those.
 Every other subject divided at every tried fraction.
@@ -109,6 +110,9 @@ Every other subject divided at every tried fraction.
    * - ``dfrbp_fmax_ghz``
      - 3.256
      - 1.978
+   * - ``dmp23_fmax_ghz``, dividing by 3
+     - 2.89
+     - 1.775
    * - ``tspcdiv2_energy_fj``
      - 36.83
      - 29.88
@@ -121,6 +125,9 @@ Every other subject divided at every tried fraction.
    * - ``dfrbp_energy_fj``
      - 59.01
      - 47.59
+   * - ``dmp23_energy_fj``
+     - 81.54
+     - 65.84
    * - period of Q at 90% of fmax, error
      - under 0.01%
      - under 0.01%
@@ -644,3 +651,9 @@ a period and show no runt, or the bench stops. Trial runs end at 3.72 ns and
 bisection runs at 15.42 ns. The bench prints ``dmp23_least_fc``,
 ``dmp23_least_calm_fc`` and ``dmp23_ratio_to_kit``, and the log names each
 target by its nets and levels, as xb2 high, with the state of its least.
+
+In the CI run of commit 42f3e0b the prescaler's least was 11.74 fC, on X1
+while high in state 10, calm at 11.72 fC, 1.756 times the kit flip-flop's
+least. Seven of the 36 targets were upset at 100 fC or less, and the pair X1
+and XB1 upset with 11.53 fC split between them. The cell's document, section
+Critical charge, gives each of them.
