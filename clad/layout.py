@@ -1,6 +1,7 @@
 from __future__ import annotations
 
 import dataclasses
+import math
 from pathlib import Path
 
 import klayout.db as kdb
@@ -8,8 +9,9 @@ import klayout.db as kdb
 from clad.template import (ACTIV_SPACE, CONTACT_ENCLOSURE, CONTACT_SIZE, GATE_TO_PSD, LAYERS, METAL1_AREA,
                            METAL1_SPACE, PSD_ENCLOSURE_PACTIV, TEMPLATE, TIE_EXTENSION, Template)
 
-# half gate pitch beside each kind of diffusion node
-HALF_PITCH = {"open": 0.24, "rail": 0.255, "contact": 0.255, "drain": 0.39}
+# half gate pitch beside each kind of diffusion node. A "bridged" node is contacted like a
+# drain but left to the cell's own Metal1 rather than to the channel router.
+HALF_PITCH = {"open": 0.24, "rail": 0.255, "contact": 0.255, "drain": 0.39, "bridged": 0.39}
 # contact column centre to the end of the diffusion
 END_EXTENSION = 0.15
 CONTACT = CONTACT_SIZE
@@ -36,6 +38,26 @@ LANDING_HALF_PITCH = round(CONTACT / 2 + CONTACT_ENCLOSURE + GATE_TO_ACTIV + GAT
 # With the devices facing the channel, a rail node reaches this far toward its rail and
 # takes one contact at that end, so that its strap stays clear of the gate pads (M1.b).
 RAIL_LANDING_HEIGHT = 0.45
+# a longer gate lengthens each step into or out of it by half the difference
+GATE_LENGTH_STEP = 0.01
+
+# rhigh poly resistor, as the kit's DRC and LVS recognise it
+RESISTOR_WIDTH = 0.50
+RESISTOR_MIN_WIDTH = 0.50  # Rhi.a
+RESISTOR_MIN_LENGTH = 0.50  # Rhi.f
+HEAD_CONTACT_SPACE = 0.20  # Rhi.d, both least and most
+POLY_CONTACT_ENCLOSURE = 0.07  # Cnt.d
+RESISTOR_IMPLANT_ENCLOSURE = 0.18  # Rhi.c for pSD and nSD, Rhi.e for EXTBlock
+SALBLOCK_EXTENSION = 0.20  # Sal.c
+SALBLOCK_SPACE = 0.20  # Sal.d
+EXTBLOCK_SPACE_PSD = 0.31  # EXTB.c
+IMPLANT_SPACE = 0.31  # pSD.b and EXTB.b
+PSD_SPACE_NACTIV = 0.18  # pSD.d
+# a head's contact column to the end of the body, and the head's poly beyond the body
+HEAD_REACH = round(HEAD_CONTACT_SPACE + CONTACT_SIZE / 2, 3)
+HEAD_LENGTH = round(HEAD_CONTACT_SPACE + CONTACT_SIZE + POLY_CONTACT_ENCLOSURE, 3)
+# a head's contact column to the edge of the resistor's pSD, nSD and EXTBlock
+IMPLANT_REACH = round(CONTACT_SIZE / 2 + POLY_CONTACT_ENCLOSURE + RESISTOR_IMPLANT_ENCLOSURE, 3)
 
 
 class LayoutError(RuntimeError):
@@ -57,6 +79,12 @@ class Gate:
     name: str
     # joined by poly in the gate row to the gate before it, with no contact of its own
     linked: bool = False
+    l: float = GATE_LENGTH
+
+    @property
+    def growth(self) -> float:
+        """How much longer each step into or out of this gate is than beside a gate of GATE_LENGTH."""
+        return (self.l - GATE_LENGTH) / 2
 
 
 @dataclasses.dataclass
@@ -91,9 +119,11 @@ class Chain:
                 previous = self.items[index - 1]
                 node_index = index if isinstance(item, Node) else index - 1
                 node = self.items[node_index]
+                gate = item if isinstance(item, Gate) else previous
                 half = HALF_PITCH[node.kind]
                 if self.landing(node_index):
                     half = max(half, LANDING_HALF_PITCH)
+                half += gate.growth if isinstance(gate, Gate) else 0.0
                 x = round(x + half + (previous.extra if isinstance(previous, Node) else 0.0), 3)
             placed.append((x, item))
         return placed
@@ -101,6 +131,46 @@ class Chain:
     @property
     def end(self):
         return self.positions()[-1][0]
+
+
+@dataclasses.dataclass(frozen=True)
+class Resistor:
+    """A straight rhigh body along x in one band, with a contacted head at each end.
+
+    start is the x of the left head's contact column and l the body's length. Each head is a
+    Node: a "rail" head is strapped to its band's rail, a "drain" head is a terminal of its net
+    for the channel router.
+    """
+    name: str
+    band: str
+    start: float
+    l: float
+    left: Node
+    right: Node
+    w: float = RESISTOR_WIDTH
+
+    @property
+    def end(self) -> float:
+        """x of the right head's contact column."""
+        return round(self.start + 2 * HEAD_REACH + self.l, 3)
+
+    @property
+    def heads(self) -> list:
+        return [(self.start, self.left), (self.end, self.right)]
+
+    @property
+    def bulk(self) -> str:
+        # the PMOS band lies in the template's NWell, the NMOS band on the substrate
+        return "VDD" if self.band == "P" else "VSS"
+
+    @property
+    def implant_span(self) -> tuple:
+        """Left and right edge of the resistor's pSD, nSD and EXTBlock."""
+        return round(self.start - IMPLANT_REACH, 3), round(self.end + IMPLANT_REACH, 3)
+
+    def spice_line(self) -> str:
+        """The resistor as the schematic gives it: the kit's rhigh subcircuit, sizes in metres."""
+        return f"X{self.name} {self.left.net} {self.right.net} {self.bulk} rhigh w={self.w:g}e-6 l={self.l:g}e-6"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -129,6 +199,16 @@ def _snap(value: float) -> float:
     return round(round(value / 0.005) * 0.005, 3)
 
 
+def _multiple(value: float, step: float) -> bool:
+    return math.isclose(value / step, round(value / step), abs_tol=1e-6)
+
+
+def _closer(a: tuple, b: tuple, space: float) -> bool:
+    """Whether two boxes overlap or lie less than space apart in both x and y."""
+    return (a[0] < b[2] + space - 1e-9 and b[0] < a[2] + space - 1e-9
+            and a[1] < b[3] + space - 1e-9 and b[1] < a[3] + space - 1e-9)
+
+
 def channel_tracks(template: Template = TEMPLATE) -> tuple:
     low = sum(template.lower_gate_row) / 2
     high = sum(template.upper_gate_row) / 2
@@ -141,7 +221,7 @@ class Cell:
 
     def __init__(self, name: str, sites: int, chains: list, pins: list, ports: list,
                  template: Template = TEMPLATE, tracks: dict | None = None, extra_metal1: list | None = None,
-                 strip_contacts: tuple = (), facing: str = "rails"):
+                 strip_contacts: tuple = (), facing: str = "rails", resistors: list | None = None):
         self.name = name
         self.sites = sites
         self.chains = chains
@@ -159,6 +239,7 @@ class Cell:
         self.facing = facing
         for chain in chains:
             chain.facing_channel = facing == "channel"
+        self.resistors = list(resistors or [])
         self._check_plan()
 
     # plan checks
@@ -183,6 +264,13 @@ class Cell:
             for _, item in placed:
                 if isinstance(item, Gate) and item.w > band[1] - band[0] + 1e-9:
                     raise LayoutError(f"{self.name}: {item.name} W = {item.w} um does not fit the {chain.band} band")
+                if isinstance(item, Gate) and item.l < GATE_LENGTH - 1e-9:
+                    raise LayoutError(f"{self.name}: {item.name} L = {item.l} um is shorter than"
+                                      f" {GATE_LENGTH} um (Gat.a)")
+                # an odd number of 5 nm steps would put half the growth off the grid
+                if isinstance(item, Gate) and not _multiple(item.l - GATE_LENGTH, GATE_LENGTH_STEP):
+                    raise LayoutError(f"{self.name}: {item.name} L = {item.l} um is not {GATE_LENGTH} um plus a"
+                                      f" multiple of {GATE_LENGTH_STEP} um")
         by_band = {"N": [], "P": []}
         for chain in self.chains:
             by_band[chain.band].append((chain.positions()[0][0] - END_EXTENSION, chain.end + END_EXTENSION))
@@ -193,6 +281,130 @@ class Cell:
                 if left - right < ACTIV_SPACE - 1e-9:
                     raise LayoutError(f"{self.name}: two {band} chains are {left - right:.3f} um apart"
                                       f" (Act.b {ACTIV_SPACE})")
+        self._check_resistors(by_band)
+
+    def _check_resistors(self, chain_spans: dict):
+        t = self.t
+        # the edge columns' pSD and a neighbour's side pSD
+        clearance = round(max(t.edge_column_width + t.implant_overlap, t.side_psd_extension) + EXTBLOCK_SPACE_PSD, 3)
+        for resistor in self.resistors:
+            name = f"{self.name}: resistor {resistor.name}"
+            if resistor.band not in ("N", "P"):
+                raise LayoutError(f"{name} lies in the N or the P band, not {resistor.band!r}")
+            if resistor.w < RESISTOR_MIN_WIDTH - 1e-9:
+                raise LayoutError(f"{name} W = {resistor.w} um is narrower than {RESISTOR_MIN_WIDTH} um (Rhi.a)")
+            if resistor.l < RESISTOR_MIN_LENGTH - 1e-9:
+                raise LayoutError(f"{name} L = {resistor.l} um is shorter than {RESISTOR_MIN_LENGTH} um (Rhi.f)")
+            for label, value in (("start", resistor.start), ("L", resistor.l), ("W", resistor.w)):
+                if not _multiple(value, 0.005):
+                    raise LayoutError(f"{name} {label} = {value} um is off the 5 nm grid")
+            rail = resistor.bulk
+            for _, head in resistor.heads:
+                if not isinstance(head, Node) or head.kind not in ("rail", "drain"):
+                    raise LayoutError(f"{name} has a head that is neither a rail nor a drain node: {head!r}")
+                if head.kind == "rail" and head.net != rail:
+                    raise LayoutError(f"{name} in the {resistor.band} band can strap a head to {rail} only,"
+                                      f" not to {head.net}")
+            self._resistor_body(resistor)
+            left, right = resistor.implant_span
+            if left < clearance - 1e-9 or right > self.width - clearance + 1e-9:
+                raise LayoutError(f"{name} has implants from {left:.3f} to {right:.3f} um, closer than {clearance} um"
+                                  f" to a side of the {self.width} um cell (EXTB.c)")
+            for other in self.resistors:
+                if other is resistor or other.band != resistor.band:
+                    continue
+                gap = max(other.implant_span[0] - right, left - other.implant_span[1])
+                if gap < IMPLANT_SPACE - 1e-9:
+                    raise LayoutError(f"{name} and {other.name} have implants {gap:.3f} um apart"
+                                      f" (pSD.b and EXTB.b {IMPLANT_SPACE})")
+            for chain_left, chain_right in chain_spans[resistor.band]:
+                gap = max(chain_left - right, left - chain_right)
+                if gap < PSD_SPACE_NACTIV - 1e-9:
+                    raise LayoutError(f"{name} has implants {gap:.3f} um from the diffusion of a {resistor.band}"
+                                      f" chain (pSD.d {PSD_SPACE_NACTIV})")
+        fixed = self.fixed_metal1()
+        drawn = [(pin.net, shape) for pin in self.pins for shape in pin.rects] + list(self.extra_metal1)
+        for net, shape in drawn:
+            for other, strap in fixed:
+                if other != net and _closer(shape, strap, METAL1_SPACE):
+                    raise LayoutError(f"{self.name}: Metal1 of {net} comes closer than {METAL1_SPACE} um (M1.b)"
+                                      f" to a strip contact or a resistor's rail strap on {other}")
+
+    # resistors
+    def _resistor_body(self, resistor) -> tuple:
+        """Bottom and top of the resistor's poly, as near its band's rail as the ties beside the rail let it lie."""
+        t = self.t
+        w = resistor.w
+        if resistor.band == "N":
+            band = t.nmos_band
+            bottom = _snap(max(band[0],
+                               t.vss_tap[1] + t.implant_overlap + EXTBLOCK_SPACE_PSD + RESISTOR_IMPLANT_ENCLOSURE,
+                               t.vss_tap[1] + SALBLOCK_SPACE + SALBLOCK_EXTENSION))
+            top = round(bottom + w, 3)
+            limits = ((top, band[1], "the N band"),
+                      (top + RESISTOR_IMPLANT_ENCLOSURE, t.p_strip[0] - t.implant_overlap - EXTBLOCK_SPACE_PSD,
+                       "EXTB.c below the p+ strip"),
+                      (top + SALBLOCK_EXTENSION, t.p_strip[0] - SALBLOCK_SPACE, "Sal.d below the p+ strip"))
+        else:
+            band = t.pmos_band
+            top = _snap(min(band[1], t.vdd_tap[0] - SALBLOCK_SPACE - SALBLOCK_EXTENSION))
+            bottom = round(top - w, 3)
+            limits = ((band[0], bottom, "the P band"),
+                      (t.n_strip[1] + SALBLOCK_SPACE, bottom - SALBLOCK_EXTENSION, "Sal.d above the n+ strip"))
+        for low, high, what in limits:
+            if low > high + 1e-9:
+                raise LayoutError(f"{self.name}: resistor {resistor.name} W = {w} um does not fit {what}")
+        return bottom, top
+
+    def _resistor_contacts(self, resistor) -> list:
+        return self._contacts(*self._resistor_body(resistor), enclosure=POLY_CONTACT_ENCLOSURE)
+
+    def _rail_strap(self, band, x, ys) -> tuple:
+        t = self.t
+        if band == "N":
+            low, high = t.vss_rail[1] - METAL1_ENDCAP, ys[-1] + CONTACT / 2 + METAL1_ENDCAP
+        else:
+            low, high = ys[0] - CONTACT / 2 - METAL1_ENDCAP, t.vdd_rail[0] + METAL1_ENDCAP
+        return _snap(x - CONTACT / 2), _snap(low), _snap(x + CONTACT / 2), _snap(high)
+
+    def resistor_shapes(self, resistor) -> list:
+        """(layer, net, box) of all that a resistor draws, but for the router's stubs on its drain heads."""
+        bottom, top = self._resistor_body(resistor)
+        body_left = round(resistor.start + HEAD_REACH, 3)
+        body_right = round(resistor.end - HEAD_REACH, 3)
+        left, right = resistor.implant_span
+        implant = (left, round(bottom - RESISTOR_IMPLANT_ENCLOSURE, 3),
+                   right, round(top + RESISTOR_IMPLANT_ENCLOSURE, 3))
+        # PolyRes is the body and GatPoly only the heads, as the kit's PCell draws them
+        shapes = [
+            ("PolyRes", None, (body_left, bottom, body_right, top)),
+            ("GatPoly", None, (round(body_left - HEAD_LENGTH, 3), bottom, body_left, top)),
+            ("GatPoly", None, (body_right, bottom, round(body_right + HEAD_LENGTH, 3), top)),
+            ("SalBlock", None, (body_left, round(bottom - SALBLOCK_EXTENSION, 3), body_right,
+                                round(top + SALBLOCK_EXTENSION, 3))),
+        ]
+        shapes += [(name, None, implant) for name in ("pSD", "nSD", "EXTBlock")]
+        ys = self._resistor_contacts(resistor)
+        for x, head in resistor.heads:
+            for y in ys:
+                shapes.append(("Cont", head.net, (_snap(x - CONTACT / 2), _snap(y - CONTACT / 2),
+                                                  _snap(x + CONTACT / 2), _snap(y + CONTACT / 2))))
+            if head.kind == "rail":
+                shapes.append(("Metal1", head.net, self._rail_strap(resistor.band, x, ys)))
+        return shapes
+
+    def fixed_metal1(self) -> list:
+        """(net, box) of the strip contact patches and resistor rail straps, which stubs, pins and extra
+        Metal1 keep clear of."""
+        t = self.t
+        found = []
+        for strip, net in ((t.p_strip, "VSS"), (t.n_strip, "VDD")):
+            centre = (strip[0] + strip[1]) / 2
+            found += [(net, (_snap(x - CONTACT / 2), _snap(centre - t.strip_contact_patch / 2),
+                             _snap(x + CONTACT / 2), _snap(centre + t.strip_contact_patch / 2)))
+                      for x in self.strip_contacts()]
+        return found + [(net, shape) for resistor in self.resistors
+                        for layer, net, shape in self.resistor_shapes(resistor) if layer == "Metal1"]
 
     def strip_contacts(self) -> list:
         t = self.t
@@ -282,24 +494,25 @@ class Cell:
     def _partner(self, chain, index):
         placed = chain.positions()
         x, gate = placed[index]
-        partners = [(abs(px - x), px) for px, other in placed
+        partners = [(abs(px - x), px, k) for k, (px, other) in enumerate(placed)
                     if isinstance(other, Gate) and other is not gate and other.net == gate.net and not other.linked]
         if not partners:
             raise LayoutError(f"{self.name}: linked gate {gate.name} has no contacted gate of net {gate.net} in its chain")
-        return min(partners)[1]
+        _, px, k = min(partners)
+        return px, placed[k][1]
 
     def _node_contacts(self, chain, index):
         bottom, top = self._node_height(chain, index)
         # facing the channel, a drain takes one contact at its channel end and a rail node
         # one at its rail end, which keeps each strap short
-        if chain.facing_channel and chain.items[index].kind in ("rail", "drain"):
+        if chain.facing_channel and chain.items[index].kind in ("rail", "drain", "bridged"):
             end = CONTACT_ENCLOSURE + CONTACT / 2
             at_bottom = (chain.band == "N") == (chain.items[index].kind == "rail")
             return [_snap(bottom + end if at_bottom else top - end)]
         return self._contacts(bottom, top)
 
-    def _contacts(self, bottom, top):
-        usable = round(top - bottom - 2 * CONTACT_ENCLOSURE, 6)
+    def _contacts(self, bottom, top, enclosure=CONTACT_ENCLOSURE):
+        usable = round(top - bottom - 2 * enclosure, 6)
         count = int((usable + CONTACT_SPACE) // (CONTACT + CONTACT_SPACE) + 1e-9)
         if count < 1:
             raise LayoutError(f"{self.name}: diffusion {bottom}..{top} um is too narrow for a contact")
@@ -330,6 +543,13 @@ class Cell:
                     found.append(Terminal(item.net, chain.band, "drain", x,
                                           round(ys[0] - CONTACT / 2 - METAL1_ENDCAP, 3),
                                           round(ys[-1] + CONTACT / 2 + METAL1_ENDCAP, 3)))
+        for resistor in self.resistors:
+            ys = self._resistor_contacts(resistor)
+            for x, head in resistor.heads:
+                if head.kind == "drain":
+                    found.append(Terminal(head.net, resistor.band, "head", x,
+                                          round(ys[0] - CONTACT / 2 - METAL1_ENDCAP, 3),
+                                          round(ys[-1] + CONTACT / 2 + METAL1_ENDCAP, 3)))
         return found
 
     # channel tracks, one per net
@@ -358,6 +578,11 @@ class Cell:
         routed = {net: ts for net, ts in nets.items() if len(ts) > 1}
         order = sorted(routed, key=lambda net: -(max(t.x for t in routed[net]) - min(t.x for t in routed[net])))
         choice = {}
+        fixed = self.fixed_metal1()
+
+        def clear(net, x, low, high):
+            stub = (x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, high)
+            return not any(other != net and _closer(stub, strap, METAL1_SPACE) for other, strap in fixed)
 
         def extent(terminal, y):
             low = min(terminal.low, y - VIA_END)
@@ -387,6 +612,8 @@ class Cell:
             placed = {n: choice[n] for n in choice}
             placed[net] = y
             mine = [(t, extent(t, y)) for t in routed[net]]
+            if not all(clear(net, m.x, *me) for m, me in mine):
+                return False
             for t in terminals:
                 if t.net == net:
                     continue
@@ -421,6 +648,9 @@ class Cell:
             else:
                 low, high = extent(t, t.low + VIA_END)
             stubs.append((t, _snap(low), _snap(high)))
+            if not clear(t.net, t.x, low, high):
+                raise LayoutError(f"{self.name}: the stub of {t.net} at x = {t.x} um comes closer than"
+                                  f" {METAL1_SPACE} um (M1.b) to a strip contact or a resistor's rail strap")
         wires = {net: (choice[net], span(net, choice[net])) for net in routed}
         return stubs, wires
 
@@ -446,7 +676,7 @@ class Cell:
             for index, (x, item) in enumerate(placed):
                 if isinstance(item, Gate):
                     model = nmos if chain.band == "N" else pmos
-                    inst = circuit.instantiate(model, name=item.name, w=item.w, l=GATE_LENGTH)
+                    inst = circuit.instantiate(model, name=item.name, w=item.w, l=item.l)
                     devices.append((chain, index, x, item, inst))
                     left, right = placed[index - 1][1], placed[index + 1][1]
                     bulk = "VSS" if chain.band == "N" else "VDD"
@@ -455,6 +685,10 @@ class Cell:
                         ports.setdefault(net, []).append(inst.ports[port])
         nets = {name: circuit.new_net(name=name, external=name in self.ports, childports=tuple(childports))
                 for name, childports in ports.items()}
+        for resistor in self.resistors:
+            for _, head in resistor.heads:
+                if head.net not in nets:
+                    nets[head.net] = circuit.new_net(name=head.net, external=head.net in self.ports)
         for name in self.ports:
             if name not in nets:
                 nets[name] = circuit.new_net(name=name, external=True)
@@ -480,10 +714,10 @@ class Cell:
                 layouter.add_wire(net=nets[chain.items[0].net], wire=activ,
                                   shape=rect(left_x, bottom, right_x, top), **p_args(chain.band))
                 if chain.band == "N":
-                    poly_shape = rect(x - GATE_LENGTH / 2, top, x + GATE_LENGTH / 2, lower_pad)
+                    poly_shape = rect(x - item.l / 2, top, x + item.l / 2, lower_pad)
                     pad_y = lower_pad
                 else:
-                    poly_shape = rect(x - GATE_LENGTH / 2, upper_pad, x + GATE_LENGTH / 2, bottom)
+                    poly_shape = rect(x - item.l / 2, upper_pad, x + item.l / 2, bottom)
                     pad_y = upper_pad
                 layouter.add_wire(net=nets[item.net], wire=poly, shape=poly_shape)
                 if item.linked:
@@ -492,11 +726,11 @@ class Cell:
             placed = chain.positions()
             for index, (x, item) in enumerate(placed):
                 if isinstance(item, Gate) and item.linked:
-                    partner = self._partner(chain, index)
+                    partner_x, partner = self._partner(chain, index)
                     pad_y = lower_pad if chain.band == "N" else upper_pad
                     layouter.add_wire(net=nets[item.net], wire=poly,
-                                      shape=rect(min(x, partner) - GATE_LENGTH / 2, pad_y - PAD / 2,
-                                                 max(x, partner) + GATE_LENGTH / 2, pad_y + PAD / 2))
+                                      shape=rect(min(x - item.l / 2, partner_x - partner.l / 2), pad_y - PAD / 2,
+                                                 max(x + item.l / 2, partner_x + partner.l / 2), pad_y + PAD / 2))
                 if not isinstance(item, Node) or item.kind == "open":
                     continue
                 bottom, top = self._node_height(chain, index)
@@ -519,7 +753,7 @@ class Cell:
                         high = t.vdd_rail[0] + METAL1_ENDCAP
                     layouter.add_wire(net=nets[item.net], wire=metal1,
                                       shape=rect(x - CONTACT / 2, low, x + CONTACT / 2, high))
-                elif item.kind == "contact":
+                elif item.kind in ("contact", "bridged"):
                     layouter.add_wire(net=nets[item.net], wire=metal1,
                                       shape=rect(x - CONTACT / 2, low, x + CONTACT / 2, high))
 
@@ -621,6 +855,10 @@ class Cell:
             left, bottom, right, top = pin.rects[0]
             cell.shapes(layer("Metal1.label")).insert(
                 kdb.Text(pin.net, kdb.Trans(int(round((left + right) / 2 * NM)), int(round((bottom + top) / 2 * NM)))))
+        # resistors
+        for resistor in self.resistors:
+            for name, _, shape in self.resistor_shapes(resistor):
+                box(name, *shape)
         # merge each layer so that the GDS holds one polygon set per layer
         for index in layout.layer_indexes():
             info = layout.get_info(index)

@@ -19,6 +19,12 @@ SOURCE = "clad/strike.py"
 RULE = "STRIKE.1"
 SPACING_UM = 2.0
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+# The kit's poly resistor, called as a subcircuit with its two ends and its bulk. The
+# match compares w and l within RESISTOR_TOLERANCE, as signoff's LVS does. The sheet
+# resistance only turns w and l into R on both sides and takes no part in the match.
+RESISTOR_MODELS = ("rhigh",)
+RESISTOR_TOLERANCE = 0.01
+RHIGH_SHEET_OHM = 1360.0
 DIFFUSION_TERMINALS = ("S", "D")
 
 
@@ -157,12 +163,14 @@ def least_distance(first: list, second: list):
 
 
 class _SchematicReader(kdb.NetlistSpiceReaderDelegate):
-    """Reads the kit's MOS models, called as subcircuits in cells/*.spice, as four-terminal devices."""
+    """Reads the kit's MOS models and rhigh, called as subcircuits in cells/*.spice, as devices."""
 
     def wants_subcircuit(self, name):
-        return name.lower() in MODELS
+        return name.lower() in MODELS + RESISTOR_MODELS
 
     def element(self, circuit, element, name, model, value, nets, parameters):
+        if element == "X" and model.lower() in RESISTOR_MODELS:
+            return self._resistor(circuit, f"{element}{name}", name, model.lower(), nets, parameters)
         if element != "X" or model.lower() not in MODELS:
             return super().element(circuit, element, name, model, value, nets, parameters)
         label = f"{element}{name}"
@@ -188,6 +196,46 @@ class _SchematicReader(kdb.NetlistSpiceReaderDelegate):
         device.set_parameter("W", parameters["W"] * 1e6)
         device.set_parameter("L", parameters["L"] * 1e6)
         return True
+
+    def _resistor(self, circuit, label, name, model, nets, parameters):
+        if len(nets) != 3:
+            self.error(f"{label} has {len(nets)} terminals, an {model} has two ends and a bulk")
+        for key in ("W", "L", "M"):
+            if key in parameters and not isinstance(parameters[key], float):
+                self.error(f"{label} gives {key.lower()} = {parameters[key]}, which is not a number")
+        if parameters.get("M", 1.0) != 1.0:
+            self.error(f"{label} has m = {parameters['M']:g}, and only 1 is read")
+        if "W" not in parameters or "L" not in parameters:
+            self.error(f"{label} gives no w or no l")
+        if parameters["W"] <= 0 or parameters["L"] <= 0:
+            self.error(f"{label} gives a w or an l that is not positive")
+        device_class = _resistor_class(circuit.netlist(), model)
+        device = circuit.create_device(device_class, name)
+        for terminal, net in zip(("A", "B", "W"), nets):
+            device.connect_terminal(terminal, net)
+        w, l = parameters["W"] * 1e6, parameters["L"] * 1e6
+        device.set_parameter("W", w)
+        device.set_parameter("L", l)
+        device.set_parameter("R", RHIGH_SHEET_OHM * l / w)
+        return True
+
+
+def _resistor_class(netlist: kdb.Netlist, model: str) -> kdb.DeviceClass:
+    device_class = netlist.device_class_by_name(model)
+    if device_class is None:
+        device_class = kdb.DeviceClassResistorWithBulk()
+        device_class.name = model
+        netlist.add(device_class)
+    _compare_size(device_class)
+    return device_class
+
+
+def _compare_size(device_class: kdb.DeviceClass):
+    # R is a primary parameter, which the comparer would otherwise hold to exact equality
+    compare = kdb.EqualDeviceParameters.ignore(device_class.parameter_id("R"))
+    for name in ("W", "L"):
+        compare += kdb.EqualDeviceParameters(device_class.parameter_id(name), 0.0, RESISTOR_TOLERANCE)
+    device_class.equal_parameters = compare
 
 
 def read_schematic(path: Path, cell: str) -> kdb.Netlist:
@@ -230,6 +278,7 @@ def extract(layout: kdb.Layout) -> kdb.LayoutVsSchematic:
 
     activ = drawn("Activ")
     poly = drawn("GatPoly")
+    polyres = drawn("PolyRes")
     contact = drawn("Cont")
     metal1 = drawn("Metal1")
     via1 = drawn("Via1")
@@ -247,25 +296,36 @@ def extract(layout: kdb.Layout) -> kdb.LayoutVsSchematic:
     pdiffusion = (pactiv & nwell) - poly
     ntap = (nactiv & nwell) - poly
     ptap = pactiv - nwell - poly
+    # An rhigh body is drawn on PolyRes and its heads on GatPoly beyond it. Poly under
+    # PolyRes is cut from the wiring, so that a body drawn on both layers cannot join its ends.
+    wiring = poly - polyres
     # The substrate is everything outside NWell, so it is cut from a box around the
     # cell rather than drawn.
     substrate = kdb.Region(top.bbox().enlarged(1000)) - nwell
+    well_body = polyres & nwell
+    substrate_body = polyres - nwell
     for region, name in ((ngate, "ngate"), (pgate, "pgate"), (ndiffusion, "ndiffusion"),
-                         (pdiffusion, "pdiffusion"), (ntap, "ntap"), (ptap, "ptap"), (substrate, "substrate")):
+                         (pdiffusion, "pdiffusion"), (ntap, "ntap"), (ptap, "ptap"), (substrate, "substrate"),
+                         (wiring, "wiring"), (well_body, "well_body"), (substrate_body, "substrate_body")):
         lvs.register(region, name)
 
     # devices
     lvs.extract_devices(kdb.DeviceExtractorMOS4Transistor("sg13_lv_nmos"),
-                        {"SD": ndiffusion, "G": ngate, "tS": ndiffusion, "tD": ndiffusion, "tG": poly,
+                        {"SD": ndiffusion, "G": ngate, "tS": ndiffusion, "tD": ndiffusion, "tG": wiring,
                          "W": substrate})
     lvs.extract_devices(kdb.DeviceExtractorMOS4Transistor("sg13_lv_pmos"),
-                        {"SD": pdiffusion, "G": pgate, "tS": pdiffusion, "tD": pdiffusion, "tG": poly,
+                        {"SD": pdiffusion, "G": pgate, "tS": pdiffusion, "tD": pdiffusion, "tG": wiring,
                          "W": nwell})
+    # a resistor's bulk is the well or the substrate under its body
+    for model in RESISTOR_MODELS:
+        for bulk, resistor in ((nwell, well_body), (substrate, substrate_body)):
+            lvs.extract_devices(kdb.DeviceExtractorResistorWithBulk(model, RHIGH_SHEET_OHM),
+                                {"R": resistor, "C": wiring, "W": bulk})
 
     # connectivity
-    for region in (ndiffusion, pdiffusion, ntap, ptap, poly, contact, metal1, via1, metal2, nwell, substrate):
+    for region in (ndiffusion, pdiffusion, ntap, ptap, wiring, contact, metal1, via1, metal2, nwell, substrate):
         lvs.connect(region)
-    for region in (ndiffusion, pdiffusion, ntap, ptap, poly):
+    for region in (ndiffusion, pdiffusion, ntap, ptap, wiring):
         lvs.connect(region, contact)
     lvs.connect(contact, metal1)
     lvs.connect(metal1, via1)
@@ -276,6 +336,10 @@ def extract(layout: kdb.Layout) -> kdb.LayoutVsSchematic:
     lvs.extract_netlist()
 
     netlist = lvs.netlist()
+    for model in RESISTOR_MODELS:
+        device_class = netlist.device_class_by_name(model)
+        if device_class is not None:
+            _compare_size(device_class)
     circuit = netlist.circuit_by_name(top.name)
     # make_top_level_pins skips a net with no device on it, which would leave the
     # rails of the tap and fill cells without pins, so every labelled net gets one here.

@@ -23,6 +23,10 @@ LAYERS = {
     "pSD": (14, 0),
     "NWell": (31, 0),
     "prBoundary": (189, 4),
+    "nSD": (7, 0),
+    "SalBlock": (28, 0),
+    "EXTBlock": (111, 0),
+    "PolyRes": (128, 0),
 }
 
 ROW_TEMPLATE = {

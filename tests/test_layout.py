@@ -5,7 +5,7 @@ import klayout.db as kdb
 import pytest
 
 from clad.cells import tspcdff, tspcdiv2
-from clad.layout import Cell, Chain, Gate, LayoutError, Node, Pin
+from clad.layout import Cell, Chain, Gate, LayoutError, Node, Pin, Resistor
 from clad.template import LAYERS, TEMPLATE
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -340,3 +340,303 @@ def test_strip_contacts_reach_every_point_of_a_wide_cell():
 
 def test_the_flip_flop_strips_take_a_contact_between_its_first_two_stages():
     assert tspcdff.CELL.strip_contacts() == [0.17, 4.0, round(tspcdff.CELL.width - 0.17, 3)]
+
+
+# gate length
+
+def long_gate(l, width=0.5):
+    return Cell(name="clad_probe", sites=6, ports=["A", "Y", "VDD", "VSS"], pins=[],
+                chains=[Chain("N", 0.51, [Node("VSS", "rail"), Gate("A", width, "MN1", l=l), Node("Y", "drain")])])
+
+
+def test_a_long_gate_lengthens_each_step_by_half_its_extra_length():
+    short, long = long_gate(0.13).chains[0].positions(), long_gate(0.5).chains[0].positions()
+    assert [x for x, _ in short] == [0.51, 0.765, 1.155]
+    assert [x for x, _ in long] == [0.51, 0.95, 1.525]
+
+
+def test_a_long_gate_keeps_the_landing_pitch_plus_its_growth():
+    narrow = long_gate(0.5, width=0.15).chains[0]
+    assert narrow.landing(0)
+    assert narrow.positions()[1][0] == pytest.approx(0.51 + 0.285 + 0.185)
+
+
+def test_gate_lengths_off_the_step_or_below_the_least_are_refused():
+    long_gate(0.14)
+    with pytest.raises(LayoutError, match="plus a multiple of 0.01"):
+        long_gate(0.135)
+    with pytest.raises(LayoutError, match="Gat.a"):
+        long_gate(0.125)
+
+
+def drawn_gate(l, width):
+    """The gate's box, the gaps from its node contacts to it, and the landings' space to poly, in nm."""
+    layout = long_gate(l, width=width).draw()
+    top = layout.top_cell()
+    activ = kdb.Region(top.shapes(layout.layer(*LAYERS["Activ"])))
+    poly = kdb.Region(top.shapes(layout.layer(*LAYERS["GatPoly"])))
+    contacts = kdb.Region(top.shapes(layout.layer(*LAYERS["Cont"]))).not_interacting(poly)
+    (gate,) = [polygon.bbox() for polygon in (activ & poly).each()]
+    near = [box for box in (c.bbox() for c in contacts.each()) if 400 < box.bottom < 1800 and box.left > 200]
+    gaps = sorted(min(abs(gate.left - box.right), abs(box.left - gate.right)) for box in near)
+    landings = activ - kdb.Region(kdb.Box(0, 480, 4000, int((0.48 + width) * NM)))
+    landings &= kdb.Region(kdb.Box(200, 480, 2000, 1800))
+    space = min((pair.distance() for pair in landings.separation_check(poly, 200).each()), default=None)
+    return gate, gaps, space
+
+
+@pytest.mark.parametrize("width", [0.5, 0.15])
+def test_a_long_gate_is_drawn_at_its_length_with_its_contacts_and_landings_as_far_as_before(width):
+    x = round(long_gate(0.5, width=width).chains[0].positions()[1][0] * NM)
+    gate, gaps, space = drawn_gate(0.5, width)
+    _, short_gaps, short_space = drawn_gate(0.13, width)
+    assert (gate.left, gate.right) == (x - 250, x + 250)
+    assert gaps == short_gaps and len(gaps) == 2
+    assert space == short_space and (space is None) == (width >= 0.3)
+
+
+# rhigh resistors
+
+def resistor_cell(resistors, chains=(), sites=14, pins=()):
+    return Cell(name="clad_probe", sites=sites, ports=["A", "B", "Y", "VDD", "VSS"], pins=list(pins),
+                chains=list(chains), resistors=list(resistors))
+
+
+def n_resistor(start=1.0, l=2.0, w=0.5, name="R1", left=Node("VSS", "rail"), right=Node("Y", "drain")):
+    return Resistor(name, "N", start, l, left, right, w=w)
+
+
+def shapes_of(cell, resistor, layer):
+    return [shape for name, _, shape in cell.resistor_shapes(resistor) if name == layer]
+
+
+def test_resistor_heads_and_implants_keep_the_kit_rules():
+    resistor = n_resistor()
+    cell = resistor_cell([resistor])
+    (body,) = shapes_of(cell, resistor, "PolyRes")
+    heads = shapes_of(cell, resistor, "GatPoly")
+    (salblock,) = shapes_of(cell, resistor, "SalBlock")
+    contacts = shapes_of(cell, resistor, "Cont")
+    assert body[2] - body[0] == pytest.approx(resistor.l)
+    assert body[3] - body[1] == pytest.approx(resistor.w)
+    # SalBlock covers the body alone along x and reaches 0.2 um past its sides (Sal.c)
+    assert (salblock[0], salblock[2]) == (body[0], body[2])
+    assert (body[1] - salblock[1], salblock[3] - body[3]) == pytest.approx((0.2, 0.2))
+    # each head contact lies 0.2 um from SalBlock (Rhi.d) and 0.07 um inside its poly (Cnt.d)
+    assert body[0] - contacts[0][2] == pytest.approx(0.2)
+    assert contacts[-1][0] - body[2] == pytest.approx(0.2)
+    assert contacts[0][0] - heads[0][0] == pytest.approx(0.07)
+    assert heads[1][2] - contacts[-1][2] == pytest.approx(0.07)
+    # pSD, nSD and EXTBlock are one box 0.18 um around all the poly (Rhi.b, Rhi.c, Rhi.e)
+    (psd,), (nsd,), (extblock,) = (shapes_of(cell, resistor, name) for name in ("pSD", "nSD", "EXTBlock"))
+    assert psd == nsd == extblock
+    assert (heads[0][0] - psd[0], body[1] - psd[1], psd[2] - heads[1][2], psd[3] - body[3]) == pytest.approx(
+        (0.18, 0.18, 0.18, 0.18))
+
+
+def test_resistor_bodies_lie_against_their_rails_by_the_template():
+    t = TEMPLATE
+    cell = resistor_cell([n_resistor(), Resistor("R2", "P", 1.0, 2.0, Node("VDD", "rail"), Node("Y", "drain"))])
+    bottom, _ = cell._resistor_body(cell.resistors[0])
+    _, top = cell._resistor_body(cell.resistors[1])
+    # EXTB.c from the VSS tap's pSD, and Sal.d from the VDD tap's diffusion
+    assert bottom == pytest.approx(t.vss_tap[1] + t.implant_overlap + 0.31 + 0.18)
+    assert top == pytest.approx(t.vdd_tap[0] - 0.2 - 0.2)
+    assert t.nmos_band[0] <= bottom and t.pmos_band[0] < top <= t.pmos_band[1]
+
+
+def test_resistor_bulk_and_schematic_line_follow_the_band():
+    n = n_resistor(l=3.0, left=Node("A", "drain"), right=Node("Y", "drain"))
+    p = Resistor("R2", "P", 1.0, 2.5, Node("VDD", "rail"), Node("Y", "drain"))
+    assert n.bulk == "VSS" and p.bulk == "VDD"
+    assert n.spice_line() == "XR1 A Y VSS rhigh w=0.5e-6 l=3e-6"
+    assert p.spice_line() == "XR2 VDD Y VDD rhigh w=0.5e-6 l=2.5e-6"
+
+
+def test_resistor_width_and_length_at_the_least_are_accepted_and_below_refused():
+    resistor_cell([n_resistor(w=0.5, l=0.5)])
+    with pytest.raises(LayoutError, match="Rhi.a"):
+        resistor_cell([n_resistor(w=0.495)])
+    with pytest.raises(LayoutError, match="Rhi.f"):
+        resistor_cell([n_resistor(l=0.495)])
+
+
+def test_resistor_wider_than_its_band_allows_is_refused():
+    t = TEMPLATE
+    widest_n = round(t.nmos_band[1] - (t.vss_tap[1] + t.implant_overlap + 0.31 + 0.18), 3)
+    widest_p = round(t.vdd_tap[0] - 0.4 - t.pmos_band[0], 3)
+    resistor_cell([n_resistor(w=widest_n)])
+    resistor_cell([Resistor("R1", "P", 1.0, 2.0, Node("VDD", "rail"), Node("Y", "drain"), w=widest_p)])
+    with pytest.raises(LayoutError, match="does not fit the N band"):
+        resistor_cell([n_resistor(w=widest_n + 0.005)])
+    with pytest.raises(LayoutError, match="does not fit the P band"):
+        resistor_cell([Resistor("R1", "P", 1.0, 2.0, Node("VDD", "rail"), Node("Y", "drain"), w=widest_p + 0.005)])
+
+
+def test_resistor_implants_at_the_side_clearance_are_accepted_and_inside_refused():
+    # the edge column's pSD ends 0.18 um into the cell, and EXTB.c asks 0.31 um more
+    resistor_cell([n_resistor(start=0.82)])
+    with pytest.raises(LayoutError, match="EXTB.c"):
+        resistor_cell([n_resistor(start=0.815)])
+    right = round(TEMPLATE.width(14) - 0.49 - 0.33, 3)
+    resistor_cell([n_resistor(start=round(right - 0.56 - 2.0, 3))])
+    with pytest.raises(LayoutError, match="EXTB.c"):
+        resistor_cell([n_resistor(start=round(right - 0.56 - 2.0 + 0.005, 3))])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_resistors_closer_than_the_implant_space_are_refused_in_either_order(order):
+    first = n_resistor(start=0.82, l=1.0)
+    at = round(first.implant_span[1] + 0.31 + 0.33, 3)
+    resistor_cell([first, n_resistor(start=at, l=1.0, name="R2")][::order])
+    with pytest.raises(LayoutError, match="pSD.b and EXTB.b"):
+        resistor_cell([first, n_resistor(start=at - 0.005, l=1.0, name="R2")][::order])
+
+
+def test_resistor_beside_a_chain_keeps_the_psd_space_to_its_diffusion():
+    chain = Chain("N", 0.54, [Node("VSS", "rail"), Gate("A", 0.5, "MN1"), Node("Y", "drain")])
+    at = round(chain.end + 0.15 + 0.18 + 0.33, 3)
+    resistor_cell([n_resistor(start=at)], chains=[chain])
+    with pytest.raises(LayoutError, match="pSD.d"):
+        resistor_cell([n_resistor(start=at - 0.005)], chains=[chain])
+
+
+def test_resistor_heads_must_be_rail_or_drain_nodes_on_their_own_rail():
+    with pytest.raises(LayoutError, match="to VSS only"):
+        resistor_cell([n_resistor(left=Node("VDD", "rail"))])
+    with pytest.raises(LayoutError, match="neither a rail nor a drain"):
+        resistor_cell([n_resistor(right=Node("Y", "contact"))])
+    with pytest.raises(LayoutError, match="neither a rail nor a drain"):
+        resistor_cell([n_resistor(right=Gate("Y", 0.5, "MN1"))])
+    with pytest.raises(LayoutError, match="not 'X'"):
+        resistor_cell([Resistor("R1", "X", 1.0, 2.0, Node("VSS", "rail"), Node("Y", "drain"))])
+    with pytest.raises(LayoutError, match="off the 5 nm grid"):
+        resistor_cell([n_resistor(start=1.0025)])
+
+
+def test_drain_heads_are_channel_terminals_and_rail_heads_are_not():
+    resistor = n_resistor(left=Node("VSS", "rail"), right=Node("Y", "drain"))
+    cell = resistor_cell([resistor])
+    (terminal,) = cell.terminals()
+    (contact,) = shapes_of(cell, resistor, "Cont")[1:]
+    assert (terminal.net, terminal.side, terminal.kind, terminal.x) == ("Y", "N", "head", resistor.end)
+    assert terminal.low == pytest.approx(contact[1] - 0.05)
+    assert terminal.high == pytest.approx(contact[3] + 0.05)
+    (strap,) = shapes_of(cell, resistor, "Metal1")
+    assert strap[1] == pytest.approx(TEMPLATE.vss_rail[1] - 0.05)
+
+
+def test_the_router_joins_a_drain_head_to_the_rest_of_its_net():
+    chain = Chain("N", 0.54, [Node("VSS", "rail"), Gate("A", 0.5, "MN1"), Node("Y", "drain")])
+    resistor = n_resistor(start=round(chain.end + 0.66, 3), left=Node("Y", "drain"), right=Node("VSS", "rail"))
+    stubs, wires = resistor_cell([resistor], chains=[chain]).route()
+    y, (left, right) = wires["Y"]
+    assert left < chain.end and right > resistor.start
+    head = [low for terminal, low, high in stubs if terminal.kind == "head"]
+    assert head == [pytest.approx(TEMPLATE.nmos_band[0] + 0.19 + 0.25 - 0.13, abs=0.01)]
+
+
+def test_a_stub_that_would_touch_a_strip_contact_is_refused():
+    # a drain in the first column: its stub rises past the strip contact patch at x = 0.17
+    def through(start):
+        return Cell(name="clad_probe", sites=4, ports=["A", "Y", "VDD", "VSS"], pins=[],
+                    chains=[Chain("N", start, [Node("Y", "drain"), Gate("A", 0.5, "MN1"), Node("VSS", "rail")]),
+                            Chain("P", start, [Node("Y", "drain"), Gate("A", 0.5, "MP1"), Node("VDD", "rail")])])
+    through(0.535).route()
+    with pytest.raises(LayoutError, match="strip contact"):
+        through(0.53).route()
+
+
+def test_a_routed_net_finds_no_track_past_a_strip_contact():
+    def mirror(start):
+        return Cell(name="clad_probe", sites=6, ports=["VDD", "VSS"], pins=[],
+                    chains=[Chain("N", start, [Node("B", "drain"), Gate("B", 0.5, "MN1"), Node("VSS", "rail")])])
+    mirror(0.535).route()
+    with pytest.raises(LayoutError, match="no assignment of channel tracks"):
+        mirror(0.53).route()
+
+
+def test_the_router_keeps_stubs_off_a_resistors_rail_strap():
+    # the plan check keeps chains away, so the strap is put beside a drain after it
+    chain = Chain("N", 0.54, [Node("VSS", "rail"), Gate("A", 0.5, "MN1"), Node("Y", "drain"),
+                              Gate("A", 0.5, "MN2"), Node("VSS", "rail")])
+    cell = resistor_cell([], chains=[chain], sites=8)
+    cell.route()
+    drain = chain.positions()[2][0]
+    # the Y drain's stub is 0.21 um wide and the strap 0.16 um
+    strap_x = round(drain + 0.105 + 0.18 + 0.08, 3)
+    cell.resistors.append(n_resistor(start=strap_x, l=1.0, right=Node("VSS", "rail")))
+    cell.route()
+    cell.resistors[-1] = n_resistor(start=round(strap_x - 0.005, 3), l=1.0, right=Node("VSS", "rail"))
+    with pytest.raises(LayoutError, match="rail strap"):
+        cell.route()
+
+
+def test_pins_keep_clear_of_a_resistors_rail_strap():
+    resistor = n_resistor()
+    strap_right = resistor.start + 0.08
+    resistor_cell([resistor], pins=[Pin("A", ((strap_right + 0.18, 0.7, strap_right + 0.39, 1.6),))])
+    with pytest.raises(LayoutError, match="rail strap on VSS"):
+        resistor_cell([resistor], pins=[Pin("A", ((strap_right + 0.175, 0.7, strap_right + 0.385, 1.6),))])
+
+
+# resistor frame case
+
+RESISTOR_PLAN = ROOT / "tests" / "cases" / "clad_resistor_frame.py"
+
+
+@pytest.fixture(scope="module")
+def resistor_plan():
+    return runpy.run_path(str(RESISTOR_PLAN))
+
+
+def test_resistor_frame_schematic_gives_each_resistor_as_the_plan_does(resistor_plan):
+    frame = resistor_plan["FRAME"]
+    lines = (ROOT / "tests" / "cases" / f"{frame.name}.spice").read_text().splitlines()
+    assert [line for line in lines if line.startswith("X") and " rhigh " in line] == [
+        r.spice_line() for r in frame.resistors]
+    assert any(" l=0.5u " in line for line in lines if line.startswith("XMN"))
+
+
+def test_resistor_frame_keeps_the_template_nwell_and_draws_each_resistor(resistor_plan):
+    frame = resistor_plan["FRAME"]
+    layout = frame.draw()
+    t = TEMPLATE
+    (nwell,) = boxes(layout, "NWell")
+    assert (nwell.left, nwell.bottom) == (-round(t.nwell_side_extension * NM), round(t.nwell_edge * NM))
+    assert nwell.right == round((frame.width + t.nwell_side_extension) * NM)
+    bodies = sorted((b.width() / NM, b.height() / NM) for b in boxes(layout, "PolyRes"))
+    assert bodies == sorted((r.l, r.w) for r in frame.resistors)
+    assert boxes(layout, "nSD") == boxes(layout, "EXTBlock")
+
+
+EXTRACTED = """* extracted
+.subckt clad_resistor_frame_14 A Y VDD VSS
+X0 VDD Y VDD rhigh l=3u w=0.5u
+X1 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+X3 Y b VSS rhigh l=2u w=0.5u
+.ends clad_resistor_frame_14
+"""
+
+
+def test_extracted_resistors_matching_the_plan_pass(resistor_plan, tmp_path):
+    netlist = tmp_path / "x.spice"
+    netlist.write_text(EXTRACTED)
+    assert len(resistor_plan["check_extracted"](netlist)) == 2
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("X3 Y b VSS rhigh l=2u w=0.5u\n", ""),
+    lambda text: text.replace("l=2u", "l=2.1u"),
+    lambda text: text.replace("X0 VDD Y VDD", "X0 VDD Y VSS"),
+    lambda text: text.replace("l=3u", "l=3furlong"),
+])
+def test_extracted_resistors_missing_or_unlike_the_plan_fail(resistor_plan, tmp_path, edit):
+    netlist = tmp_path / "x.spice"
+    netlist.write_text(edit(EXTRACTED))
+    with pytest.raises(resistor_plan["ExtractedError"]):
+        resistor_plan["check_extracted"](netlist)
+
+
+def test_extracted_check_of_a_missing_netlist_fails(resistor_plan, tmp_path):
+    assert resistor_plan["main"](["extracted", str(tmp_path / "none.spice")]) == 1

@@ -5,7 +5,7 @@ import klayout.db as kdb
 import pytest
 
 from clad import strike
-from clad.cells import physical, tspcdff
+from clad.cells import cmldiv2, physical, tspcdff
 from clad.gds import library
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -262,3 +262,68 @@ def test_flip_flop_matches_its_schematic_and_every_protected_net_has_diffusion(t
     assert result.errors == []
     assert [(spacing.first, spacing.second) for spacing in result.spacings] == [
         (first, second) for first, second, _ in tspcdff.PROTECTED_PAIRS]
+
+
+# rhigh resistors
+
+RESISTOR_PLAN = ROOT / "tests" / "cases" / "clad_resistor_frame.py"
+RESISTOR_NAME = "clad_resistor_frame_14"
+RESISTOR_SCHEMATIC = ROOT / "tests" / "cases" / f"{RESISTOR_NAME}.spice"
+
+
+@pytest.fixture(scope="module")
+def resistor_frame(tmp_path_factory):
+    """The resistor frame's GDS, with an rhigh in each band: R1 over NWell and R2 over the substrate."""
+    frame = runpy.run_path(str(RESISTOR_PLAN))["FRAME"]
+    return frame.write(tmp_path_factory.mktemp("resistor") / f"{RESISTOR_NAME}.gds")
+
+
+def check_resistors(gds, tmp_path, edit=None):
+    schematic = tmp_path / f"{RESISTOR_NAME}.spice"
+    text = RESISTOR_SCHEMATIC.read_text()
+    if edit:
+        assert edit[0] in text
+        text = text.replace(*edit)
+    schematic.write_text(text)
+    return strike.check_cell(gds, [], schematic)
+
+
+def test_resistors_match_their_schematic_with_their_bulk(resistor_frame, tmp_path):
+    assert check_resistors(resistor_frame, tmp_path).errors == []
+
+
+@pytest.mark.parametrize("length", ["2.972e-6", "3.028e-6"])
+def test_resistor_length_within_the_tolerance_matches(resistor_frame, tmp_path, length):
+    assert check_resistors(resistor_frame, tmp_path, ("l=3e-6", f"l={length}")).errors == []
+
+
+@pytest.mark.parametrize("edit", [
+    ("l=3e-6", "l=3.032e-6"),
+    ("l=3e-6", "l=2.968e-6"),
+    ("w=0.5e-6 l=2e-6", "w=0.506e-6 l=2e-6"),
+    # R1 lies over NWell, so its bulk is VDD
+    ("XR1 VDD Y VDD", "XR1 VDD Y VSS"),
+    ("XR2 Y B VSS rhigh w=0.5e-6 l=2e-6\n", ""),
+])
+def test_resistor_unlike_its_schematic_does_not_match(resistor_frame, tmp_path, edit):
+    (error,) = check_resistors(resistor_frame, tmp_path, edit).errors
+    assert error.startswith(f"{RESISTOR_NAME}: the layout does not match")
+
+
+@pytest.mark.parametrize("edit, reason", [
+    (("XR2 Y B VSS rhigh", "XR2 Y B rhigh"), "XR2 has 2 terminals"),
+    (("l=3e-6", "l=3e-6 m=2"), "XR1 has m = 2"),
+    (("w=0.5e-6 l=2e-6", "w=0.5e-6"), "XR2 gives no w or no l"),
+    (("w=0.5e-6 l=2e-6", "w=0.5e-6 l=0"), "XR2 gives a w or an l that is not positive"),
+])
+def test_garbled_resistor_line_cannot_be_read(resistor_frame, tmp_path, edit, reason):
+    (error,) = check_resistors(resistor_frame, tmp_path, edit).errors
+    assert error.startswith(f"{RESISTOR_NAME}: cannot read") and reason in error
+
+
+def test_cml_divider_matches_its_schematic_and_its_pairs_keep_the_limit(tmp_path):
+    path = cmldiv2.CELL.write(tmp_path / f"{cmldiv2.NAME}.gds")
+    result = strike.check_cell(path, cmldiv2.PROTECTED_PAIRS, ROOT / "cells" / f"{cmldiv2.NAME}.spice")
+    assert result.errors == []
+    assert [(spacing.first, spacing.second) for spacing in result.spacings] == [("MP", "SP"), ("MN", "SN")]
+    assert not result.violations
