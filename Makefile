@@ -4,7 +4,7 @@ SHELL := /bin/bash
 .DELETE_ON_ERROR:
 .DEFAULT_GOAL := all
 
-LOGIC_CELLS = clad_tspcdff_1 clad_tspcdiv2_1 clad_dmp23_1
+LOGIC_CELLS = clad_tspcdff_1 clad_tspcdiv2_1 clad_dmp23_1 clad_cmldiv2_1
 PHYSICAL_CELLS = clad_tap_1 clad_fill_1 clad_fill_2
 CELLS = $(LOGIC_CELLS) $(PHYSICAL_CELLS)
 LIB_CORNERS = typ_1p20V_25C slow_1p08V_125C
@@ -22,12 +22,18 @@ FRAME_PLAN = tests/cases/clad_frame_4.py
 FRAME_CONFIG = tests/cases/clad_frame.toml
 FRAME_GDS = $(BUILD)/frame/gds/clad_frame_4.gds
 FRAME_LEF = $(BUILD)/frame/lef/clad_frame_4.lef
+RESISTOR_PLAN = tests/cases/clad_resistor_frame.py
+RESISTOR_CONFIG = tests/cases/clad_resistor_frame.toml
+RESISTOR_GDS = $(BUILD)/resistor_frame/gds/clad_resistor_frame_14.gds
+RESISTOR_LEF = $(BUILD)/resistor_frame/lef/clad_resistor_frame_14.lef
+RESISTOR_EXTRACTED = $(BUILD)/signoff/clad-resistor-frame/netlists/clad_resistor_frame_14.spice
 PENDING = signoff/pending
 
 SOURCES := $(wildcard clad/*.py clad/*/*.py clad/*/*/*.py)
 CHARACTERISER := $(wildcard clad/characterise/*.py) clad/spice.py clad/kit.py clad/files.py clad/progress.py
 LAYOUT_SOURCES := $(filter-out $(wildcard clad/characterise/*.py) clad/spice.py clad/verilog.py clad/block.py \
-  clad/strike.py clad/qcrit.py clad/speed.py clad/resize.py clad/bench.py clad/progress.py,$(SOURCES))
+  clad/strike.py clad/qcrit.py clad/speed.py clad/resize.py clad/bench.py clad/progress.py clad/recovery.py \
+  clad/swing.py,$(SOURCES))
 GDS = $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACTED = $(LOGIC_CELLS:%=$(BUILD)/extracted/%.spice)
 LIB = $(LIB_CORNERS:%=$(BUILD)/lib/clad_%.lib)
@@ -35,7 +41,7 @@ LEF = $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/clad_site.lef
 VERILOG = $(LOGIC_CELLS:%=$(BUILD)/verilog/%.v)
 BLOCK = $(BUILD)/block
 BLOCK_SOURCES = block/clad_block.v block/clad_block.sdc block/flow.tcl block/merge.py clad/block.py clad/template.py \
-  clad/cells/physical.py clad/cells/dmp23.py
+  clad/cells/physical.py clad/cells/dmp23.py clad/cells/cmldiv2.py
 # the site first, since a macro read before its site loses it
 BLOCK_LEFS = $(BUILD)/lef/clad_site.lef $(CELLS:%=$(BUILD)/lef/%.lef)
 BLOCK_VIEWS = $(BLOCK)/clad_block.odb $(BLOCK)/clad_block.def $(BLOCK)/clad_block.gds $(BLOCK)/report.txt
@@ -206,6 +212,21 @@ $(FRAME_LEF): $(FRAME_GDS)
 	$(PY) -m clad.abstract $(dir $(FRAME_GDS)) "$$scratch"
 	mv "$$scratch"/*.lef $(dir $@)
 
+$(RESISTOR_GDS): $(RESISTOR_PLAN) $(SOURCES) $(INSTALLED)
+	@$(call begin,resistor frame gds)
+	mkdir -p $(dir $@)
+	scratch=$$(mktemp -d $(BUILD)/resistor_frame/scratch.XXXXXX)
+	$(PY) -m clad.gds --plan $(RESISTOR_PLAN) "$$scratch"
+	mv "$$scratch"/clad_resistor_frame_14.gds $@
+
+# clad/abstract.py has no pin table for the resistor frame, so its plan writes its abstract
+$(RESISTOR_LEF): $(RESISTOR_GDS)
+	@$(call begin,resistor frame lef)
+	mkdir -p $(dir $@)
+	scratch=$$(mktemp -d $(BUILD)/resistor_frame/scratch.XXXXXX)
+	$(PY) $(RESISTOR_PLAN) lef $(dir $(RESISTOR_GDS)) "$$scratch"
+	mv "$$scratch"/*.lef $(dir $@)
+
 # committed views
 
 views: $(LEF) $(LIB) $(VERILOG)
@@ -246,8 +267,10 @@ test: $(INSTALLED)
 	exit $$status
 
 # The frame goes through the kit's DRC alone and beside itself, as the plan asks
-# before any cell is drawn on the template.
-check-frame: tools frame
+# before any cell is drawn on the template. The resistor frame, with a long gate and
+# an rhigh resistor in each band, goes through LVS and extraction as well, and its
+# extracted netlist must keep each resistor with its nets and size.
+check-frame: tools frame $(RESISTOR_LEF)
 	@$(call begin,frame signoff)
 	status=0
 	signoff run $(FRAME_CONFIG) --only drc,abutment 2>&1 | tee $(BUILD)/frame/signoff.out.tmp || status=$$?
@@ -257,6 +280,16 @@ check-frame: tools frame
 	  echo "make: the template frame did not pass drc and abutment" >&2
 	  exit 1
 	fi
+	status=0
+	signoff run $(RESISTOR_CONFIG) --only drc,abutment,lvs,lef,pex 2>&1 | tee $(BUILD)/resistor_frame/signoff.out.tmp \
+	  || status=$$?
+	mv $(BUILD)/resistor_frame/signoff.out.tmp $(BUILD)/resistor_frame/signoff.out
+	if [ $$status -ne 0 ] || ! grep -q 'SIGNOFF PARTIAL' $(BUILD)/resistor_frame/signoff.out \
+	   || grep -Eq '^(FAIL|ERROR|OPEN) ' $(BUILD)/resistor_frame/signoff.out; then
+	  echo "make: the resistor frame did not pass drc, abutment, lvs, lef and pex" >&2
+	  exit 1
+	fi
+	$(PY) $(RESISTOR_PLAN) extracted $(RESISTOR_EXTRACTED)
 
 # STRIKE.1 reads the nets of each cell's diffusion by matching its GDS to cells/CELL.spice.
 check-strike: $(GDS) $(INSTALLED)
@@ -291,7 +324,8 @@ study-resize: tools extract
 	$(PY) -m clad.resize doc/tspcdff_resize.txt --work $(BUILD)/resize --jobs $$(nproc) \
 	  --with "$$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" \
 	  --with $(BUILD)/extracted/clad_tspcdiv2_1.spice \
-	  --with $(BUILD)/extracted/clad_dmp23_1.spice
+	  --with $(BUILD)/extracted/clad_dmp23_1.spice \
+	  --with $(BUILD)/extracted/clad_cmldiv2_1.spice
 
 # Review case on a leaked node: the classic register loses X while the clock is
 # stopped high, and the flip-flop keeps it. Not part of check.

@@ -45,7 +45,7 @@ step power {
   set_voltage_domain -name Core -power VDD -ground VSS
   define_pdn_grid -name core -voltage_domains Core -pins Metal4
   add_pdn_stripe -grid core -layer Metal1 -width $rail_width -followpins
-  # two straps of each net join the rails of every row, and are the block's supply pins
+  # the straps of each net join the rails of every row, and are the block's supply pins
   add_pdn_stripe -grid core -layer Metal4 -width 1.2 -pitch 15.36 -offset 6.0 -spacing 2.4 -extend_to_boundary
   add_pdn_connect -grid core -layers {Metal1 Metal4}
   pdngen

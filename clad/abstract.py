@@ -30,6 +30,14 @@ SIGNAL_PINS = {
         "MC": ("INPUT", "SIGNAL"),
         "Q": ("OUTPUT", "SIGNAL"),
     },
+    # IB takes a bias current into the mirror's diode, so it is an analog input that the
+    # router must not treat as a logic signal
+    "clad_cmldiv2_1": {
+        "CLK": ("INPUT", "CLOCK"),
+        "IB": ("INPUT", "ANALOG"),
+        "I": ("OUTPUT", "SIGNAL"),
+        "Q": ("OUTPUT", "SIGNAL"),
+    },
     "clad_tap_1": {},
     "clad_fill_1": {},
     "clad_fill_2": {},

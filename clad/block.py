@@ -19,7 +19,7 @@ TAP_SITES = TAP.sites
 MAX_TAP_PITCH_UM = 20.0
 ROUTING_LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 # generator modules of the cells that tie their own strips to the rails
-SELF_TIED_GENERATORS = ("clad.cells.dmp23",)
+SELF_TIED_GENERATORS = ("clad.cells.dmp23", "clad.cells.cmldiv2")
 # a placed cell whose x is mirrored, by its DEF orientation
 MIRRORED = {"N": False, "FS": False, "FN": True, "S": True}
 ORIENTATIONS = ("N", "S", "E", "W", "FN", "FS", "FE", "FW")
@@ -260,12 +260,17 @@ class Floorplan:
 
 # Every other cell of the library is an even number of sites wide, so a row of an
 # odd number of sites always leaves at least one gap that only clad_fill_1 fills.
-# On four rows the movable cells would take 67% of the area left free, and global
-# placement would raise its target density of 0.6 on its own, so the block has five.
-# At site 5 the prescaler's outer ties lie 12.075 and 12.405 um from the end taps'
-# ties, the most even split, and its row needs no other tap.
-FLOORPLAN = Floorplan(rows=5, row_sites=83, margin_sites=10, margin_rows=1,
-                      fixed=(Fixed("prescaler", "clad_dmp23_1", row=0, site=5),))
+# A gap between two taps holds one movable cell at most. Of the rows of an odd number
+# of sites, three rows of 149 make the least core that holds every cell with the
+# movable ones under the global placement's target density of 0.6, at 59.3% of the
+# area left free. Rows of 84, the least that hold the CML divider, would need six.
+# Both self-tied cells stand side by side in the bottom row. With the prescaler at
+# site 2 and the CML divider at site 66 the ties across the gaps beside the end taps
+# and between the two cells lie 10.635, 7.99 and 10.6 um apart, the most even split,
+# and the row needs no other tap.
+FLOORPLAN = Floorplan(rows=3, row_sites=149, margin_sites=10, margin_rows=1,
+                      fixed=(Fixed("prescaler", "clad_dmp23_1", row=0, site=2),
+                             Fixed("quadrature", "clad_cmldiv2_1", row=0, site=66)))
 
 
 # netlist

@@ -7,8 +7,8 @@ from pathlib import Path
 
 
 def library():
-    from clad.cells import dmp23, physical, tspcdff, tspcdiv2
-    cells = {module.NAME: module.CELL for module in (tspcdff, tspcdiv2, dmp23)}
+    from clad.cells import cmldiv2, dmp23, physical, tspcdff, tspcdiv2
+    cells = {module.NAME: module.CELL for module in (tspcdff, tspcdiv2, dmp23, cmldiv2)}
     cells.update({cell.name: cell for cell in physical.CELLS})
     return cells
 

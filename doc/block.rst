@@ -12,13 +12,18 @@ Design
 
 The netlist, ``block/clad_block.v``, is a chain of four clad_tspcdff_1
 registers with its clock and data from block pins, a clad_tspcdiv2_1 that
-divides the block clock onto the pin CLK_DIV2, and a clad_dmp23_1 that divides
-it onto the pin CLK_DIV23 by three while the pin MC is high and by two while
-it is low. Each cell that a later issue brings is added to the netlist in that
-issue. The taps and fillers are not in the netlist, since the flow places
-them. ``block/clad_block.sdc`` gives a 2 ns clock on CLK, 0.2 ns of input
-delay on D and MC and of output delay on Q, and 5 fF on Q, CLK_DIV2 and
-CLK_DIV23.
+divides the block clock onto the pin CLK_DIV2, a clad_dmp23_1 that divides it
+onto the pin CLK_DIV23 by three while the pin MC is high and by two while it
+is low, and a clad_cmldiv2_1 that divides it by two onto the pins CLK_I and
+CLK_Q in quadrature. The CML divider mirrors its tail currents from the
+current that enters the block pin IB. With IB open it holds its outputs at a
+rail and draws only leakage. Each cell that a later issue brings is added to
+the netlist in that issue. The taps and fillers are not in the netlist, since
+the flow places them. ``block/clad_block.sdc`` gives a 2 ns clock on CLK,
+0.2 ns of input delay on D and MC and of output delay on Q, and 5 fF on Q,
+CLK_DIV2, CLK_DIV23, CLK_I and CLK_Q. IB carries a bias current and has no
+timing, so the SDC leaves it unconstrained, and OpenROAD reads the SDC without
+a warning.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +31,7 @@ CLK_DIV23.
    * - instance
      - cell
      - inputs
-     - output
+     - outputs
    * - stage0 to stage3
      - clad_tspcdff_1
      - CLK, and D or the previous stage's Q
@@ -39,6 +44,10 @@ CLK_DIV23.
      - clad_dmp23_1
      - CLK, MC
      - CLK_DIV23
+   * - quadrature
+     - clad_cmldiv2_1
+     - CLK, IB
+     - CLK_I, CLK_Q
 
 The architecture also asks for a second prescaler whose MC comes from
 clad_tie_1. That cell is not built yet and stands in ``signoff/pending``, so
@@ -53,16 +62,20 @@ the netlist leaves this instance out until it is.
      - description
    * - CLK
      - input
-     - Metal2
-     - clock of every register and of both dividers
+     - Metal3
+     - clock of every register and of the three dividers
    * - D
      - input
      - Metal2
      - data into the first register
    * - MC
      - input
-     - Metal2
+     - Metal3
      - modulus control of the prescaler
+   * - IB
+     - input
+     - Metal2
+     - bias current of the CML divider, 20 uA nominal, into the block
    * - Q
      - output
      - Metal2
@@ -75,6 +88,14 @@ the netlist leaves this instance out until it is.
      - output
      - Metal2
      - the clock divided by two or three
+   * - CLK_I
+     - output
+     - Metal2
+     - the clock divided by two, which changes on the rising edge of CLK
+   * - CLK_Q
+     - output
+     - Metal3
+     - the clock divided by two, a quarter of its period after CLK_I
    * - VDD, VSS
      - inout
      - Metal4
@@ -96,42 +117,47 @@ cell has no fixed place.
    * - item
      - value
    * - rows
-     - 5 rows of 83 CladSite sites (39.84 um), every other one flipped so
+     - 3 rows of 149 CladSite sites (71.52 um), every other one flipped so
        that neighbours share rails
    * - core
-     - 4.80 to 44.64 um across and 6.30 to 37.80 um up
+     - 4.80 to 76.32 um across and 6.30 to 25.20 um up
    * - die
-     - 49.44 by 44.10 um
+     - 81.12 by 31.50 um
    * - tracks
      - Metal1 to Metal5 at x = 0.24 + 0.48 k and y = 0.21 + 0.42 k from the
        core origin, as the cells' pins expect
-   * - prescaler
-     - instance prescaler at site 5 of row 0, the bottom row, in the row's
-       own orientation, fixed before placement
+   * - self-tied cells
+     - instance prescaler at site 2 and instance quadrature at site 66 of
+       row 0, the bottom row, both in the row's own orientation, fixed before
+       placement
    * - taps
-     - clad_tap_1 at sites 0 and 81 of row 0 and at sites 0, 40 and 81 of
-       rows 1 to 4, fixed before placement
+     - clad_tap_1 at sites 0 and 147 of row 0 and at sites 0, 37, 74, 110 and
+       147 of rows 1 and 2, fixed before placement
    * - supply
-     - Metal1 rails over the cells' rails, joined by two Metal4 straps of
+     - Metal1 rails over the cells' rails, joined by five Metal4 straps of
        1.2 um for each of VDD and VSS
 
 The row width is an odd number of sites on purpose. Every other cell is an
 even number of sites wide, so each row keeps at least one gap that only
 clad_fill_1 can fill, and the block therefore always uses both fillers. The
-gaps between taps in rows 1 to 4 are 38 and 39 sites, wide enough for the
-32-site flip-flop.
+gaps between taps in rows 1 and 2 are 34 and 35 sites, wide enough for the
+32-site flip-flop, and each holds one movable cell at most.
 
-The prescaler is 64 sites wide, so it cannot stand between two taps 20 um
-apart, and it ties its own strips. The floorplan places it before global
-placement and puts taps in its row only where its ties leave a gap too long.
-At site 5 its outer ties lie 12.075 and 12.405 um from the end taps' ties, the
-most even split, and the row needs no tap between the ends. The 15 sites left
-in that row take only filler.
+The prescaler (64 sites) and the CML divider (80 sites) are too wide to stand
+between two taps 20 um apart, and both tie their own strips. The floorplan
+places them side by side in row 0 before global placement, and puts taps in
+that row only where their ties leave a gap too long. At sites 2 and 66 the
+gap beside the left end tap, the gap between the two cells and the gap beside
+the right end tap span 10.635, 10.6 and 7.99 um between ties, the most even
+split, and the row needs no tap between its ends. Its one free site, at the
+right end, takes clad_fill_1.
 
-The block has five rows because the prescaler takes most of one. On four rows
-the movable cells take 67% of the area left free, and global placement
-raises its target density from 0.6 to 0.68 on its own (GPL-0302), which a
-trial run of the flow showed.
+Of the floorplans whose rows have an odd number of sites, three rows of 149
+give the least core that holds every cell with the movable ones below the
+global placement's target density of 0.6. Rows of 84 sites, the least that
+hold the CML divider and its end taps, would need six, and rows of 113 four.
+On this floorplan global placement finds the movable cells at 59.3% of the
+area left free, its pin allowance included, and keeps its target.
 
 Tap rule
 --------
@@ -161,6 +187,10 @@ or lies outside the cell, and a contact without a bar to both rails.
      - 30.72 um
      - 9.845, 14.55 and 24.245 um
      - 6.475, 16.17 and 20.875 um
+   * - clad_cmldiv2_1
+     - 38.40 um
+     - 4.125, 15.96 and 31.06 um
+     - 7.34, 22.44 and 34.275 um
 
 The check takes each instance's orientation from the DEF. N and FS keep the
 ties where they are drawn, FN and S mirror them about the cell's centre, and
@@ -191,12 +221,14 @@ error and prints ``flow: step NAME failed``.
      - the kit's technology LEF, the site LEF, the cells' LEF, the typical
        Liberty, the netlist and the SDC; every cell must have its site
    * - floorplan
-     - the generated script: rows, tracks, the fixed prescaler and taps
+     - the generated script: rows, tracks, the fixed prescaler and CML
+       divider, and taps
    * - power
      - global connections of VDD and VSS, Metal1 rails and Metal4 straps
    * - pins
      - block pins, on Metal2 at the top and bottom edges and on Metal3 at the
-       sides; all six signal pins of this block land on the bottom edge
+       sides; six signal pins of this block land on the bottom edge, CLK and
+       MC on the left side and CLK_Q on the right
    * - place
      - global placement at a target density of 0.6, detailed placement and
        the placement check
@@ -211,7 +243,9 @@ error and prints ``flow: step NAME failed``.
 The flow reads the committed typical Liberty, because nothing in it is timing
 driven. A cell that the Liberty lacks only draws a warning from OpenROAD
 (ORD-2011), and before the prescaler's Liberty was committed a trial run with
-a Liberty that held only its pins and area wrote the same DEF.
+a Liberty that held only its pins and area wrote the same DEF. The committed
+Liberty does not hold clad_cmldiv2_1 yet, and the flow routes the block with
+that warning.
 
 Checks around the flow
 ----------------------
@@ -263,7 +297,8 @@ Results
 -------
 
 ``build/block/report.txt`` holds the block's routability figures. The values
-below come from ``make block`` in the CI run of commit 42f3e0b.
+below come from ``make block`` with the CML divider in the netlist, on the
+sources of issue 11 before they were committed.
 
 .. list-table::
    :header-rows: 1
@@ -271,18 +306,19 @@ below come from ``make block`` in the CI run of commit 42f3e0b.
    * - figure
      - value
    * - wire length
-     - 213.9 um (the router printed 213 um)
+     - 285.2 um (the router printed 285 um)
    * - vias
-     - 40
+     - 53
    * - router violations
      - 0
    * - instances
-     - 4 clad_tspcdff_1, 1 clad_tspcdiv2_1, 1 clad_dmp23_1, 14 clad_tap_1,
-       80 clad_fill_2, 5 clad_fill_1
+     - 4 clad_tspcdff_1, 1 clad_tspcdiv2_1, 1 clad_dmp23_1, 1 clad_cmldiv2_1,
+       12 clad_tap_1, 57 clad_fill_2, 7 clad_fill_1
 
-In that run signoff's routed check passed all 8 of its items. It found the block's GDS clean in the kit's KLayout DRC,
-matched 201 devices in LVS, and found every row cell, the prescaler among
-them, used as it is drawn now, in 105 instances.
+On that block signoff's routed check passed all 9 of its items in 20 s. It
+found the block's GDS clean in the kit's KLayout DRC, matched 257 devices in
+LVS, and found every row cell, the prescaler and the CML divider among them,
+used as it is drawn now, in 83 instances.
 
 Faults
 ------
@@ -304,11 +340,11 @@ a copy of the project.
      - the tap rule stops ``make block`` and names each row
 
 ``tests/test_block.py`` runs ``make block`` on a copy of the project with a
-netlist that names a missing cell, and with a patch that cuts the floorplan
-to one row, and checks that each stops with the cell or the step named and
-leaves no routed view. Its tap cases in ``tests/cases/block`` hold the
-prescaler one site within and one site past the pitch on either side, drawn
-and mirrored.
+netlist that names a missing cell, and with the floorplan cut to one row,
+which holds the two self-tied cells and no room for the others, and checks
+that each stops with the cell or the step named and leaves no routed view.
+Its tap cases in ``tests/cases/block`` hold the prescaler one site within and
+one site past the pitch on either side, drawn and mirrored.
 
 Not checked
 -----------

@@ -1,6 +1,8 @@
+import dataclasses
 import importlib.util
 import os
 import random
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -11,7 +13,7 @@ import pytest
 from clad.block import (FLOORPLAN, MAX_TAP_PITCH_UM, BlockError, Fixed, Floorplan, Routed, Tie, Ties, check_fixed,
                         check_netlist, check_taps, compare_totals, drc_violations, floorplan_tcl, netlist_instances,
                         read_def, router_totals, row_faults, row_tap_sites, self_tied, tap_gaps, tap_sites, tap_ties)
-from clad.cells import dmp23, physical
+from clad.cells import cmldiv2, dmp23, physical
 from clad.gds import library
 from clad.kit import layer_map, technology_lef
 from clad.template import LAYERS, TEMPLATE, root
@@ -19,6 +21,7 @@ from clad.template import LAYERS, TEMPLATE, root
 CASES = root() / "tests" / "cases" / "block"
 NETLIST = root() / "block" / "clad_block.v"
 PRESCALER = Ties("clad_dmp23_1", 30.72, (9.845, 14.55, 24.245))
+QUADRATURE = Ties("clad_cmldiv2_1", 38.4, (4.125, 15.96, 31.06))
 
 
 def built_lefs() -> list[Path]:
@@ -98,9 +101,10 @@ def test_a_block_without_rows_fails_the_tap_check():
 # ties of self-tied cells
 
 def test_the_ties_are_read_from_the_generators():
-    assert self_tied() == {"clad_dmp23_1": PRESCALER}
-    assert PRESCALER.positions == tuple(sorted(dmp23.STRIP_CONTACTS))
-    assert PRESCALER.width == TEMPLATE.width(dmp23.CELL.sites)
+    assert self_tied() == {"clad_dmp23_1": PRESCALER, "clad_cmldiv2_1": QUADRATURE}
+    for ties, generator in ((PRESCALER, dmp23), (QUADRATURE, cmldiv2)):
+        assert ties.positions == tuple(sorted(generator.STRIP_CONTACTS))
+        assert ties.width == TEMPLATE.width(generator.CELL.sites)
     # the tap's left bar, 0.17 um in from its side
     assert tap_ties().positions == (TEMPLATE.strip_contact_inset,)
 
@@ -108,6 +112,7 @@ def test_the_ties_are_read_from_the_generators():
 def test_a_mirrored_cell_mirrors_its_ties_about_its_centre():
     assert PRESCALER.placed(False) == (9.845, 14.55, 24.245)
     assert PRESCALER.placed(True) == (6.475, 16.17, 20.875)
+    assert QUADRATURE.placed(True) == (7.34, 22.44, 34.275)
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
@@ -191,25 +196,46 @@ def test_a_garbled_or_missing_generator_list_fails(generators):
 
 # floorplan
 
-def test_the_floorplan_fixes_the_prescaler_with_taps_only_at_its_row_ends():
+def _outer_gaps(row_sites: int, places) -> list[float]:
+    """Distances between the end taps' ties and the outer ties of the (site, ties) cells of a row."""
+    ends = [0.17, round((row_sites - 2) * TEMPLATE.site_width + 0.17, 3)]
+    ties = [[round(site * TEMPLATE.site_width + x, 3) for x in cell.positions] for site, cell in places]
+    chain = [ends[0], *(x for cell in ties for x in (cell[0], cell[-1])), ends[1]]
+    return [round(b - a, 3) for a, b in zip(chain[::2], chain[1::2])]
+
+
+def test_the_floorplan_fixes_both_self_tied_cells_in_one_row_with_taps_only_at_its_ends():
     rows = FLOORPLAN.tap_plan()
-    (place,) = FLOORPLAN.fixed
-    assert (place.instance, place.cell, place.row, place.mirrored) == ("prescaler", "clad_dmp23_1", 0, False)
-    assert rows[place.row] == [0, FLOORPLAN.row_sites - 2]
-    assert all(starts == tap_sites(FLOORPLAN.row_sites) for row, starts in enumerate(rows) if row != place.row)
-    left = place.site * TEMPLATE.site_width + PRESCALER.positions[0] - 0.17
-    right = (FLOORPLAN.row_sites - 2 - place.site) * TEMPLATE.site_width + 0.17 - PRESCALER.positions[-1]
-    assert left <= MAX_TAP_PITCH_UM and right <= MAX_TAP_PITCH_UM
-    # the site splits the two gaps most evenly
-    assert abs(left - right) < TEMPLATE.site_width
+    prescaler, quadrature = FLOORPLAN.fixed
+    assert (prescaler.instance, prescaler.cell, prescaler.row, prescaler.mirrored) == (
+        "prescaler", "clad_dmp23_1", 0, False)
+    assert (quadrature.instance, quadrature.cell, quadrature.row, quadrature.mirrored) == (
+        "quadrature", "clad_cmldiv2_1", 0, False)
+    assert rows[0] == [0, FLOORPLAN.row_sites - 2]
+    assert all(starts == tap_sites(FLOORPLAN.row_sites) for starts in rows[1:])
+    # the movable cells fit, one in each gap between two taps of the rows above
+    fixed = {place.instance for place in FLOORPLAN.fixed}
+    widths = sorted((TEMPLATE.width(library()[cell].sites) for cell, name in netlist_instances(NETLIST)
+                     if name not in fixed), reverse=True)
+    assert len(widths) == 5
+    gaps = sorted(((b - a - 2) * TEMPLATE.site_width for starts in rows[1:] for a, b in zip(starts, starts[1:])),
+                  reverse=True)
+    assert len(widths) <= len(gaps) and all(width <= gap for width, gap in zip(widths, gaps))
+    # the row's one free site goes where the gaps beside the end taps and between the cells differ least
+    chosen = _outer_gaps(FLOORPLAN.row_sites, [(prescaler.site, PRESCALER), (quadrature.site, QUADRATURE)])
+    assert chosen == [10.635, 10.6, 7.99]
+    assert max(chosen) <= MAX_TAP_PITCH_UM
+    for prescaler_site, quadrature_site in ((3, 67), (2, 67)):
+        other = _outer_gaps(FLOORPLAN.row_sites, [(prescaler_site, PRESCALER), (quadrature_site, QUADRATURE)])
+        assert max(other) - min(other) > max(chosen) - min(chosen)
 
 
-def test_the_floorplan_script_places_the_planned_taps_and_the_prescaler():
+def test_the_floorplan_script_places_the_planned_taps_and_both_self_tied_cells():
     text = floorplan_tcl()
     assert text.splitlines()[0].startswith("# generated by clad/block.py")
     plan = " ".join("{" + " ".join(map(str, starts)) + "}" for starts in FLOORPLAN.tap_plan())
     assert f"set tap_plan {{{plan}}}" in text
-    assert "set fixed {{prescaler 0 5 0}}" in text
+    assert "set fixed {{prescaler 0 2 0} {quadrature 0 66 0}}" in text
     assert f"-site {TEMPLATE.site_name}" in text
     assert FLOORPLAN.row_sites % 2 == 1
 
@@ -251,8 +277,12 @@ def test_every_self_tied_instance_of_the_netlist_has_its_fixed_place(tmp_path):
     check_fixed(FLOORPLAN, instances)
     with pytest.raises(BlockError, match=r"prescaler \(clad_dmp23_1\) ties its own strips but has no fixed place"):
         check_fixed(Floorplan(rows=5, row_sites=83, margin_sites=10, margin_rows=1), instances)
-    with pytest.raises(BlockError, match="fixes prescaler, which the netlist lacks"):
-        check_fixed(FLOORPLAN, [pair for pair in instances if pair[1] != "prescaler"])
+    prescaler_only = dataclasses.replace(FLOORPLAN, fixed=FLOORPLAN.fixed[:1])
+    with pytest.raises(BlockError, match=r"quadrature \(clad_cmldiv2_1\) ties its own strips but has no fixed place"):
+        check_fixed(prescaler_only, instances)
+    for name in ("prescaler", "quadrature"):
+        with pytest.raises(BlockError, match=f"fixes {name}, which the netlist lacks"):
+            check_fixed(FLOORPLAN, [pair for pair in instances if pair[1] != name])
     with pytest.raises(BlockError, match="the netlist makes it clad_tspcdiv2_1"):
         check_fixed(FLOORPLAN, [("clad_tspcdiv2_1", name) if name == "prescaler" else (cell, name)
                                 for cell, name in instances])
@@ -349,17 +379,30 @@ def test_the_def_figures_must_match_the_routers_own_in_both_directions(tmp_path)
         router_totals(log)
 
 
-def test_the_routed_block_holds_the_prescaler_at_its_fixed_place_within_the_tap_rule():
+def test_the_routed_block_holds_each_self_tied_cell_at_its_fixed_place_within_the_tap_rule():
     routed = read_def(root() / "build" / "block" / "clad_block.def")
-    (place,) = FLOORPLAN.fixed
-    row = routed.rows[place.row]
-    (prescaler,) = [c for c in routed.components if c.cell == "clad_dmp23_1"]
-    assert prescaler.name == place.instance
-    assert (prescaler.x, prescaler.y) == (row[1] + place.site * row[6], row[2])
-    assert prescaler.orient == row[3]
+    for place in FLOORPLAN.fixed:
+        row = routed.rows[place.row]
+        (component,) = [c for c in routed.components if c.cell == place.cell]
+        assert component.name == place.instance
+        assert (component.x, component.y) == (row[1] + place.site * row[6], row[2])
+        assert component.orient == row[3]
     assert check_taps(routed) == []
-    starts = sorted((c.x - row[1]) // row[6] for c in routed.components if c.cell == "clad_tap_1" and c.y == row[2])
-    assert starts == FLOORPLAN.tap_plan()[place.row]
+    for row_index, row in enumerate(routed.rows):
+        starts = sorted((c.x - row[1]) // row[6] for c in routed.components
+                        if c.cell == "clad_tap_1" and c.y == row[2])
+        assert starts == FLOORPLAN.tap_plan()[row_index]
+
+
+def test_the_routed_block_takes_the_bias_current_from_its_own_pin():
+    text = (root() / "build" / "block" / "clad_block.def").read_text()
+    nets = text[text.index("\nNETS "):text.index("END NETS")]
+    connections = {match[0]: sorted(re.findall(r"\( (\S+ \S+) \)", match[1]))
+                   for match in re.findall(r"^\s*- (\S+) ((?:\( \S+ \S+ \) ?)+)", nets, flags=re.M)}
+    assert connections["IB"] == ["PIN IB", "quadrature IB"]
+    assert connections["CLK_I"] == ["PIN CLK_I", "quadrature I"]
+    assert connections["CLK_Q"] == ["PIN CLK_Q", "quadrature Q"]
+    assert "quadrature CLK" in connections["CLK"]
 
 
 # make block on a copy of the project
@@ -401,9 +444,13 @@ def test_make_block_stops_on_a_missing_cell_and_leaves_no_routed_view(tmp_path):
 
 
 def test_make_block_names_the_flow_step_that_fails_and_leaves_no_routed_view(tmp_path):
+    # One row holds only the two fixed cells, the end taps and one free site, so the
+    # other five cells find no room and the flow's place step must fail.
     project = _project_copy(tmp_path / "project")
-    subprocess.run(["patch", "-p1", "-i", str(CASES / "one_row.patch")], cwd=project, check=True,
-                   capture_output=True)
+    source = project / "clad" / "block.py"
+    text, count = re.subn(r"^(FLOORPLAN = Floorplan\(rows=)\d+", r"\g<1>1", source.read_text(), flags=re.M)
+    assert count == 1 and all(place.row == 0 for place in FLOORPLAN.fixed)
+    source.write_text(text)
     result = _make_block(project)
     assert result.returncode != 0
     assert "flow: step place failed" in result.stdout + result.stderr
@@ -443,7 +490,7 @@ def test_the_merged_block_holds_each_cells_own_layout_and_the_block_pins():
     top = layout.top_cell()
     labels = {shape.text.string for index in layout.layer_indexes() for shape in top.shapes(index).each()
               if shape.is_text()}
-    assert labels == {"CLK", "D", "MC", "Q", "CLK_DIV2", "CLK_DIV23", "VDD", "VSS"}
+    assert labels == {"CLK", "D", "MC", "IB", "Q", "CLK_DIV2", "CLK_DIV23", "CLK_I", "CLK_Q", "VDD", "VSS"}
     for number, datatype in ((189, 0), (63, 0)):
         index = layout.find_layer(number, datatype)
         assert index is None or kdb.Region(top.begin_shapes_rec(index)).is_empty()
