@@ -20,9 +20,10 @@ def typical_liberty(folder: Path) -> Path:
     return Path(folder) / f"clad_{typical[0]}.lib"
 
 
-def path_delays(cell: liberty.Group) -> tuple[float, float, float, float]:
-    """CLK to Q rising and falling delay at DELAY_POINT, with that point's CLK slew and load."""
-    arc = liberty.timing(cell.one("pin", "Q"), "CLK", "rising_edge")
+def path_delays(cell: liberty.Group, pin: str = "Q",
+                timing_type: str = "rising_edge") -> tuple[float, float, float, float]:
+    """CLK to the pin's rising and falling delay at DELAY_POINT, with that point's CLK slew and load."""
+    arc = liberty.timing(cell.one("pin", pin), "CLK", timing_type)
     slew, load = DELAY_POINT
     delays = []
     for kind in ("cell_rise", "cell_fall"):
@@ -145,10 +146,49 @@ endmodule
 """
 
 
+def cml_divider(name: str, library: liberty.Group, source: Path) -> str:
+    cell = library.one("cell", name)
+    i_rise, i_fall, slew, load = path_delays(cell, "I", "rising_edge")
+    q_rise, q_fall, _, _ = path_delays(cell, "Q", "falling_edge")
+    return f"""{preamble(source, slew, load)}
+module {name} (CLK, IB, I, Q);
+  input CLK;
+  input IB;
+  output I;
+  output Q;
+  reg I;
+  reg Q;
+
+  // IB carries the bias current and takes no part in the logic, so the model divides with IB at z.
+  // The cell has no reset. Both latches start at 0, with I and Q low, as in the Liberty's state 0.
+  initial begin
+    I = 1'b0;
+    Q = 1'b0;
+  end
+
+  // The master latch, open while CLK is high, takes the slave's inverse, and the slave, open while
+  // CLK is low, takes the master, so I toggles after each rising edge and Q follows after the falling one.
+  always @(posedge CLK)
+    I <= !Q;
+
+  always @(negedge CLK)
+    Q <= I;
+
+  specify
+    (posedge CLK => (I : !Q)) = ({i_rise:.4f}, {i_fall:.4f});
+    (negedge CLK => (Q : I)) = ({q_rise:.4f}, {q_fall:.4f});
+{width_checks(cell)}
+  endspecify
+endmodule
+`endcelldefine
+"""
+
+
 MODELS = {
     "clad_tspcdff_1": flip_flop,
     "clad_tspcdiv2_1": divider,
     "clad_dmp23_1": prescaler,
+    "clad_cmldiv2_1": cml_divider,
 }
 
 

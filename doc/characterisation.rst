@@ -386,3 +386,111 @@ Runs
 
 The prescaler takes 373 runs per corner, and the library 1,215 per corner and
 2,430 for the two corners.
+
+CML divider
+-----------
+
+The static CML divider clad_cmldiv2_1 holds a master latch, open while CLK is
+high, and a slave latch, open while CLK is low. The master takes the slave's
+inverse and drives I, and the slave takes the master and drives Q, so I
+toggles after each rising CLK edge and Q takes I after the falling edge that
+follows. Its Liberty states this as a level-sensitive statetable on CLK with
+the nodes IM and IS, the functions of I and Q. Both nodes at 0, with I and Q
+low, are the Liberty's state 0 and the Verilog model's initial state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Liberty
+   * - CLK
+     - input
+     - capacitance, minimum pulse width at both levels
+   * - I
+     - output
+     - ``rising_edge`` arc from CLK, energy
+   * - Q
+     - output
+     - ``falling_edge`` arc from CLK, energy
+   * - IB
+     - input
+     - direction only, with no arc and no capacitance
+
+Every run but the leakage runs feeds 20 uA into IB through the line
+``i1 VDD IB 20u``, the fixture of signoff's ``[[cell]]`` entry, and loads I
+and Q alike. A run sets its start by ``.ic`` on the latch outputs MP, MN, SP
+and SN with CLK low, the low side 0.4 V below VDD. The runs take the
+prescaler's options and maximum step.
+
+Clock to output and energy
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One run per delay table point clocks two periods from I and Q low: I rises,
+Q rises, I falls and Q falls. I and Q are checked twice after every edge. The
+cell draws a standing current of about 200 uA, which settles over about
+2.5 ns after an edge as the mirror gate IB recovers, so a quarter period is
+1.5 ns longer than the other cells'.
+
+An edge's energy is the energy drawn from VDD over two quarter periods from
+the start of the CLK ramp, less the power of the window's last tenth over the
+whole window, and a rising output's energy also leaves out the
+C V\ :sup:`2` of its load. This is signoff's measure, the supply's charge
+beyond the standing current at the end of its run. The fixture's 20 uA flows
+through VDD's source, but it is constant and leaves with the standing
+current. The standing current changes with the state by up to 39 uA at
+typ_1p20V_25C, and the current after the edge is taken off the whole window,
+so a single energy can be negative. Every CLK edge moves I or Q, so the whole
+edge lies in the output's ``internal_power`` and CLK has none. On the
+extracted cell the sum of I's rise and fall lies within 1.5 fJ of zero, where
+signoff's comparison within a factor of 1.35 fails on differences of about
+1 fJ.
+
+Pulse width
+~~~~~~~~~~~
+
+A high pulse is searched from the first rising edge to the falling edge after
+it, and a low pulse from the falling edge to the next rising one, each from I
+and Q both low and both high, and the greater width is written. A width holds
+where each output moves once and settles, and the pulse's first move comes no
+more than 1% later than at half a period. The second move is held to its
+level only, since its delay depends on the time since the first move as the
+mirror gate recovers, by up to 2.6% after a high pulse and 6% after a low one
+between widths of 0.3 and 1.3 ns on the schematic at typ_1p20V_25C. The
+bisection takes the run at its high end as its reference, as the prescaler's
+do. The tables take CLK slews of 0.01 and 0.04 ns on their own template,
+``cml_width_template``.
+
+Leakage
+~~~~~~~
+
+The leakage runs leave IB open and carry no fixture. The bias detector then
+holds IB at VSS and the converters hold I and Q at VSS, which each run checks
+at the end of a 10 us hold. The leakage is written for CLK low and for CLK
+high, with I and Q low, each the mean power from VDD and CLK's source over
+the last 1 us, and ``cell_leakage_power`` is the mean of the two. signoff's
+arcs check keeps the fixture in its operating points, so it compares these
+figures with the standing power of the biased cell, about 240 uW at
+typ_1p20V_25C with I and Q low, and its leakage items fail.
+
+Runs
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Jobs per corner
+     - Runs each
+     - Runs per corner
+   * - 25 delay table points
+     - 1
+     - 25
+   * - 8 pulse widths, 2 slews by 2 levels by 2 starts
+     - 12
+     - 96
+   * - 2 leakage states
+     - 1
+     - 2
+
+The CML divider takes 123 runs per corner, and the library 1,338 per corner
+and 2,676 for the two corners.

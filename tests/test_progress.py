@@ -7,7 +7,7 @@ import pytest
 
 from clad import qcrit, speed, spice
 from clad.characterise import __main__ as characteriser
-from clad.characterise import flipflop, prescaler
+from clad.characterise import cml, flipflop, prescaler
 from clad.progress import Progress
 from clad.template import root
 
@@ -75,7 +75,7 @@ GRID = flipflop.Grid((0.01, 0.1), (0.001, 0.01), (0.01, 0.1), (0.01, 0.1), 4, (0
 
 def fake_views(tmp_path):
     for name, ports in (("clad_tspcdff_1", "Q D CLK VDD VSS"), ("clad_tspcdiv2_1", "Q CLK VDD VSS"),
-                        ("clad_dmp23_1", "Q CLK MC VDD VSS")):
+                        ("clad_dmp23_1", "Q CLK MC VDD VSS"), ("clad_cmldiv2_1", "I Q CLK IB VDD VSS")):
         (tmp_path / f"{name}.spice").write_text(f".subckt {name} {ports}\n.ends\n")
         (tmp_path / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 14.400 BY 6.300 ;\nEND {name}\n")
 
@@ -93,6 +93,7 @@ def fake_jobs(monkeypatch, short=None):
     for kind in ("sweep", "constraint", "pulse", "leakage"):
         monkeypatch.setattr(flipflop.Bench, kind, job(kind))
         monkeypatch.setattr(prescaler.PrescalerBench, kind, job(kind))
+        monkeypatch.setattr(cml.CmlBench, kind, job(kind))
 
 
 def test_the_characteriser_prints_ten_lines_per_cell_and_corner(tmp_path, monkeypatch, capsys):
@@ -103,17 +104,23 @@ def test_the_characteriser_prints_ten_lines_per_cell_and_corner(tmp_path, monkey
     out = capsys.readouterr().out
     # a prescaler's bisection runs its high end once, as its reference
     prescaler_runs = 4 + 16 * 6 + 8 * 6 + 12
+    # and so does the CML divider's, with four sweep points, eight pulse widths and two leakage states
+    cml_runs = 4 + 8 * 6 + 2
     for corner in (CORNER, slow):
         flop = lines(out, f"characterise: clad_tspcdff_1 at {corner.name}")
         divider = lines(out, f"characterise: clad_tspcdiv2_1 at {corner.name}")
         dual_modulus = lines(out, f"characterise: clad_dmp23_1 at {corner.name}")
-        assert len(flop) == 10 and len(divider) == 10 and len(dual_modulus) == 10
+        current_mode = lines(out, f"characterise: clad_cmldiv2_1 at {corner.name}")
+        assert len(flop) == 10 and len(divider) == 10 and len(dual_modulus) == 10 and len(current_mode) == 10
         # four sweep points, eight setup and hold bisections and eight leakage states for the flip-flop
         assert flop[-1].startswith(f"characterise: clad_tspcdff_1 at {corner.name}: {4 + 16 * 7 + 8 * 7 + 8} of"
                                    f" {4 + 16 * 7 + 8 * 7 + 8} runs")
         assert dual_modulus[-1].startswith(f"characterise: clad_dmp23_1 at {corner.name}: {prescaler_runs} of"
                                            f" {prescaler_runs} runs")
-    assert sum(runs.values()) == 2 * (4 + 16 * 7 + 8 * 7 + 8) + 2 * (4 + 8 * 7 + 4) + 2 * prescaler_runs
+        assert current_mode[-1].startswith(f"characterise: clad_cmldiv2_1 at {corner.name}: {cml_runs} of"
+                                           f" {cml_runs} runs")
+    assert sum(runs.values()) == (2 * (4 + 16 * 7 + 8 * 7 + 8) + 2 * (4 + 8 * 7 + 4) + 2 * prescaler_runs
+                                  + 2 * cml_runs)
 
 
 def test_a_job_that_runs_other_than_planned_stops_the_characteriser(tmp_path, monkeypatch):
@@ -128,7 +135,8 @@ def test_a_job_that_runs_other_than_planned_stops_the_characteriser(tmp_path, mo
 SPEED_NETLIST = "".join(f".subckt {cell} {ports}\n.ends\n" for cell, ports in (
     ("clad_tspcdiv2_1", "Q CLK VDD VSS"), ("clad_tspcdff_1", "Q D CLK VDD VSS"),
     ("sg13g2_dfrbpq_1", "Q CLK D RESET_B VDD VSS"), ("sg13g2_dfrbp_1", "Q Q_N CLK D RESET_B VDD VSS"),
-    ("clad_dmp23_1", "Q CLK MC VDD VSS"), ("sg13g2_buf_4", "X A VDD VSS"), ("sg13g2_inv_1", "Y A VDD VSS")))
+    ("clad_dmp23_1", "Q CLK MC VDD VSS"), ("sg13g2_buf_4", "X A VDD VSS"), ("sg13g2_inv_1", "Y A VDD VSS"))) \
+    + (root() / "cells" / "clad_cmldiv2_1.spice").read_text()
 
 
 def fake_divider(folder, deck):
@@ -179,7 +187,8 @@ def study_lines(tmp_path, monkeypatch, capsys, cases, cell, nets=None):
     folder.mkdir()
     netlist = tmp_path / "cells.spice"
     netlist.write_text((root() / "tests" / "cases" / "qcrit_divider" / "cells.spice").read_text()
-                       + (root() / "tests" / "cases" / "prescaler_benches" / "clad_dmp23_1.spice").read_text())
+                       + (root() / "tests" / "cases" / "prescaler_benches" / "clad_dmp23_1.spice").read_text()
+                       + (root() / "cells" / "clad_cmldiv2_1.spice").read_text())
     bench = qcrit.Bench({"vdd": 1.08, "folder": folder, "header": tmp_path / "header.sp",
                          "netlist": netlist, "corner": "slow_1p08V_125C"}, workers=2)
     subject = next(subject for subject in qcrit.SUBJECTS if subject.cell == cell)

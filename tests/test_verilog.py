@@ -8,6 +8,7 @@ import pytest
 
 from clad import spice
 from clad.characterise import library, liberty
+from clad.characterise.cml import CmlDivider
 from clad.characterise.flipflop import FlipFlop, Grid
 from clad.characterise.prescaler import PULSE_STARTS, STATES, Prescaler, advance
 from clad.characterise.waveform import FALL, RISE
@@ -425,3 +426,127 @@ module bench;
   end
 endmodule
 """, model, "-gspecify")
+
+
+# CML divider
+
+CML = CmlDivider("clad_cmldiv2_1", ("I", "Q", "CLK", "IB", "VDD", "VSS"))
+CML_GRID = Grid((0.01, 0.04), (0.001, 0.004), (0.01,), (0.01,), 4, cml_pulse_slews_ns=(0.01, 0.04))
+# CLK to I and to Q at DELAY_POINT, in ns
+CML_DELAYS_NS = {("I", RISE): 0.29, ("I", FALL): 0.25, ("Q", RISE): 0.27, ("Q", FALL): 0.24}
+
+
+def cml_liberty(folder, high_ns=(0.18, 0.19), low_ns=(0.16, 0.15)):
+    """A typical Liberty holding only the CML divider, written by the characteriser's writer."""
+    found = library.CmlResults(CML, CORNER, CML_GRID, 60.5)
+    for point in itertools.product(range(len(CML_GRID.slews_ns)), range(len(CML_GRID.loads_pf))):
+        scale = 1e-9 if point == DELAY_POINT else 1e-10
+        found.sweep[point] = {"clock_charge": [(RISE, 18e-15), (FALL, 18e-15)]}
+        for (pin, direction), delay in CML_DELAYS_NS.items():
+            found.sweep[point] |= {f"delay_{direction}_{pin}": delay * scale, f"transition_{direction}_{pin}": 0.04e-9,
+                                   f"energy_{direction}_{pin}": 10e-15}
+    for index, (high, low) in enumerate(zip(high_ns, low_ns)):
+        for start in (0, 1):
+            # the other start level needs a tenth less
+            share = 1 - 0.1 * start
+            found.pulses["high", index, start] = high * share * 1e-9
+            found.pulses["low", index, start] = low * share * 1e-9
+    found.leakage[0,], found.leakage[1,] = 2.7e-9, 2.1e-9
+    path = folder / "clad_typ_1p20V_25C.lib"
+    path.write_text(library.liberty(CORNER, CML_GRID, [found]))
+    return path
+
+
+def cml_model(folder, **widths):
+    return one_model(folder, cml_liberty(folder, **widths), "clad_cmldiv2_1")
+
+
+def test_cml_model_ports_and_start(tmp_path):
+    text = cml_model(tmp_path).read_text()
+    assert text.splitlines()[0] == f"{HEADER} from clad_typ_1p20V_25C.lib"
+    assert "module clad_cmldiv2_1 (CLK, IB, I, Q);" in text
+    assert "input IB;" in text and "output I;" in text and "output Q;" in text
+    assert "initial begin\n    I = 1'b0;\n    Q = 1'b0;\n  end" in text
+    # IB is named in the port list and its declaration alone
+    code = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("//"))
+    assert len(re.findall(r"\bIB\b", code)) == 2
+    assert "VDD" not in text and "#" not in text and "$setuphold" not in text
+
+
+@pytest.mark.parametrize("high_ns, low_ns", [((0.18, 0.19), (0.16, 0.15)), ((0.19, 0.18), (0.15, 0.16))])
+def test_cml_delays_and_widths_come_from_its_liberty(tmp_path, high_ns, low_ns):
+    text = cml_model(tmp_path, high_ns=high_ns, low_ns=low_ns).read_text()
+    assert (f"(posedge CLK => (I : !Q)) = ({CML_DELAYS_NS['I', RISE]:.4f}, {CML_DELAYS_NS['I', FALL]:.4f});"
+            in text)
+    assert (f"(negedge CLK => (Q : I)) = ({CML_DELAYS_NS['Q', RISE]:.4f}, {CML_DELAYS_NS['Q', FALL]:.4f});"
+            in text)
+    # the greatest width over the slews, whichever slew it is at
+    assert f"$width(posedge CLK, {max(high_ns):.4f});" in text
+    assert f"$width(negedge CLK, {max(low_ns):.4f});" in text
+
+
+def test_a_liberty_without_the_cml_divider_stops_the_writer(tmp_path):
+    source = divider_liberty(tmp_path)
+    with pytest.raises(liberty.LibertyError, match=r"0 groups cell \(clad_cmldiv2_1\)"):
+        write_models(tmp_path / "verilog", source, ["clad_tspcdiv2_1", "clad_cmldiv2_1"])
+    assert not (tmp_path / "verilog").exists()
+
+
+def run_cml_bench(folder, model, body, bias="1'bz", *options):
+    simulate_bench(folder, f"""`timescale 1ns/1ps
+module bench;
+  reg CLK = 0;
+  wire I;
+  wire Q;
+  clad_cmldiv2_1 divider (.CLK(CLK), .IB({bias}), .I(I), .Q(Q));
+  initial begin
+{body}
+    $display("bench finished");
+    $finish;
+  end
+endmodule
+""", model, *options)
+
+
+def check_cml(i, q, label):
+    return (f"    if (I !== 1'b{i} || Q !== 1'b{q}) "
+            f"$display(\"mismatch {label}: I = %b, Q = %b, expected {i}{q}\", I, Q);")
+
+
+@pytest.mark.parametrize("bias", ["1'bz", "1'b0", "1'b1"])
+def test_cml_divides_with_i_at_rising_and_q_at_falling_edges_whatever_ib_is(tmp_path, bias):
+    model = cml_model(tmp_path)
+    # CLK at each step, and I and Q expected after it, from the start with both low
+    steps = [(1, "10"), (0, "11"), (1, "01"), (0, "00"), (0, "00"), (1, "10"), (1, "10"), (0, "11"), (1, "01")]
+    body = "\n".join(f"    CLK = {clk}; #1;\n{check_cml(*levels, f'at step {number}')}"
+                     for number, (clk, levels) in enumerate(steps))
+    run_cml_bench(tmp_path, model, "    #0.5;\n" + check_cml(0, 0, "before the first edge") + "\n" + body, bias)
+
+
+def test_cml_specify_delays_apply(tmp_path):
+    model = cml_model(tmp_path)
+    i_rise, q_rise = CML_DELAYS_NS["I", RISE], CML_DELAYS_NS["Q", RISE]
+    body = "\n".join([
+        "    #1 CLK = 1;",
+        f"    #{0.9 * i_rise:.4f};",
+        check_cml(0, 0, f"before the I delay of {i_rise} ns"),
+        f"    #{0.2 * i_rise:.4f};",
+        check_cml(1, 0, "after the I delay"),
+        "    #1 CLK = 0;",
+        f"    #{0.9 * q_rise:.4f};",
+        check_cml(1, 0, f"before the Q delay of {q_rise} ns"),
+        f"    #{0.2 * q_rise:.4f};",
+        check_cml(1, 1, "after the Q delay"),
+    ])
+    run_cml_bench(tmp_path, model, body, "1'bz", "-gspecify")
+
+
+def test_iverilog_and_yosys_read_the_cml_model(tmp_path):
+    model = cml_model(tmp_path)
+    result = subprocess.run([tool("iverilog"), "-Wall", "-o", str(tmp_path / "model.vvp"), str(model)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0 and result.stderr == "", result.stderr
+    result = subprocess.run([tool("yosys"), "-q", "-p", f"read_verilog {model}; hierarchy -top clad_cmldiv2_1"],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr + result.stdout
+    assert "warning" not in (result.stderr + result.stdout).lower()

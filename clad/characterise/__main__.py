@@ -11,6 +11,7 @@ from pathlib import Path
 
 from clad import kit, spice
 from clad.characterise import library
+from clad.characterise.cml import CmlBench, CmlDivider
 from clad.characterise.flipflop import Bench, CharacterisationError, FlipFlop, Grid
 from clad.characterise.prescaler import PULSE_STARTS, STATES, Prescaler, PrescalerBench
 from clad.characterise.waveform import FALL, RISE
@@ -29,12 +30,25 @@ GRID = Grid(
     # MC changes once per change of modulus, and its setup and hold took 72% of the prescaler's runs
     # on the 3 by 3 grid, so its tables keep the grid's outer slews only.
     mode_constraint_slews_ns=(0.01, 1.0),
+    # On its schematic the CML divider's pulse widths grew by at most 16% from a CLK slew of 0.01 to
+    # 0.04 ns and lay within 2% of a straight line between, so its tables keep those two slews.
+    cml_pulse_slews_ns=(0.01, 0.04),
 )
 CELLS = {
     "clad_tspcdff_1": dict(data="D", clock="CLK", output="Q"),
     "clad_tspcdiv2_1": dict(data=None, clock="CLK", output="Q"),
     "clad_dmp23_1": dict(mode="MC", clock="CLK", output="Q"),
+    "clad_cmldiv2_1": dict(clock="CLK", outputs=("I", "Q"), bias="IB"),
 }
+
+
+def kinds(pins: dict):
+    """The cell, bench and results classes for a cell's pins."""
+    if "mode" in pins:
+        return Prescaler, PrescalerBench, library.PrescalerResults
+    if "bias" in pins:
+        return CmlDivider, CmlBench, library.CmlResults
+    return FlipFlop, Bench, library.FlipFlopResults
 
 
 def liberty_name(corner: str) -> str:
@@ -50,7 +64,8 @@ def tasks(bench: Bench, results: library.FlipFlopResults):
         count = len(grid.constraint_slews(bench.cell))
         for kind, direction, i, j in itertools.product(("setup", "hold"), (RISE, FALL), range(count), range(count)):
             yield results.constraints, (kind, direction, i, j), bench.constraint, (kind, direction, i, j)
-    # a prescaler's pulse widths start from the states whose edge moves Q, a register's capture either value
+    # a prescaler's pulse widths start from the states whose edge moves Q, a register's capture either value,
+    # and the CML divider's from I and Q both at either level
     captures = PULSE_STARTS if prescaler else (0, 1)
     for level, i, capture in itertools.product(("high", "low"), range(len(grid.pulse_slews(bench.cell))), captures):
         yield results.pulses, (level, i, capture), bench.pulse, (level, i, capture)
@@ -70,8 +85,7 @@ def characterise(corners, netlists: Path, lefs: Path, work: Path, workers: int, 
         for name in cells:
             pins = CELLS[name]
             netlist = netlists / f"{name}.spice"
-            kind, bench_kind, results_kind = ((Prescaler, PrescalerBench, library.PrescalerResults) if "mode" in pins
-                                              else (FlipFlop, Bench, library.FlipFlopResults))
+            kind, bench_kind, results_kind = kinds(pins)
             cell = kind(name, library.ports(netlist, name), **pins)
             bench = bench_kind(cell, corner, netlist, work / corner.name / name, grid)
             results = results_kind(cell, corner, grid, library.area(lefs / f"{name}.lef"))

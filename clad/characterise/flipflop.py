@@ -45,8 +45,12 @@ class Grid:
     steps: int
     divider_pulse_slews_ns: tuple[float, ...] = ()
     mode_constraint_slews_ns: tuple[float, ...] = ()
+    cml_pulse_slews_ns: tuple[float, ...] = ()
 
     def pulse_slews(self, cell: FlipFlop) -> tuple[float, ...]:
+        """Slews of the pulse-width tables: a biased cell's own where the grid has them."""
+        if getattr(cell, "bias", None) and self.cml_pulse_slews_ns:
+            return self.cml_pulse_slews_ns
         return self.divider_pulse_slews_ns if cell.divides else self.pulse_slews_ns
 
     def constraint_slews(self, cell) -> tuple[float, ...]:
@@ -177,8 +181,17 @@ class Bench:
         self.runs = 0
         self.progress = None
         self.lock = threading.Lock()
-        self.vectors = ([f"v({pin})" for pin in cell.inputs] + [f"v({cell.output})", "i(vvdd)"]
-                        + [f"i(v{pin})" for pin in cell.inputs])
+        self.vectors = self.probes()
+
+    def probes(self) -> list[str]:
+        """The vectors that each run writes, in the order of its columns."""
+        cell = self.cell
+        return ([f"v({pin})" for pin in cell.inputs] + [f"v({cell.output})", "i(vvdd)"]
+                + [f"i(v{pin})" for pin in cell.inputs])
+
+    def surroundings(self, run: Run) -> list[str]:
+        """The lines around the instance: here the output's load."""
+        return [f"cload {self.cell.output} 0 {run.load:.6e}"]
 
     def deck(self, run: Run) -> str:
         cell = self.cell
@@ -191,10 +204,8 @@ class Bench:
         ]
         for pin in cell.inputs:
             lines.append(f"v{pin} {pin} 0 pwl({run.stimulus.pwl(pin)})")
-        lines += [
-            f"xdut {' '.join(cell.ports)} {cell.name}",
-            f"cload {cell.output} 0 {run.load:.6e}",
-        ]
+        lines.append(f"xdut {' '.join(cell.ports)} {cell.name}")
+        lines += self.surroundings(run)
         lines += self.initial_conditions(run)
         lines += [
             self.options,

@@ -8,6 +8,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from clad import spice
+from clad.characterise.cml import CmlDivider, statetable_rows as cml_statetable_rows
 from clad.characterise.flipflop import SLEW_LOWER, SLEW_UPPER, DELAY_SHARE, FlipFlop, Grid
 from clad.characterise.liberty import Writer
 from clad.characterise.prescaler import PULSE_STARTS, STATES, Prescaler, statetable_rows
@@ -16,9 +17,12 @@ from clad.characterise.waveform import FALL, RISE
 SOURCE = "clad/characterise"
 NS, PF, PJ, PW = 1e9, 1e12, 1e12, 1e12
 DIVIDER_WIDTH_TEMPLATE = "divider_width_template"
+CML_WIDTH_TEMPLATE = "cml_width_template"
 MODE_CONSTRAINT_TEMPLATE = "mode_constraint_template"
 # the statetable's nodes for the prescaler's registers A and B
 STATETABLE_NODES = ("IA", "IB")
+# the statetable's nodes for the CML divider's master and slave latches
+CML_NODES = ("IM", "IS")
 
 SIZE_LINE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
 SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE | re.MULTILINE)
@@ -131,6 +135,19 @@ class PrescalerResults(FlipFlopResults):
         return found
 
 
+@dataclass
+class CmlResults(FlipFlopResults):
+    """The CML divider's measures. A sweep point keeps each delay, slew and energy under its kind, edge
+    and output, such as delay_rise_I, the pulse widths are keyed by the start level of I and Q, and the
+    leakage with IB open by CLK."""
+
+    cell: CmlDivider
+
+    def leakage_states(self) -> dict[tuple[int, int, int], float]:
+        """The leakage for each level of CLK, with I and Q at VSS as IB open leaves them."""
+        return {(clock, 0, 0): value for (clock,), value in self.leakage.items()}
+
+
 def slowest(value) -> float:
     """The greater of a point's values by side state, or the point's one value."""
     if isinstance(value, Mapping):
@@ -145,6 +162,8 @@ def constraint_template(cell, grid: Grid) -> str:
 
 
 def width_template(cell: FlipFlop) -> str:
+    if isinstance(cell, CmlDivider):
+        return CML_WIDTH_TEMPLATE
     return DIVIDER_WIDTH_TEMPLATE if cell.divides else "width_template"
 
 
@@ -186,9 +205,10 @@ def header(writer: Writer, corner: spice.Corner, grid: Grid, cells: list[FlipFlo
          (grid.constraint_slews_ns, grid.constraint_slews_ns)),
         ("lu_table_template", "width_template", ("related_pin_transition",), (grid.pulse_slews_ns,)),
     )
-    if any(cell.divides for cell in cells):
-        templates += (("lu_table_template", DIVIDER_WIDTH_TEMPLATE, ("related_pin_transition",),
-                       (grid.divider_pulse_slews_ns,)),)
+    widths = {width_template(cell): grid.pulse_slews(cell) for cell in cells}
+    for name in (DIVIDER_WIDTH_TEMPLATE, CML_WIDTH_TEMPLATE):
+        if name in widths:
+            templates += (("lu_table_template", name, ("related_pin_transition",), (widths[name],)),)
     modes = [cell for cell in cells if constraint_template(cell, grid) == MODE_CONSTRAINT_TEMPLATE]
     if modes:
         slews = grid.constraint_slews(modes[0])
@@ -244,31 +264,36 @@ def data_pin(writer: Writer, results: FlipFlopResults):
     constrained_pin(writer, results, results.cell.data, "data_charge", "data_energy", ("nextstate_type", "data"))
 
 
-def output_pin(writer: Writer, results: FlipFlopResults, function: str):
+def output_pin(writer: Writer, results: FlipFlopResults, function: str, pin: str | None = None,
+               timing_type: str = "rising_edge"):
+    """An output clocked by CLK. A cell with several outputs keeps each one's measures under keys that
+    end in the pin's name."""
     cell, grid = results.cell, results.grid
     delay_axes = (grid.slews_ns, grid.loads_pf)
-    writer.open("pin", cell.output)
+    suffix = "" if pin is None else f"_{pin}"
+    writer.open("pin", pin or cell.output)
     writer.attribute("direction", "output")
     writer.attribute("function", function, quoted=True)
     writer.attribute("max_capacitance", grid.loads_pf[-1])
     writer.open("timing")
     writer.attribute("related_pin", cell.clock, quoted=True)
-    writer.attribute("timing_type", "rising_edge")
+    writer.attribute("timing_type", timing_type)
     writer.attribute("timing_sense", "non_unate")
-    writer.table("cell_rise", "delay_template", delay_axes, results.table("delay_rise", NS))
-    writer.table("rise_transition", "delay_template", delay_axes, results.table("transition_rise", NS))
-    writer.table("cell_fall", "delay_template", delay_axes, results.table("delay_fall", NS))
-    writer.table("fall_transition", "delay_template", delay_axes, results.table("transition_fall", NS))
+    writer.table("cell_rise", "delay_template", delay_axes, results.table(f"delay_rise{suffix}", NS))
+    writer.table("rise_transition", "delay_template", delay_axes, results.table(f"transition_rise{suffix}", NS))
+    writer.table("cell_fall", "delay_template", delay_axes, results.table(f"delay_fall{suffix}", NS))
+    writer.table("fall_transition", "delay_template", delay_axes, results.table(f"transition_fall{suffix}", NS))
     writer.close()
     writer.open("internal_power")
     writer.attribute("related_pin", cell.clock, quoted=True)
-    writer.table("rise_power", "energy_template", delay_axes, results.table("energy_rise", PJ))
-    writer.table("fall_power", "energy_template", delay_axes, results.table("energy_fall", PJ))
+    writer.table("rise_power", "energy_template", delay_axes, results.table(f"energy_rise{suffix}", PJ))
+    writer.table("fall_power", "energy_template", delay_axes, results.table(f"energy_fall{suffix}", PJ))
     writer.close()
     writer.close()
 
 
-def clock_pin(writer: Writer, results: FlipFlopResults):
+def clock_pin(writer: Writer, results: FlipFlopResults, energy: bool = True):
+    """The clock input with its pulse widths, and its own energy where some edges move no output."""
     cell, grid = results.cell, results.grid
     input_pin(writer, results, cell.clock, "clock_charge", ("clock", "true"))
     writer.open("timing")
@@ -278,10 +303,11 @@ def clock_pin(writer: Writer, results: FlipFlopResults):
     writer.table("rise_constraint", width_template(cell), pulse_axes, [results.pulse("high")])
     writer.table("fall_constraint", width_template(cell), pulse_axes, [results.pulse("low")])
     writer.close()
-    writer.open("internal_power")
-    writer.table("rise_power", "input_energy_template", (grid.slews_ns,), [results.per_slew("clock_energy_rise")])
-    writer.table("fall_power", "input_energy_template", (grid.slews_ns,), [results.per_slew("clock_energy_fall")])
-    writer.close()
+    if energy:
+        writer.open("internal_power")
+        writer.table("rise_power", "input_energy_template", (grid.slews_ns,), [results.per_slew("clock_energy_rise")])
+        writer.table("fall_power", "input_energy_template", (grid.slews_ns,), [results.per_slew("clock_energy_fall")])
+        writer.close()
     writer.close()
 
 
@@ -327,11 +353,35 @@ def prescaler(writer: Writer, results: PrescalerResults):
     writer.close()
 
 
+def cml_divider(writer: Writer, results: CmlResults):
+    cell = results.cell
+    writer.open("cell", cell.name)
+    writer.attribute("area", results.area)
+    writer.attribute("cell_leakage_power", statistics.mean(results.leakage.values()) * PW)
+    leakage_groups(writer, (cell.clock, *cell.outputs), results.leakage_states())
+    writer.open("statetable", f'"{cell.clock}", "{" ".join(CML_NODES)}"')
+    writer.rows("table", cml_statetable_rows())
+    writer.close()
+    for pin, node, edge in zip(cell.outputs, CML_NODES, ("rising_edge", "falling_edge")):
+        output_pin(writer, results, node, pin, edge)
+    # Every CLK edge moves I or Q, whose energy holds the whole edge, so CLK has none of its own.
+    clock_pin(writer, results, energy=False)
+    # IB takes a bias current and has no arc. Its direction gives the port to the readers, and no
+    # capacitance is stated, since nothing times the net that feeds it.
+    writer.open("pin", cell.bias)
+    writer.attribute("direction", "input")
+    writer.close()
+    writer.close()
+
+
 def liberty(corner: spice.Corner, grid: Grid, cells: list[FlipFlopResults]) -> str:
     writer = Writer()
     writer.lines.append(f"/* generated by {SOURCE} from the netlists that signoff extract writes */")
     header(writer, corner, grid, [results.cell for results in cells])
     for results in cells:
-        (prescaler if isinstance(results, PrescalerResults) else flip_flop)(writer, results)
+        if isinstance(results, CmlResults):
+            cml_divider(writer, results)
+        else:
+            (prescaler if isinstance(results, PrescalerResults) else flip_flop)(writer, results)
     writer.close()
     return writer.text()
