@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import argparse
 import dataclasses
 import math
 import os
@@ -11,14 +12,17 @@ from pathlib import Path
 
 from clad import spice
 from clad.bench import BenchError, check_inputs, environment, subckt
-from clad.cells import dmp23, tspcdff, tspcdiv2
+from clad.cells import cmldiv2, dmp23, tspcdff, tspcdiv2
 from clad.characterise.waveform import FALL, RISE, MeasureError, Waveform, crossings, read_columns
 from clad.progress import Progress
 
 KIT_CELL = "sg13g2_dfrbpq_1"
 DIVIDER_CELL = "clad_tspcdiv2_1"
 PRESCALER_CELL = "clad_dmp23_1"
+CML_CELL = "clad_cmldiv2_1"
 DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+# the kit's poly resistors lie on field oxide, so they give their nets no diffusion
+RESISTOR_MODELS = ("rhigh", "rppd", "rsil")
 
 # strike current, I(t) = Q / (tf - tr) (exp(-t/tf) - exp(-t/tr))
 RISE_PS = 5.0
@@ -68,6 +72,40 @@ PRESCALER_REGISTER = ("a", "q")
 # a divider run goes on this long past its last count window, or a trial past its last strike
 TAIL_NS = 0.1
 
+# CML divider
+# A state is written IQ, as the master and slave latches hold it; the outputs follow later. The unstruck
+# run starts with MP and SP high by .ic, and the latches then hold 00 before rising edge 1, 10 before the
+# falling edge after it, 11 before rising edge 2 and 01 before the falling edge after that. An index of
+# k + 0.5 is the falling edge after rising edge k.
+CML_EDGE = {"00": 1, "10": 1.5, "11": 2, "01": 2.5}
+CML_START = (("mp", 1), ("sp", 1))
+CML_BIAS_UA = 20.0
+# the latch outputs whose difference holds I and Q, in the order of the state's letters
+CML_LATCHES = (("mp", "mn"), ("sp", "sn"))
+# Nets with no sampling window of their own are struck without trials, at one time before the edge in
+# each listed state, the first state listed first. The bias nets reach every latch at once. A strike on
+# a latch's tail or source node upsets the divider only where it lets the latch follow its input while
+# it holds, early enough for the other latch to pass the change on before the edge, so these nodes are
+# struck at the earliest of the study's times, in the states where their latch holds first.
+CML_FIXED = (
+    (("ib", "off", "on"), tuple(CML_EDGE), 50),
+    (("ma", "mh", "mt"), ("00", "11", "10", "01"), max(BEFORE_EDGE_PS)),
+    (("sa", "sh", "st"), ("10", "01", "00", "11"), max(BEFORE_EDGE_PS)),
+)
+# A converter's nets follow its output only, so they are struck without trials once at each level of the
+# output, at the strike time of the study that finds the output settled and leaves it there longest.
+CML_FOLLOWERS = (("i", ("i", "im", "io", "it")), ("q", ("q", "qm", "qo", "qt")))
+# A latch holds its state in the reference while its outputs stay this far apart, half the least
+# swing that row cml_swing_min allows.
+LATCH_HELD_V = 0.15
+# A slip of a CML divider shows within one output period, so two are counted, and its nodes have no
+# limit row, so its brackets close to 1%.
+CML_OUTPUT_PERIODS = 2
+CML_RESOLUTION = 0.01
+# A latch output of the extracted divider upsets from about 3 fC to 30 or 50 fC and stays calm at 80 and
+# 100 fC, so a calm ceiling is checked further down, lowest first.
+CML_CEILING_SHARES = (0.05, 0.2, 0.5, 0.8)
+
 # hand check
 HAND_NODE = "q"
 # the net at the output of the gate that the struck node drives
@@ -103,10 +141,33 @@ class Subject:
     state_name: str = "Q"
     # whether a runt of the output across VDD/2 is an upset even where the edge count agrees
     runts: bool = False
+    # outputs that are loaded and judged
+    outputs: tuple = (OUTPUT,)
+    # current fed from VDD into IB, as the cell's fixture i1 VDD IB
+    bias_ua: float = 0.0
+    # "level" strikes a net by its level, "band" by the diffusion on it where it lies in one band only
+    polarity: str = "level"
+    # complementary latch outputs, one pair for each of the register's nets, whose difference holds the
+    # state; a strike on one counts only where it pulls the higher down or the lower up
+    latches: tuple = ()
+    # groups of nets, each with the states in which they are struck without trials and the time before the edge
+    fixed: tuple = ()
+    # outputs, each with the nets that follow it alone
+    followers: tuple = ()
+    # whether each net's targets are searched as one, with the worst and the earliest time of each state
+    per_net: bool = False
+    # whether every output is judged by its crossings' directions and times as well as their count
+    phase: bool = False
+    output_periods: int = OUTPUT_PERIODS
+    resolution: float = RESOLUTION
+    # shares of a calm ceiling that are struck before a target is listed as not upset
+    ceiling_shares: tuple = CHECK_SHARES
 
     @property
     def inputs(self) -> tuple:
-        return ("clk", "vdd", "vss") if self.divides else tuple(DRIVEN)
+        if self.divides:
+            return ("clk", "ib", "vdd", "vss") if self.bias_ua else ("clk", "vdd", "vss")
+        return tuple(DRIVEN)
 
     @property
     def states(self) -> tuple:
@@ -136,7 +197,8 @@ class Subject:
         if not self.divides:
             return STOP_NS
         latest = strike_start_ps(min(BEFORE_EDGE_PS), max(edge for _, edge in self.edges)) / 1000
-        return latest + (SHAPE_PS[-1] / 1000 if trial else count_window_ns(self.ratio)) + TAIL_NS
+        window = count_window_ns(self.ratio, self.output_periods)
+        return latest + (SHAPE_PS[-1] / 1000 if trial else window) + TAIL_NS
 
 
 def lower_pairs(pairs) -> tuple:
@@ -151,6 +213,11 @@ SUBJECTS = (
     Subject(PRESCALER_CELL, "dmp23", tied_high=("mc",), pairs=lower_pairs(dmp23.PROTECTED_PAIRS), divides=True,
             ratio=3, edges=tuple(PRESCALER_EDGE.items()), start=PRESCALER_START, register=PRESCALER_REGISTER,
             state_name="AB", runts=True),
+    Subject(CML_CELL, "cmldiv2", pairs=lower_pairs(cmldiv2.PROTECTED_PAIRS), divides=True,
+            edges=tuple(CML_EDGE.items()), start=CML_START, register=("i", "q"), state_name="IQ", outputs=("i", "q"),
+            bias_ua=CML_BIAS_UA, polarity="band", latches=CML_LATCHES, fixed=CML_FIXED, followers=CML_FOLLOWERS,
+            per_net=True, phase=True, output_periods=CML_OUTPUT_PERIODS, resolution=CML_RESOLUTION,
+            ceiling_shares=CML_CEILING_SHARES),
 )
 
 
@@ -171,6 +238,8 @@ class Target:
     short: bool = False
     # for a cell struck over its loop, every state in which the struck nets hold those levels
     states: tuple = ()
+    # strike starts taken without trials, in the order they are searched
+    starts: tuple = ()
 
     @property
     def name(self) -> str:
@@ -211,8 +280,8 @@ def before_edge_ps(start_ps: float, edge: int = 1) -> float:
     return (edge_ns(edge) + RAMP_NS / 2) * 1000 - start_ps
 
 
-def count_window_ns(ratio: int = 2) -> float:
-    return OUTPUT_PERIODS * ratio * PERIOD_NS
+def count_window_ns(ratio: int = 2, periods: int = OUTPUT_PERIODS) -> float:
+    return periods * ratio * PERIOD_NS
 
 
 def clock_points(vdd: float, stop_ns: float = STOP_NS) -> str:
@@ -280,25 +349,54 @@ def gate_nets(text: str, cell: str) -> list[str]:
     return inner
 
 
+def diffusion_bands(text: str, cell: str) -> dict[str, set]:
+    """Each net of a subcircuit with source or drain diffusion, and the bands it lies in, n or p."""
+    _, body = subckt(text, cell)
+    bands = {}
+    for words in body:
+        if not words[0].startswith("x"):
+            continue
+        named = [word for word in words[1:] if "=" not in word]
+        if named and named[-1] in RESISTOR_MODELS:
+            continue
+        if len(named) != 5 or named[-1] not in DEVICE_MODELS:
+            raise BenchError(f"{words[0]} in {cell} is no {' or '.join(DEVICE_MODELS + RESISTOR_MODELS)} device")
+        band = "n" if named[-1] == "sg13_lv_nmos" else "p"
+        for net in (named[0], named[2]):
+            bands.setdefault(net, set()).add(band)
+    if not bands:
+        raise BenchError(f"{cell} has no source or drain diffusion in the netlist")
+    return bands
+
+
 def instance(subject: Subject, ports: list[str]) -> str:
     nets = []
     for port in ports:
-        if port == OUTPUT:
-            nets.append(f"q_{subject.label}")
+        if port in subject.outputs:
+            nets.append(f"{port}_{subject.label}")
         elif port in subject.tied_high:
             nets.append("vdd")
         elif port in subject.inputs:
-            nets.append(DRIVEN[port])
+            nets.append(DRIVEN.get(port, port))
         else:
             raise BenchError(f"{subject.cell} has port {port}, which the bench does not drive")
-    missing = [port for port in list(subject.inputs) + [OUTPUT] if port not in ports]
+    missing = [port for port in list(subject.inputs) + list(subject.outputs) if port not in ports]
     if missing:
         raise BenchError(f"{subject.cell} has no port {', '.join(missing)}")
     return f"x{subject.label} {' '.join(nets)} {subject.cell}"
 
 
 def probe(subject: Subject, net: str) -> str:
-    return f"q_{subject.label}" if net == OUTPUT else f"x{subject.label}.{net}"
+    if net in subject.outputs:
+        return f"{net}_{subject.label}"
+    if net in subject.inputs:
+        return DRIVEN.get(net, net)
+    return f"x{subject.label}.{net}"
+
+
+def saved_nets(subject: Subject, nets: list[str]) -> list[str]:
+    """The nets a run writes, outputs first."""
+    return list(subject.outputs) + [net for net in nets if net not in subject.outputs]
 
 
 def source_name(net: str) -> str:
@@ -321,16 +419,20 @@ def deck(subject: Subject, ports: list[str], nets: list[str], runs: list[Run], s
     lines += [
         f"vclk clk 0 pwl({clock_points(vdd, max(run.stop_ns for run in runs))})",
         instance(subject, ports),
-        f"cload q_{subject.label} 0 {LOAD_FF:g}f",
-        "vshape shape 0 pwl(0 0 1n 0)",
     ]
+    if subject.bias_ua:
+        lines.append(f"i1 vdd {probe(subject, 'ib')} {subject.bias_ua:g}u")
+    for output in subject.outputs:
+        name = "cload" if output == OUTPUT else f"cload_{output}"
+        lines.append(f"{name} {probe(subject, output)} 0 {LOAD_FF:g}f")
+    lines.append("vshape shape 0 pwl(0 0 1n 0)")
     for net in nets:
         lines.append(f"{source_name(net)} {probe(subject, net)} 0 shape 0 0")
     if subject.start:
         held = " ".join(f"v({probe(subject, net)})={vdd * level:g}" for net, level in subject.start)
         lines.append(f".ic {held}")
     lines += [".options method=gear reltol=1e-4", ".control", "set wr_singlescale"]
-    saved = " ".join(f"v({probe(subject, net)})" for net in [OUTPUT] + [n for n in nets if n != OUTPUT])
+    saved = " ".join(f"v({probe(subject, net)})" for net in saved_nets(subject, nets))
     for index, run in enumerate(runs):
         if data:
             lines.append(f"alter @vd[dc] = {vdd * run.state:g}")
@@ -351,9 +453,8 @@ def deck(subject: Subject, ports: list[str], nets: list[str], runs: list[Run], s
 
 
 def read_run(path: Path, subject: Subject, nets: list[str]) -> dict[str, Waveform]:
-    names = [OUTPUT] + [net for net in nets if net != OUTPUT]
     try:
-        return read_columns(path, names)
+        return read_columns(path, saved_nets(subject, nets))
     except MeasureError as error:
         raise BenchError(f"{subject.cell}: {error}") from None
 
@@ -404,7 +505,7 @@ def runt_count(wave: Waveform, start_s: float, stop_s: float, vdd: float) -> int
 
 
 def slipped(output: Waveform, reference: Waveform, start_s: float, vdd: float, ratio: int = 2,
-            runts: bool = False) -> bool:
+            runts: bool = False, periods: int = OUTPUT_PERIODS) -> bool:
     """Whether Q crosses VDD/2 a different number of times from the reference over the count window,
     or, where runts count, shows a runt across VDD/2 that the reference lacks.
 
@@ -413,10 +514,32 @@ def slipped(output: Waveform, reference: Waveform, start_s: float, vdd: float, r
     falls where the cell also loses an output period leaves the count as it was, and only the runt
     shows it.
     """
-    stop_s = start_s + count_window_ns(ratio) * 1e-9
+    stop_s = start_s + count_window_ns(ratio, periods) * 1e-9
     if edge_count(output, start_s, stop_s, vdd) != edge_count(reference, start_s, stop_s, vdd):
         return True
     return runts and runt_count(output, start_s, stop_s, vdd) > runt_count(reference, start_s, stop_s, vdd)
+
+
+def turns(wave: Waveform, start_s: float, stop_s: float, vdd: float) -> list[tuple[float, int]]:
+    """Crossings of VDD/2 between start and stop, each with +1 for a rise and -1 for a fall, in time order."""
+    edge_count(wave, start_s, stop_s, vdd)
+    level = vdd / 2
+    return sorted([(t, 1) for t in crossings(wave, level, RISE, start_s, stop_s)]
+                  + [(t, -1) for t in crossings(wave, level, FALL, start_s, stop_s)])
+
+
+def shifted(output: Waveform, reference: Waveform, start_s: float, vdd: float, ratio: int = 2,
+            periods: int = OUTPUT_PERIODS) -> bool:
+    """Whether the output crosses VDD/2 a different number of times from the reference over the count
+    window, or one of its crossings differs from the reference's in direction or by more than half an
+    input period. A glitch changes the count, and a toggle lost and later regained moves every crossing
+    between them by a whole input period, which the count alone would miss."""
+    stop_s = start_s + count_window_ns(ratio, periods) * 1e-9
+    found, expected = turns(output, start_s, stop_s, vdd), turns(reference, start_s, stop_s, vdd)
+    if len(found) != len(expected):
+        return True
+    limit = PERIOD_NS * 1e-9 / 2
+    return any(way != other or abs(t - u) > limit for (t, way), (u, other) in zip(found, expected))
 
 
 def reference_divides(waves: dict[str, Waveform], levels: dict[str, int], edge: int, vdd: float,
@@ -442,6 +565,54 @@ def reference_divides(waves: dict[str, Waveform], levels: dict[str, int], edge: 
     return True
 
 
+def latched_reference_divides(waves: dict[str, Waveform], subject: Subject, state: str, vdd: float) -> bool:
+    """Whether the unstruck divider holds each bit of a state across its latch from the first strike time
+    to the state's edge, by at least LATCH_HELD_V in the bit's direction, and in the count window of every
+    strike time turns each output over twice per output period, rising once every ratio input periods,
+    with no runt across VDD/2."""
+    edge = subject.edge(state)
+    times = sorted(set(BEFORE_EDGE_PS) | {before for _, _, before in subject.fixed})
+    starts = [strike_start_ps(before, edge) * 1e-12 for before in times]
+    first, last = min(starts), edge_ns(edge) * 1e-9
+    for (high, low), level in zip(subject.latches, subject.levels(state).values()):
+        sign = 1 if level else -1
+        held = [first, last] + [t for t in waves[high].time if first <= t <= last]
+        if any(sign * (waves[high].at(t) - waves[low].at(t)) < LATCH_HELD_V for t in held):
+            return False
+    window = count_window_ns(subject.ratio, subject.output_periods) * 1e-9
+    period = PERIOD_NS * 1e-9
+    for output in subject.outputs:
+        for start in starts:
+            stop = start + window
+            wave = waves[output]
+            if edge_count(wave, start, stop, vdd) != 2 * subject.output_periods or runt_count(wave, start, stop, vdd):
+                return False
+            rises = crossings(wave, vdd / 2, RISE, start, stop)
+            if any(abs(later - earlier - subject.ratio * period) > period / 2
+                   for earlier, later in zip(rises, rises[1:])):
+                return False
+    return True
+
+
+def settled_start(wave: Waveform, level: int, starts: list[float], vdd: float) -> float:
+    """The strike start, in ps, at which the wave sits within HELD of the level's rail through the strike's
+    shape and stays on that side of VDD/2 longest afterwards; the earliest such start where two tie."""
+    rail = vdd * level
+    found = {}
+    for start in starts:
+        begin, end = start * 1e-12, (start + SHAPE_PS[-1]) * 1e-12
+        if end > wave.time[-1]:
+            continue
+        values = [wave.at(begin), wave.at(end)] + wave.window(begin, end)
+        if any(abs(v - rail) > HELD * vdd for v in values):
+            continue
+        leaves = crossings(wave, vdd / 2, FALL if level else RISE, begin)
+        found[start] = (leaves[0] if leaves else wave.time[-1]) - begin
+    if not found:
+        raise BenchError(f"{wave.name} never holds {level} through a strike at any of the study's times")
+    return max(found, key=lambda start: (found[start], -start))
+
+
 def approach(waves: dict[str, Waveform], strikes, start_s: float, stop_s: float, vdd: float) -> float:
     """Least distance of a struck net from VDD/2 in the direction the strike pulls it."""
     least = math.inf
@@ -458,6 +629,25 @@ def worst_times(approaches: dict[float, float], count: int = WORST_TIMES) -> lis
     if len(approaches) < count:
         raise BenchError(f"{len(approaches)} trial times where {count} are bisected")
     return [start for start, _ in sorted(approaches.items(), key=lambda item: (item[1], item[0]))[:count]]
+
+
+def worst_by_state(approaches: dict[float, float], state_at) -> list[float]:
+    """The strike time of each state whose struck nets came closest to VDD/2, and its earliest strike time,
+    closest approach first.
+
+    A net that turns after the edge comes closest at the latest times, whatever the strike does, while a
+    holding latch struck early can pass a change through the other latch before the edge, so the earliest
+    time of each state is searched as well.
+    """
+    if not approaches:
+        raise BenchError("no trial time to rank")
+    kept, earliest = {}, {}
+    for start, value in approaches.items():
+        state = state_at(start)
+        if state not in kept or (value, start) < (approaches[kept[state]], kept[state]):
+            kept[state] = start
+        earliest[state] = min(start, earliest.get(state, start))
+    return sorted(set(kept.values()) | set(earliest.values()), key=lambda start: (approaches[start], start))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -477,30 +667,32 @@ class Bracket:
     upset: float
 
 
-def bisections(low: float, high: float) -> int:
-    """Halvings on a log scale that close a bracket from low to high to RESOLUTION."""
+def bisections(low: float, high: float, resolution: float = RESOLUTION) -> int:
+    """Halvings on a log scale that close a bracket from low to high to a resolution."""
     if not 0 < low < high:
         raise BenchError(f"no bracket from {low:g} fC to {high:g} fC")
-    return max(0, math.ceil(math.log2(math.log(high / low) / math.log(1 + RESOLUTION))))
+    return max(0, math.ceil(math.log2(math.log(high / low) / math.log(1 + resolution))))
 
 
 class Search:
-    """Bisection on a log scale for the least charge that upsets, until the bracket closes to RESOLUTION.
+    """Bisection on a log scale for the least charge that upsets, until the bracket closes to its resolution.
 
     A trial's result may seed either end. A search that sees no upset up to its ceiling ends not
     upset, and an upset at LOWEST_FC stops the bench. Once the bracket closes, the charges at
     CHECK_SHARES of its calm end are tried, and one that upsets reopens the bracket below it.
     With ceiling_first the ceiling is struck before any bisection, and with ceiling_checks a calm
-    ceiling is followed by CHECK_SHARES of the ceiling before the search ends not upset.
+    ceiling is followed by ceiling_shares of it, CHECK_SHARES unless given, before the search ends not upset.
     """
 
     def __init__(self, calm: float | None = None, upset: float | None = None, ceiling: float = HIGHEST_FC,
-                 ceiling_first: bool = False, ceiling_checks: bool = False):
+                 ceiling_first: bool = False, ceiling_checks: bool = False, resolution: float = RESOLUTION,
+                 ceiling_shares: tuple = CHECK_SHARES):
         self.ceiling = ceiling
+        self.resolution = resolution
         self.ceiling_first = ceiling_first
         self.tried = {}
         self.shares = list(CHECK_SHARES)
-        self.ceiling_shares = list(CHECK_SHARES) if ceiling_checks else []
+        self.ceiling_shares = list(ceiling_shares) if ceiling_checks else []
         self.reversals = []
         self.result = None
         if calm is not None:
@@ -534,7 +726,7 @@ class Search:
             return None
         if upset is None and self.ceiling_first and self.ceiling not in self.tried:
             return self.ceiling
-        if high > low * (1 + RESOLUTION):
+        if high > low * (1 + self.resolution):
             return math.sqrt(low * high)
         if upset is None:
             if self.ceiling not in self.tried:
@@ -565,7 +757,7 @@ class Search:
         if self.result is not None:
             return 0
         upset, calm, low, high = self.ends()
-        count = bisections(low, high) if high > low else 0
+        count = bisections(low, high, self.resolution) if high > low else 0
         count += (upset is None and self.ceiling not in self.tried) + (calm is None)
         return count + len(self.shares) + len(self.ceiling_shares)
 
@@ -626,7 +818,7 @@ def hand_check_error_pct(measured_fc: float, predicted_fc: float) -> float:
 # running
 
 class Bench:
-    def __init__(self, settings: dict, workers: int | None = None):
+    def __init__(self, settings: dict, workers: int | None = None, subjects: list[Subject] | None = None):
         self.settings = settings
         self.vdd = settings["vdd"]
         self.folder = settings["folder"]
@@ -638,8 +830,9 @@ class Bench:
         self.progress = {}
         self.reversals = []
         text = settings["netlist"].read_text()
-        self.subjects = list(SUBJECTS)
+        self.subjects = list(SUBJECTS) if subjects is None else list(subjects)
         self.cells = {}
+        self.bands = {}
         for subject in self.subjects:
             ports, inner = subckt_nets(text, subject.cell)
             instance(subject, ports)
@@ -648,12 +841,25 @@ class Bench:
                 for net in pair:
                     if net not in nets:
                         raise BenchError(f"{subject.cell}: protected net {net} is not in the netlist")
-            if subject.divides:
+            if subject.polarity == "band":
+                # Every net with diffusion can collect charge, but a strike on a net that a voltage source
+                # drives goes into that source.
+                self.bands[subject.cell] = diffusion_bands(text, subject.cell)
+                driven = {"clk", "d", "vdd", "vss", "0"} | set(subject.tied_high)
+                nets = sorted(set(self.bands[subject.cell]) - driven)
+            elif subject.divides:
                 paired = {net for pair in subject.pairs for net in pair}
                 nets = sorted(set(gate_nets(text, subject.cell)) | paired | {OUTPUT})
             for net in sorted({net for net, _ in subject.start} | set(subject.register)):
                 if net not in nets:
                     raise BenchError(f"{subject.cell}: net {net}, which sets or names a state, is not in the netlist")
+            planned = ({net for pair in subject.latches for net in pair}
+                       | {net for group, *_ in subject.fixed for net in group}
+                       | {net for _, group in subject.followers for net in group})
+            missing = sorted(planned - set(nets))
+            if missing:
+                raise BenchError(f"{subject.cell}: net {missing[0]}, which the strike plan names, is not struck in"
+                                 " the netlist")
             self.cells[subject.cell] = (ports, nets)
         self.references = {}
 
@@ -695,7 +901,12 @@ class Bench:
             # one unstruck run holds every state, at its own edge
             waves = self.simulate(subject, [Run(None, subject.states[0], 0.0, 0.0, subject.stop_ns())])[0]
             for state in subject.states:
-                if not reference_divides(waves, subject.levels(state), subject.edge(state), self.vdd, subject.ratio):
+                if subject.latches:
+                    holds = latched_reference_divides(waves, subject, state, self.vdd)
+                else:
+                    holds = reference_divides(waves, subject.levels(state), subject.edge(state), self.vdd,
+                                              subject.ratio)
+                if not holds:
                     raise BenchError(f"{subject.cell}: the unstruck reference does not hold {subject.state_name} at"
                                      f" {state} before edge {subject.edge(state)} and divide by {subject.ratio}"
                                      " after it")
@@ -710,11 +921,31 @@ class Bench:
         return self.references[subject.cell]
 
     def sense(self, subject: Subject, state: int, net: str, start_ps: float) -> int:
+        if subject.polarity == "band":
+            # a junction in one band only can move its net one way only
+            bands = self.bands[subject.cell][net]
+            if bands == {"n"}:
+                return 1
+            if bands == {"p"}:
+                return -1
         level = self.reference(subject)[state][net].at(start_ps * 1e-12)
         return 1 if level > self.vdd / 2 else -1
 
+    def can_upset(self, subject: Subject, state, net: str, sense: int, start_ps: float) -> bool:
+        """Whether a strike can move a latch output toward its partner's level, which a strike that pulls
+        the lower side down, or the higher side up, cannot."""
+        for pair in subject.latches:
+            if net in pair:
+                partner = pair[1] if net == pair[0] else pair[0]
+                waves = self.reference(subject)[state]
+                above = waves[net].at(start_ps * 1e-12) > waves[partner].at(start_ps * 1e-12)
+                return above == (sense > 0)
+        return True
+
     def targets(self, subject: Subject) -> list[Target]:
         _, nets = self.cells[subject.cell]
+        if subject.per_net:
+            return self.net_targets(subject, nets)
         if subject.register:
             return self.loop_targets(subject, nets)
         found = []
@@ -743,8 +974,49 @@ class Bench:
                 found.append(Target(subject, levels, strikes, states=tuple(states)))
         return found
 
+    def net_targets(self, subject: Subject, nets: list[str]) -> list[Target]:
+        """One target for each way a net is struck, in the states where that strike can upset it."""
+        fixed = {net: [(state, strike_start_ps(before, subject.edge(state))) for state in states]
+                 for group, states, before in subject.fixed for net in group}
+        every = [strike_start_ps(before, subject.edge(state)) for state in subject.states for before in BEFORE_EDGE_PS]
+        for output, group in subject.followers:
+            wave = self.reference(subject)[subject.states[0]][output]
+            for net in group:
+                fixed[net] = [(subject.state_before(start), start)
+                              for start in (settled_start(wave, level, every, self.vdd) for level in (1, 0))]
+        found = []
+        earliest = [(state, strike_start_ps(max(BEFORE_EDGE_PS), subject.edge(state))) for state in subject.states]
+        for net in nets:
+            times = fixed.get(net, earliest)
+            by_sense = {}
+            for state, start in times:
+                sense = self.sense(subject, state, net, start)
+                if self.can_upset(subject, state, net, sense, start):
+                    by_sense.setdefault(sense, []).append((state, start))
+            for sense, kept in by_sense.items():
+                starts = tuple(start for _, start in kept) if net in fixed else ()
+                found.append(Target(subject, "down" if sense > 0 else "up", (Strike(net, sense),),
+                                    states=tuple(state for state, _ in kept), starts=starts))
+        # a pair is struck with its charge split, in the states where each of its strikes can upset
+        for pair in subject.pairs:
+            by_senses = {}
+            for state in subject.states:
+                start = strike_start_ps(max(BEFORE_EDGE_PS), subject.edge(state))
+                senses = tuple(self.sense(subject, state, net, start) for net in pair)
+                if all(self.can_upset(subject, state, net, sense, start) for net, sense in zip(pair, senses)):
+                    by_senses.setdefault(senses, []).append(state)
+            for senses, states in by_senses.items():
+                ways = "+".join("down" if sense > 0 else "up" for sense in senses)
+                strikes = tuple(Strike(net, sense, 0.5) for net, sense in zip(pair, senses))
+                found.append(Target(subject, ways, strikes, states=tuple(states)))
+        return found
+
     def judge(self, run: Run, waves: dict[str, Waveform]) -> bool:
         subject = run.target.subject
+        if subject.phase:
+            references = self.reference(subject)[run.state]
+            return any(shifted(waves[output], references[output], run.start_ps * 1e-12, self.vdd, subject.ratio,
+                               subject.output_periods) for output in subject.outputs)
         reference = self.reference(subject)[run.state][OUTPUT]
         if subject.divides:
             return slipped(waves[OUTPUT], reference, run.start_ps * 1e-12, self.vdd, subject.ratio, subject.runts)
@@ -787,8 +1059,16 @@ class Bench:
         targets = self.targets(subject)
         trials = [Run(target, state, strike_start_ps(before, subject.edge(state)), TRIAL_FC,
                       subject.stop_ns(trial=True))
-                  for target in targets for state in target.struck_states for before in BEFORE_EDGE_PS]
-        results = self.simulate(subject, trials)
+                  for target in targets if not target.starts
+                  for state in target.struck_states for before in BEFORE_EDGE_PS]
+        if subject.per_net:
+            # the targets are known once the reference has run, and with them the trials and the most
+            # runs that a search of each strike time may take
+            times = sum(len(target.starts) or len(target.states) for target in targets)
+            progress.plan(len(trials) + times * Search(ceiling_first=True, ceiling_checks=True,
+                                                       resolution=subject.resolution,
+                                                       ceiling_shares=subject.ceiling_shares).most())
+        results = self.simulate(subject, trials) if trials else []
         approaches, seeds = {}, {}
         for run, waves in zip(trials, results):
             stop = (run.start_ps + SHAPE_PS[-1]) * 1e-12
@@ -799,19 +1079,39 @@ class Bench:
             if not subject.divides:
                 end = "upset" if self.judge(run, waves) else "calm"
                 seeds[(run.target, run.start_ps)] = {end: TRIAL_FC}
-        worst = {target: worst_times(approaches[target]) for target in targets}
-        # Most targets are not upset at the ceiling, so it is struck first, and a calm ceiling is
-        # checked at CHECK_SHARES of it rather than approached by bisection.
-        first = self.search({(target, worst[target][0]): Search(**seeds.get((target, worst[target][0]), {}),
-                                                                ceiling_first=True, ceiling_checks=True)
-                             for target in targets}, later=len(targets) * (WORST_TIMES - 1))
-        # A second time matters only where it upsets below the first time's calm end.
-        second = {}
+        worst = {}
         for target in targets:
-            ceiling = first[(target, worst[target][0])].calm
-            for start in worst[target][1:]:
-                second[(target, start)] = Search(**seeds.get((target, start), {}), ceiling=ceiling,
-                                                 ceiling_first=True)
+            if target.starts:
+                worst[target] = list(target.starts)
+            elif subject.per_net:
+                worst[target] = worst_by_state(approaches[target], target.state_at)
+            else:
+                worst[target] = worst_times(approaches[target])
+        # The times searched as one are a target's, or for a subject searched per net, those of all
+        # the net's targets, closest approach first where the trials ranked them.
+        groups = {}
+        for target in targets:
+            groups.setdefault(target.name if subject.per_net else target, []).extend(
+                (target, start) for start in worst[target])
+        if subject.per_net:
+            for items in groups.values():
+                if not any(target.starts for target, _ in items):
+                    items.sort(key=lambda item: (approaches[item[0]][item[1]], item[1]))
+        # Most targets are not upset at the ceiling, so it is struck first, and a calm ceiling is
+        # checked at the subject's shares of it rather than approached by bisection.
+        first = self.search({items[0]: Search(**seeds.get(items[0], {}), ceiling_first=True, ceiling_checks=True,
+                                              resolution=subject.resolution, ceiling_shares=subject.ceiling_shares)
+                             for items in groups.values()}, later=sum(len(items) - 1 for items in groups.values()))
+        # A later time matters only where it upsets below the first time's calm end. Where a net was searched
+        # as one and its first time stayed calm at the top of the range, its later times are checked below it
+        # as well.
+        second = {}
+        for items in groups.values():
+            ceiling = first[items[0]].calm
+            for key in items[1:]:
+                second[key] = Search(**seeds.get(key, {}), ceiling=ceiling, ceiling_first=True,
+                                     ceiling_checks=subject.per_net and ceiling >= HIGHEST_FC,
+                                     resolution=subject.resolution, ceiling_shares=subject.ceiling_shares)
         brackets = {**first, **self.search(second)}
         found = {}
         for target in targets:
@@ -917,7 +1217,8 @@ def fc(value: float) -> str:
     return f"{value:.4g}"
 
 
-def report(found: dict[str, dict], hand: dict[str, float], bench: Bench, seconds: float, out=None, notes=None) -> dict:
+def report(found: dict[str, dict], hand: dict[str, float] | None, bench: Bench, seconds: float, out=None,
+           notes=None) -> dict:
     out = sys.stdout if out is None else out
     notes = sys.stderr if notes is None else notes
     figures = {}
@@ -956,11 +1257,12 @@ def report(found: dict[str, dict], hand: dict[str, float], bench: Bench, seconds
     for subject in bench.subjects:
         if subject.label != "kit":
             figures[f"{subject.label}_ratio_to_kit"] = least_by_subject[subject.label][1] / kit_least
-    figures["hand_check_node_ff"] = hand["node_ff"]
-    figures["hand_check_trip_v"] = hand["trip_v"]
-    figures["hand_check_predicted_fc"] = hand["predicted_fc"]
-    figures["hand_check_measured_fc"] = hand["measured_fc"]
-    figures["hand_check_error_pct"] = hand["error_pct"]
+    if hand is not None:
+        figures["hand_check_node_ff"] = hand["node_ff"]
+        figures["hand_check_trip_v"] = hand["trip_v"]
+        figures["hand_check_predicted_fc"] = hand["predicted_fc"]
+        figures["hand_check_measured_fc"] = hand["measured_fc"]
+        figures["hand_check_error_pct"] = hand["error_pct"]
     figures["reversals"] = len(bench.reversals)
     for name, value in figures.items():
         print(f"{name} = {value:.4g}", file=out)
@@ -970,21 +1272,36 @@ def report(found: dict[str, dict], hand: dict[str, float], bench: Bench, seconds
         before = before_edge_ps(start, target.subject.edge(target.state_at(start)))
         print(f"qcrit: {target.subject.cell} {target.name} {state_text(target, start)}, struck {before:g} ps before"
               f" the edge, stays calm at {fc(calm)} fC above an upset at {fc(upset)} fC", file=notes)
-    print(f"qcrit: {bench.runs} runs in {bench.sessions} batches and two single decks, {seconds:.0f} s on"
-          f" {bench.workers} workers", file=notes)
+    singles = " and two single decks" if hand is not None else ""
+    print(f"qcrit: {bench.runs} runs in {bench.sessions} batches{singles}, {seconds:.0f} s on {bench.workers} workers",
+          file=notes)
     for cell, (runs, study_seconds) in bench.studied.items():
         print(f"qcrit: the study of {cell} took {runs} runs in {study_seconds:.0f} s", file=notes)
     return figures
 
 
-def main(environ=None) -> int:
+def chosen(argv) -> list[Subject] | None:
+    """The subjects named on the command line with the kit flip-flop, which every ratio needs, or None
+    for all of them."""
+    parser = argparse.ArgumentParser(prog="python -m clad.qcrit")
+    parser.add_argument("--subject", action="append", choices=[subject.label for subject in SUBJECTS],
+                        help="study this subject beside the kit flip-flop only; may be given more than once")
+    labels = parser.parse_args(list(argv)).subject
+    if labels is None:
+        return None
+    return [subject for subject in SUBJECTS if subject.label in labels or subject.cell == KIT_CELL]
+
+
+def main(environ=None, argv=()) -> int:
     started = clock_time.monotonic()
+    subjects = chosen(argv)
     try:
         settings = environment(environ)
         check_inputs(settings)
-        bench = Bench(settings)
+        bench = Bench(settings, subjects=subjects)
         found = {subject.cell: bench.study(subject) for subject in bench.subjects}
-        hand = bench.hand_check()
+        # the hand check is made on the first subject, so it runs only where that subject is studied
+        hand = bench.hand_check() if SUBJECTS[0] in bench.subjects else None
     except (BenchError, OSError) as error:
         print(f"qcrit: error: {error}", file=sys.stderr)
         return 1
@@ -993,4 +1310,4 @@ def main(environ=None) -> int:
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    raise SystemExit(main(argv=sys.argv[1:]))

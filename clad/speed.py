@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import argparse
 import dataclasses
 import math
 import os
@@ -10,7 +11,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 from clad import spice
 from clad.bench import BenchError, check_inputs, environment, subckt
-from clad.characterise.waveform import MeasureError, Waveform, crossings, integral, read_columns
+from clad.characterise.waveform import FALL, RISE, MeasureError, Waveform, crossings, integral, read_columns
 from clad.progress import Progress
 
 BUFFER = "sg13g2_buf_4"
@@ -39,6 +40,9 @@ HIGH = 0.8
 PERIOD_CHECK_SHARE = 0.9
 PERIOD_TOLERANCE = 0.01
 ENERGY_TOLERANCE = 0.3
+# A CML cell draws its bias current whether it switches or not, so its energy at ENERGY_GHZ is checked
+# against its static current instead, within the same tolerance.
+STATIC_TOLERANCE = 0.3
 
 
 @dataclasses.dataclass(frozen=True)
@@ -49,6 +53,10 @@ class Subject:
     feedback: str
     tied_high: tuple = ()
     ratio: int = 2
+    # outputs that must divide; a second one must also lag the first by a quarter of the output period
+    outputs: tuple = ("q",)
+    # current fed from the cell's own supply into IB, as the cell's fixture i1 VDD IB
+    bias_ua: float = 0.0
 
     @property
     def cycles(self) -> int:
@@ -62,6 +70,7 @@ SUBJECTS = (
     Subject("dfrbpq", "sg13g2_dfrbpq_1", "inverter", tied_high=("reset_b",)),
     Subject("dfrbp", "sg13g2_dfrbp_1", "q_n", tied_high=("reset_b",)),
     Subject("dmp23", "clad_dmp23_1", "internal", tied_high=("mc",), ratio=3),
+    Subject("cmldiv2", "clad_cmldiv2_1", "internal", outputs=("i", "q"), bias_ua=20.0),
 )
 CELLS = tuple(subject.cell for subject in SUBJECTS) + (BUFFER, INVERTER)
 
@@ -108,6 +117,36 @@ def divides(wave: Waveform, vdd: float, period: float, start: float, cycles: int
     if len(edges) != cycles // ratio:
         return False
     return all(abs((b - a) - ratio * period) < period / 2 for a, b in zip(edges, edges[1:]))
+
+
+def quadrature(lead: Waveform, lag: Waveform, vdd: float, period: float, start: float, stop: float) -> bool:
+    """Whether each crossing of VDD/2 by lead, up to one input period before stop, is followed first by a
+    crossing of lag in the same direction, between a quarter and three quarters of an input period later."""
+    level = vdd / 2
+
+    def turns(wave, until):
+        return sorted([(t, RISE) for t in crossings(wave, level, RISE, start, until)]
+                      + [(t, FALL) for t in crossings(wave, level, FALL, start, until)])
+
+    leading, lagging = turns(lead, stop - period), turns(lag, stop)
+    if not leading:
+        return False
+    for t, direction in leading:
+        after = [(u, way) for u, way in lagging if u > t]
+        if not after or after[0][1] != direction or not period / 4 <= after[0][0] - t <= 3 * period / 4:
+            return False
+    return True
+
+
+def dividing(subject: Subject, waves: dict[str, Waveform], vdd: float, period: float, start: float) -> bool:
+    """Every output of the subject divides, and a second output lags the first by a quarter of its period."""
+    if not all(divides(waves[output], vdd, period, start, subject.cycles, subject.ratio)
+               for output in subject.outputs):
+        return False
+    if len(subject.outputs) == 1:
+        return True
+    lead, lag = (waves[output] for output in subject.outputs)
+    return quadrature(lead, lag, vdd, period, start, start + subject.cycles * period)
 
 
 def output_period(wave: Waveform, vdd: float, start: float, stop: float) -> float:
@@ -162,9 +201,9 @@ def highest_dividing(tried: dict[float, bool]) -> float:
 
 
 def planned_runs(subject: Subject) -> int:
-    """Runs of one subject at one corner: the search, its checks, the energy, and the first subject's
-    period and capacitance runs."""
-    return 2 + STEPS + len(CHECK_SHARES) + 1 + (2 if subject is SUBJECTS[0] else 0)
+    """Runs of one subject at one corner: the search, its checks, the energy, the first subject's
+    period and capacitance runs, and a biased subject's static current."""
+    return 2 + STEPS + len(CHECK_SHARES) + 1 + (2 if subject is SUBJECTS[0] else 0) + (1 if subject.bias_ua else 0)
 
 
 def least(figures: dict[str, float]) -> tuple[str, float]:
@@ -178,6 +217,10 @@ def least(figures: dict[str, float]) -> tuple[str, float]:
 
 def instances(subject: Subject, ports: list[str]) -> list[str]:
     nets = {"clk": "clk", "d": "d", "q": "q", "vdd": "vdd_dut", "vss": "0", "q_n": "qn"}
+    if "i" in subject.outputs:
+        nets["i"] = "i"
+    if subject.bias_ua:
+        nets["ib"] = "ib"
     named = []
     for port in ports:
         if port in subject.tied_high:
@@ -186,12 +229,15 @@ def instances(subject: Subject, ports: list[str]) -> list[str]:
             named.append(nets[port])
         else:
             raise BenchError(f"{subject.cell} has port {port}, which the bench does not drive")
-    for port in ("clk", "q") + (() if subject.feedback == "internal" else ("d",)):
+    for port in ("clk",) + subject.outputs + (("ib",) if subject.bias_ua else ()) + (
+            () if subject.feedback == "internal" else ("d",)):
         if port not in ports:
             raise BenchError(f"{subject.cell} has no port {port}")
     if subject.feedback == "internal" and "d" in ports:
         raise BenchError(f"{subject.cell} has a port d, which a divider with internal feedback does not")
     lines = [f"xdut {' '.join(named)} {subject.cell}"]
+    if subject.bias_ua:
+        lines.append(f"i1 vdd_dut ib {subject.bias_ua:g}u")
     if subject.feedback == "inverter":
         lines.append(f"xfeedback d q vdd 0 {INVERTER}")
     elif subject.feedback == "q_n" and "q_n" in ports:
@@ -199,6 +245,7 @@ def instances(subject: Subject, ports: list[str]) -> list[str]:
     elif subject.feedback != "internal":
         raise BenchError(f"{subject.cell} has no Q_N to feed back")
     lines += [f"xbuffer clk in vdd 0 {BUFFER}", f"xload qload q vdd 0 {INVERTER}"]
+    lines += [f"xload_{output} {output}load {output} vdd 0 {INVERTER}" for output in subject.outputs if output != "q"]
     return lines
 
 
@@ -234,7 +281,8 @@ def inner_nets(text: str, cell: str) -> tuple[list[str], list[str]]:
     nets = set()
     for words in body:
         if words[0].startswith("x"):
-            nets.update(word for word in words[1:] if "=" not in word)
+            # the last word without "=" names the model, a kit resistor's as much as a transistor's
+            nets.update([word for word in words[1:] if "=" not in word][:-1])
     nets -= set(ports) | {"0"}
     return ports, sorted(net for net in nets if not re.match(r"^sg13_", net))
 
@@ -242,7 +290,7 @@ def inner_nets(text: str, cell: str) -> tuple[list[str], list[str]]:
 # running
 
 class Bench:
-    def __init__(self, settings: dict, workers: int | None = None):
+    def __init__(self, settings: dict, workers: int | None = None, subjects: list[Subject] | None = None):
         self.settings = settings
         self.vdd = settings["vdd"]
         self.folder = settings["folder"]
@@ -252,11 +300,12 @@ class Bench:
         text = settings["netlist"].read_text()
         for cell in (BUFFER, INVERTER):
             subckt(text, cell)
-        self.cells = {subject.label: inner_nets(text, subject.cell) for subject in SUBJECTS}
+        self.subjects = list(SUBJECTS) if subjects is None else list(subjects)
+        self.cells = {subject.label: inner_nets(text, subject.cell) for subject in self.subjects}
 
     def run(self, subject: Subject, ghz: float, name: str, inner: bool = False) -> dict[str, Waveform]:
         ports, nets = self.cells[subject.label]
-        saved = ["q"] + ([f"xdut.{net}" for net in nets] if inner else [])
+        saved = list(subject.outputs) + ([f"xdut.{net}" for net in nets] if inner else [])
         folder = self.folder / f"{subject.label}_{name}"
         spice.prepare(folder)
         (folder / "run.sp").write_text(deck(subject, ports, self.settings, ghz, saved))
@@ -276,7 +325,7 @@ class Bench:
     def passes(self, subject: Subject, ghz: float, name: str) -> bool:
         waves = self.run(subject, ghz, name)
         period = 1e-9 / ghz
-        return divides(waves["q"], self.vdd, period, SETTLE_CYCLES * period, subject.cycles, subject.ratio)
+        return dividing(subject, waves, self.vdd, period, SETTLE_CYCLES * period)
 
     def fmax(self, subject: Subject) -> float:
         search = Search()
@@ -301,11 +350,44 @@ class Bench:
         waves = self.run(subject, ENERGY_GHZ, "energy", inner)
         period = 1e-9 / ENERGY_GHZ
         start = SETTLE_CYCLES * period
-        if not divides(waves["q"], self.vdd, period, start, subject.cycles, subject.ratio):
+        if not dividing(subject, waves, self.vdd, period, start):
             raise BenchError(f"{subject.cell} does not divide by {subject.ratio} at {ENERGY_GHZ:g} GHz")
         current = waves["i_vdut"]
         charge = -integral(current, start, current.time[-1])
         return charge * self.vdd / subject.cycles * 1e15, waves
+
+    def static_current(self, subject: Subject) -> float:
+        """Current drawn from the cell's own supply with CLK held low, in uA, the bias current included."""
+        ports, _ = self.cells[subject.label]
+        folder = self.folder / f"{subject.label}_static"
+        spice.prepare(folder)
+        lines = [
+            f"* {subject.cell} static current",
+            f'.include "{self.settings["header"]}"',
+            f'.include "{self.settings["netlist"]}"',
+            f"vdd vdd 0 {self.vdd:g}",
+            f"vdut vdd_dut 0 {self.vdd:g}",
+            "vin in 0 0",
+            *instances(subject, ports),
+            ".control", "op", "let static_ua = -i(vdut) * 1e6", "print static_ua", ".endc", ".end", "",
+        ]
+        (folder / "static.sp").write_text("\n".join(lines))
+        self.runs += 1
+        try:
+            text = spice.simulate(folder, "static.sp")
+        except spice.SpiceError as error:
+            raise BenchError(f"{subject.cell}: {error}") from None
+        self.count(subject)
+        values = re.findall(r"^static_ua\s*=\s*(\S+)", text, flags=re.M)
+        if len(values) != 1:
+            raise BenchError(f"{subject.cell}: the operating point printed {len(values)} static currents")
+        try:
+            current = float(values[0])
+        except ValueError:
+            raise BenchError(f"{subject.cell}: the static current {values[0]!r} is not a number") from None
+        if not (math.isfinite(current) and current > 0):
+            raise BenchError(f"{subject.cell}: a static current of {current} uA")
+        return current
 
     def period_check(self, subject: Subject, fmax_ghz: float) -> float:
         """Relative error of Q's period against ratio input periods, at a share of fmax."""
@@ -374,46 +456,83 @@ class Bench:
         return found
 
 
-def main(environ=None) -> int:
+def static_share(static_ua: float, vdd: float, energy_fj: float) -> float:
+    """Share of the energy per input cycle at ENERGY_GHZ that the static current accounts for."""
+    if not (math.isfinite(energy_fj) and energy_fj > 0):
+        raise BenchError(f"an energy of {energy_fj} fJ per cycle")
+    return static_ua * 1e-6 * vdd / (ENERGY_GHZ * 1e9) / (energy_fj * 1e-15)
+
+
+def chosen(argv) -> list[Subject] | None:
+    """The subjects named on the command line, or None for all of them."""
+    parser = argparse.ArgumentParser(prog="python -m clad.speed")
+    parser.add_argument("--subject", action="append", choices=[subject.label for subject in SUBJECTS],
+                        help="run this subject only; may be given more than once")
+    labels = parser.parse_args(list(argv)).subject
+    return None if labels is None else [subject for subject in SUBJECTS if subject.label in labels]
+
+
+def main(environ=None, argv=()) -> int:
     started = clock_time.monotonic()
+    subjects = chosen(argv)
     try:
         settings = environment(environ)
         check_inputs(settings)
-        bench = Bench(settings)
+        bench = Bench(settings, subjects=subjects)
+        subjects = bench.subjects
         bench.progress = {subject.label: Progress(f"speed: {subject.cell} at {settings['corner']}",
-                                                  planned_runs(subject)) for subject in SUBJECTS}
-        # Each worker takes a subject's search, checks and energy run in turn. The subjects with the
-        # longest runs start first, so that no worker is left running one alone at the end.
-        order = sorted(SUBJECTS, key=lambda subject: -subject.cycles)
-        with ThreadPoolExecutor(max_workers=min(bench.workers, len(SUBJECTS))) as pool:
+                                                  planned_runs(subject)) for subject in subjects}
+        # Each worker takes a subject's search, checks, energy and static runs in turn. The subjects with
+        # the longest runs start first, so that no worker is left running one alone at the end.
+        order = sorted(subjects, key=lambda subject: -subject.cycles)
+        workers = min(bench.workers, len(subjects))
+        with ThreadPoolExecutor(max_workers=workers) as pool:
             found = dict(zip([s.label for s in order], pool.map(
-                lambda s: (bench.fmax(s), bench.energy(s, inner=(s is SUBJECTS[0]))), order)))
-        fmax = {label: value for label, (value, _) in found.items()}
-        energies = {label: energy for label, (_, energy) in found.items()}
+                lambda s: (bench.fmax(s), bench.energy(s, inner=(s is SUBJECTS[0])),
+                           bench.static_current(s) if s.bias_ua else None), order)))
+        fmax = {label: value for label, (value, _, _) in found.items()}
+        energies = {label: energy for label, (_, energy, _) in found.items()}
+        shares = {}
+        for subject in subjects:
+            static = found[subject.label][2]
+            if static is None:
+                continue
+            energy = energies[subject.label][0]
+            shares[subject.label] = static_share(static, bench.vdd, energy)
+            if abs(shares[subject.label] - 1) > STATIC_TOLERANCE:
+                raise BenchError(f"{subject.cell}: {energy:.3g} fJ per cycle against {static:.4g} uA of static"
+                                 f" current, which accounts for {shares[subject.label]:.1%} of it")
         first = SUBJECTS[0]
-        period_error = bench.period_check(first, fmax[first.label])
-        if period_error > PERIOD_TOLERANCE:
-            raise BenchError(f"{first.cell}: Q's period at {PERIOD_CHECK_SHARE:.0%} of fmax is"
-                             f" {period_error:.2%} away from {first.ratio} input periods")
-        measured, waves = energies[first.label]
-        estimated = bench.switched_energy(first, waves)
-        energy_error = abs(measured - estimated) / estimated
-        if energy_error > ENERGY_TOLERANCE:
-            raise BenchError(f"{first.cell}: {measured:.3g} fJ per cycle against {estimated:.3g} fJ of"
-                             " switched capacitance")
+        # the second methods run on the first subject, and only where it is among those run
+        checked = first in subjects
+        if checked:
+            period_error = bench.period_check(first, fmax[first.label])
+            if period_error > PERIOD_TOLERANCE:
+                raise BenchError(f"{first.cell}: Q's period at {PERIOD_CHECK_SHARE:.0%} of fmax is"
+                                 f" {period_error:.2%} away from {first.ratio} input periods")
+            measured, waves = energies[first.label]
+            estimated = bench.switched_energy(first, waves)
+            energy_error = abs(measured - estimated) / estimated
+            if energy_error > ENERGY_TOLERANCE:
+                raise BenchError(f"{first.cell}: {measured:.3g} fJ per cycle against {estimated:.3g} fJ of"
+                                 " switched capacitance")
     except (BenchError, OSError) as error:
         print(f"speed: error: {error}", file=sys.stderr)
         return 1
-    for subject in SUBJECTS:
+    for subject in subjects:
         print(f"{subject.label}_fmax_ghz = {fmax[subject.label]:.4g}")
         print(f"{subject.label}_energy_fj = {energies[subject.label][0]:.4g}")
-    print(f"period_error_pct = {period_error * 100:.3g}")
-    print(f"switched_energy_fj = {estimated:.4g}")
-    print(f"energy_error_pct = {energy_error * 100:.3g}")
+        if subject.label in shares:
+            print(f"{subject.label}_static_ua = {found[subject.label][2]:.4g}")
+            print(f"{subject.label}_static_share_pct = {shares[subject.label] * 100:.4g}")
+    if checked:
+        print(f"period_error_pct = {period_error * 100:.3g}")
+        print(f"switched_energy_fj = {estimated:.4g}")
+        print(f"energy_error_pct = {energy_error * 100:.3g}")
     print(f"speed: {settings['corner']}, {bench.runs} runs in {clock_time.monotonic() - started:.0f} s on"
-          f" {min(bench.workers, len(SUBJECTS))} workers", file=sys.stderr)
+          f" {workers} workers", file=sys.stderr)
     return 0
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    raise SystemExit(main(argv=sys.argv[1:]))

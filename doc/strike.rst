@@ -322,7 +322,8 @@ Not checked
   diffusion is measured.
 * The value of the limit. The critical charge study strikes each pair with
   its charge split between the two nets, but cannot relate the charge to a
-  distance.
+  distance. It strikes the pairs of clad_cmldiv2_1 only in the state where
+  both nets are high, since a strike on those nets can only pull them down.
 * Layers outside the table above. The match reads no marker layers, no
   thick gate oxide, no nSD block and no metal above Metal2, and reads the
   ports only from text on 8/25, not from the pin layer 8/2. Every transistor

@@ -23,8 +23,10 @@ Speed and energy
 ``clad/speed.py`` runs as the signoff bench ``speed`` at both corners. Its
 ``cell`` key lists every cell it simulates, the kit's included, and it reads
 them all from ``$SIGNOFF_NETLIST`` as extracted. It runs the TSPC
-divide-by-2, the 2/3 prescaler and the references below. The CML divide-by-2
-is not built yet, so its fmax row stands in ``signoff/pending``.
+divide-by-2, the 2/3 prescaler, the CML divide-by-2 and the references below.
+``python -m clad.speed --subject LABEL`` runs the named subjects alone, for
+work on one cell, and the divider's second methods below only where the
+divider is among them. Signoff runs the bench without options.
 
 .. list-table::
    :header-rows: 1
@@ -47,6 +49,9 @@ is not built yet, so its fmax row stands in ``signoff/pending``.
    * - ``dfrbp``
      - sg13g2_dfrbp_1, RESET_B high
      - by 2, Q_N to D
+   * - ``cmldiv2``
+     - clad_cmldiv2_1, 20 uA into IB
+     - by 2, inside the cell, on I and on Q
 
 CLK comes from an ideal source with 20 ps edges through a kit sg13g2_buf_4,
 and Q drives one sg13g2_inv_1. The cell has its own supply, and the buffer
@@ -78,8 +83,24 @@ window that falls between two of these fractions is not tried, which
 The energy per input cycle is the charge drawn from the cell's own supply
 over the counted cycles at 1 GHz, times VDD, divided by their number.
 
+The CML divide-by-2 takes its bias from the fixture ``i1 VDD IB 20u`` on its
+own supply, so its energy holds the bias current, and I drives a second
+sg13g2_inv_1. Both I and Q must divide by the rule above, and Q must lag I by
+a quarter of the output period. Each crossing of VDD/2 by I, up to one input
+period before the count ends, must be followed first by a crossing of Q in
+the same direction, between a quarter and three quarters of an input period
+later. A swapped, inverted, in-phase or missing Q fails the run. An operating
+point with CLK held low gives the cell's static current, the 20 uA into IB
+included, as ``cmldiv2_static_ua``, which brings the subject to 19 runs at
+each corner.
+
 Two second methods run on clad_tspcdiv2_1 at each corner, and each stops the
-bench when it misses. The period of Q at 90% of fmax, from its own rising
+bench when it misses. The CML divide-by-2 needs no period check of its own,
+since its outputs are full-swing and judged by the same rule, which the period
+check already covers. Switched capacitance does not fit it, because most of
+its energy is bias current. Its energy at 1 GHz must instead lie within 30%
+of its static current times VDD over one input period, and the bench prints
+that share as ``cmldiv2_static_share_pct``. The period of Q at 90% of fmax, from its own rising
 crossings of VDD/2, must equal two input periods within 1%. The energy at
 1 GHz must agree within 30% with the sum over the cell's inner nets and Q of
 C times VDD squared times the net's rising crossings per input cycle, where C
@@ -155,6 +176,34 @@ draws about 17% less energy per cycle. The plan quoted 3.7 GHz and 2.26 GHz
 for the sg13g2_dfrbp_1 divide-by-2 on the kit's own netlist without wiring,
 against 3.26 GHz and 1.98 GHz here on its extracted netlist.
 
+The CML divide-by-2 has not run in CI yet. The figures below come from the
+bench with ``--subject cmldiv2`` on the cell's first extracted netlist, with
+the kit cells as extracted in the signoff run of commit 9d61871. Its 19 runs
+took 74 s at typ_1p20V_25C and 82 s at slow_1p08V_125C on one worker. I and Q
+divided in quadrature at every tried fraction. The cell misses the row's
+4.0 GHz at both corners. Its schematic reached 5.076 GHz and 3.018 GHz on the
+same bench, where above 3.018 GHz at the slow corner Q's high level stays
+below 80% of VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - ``cmldiv2_fmax_ghz``
+     - 2.768
+     - 1.664
+   * - ``cmldiv2_energy_fj``
+     - 247.3
+     - 177.8
+   * - ``cmldiv2_static_ua``
+     - 206.2
+     - 153.4
+   * - ``cmldiv2_static_share_pct``
+     - 100.1
+     - 93.17
+
 Flip-flop resize study
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -225,14 +274,37 @@ the flip-flop is drawn. The flip-flop keeps its sizes, and the item stands in
 CML swing
 ---------
 
-Not built yet (``clad-project:bench:swing``, with the cell
-``clad-project:cell:clad_cmldiv2_1``).
+The swing bench, ``clad/swing.py``, runs as the signoff bench ``swing`` at
+both corners. It feeds the extracted clad_cmldiv2_1 with 20 uA into IB,
+clocks it at 250 MHz through a kit sg13g2_buf_4, loads I and Q with a kit
+sg13g2_inv_1 each, and runs 8 settling and 10 counted input cycles in one
+ngspice run a corner. The swing is a static figure, so each clock phase
+must outlast the latch's settling. At 1 GHz a latch output of the extracted
+cell was still moving at the end of its phase at the slow corner.
 
-The bench clocks the extracted clad_cmldiv2_1 at its nominal bias with a
-full-swing CLK, and measures the single-ended swing of each of the
-four latch outputs. It prints the least and the greatest of the four, and the
-operating point of the tail, clock, input and load devices, which shows the
-headroom left across the tail at the slow corner.
+Each latch output MP, MN, SP and SN is read 25 ps before each clock edge,
+at the settled end of every phase, which leaves out the clock feedthrough
+just after the edge. Its high and low levels are the medians, over the five
+output periods, of the highest and lowest of each period's four reads, and
+its swing is their difference. An output whose reads in one output period
+lie within 0.1 V fails the bench, and so does one whose read repeats one
+input period later, since a divided output changes once per input period.
+The bench prints the least and the greatest swing of the four.
+
+The bench finds the tail, clock, input, cross-coupled and load devices in
+the extracted netlist by their type and nets, puts a 0 V source in series
+with each, and logs the operating point of each (Vgs, Vds, the model's
+saturation voltage and the current) at the ends of the last two clock
+phases. It prints the tail currents and ``tail_headroom_v``, the least Vds
+less saturation voltage of the tail devices.
+
+As a second method, each output's swing is set against its latch's tail
+current, read at the ends of the phases where its low level was read, times
+the load resistance that the kit's rhigh model gives for the w and l of the
+extracted resistor at that corner. The bench prints the greatest distance as
+``swing_apart_pct``, and the stretch row ``swing_apart`` in
+``signoff/clad.toml`` carries it at the typical corner to a goal of at most
+15%.
 
 .. list-table::
    :header-rows: 1
@@ -401,10 +473,14 @@ Critical charge
 ``clad/qcrit.py`` runs as the signoff bench ``qcrit`` at slow_1p08V_125C
 only, where restoring currents are weakest. Its ``cell`` key lists
 clad_tspcdff_1, the kit's sg13g2_dfrbpq_1, the TSPC divide-by-2
-clad_tspcdiv2_1 and the 2/3 prescaler clad_dmp23_1, and it reads all four from ``$SIGNOFF_NETLIST`` as
+clad_tspcdiv2_1, the 2/3 prescaler clad_dmp23_1 and the CML divide-by-2
+clad_cmldiv2_1, and it reads all five from ``$SIGNOFF_NETLIST`` as
 extracted. The kit flip-flop runs with RESET_B tied high on the same bench,
-so that every figure has the kit's beside it. The subsections Divide-by-2 and
-2/3 prescaler below describe how the dividers are struck.
+so that every figure has the kit's beside it. The subsections Divide-by-2,
+2/3 prescaler and CML divide-by-2 below describe how the dividers are struck.
+``python -m clad.qcrit --subject LABEL`` studies the named subjects beside the
+kit flip-flop alone, with the hand check only where clad_tspcdff_1 is among
+them. Signoff runs the bench without options.
 
 Each cell is clocked at 1 GHz with 50 ps clock ramps and D held at the stored
 value, and drives 2 fF. The first rising edge stores the state, the strikes
@@ -657,3 +733,238 @@ while high in state 10, calm at 11.72 fC, 1.756 times the kit flip-flop's
 least. Seven of the 36 targets were upset at 100 fC or less, and the pair X1
 and XB1 upset with 11.53 fC split between them. The cell's document, section
 Critical charge, gives each of them.
+
+CML divide-by-2
+~~~~~~~~~~~~~~~
+
+clad_cmldiv2_1 has the ports I, Q, CLK, IB, VDD and VSS, and takes 20 uA into
+IB from the fixture ``i1 VDD IB 20u``. Its master latch holds MP and MN while
+CLK is low, its slave latch holds SP and SN while CLK is high, and I and Q
+follow MP and SP through the converters. Each output drives 2 fF. A state is
+written IQ as the latches hold it, and the outputs follow it later. The
+unstruck run starts with MP and SP high by ``.ic``, and the latches then hold
+00 before rising edge 1, 10 before the falling edge after it, 11 before rising
+edge 2 and 01 before the falling edge after that. The strikes of a state fall
+before the edge that ends it, so those of 10 and 01 fall before falling edges.
+One unstruck run serves all four states.
+
+The bench strikes every net with source or drain diffusion, 23 nets, and the
+protected pairs MP and SP, and MN and SN, from ``PROTECTED_PAIRS`` in
+``clad/cells/cmldiv2.py``. CLK, VDD and VSS are left out, because a voltage
+source of the bench takes the charge struck there, while IB, fed by a current
+source, is struck. A net whose diffusion lies in the NMOS band only is struck
+with current leaving it, since an NMOS junction can only pull its net down. A
+net in both bands is struck by its level, as in the other cells. No net lies
+in the PMOS band only, and the load resistors, on field oxide, add no band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Strike
+     - States
+     - Times
+   * - MP, MN, SP, SN
+     - down
+     - the two where the net is the higher of its latch's pair
+     - ranked
+   * - MP and SP, MN and SN, charge split
+     - down on both
+     - 11, and 00
+     - ranked
+   * - CLKB, CLKP
+     - by level
+     - all four
+     - ranked
+   * - MA, MH, MT
+     - down
+     - 00 and 11 first, then 10 and 01
+     - 150 ps before the edge
+   * - SA, SH, ST
+     - down
+     - 10 and 01 first, then 00 and 11
+     - 150 ps before the edge
+   * - IB, OFF, ON
+     - IB down, OFF and ON by level
+     - all four
+     - 50 ps before the edge
+   * - I, IM, IO, IT, and Q, QM, QO, QT
+     - IT and QT down, the others by level
+     - one for each level of the output
+     - where the output holds that level longest
+
+A latch output that is pulled down cannot lose its level while it is the lower
+of its pair, so it is struck only where it is the higher. A ranked net gets
+the 1 fC trial at the study's six times in each of its states, and for each
+state the time that the trial ranks worst and the earliest time are searched.
+A net that turns after the edge comes closest to VDD/2 at the late times
+whatever the strike does, while a holding latch struck early can pass a
+change through the other latch before the edge. A latch's tail and source
+nodes upset it only in the second way, so they are struck at 150 ps alone,
+without trials. The bias nets act on every latch at once and are struck at
+one time. A converter's nets follow its output, so they are struck at each
+level of the output at the study's strike time where the unstruck output has
+settled at that level through the strike and keeps it longest.
+
+All the times of one net are searched as one. The first is searched as in the
+other cells, 100 fC first, with the bracket closed to 1%, since no row reads
+these figures. A latch output of the extracted cell upsets from about 3 fC to
+between 30 and 50 fC and stays calm at 80 and 100 fC, so a calm 100 fC is
+checked at 5, 20, 50 and 80 fC. Every other time of the net is struck once at
+the first time's calm end and bisected only where it upsets there, and where
+the first time stayed calm at 100 fC, the other times take the same checks.
+An entry that stays calm is listed as not upset at the charge it was struck
+with.
+
+A struck run is upset when I or Q crosses VDD/2 a different number of times
+from the unstruck run over two output periods, 4 ns, from the start of the
+strike, or when one of its crossings differs from the unstruck run's in
+direction or by more than half an input period. The second test catches a
+toggle lost and regained within the window, which leaves the count as it was.
+The unstruck run must keep each latch's outputs at least 0.15 V apart, half
+the least swing of row ``cml_swing_min``, in the direction of the state from
+the first strike time to the edge, and in the window of every strike time
+turn each output over four times, rising once every two input periods, with
+no runt, or the bench stops. Trial runs end at 3.22 ns and the others at
+6.92 ns.
+
+The bench prints ``cmldiv2_least_fc``, ``cmldiv2_least_calm_fc`` and
+``cmldiv2_ratio_to_kit``, which no row reads, and logs the least of each net
+over its states and times beside the kit flip-flop's.
+
+The figures below come from the bench with ``--subject cmldiv2`` on the
+cell's first extracted netlist at slow_1p08V_125C, beside the kit flip-flop as
+extracted in the signoff run of commit 9d61871, whose least was 6.686 fC as in
+CI. The cell took 628 runs, the unstruck one, 108 trials and 519 searched
+runs, in 286 s on 2 workers, and the kit flip-flop 599 runs in 106 s, while
+other jobs shared the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - clad_cmldiv2_1, struck net
+     - Least (fC)
+     - Strike and state
+     - Before the edge (ps)
+     - Over the kit's least
+   * - MP
+     - 2.039
+     - down, IQ at 11
+     - 150
+     - 0.3049
+   * - SN
+     - 2.316
+     - down, IQ at 10
+     - 150
+     - 0.3464
+   * - SP
+     - 2.454
+     - down, IQ at 01
+     - 150
+     - 0.3671
+   * - MN
+     - 2.83
+     - down, IQ at 00
+     - 150
+     - 0.4232
+   * - MA
+     - 3.199
+     - down, IQ at 11
+     - 150
+     - 0.4784
+   * - SA
+     - 3.452
+     - down, IQ at 10
+     - 150
+     - 0.5163
+   * - OFF
+     - 3.571
+     - up, IQ at 00
+     - 50
+     - 0.534
+   * - I
+     - 5.764
+     - down, IQ at 11
+     - 150
+     - 0.8621
+   * - Q
+     - 6.167
+     - down, IQ at 01
+     - 150
+     - 0.9222
+   * - QO
+     - 7.704
+     - up, IQ at 01
+     - 150
+     - 1.152
+   * - IO
+     - 8.131
+     - up, IQ at 11
+     - 150
+     - 1.216
+   * - IB
+     - 9.756
+     - down, IQ at 00
+     - 50
+     - 1.459
+   * - ON
+     - 27.57
+     - down, IQ at 11
+     - 50
+     - 4.123
+   * - MH
+     - 72.34
+     - down, IQ at 00
+     - 150
+     - 10.82
+   * - SH
+     - 72.34
+     - down, IQ at 10
+     - 150
+     - 10.82
+   * - MT
+     - 78.07
+     - down, IQ at 11
+     - 150
+     - 11.68
+   * - ST
+     - 79.5
+     - down, IQ at 10
+     - 150
+     - 11.89
+   * - MP and SP, charge split
+     - 4.085
+     - down on both, IQ at 11
+     - 150
+     - 0.611
+   * - MN and SN, charge split
+     - 5.112
+     - down on both, IQ at 00
+     - 150
+     - 0.7646
+   * - CLKB, CLKP, IM, IT, QM, QT
+     - not upset at 100 fC
+     -
+     -
+     -
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``cmldiv2_least_fc``
+     - 2.039 fC, MP pulled down with IQ at 11, struck 150 ps before the edge
+   * - ``cmldiv2_least_calm_fc``
+     - 2.025 fC
+   * - ``cmldiv2_ratio_to_kit``
+     - 0.3049, which no row reads
+
+The latch outputs and the input pairs' source nodes are the cell's weakest
+nodes, at a third to a half of the kit flip-flop's least. MN, MP and SP,
+struck at the times ranked worst, upset from 3 to 8 fC and stayed calm at
+100 fC, which gave all 15 reversals of the run. In a separate sweep of the
+extracted cell, the low side of a latch, which the bench does not strike,
+upset only with 100 fC, SP with IQ at 10. A not upset entry holds only for the
+times tried. On the schematic the bench gave a least of 2.464 fC, on MP with
+IQ at 11, 0.3685 times the kit flip-flop's.

@@ -13,6 +13,7 @@ from clad.template import root
 VDD = 1.08
 CASES = root() / "tests" / "cases" / "qcrit_divider"
 PRESCALER_CASE = root() / "tests" / "cases" / "prescaler_benches" / "clad_dmp23_1.spice"
+CML_SCHEMATIC = root() / "cells" / "clad_cmldiv2_1.spice"
 SCHEMATIC = root() / "cells" / "clad_tspcdiv2_1.spice"
 DIVIDER = next(subject for subject in qcrit.SUBJECTS if subject.divides)
 WINDOW_S = qcrit.count_window_ns() * 1e-9
@@ -128,16 +129,16 @@ def settings_for(tmp_path, netlist):
 
 
 def with_prescaler(tmp_path):
-    """The divider's case netlist with the prescaler's, since the bench reads every subject."""
+    """The divider's case netlist with the prescaler's and the CML divider's, since the bench reads every subject."""
     netlist = tmp_path / "with_prescaler.spice"
-    netlist.write_text((CASES / "cells.spice").read_text() + PRESCALER_CASE.read_text())
+    netlist.write_text((CASES / "cells.spice").read_text() + PRESCALER_CASE.read_text() + CML_SCHEMATIC.read_text())
     return netlist
 
 
 def test_the_divider_is_struck_on_its_gate_nets_and_q(tmp_path):
     bench = qcrit.Bench(settings_for(tmp_path, with_prescaler(tmp_path)), workers=1)
     assert [subject.cell for subject in bench.subjects] == ["clad_tspcdff_1", "sg13g2_dfrbpq_1", "clad_tspcdiv2_1",
-                                                            "clad_dmp23_1"]
+                                                            "clad_dmp23_1", "clad_cmldiv2_1"]
     assert bench.cells["clad_tspcdiv2_1"] == (["q", "clk", "vdd", "vss"], ["q", "qb", "x", "xb", "y", "yb"])
 
 

@@ -15,6 +15,7 @@ from clad.template import root
 VDD = 1.08
 CASES = root() / "tests" / "cases" / "prescaler_benches"
 DIVIDER_CASES = root() / "tests" / "cases" / "qcrit_divider"
+CML_SCHEMATIC = root() / "cells" / "clad_cmldiv2_1.spice"
 SCHEMATIC = root() / "cells" / "clad_dmp23_1.spice"
 PRESCALER = next(subject for subject in qcrit.SUBJECTS if subject.cell == qcrit.PRESCALER_CELL)
 WINDOW_S = qcrit.count_window_ns(3) * 1e-9
@@ -56,7 +57,7 @@ REFERENCE = loop_waves(DIVIDING)
 def netlist(tmp_path, prescaler=None):
     path = tmp_path / "cells.spice"
     path.write_text((DIVIDER_CASES / "cells.spice").read_text()
-                    + (prescaler or (CASES / "clad_dmp23_1.spice").read_text()))
+                    + (prescaler or (CASES / "clad_dmp23_1.spice").read_text()) + CML_SCHEMATIC.read_text())
     return path
 
 
@@ -175,7 +176,7 @@ def test_the_worst_state_and_time_are_picked_over_the_loop_in_either_order():
 
 def test_the_prescaler_is_struck_on_its_storage_nets(tmp_path):
     bench = qcrit.Bench(settings_for(tmp_path, netlist(tmp_path)), workers=1)
-    assert bench.subjects[-1] is PRESCALER
+    assert bench.subjects[3] is PRESCALER
     assert bench.cells[PRESCALER.cell] == (["q", "clk", "mc", "vdd", "vss"], STORAGE)
 
 
@@ -186,7 +187,8 @@ def test_a_prescaler_without_a_storage_net_stops_the_bench(tmp_path, monkeypatch
     with pytest.raises(BenchError, match="clad_dmp23_1: net s, which sets or names a state, is not in the netlist"):
         qcrit.Bench(settings_for(tmp_path, netlist(tmp_path, re.sub(r"\bs\b", "t", text))), workers=1)
     unpaired = dataclasses.replace(PRESCALER, pairs=())
-    monkeypatch.setattr(qcrit, "SUBJECTS", qcrit.SUBJECTS[:-1] + (unpaired,))
+    monkeypatch.setattr(qcrit, "SUBJECTS", tuple(unpaired if subject is PRESCALER else subject
+                                                 for subject in qcrit.SUBJECTS))
     with pytest.raises(BenchError, match="net a, which sets or names a state, is not in the netlist"):
         qcrit.Bench(settings_for(tmp_path, netlist(tmp_path, re.sub(r"\ba\b", "e", text))), workers=1)
     head = (DIVIDER_CASES / "cells.spice").read_text()
@@ -329,8 +331,8 @@ def test_the_report_gives_the_prescaler_beside_the_kit():
         PRESCALER.cell: results_for(PRESCALER, {"x1 low": (7.2, "01"), "x1 high": (9.1, "10"),
                                                 "y1 high": (math.inf, "00")}),
     }
-    bench = SimpleNamespace(subjects=list(qcrit.SUBJECTS), runs=10, sessions=2, workers=2, reversals=[],
-                            studied={subject.cell: (5, 1.0) for subject in qcrit.SUBJECTS})
+    bench = SimpleNamespace(subjects=list(qcrit.SUBJECTS[:4]), runs=10, sessions=2, workers=2, reversals=[],
+                            studied={subject.cell: (5, 1.0) for subject in qcrit.SUBJECTS[:4]})
     out, notes = io.StringIO(), io.StringIO()
     hand = {"node_ff": 6.67, "level_v": 0.0, "trip_v": 0.527, "predicted_fc": 3.49, "measured_fc": 3.52,
             "error_pct": 0.9}
