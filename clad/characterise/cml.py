@@ -3,7 +3,6 @@ from __future__ import annotations
 import itertools
 from dataclasses import dataclass
 
-from clad.characterise import search
 from clad.characterise.flipflop import DELAY_SHARE, HOLD_MAX_STEP, LEAKAGE_AVERAGE, LEAKAGE_HOLD, PUSH_OUT, SETTLED, \
     Bench, CharacterisationError, Run, Stimulus, delivered_charge, quarter, ramp, supply_power, take, window_energy
 from clad.characterise.prescaler import PRESCALER_MAX_STEP, PRESCALER_OPTIONS
@@ -265,23 +264,7 @@ class CmlBench(Bench):
             raise CharacterisationError(f"{self.folder / job / name}.sp, clock to output delay: {error}") from None
 
     def least(self, job: str, what: str, trial, low: float, high: float) -> float:
-        """The least passing width, with the run at the bracket's high end as the reference."""
-        reference = trial(high)
-        if reference is None:
-            raise CharacterisationError(
-                f"{self.folder / job}: {what}: the reference run at {high:.4g} s does not divide")
-
-        def passes(value):
-            if value == high:
-                return True
-            found = trial(value)
-            return found is not None and not pushed_out(found, reference)
-
-        try:
-            bracket = search.least_passing(passes, low, high, self.grid.steps, what)
-        except search.SearchError as error:
-            raise CharacterisationError(f"{self.folder / job}: {error}") from None
-        return bracket.passing
+        return self.least_from_reference(job, what, trial, low, high, pushed_out, "does not divide")
 
     def pulse(self, level: str, clock_index: int, start: int) -> float:
         clock_ramp = ramp(self.grid.pulse_slews(self.cell)[clock_index] * 1e-9)

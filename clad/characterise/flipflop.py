@@ -401,6 +401,26 @@ class Bench:
             raise CharacterisationError(f"{self.folder / job}: {error}") from None
         return bracket.passing
 
+    def least_from_reference(self, job: str, what: str, trial, low: float, high: float, pushed_out,
+                             missing: str) -> float:
+        """The least passing value, with the run at the bracket's high end as the reference, so that the
+        high end takes no second run."""
+        reference = trial(high)
+        if reference is None:
+            raise CharacterisationError(f"{self.folder / job}: {what}: the reference run at {high:.4g} s {missing}")
+
+        def passes(value):
+            if value == high:
+                return True
+            found = trial(value)
+            return found is not None and not pushed_out(found, reference)
+
+        try:
+            bracket = search.least_passing(passes, low, high, self.grid.steps, what)
+        except search.SearchError as error:
+            raise CharacterisationError(f"{self.folder / job}: {error}") from None
+        return bracket.passing
+
     def constraint(self, kind: str, direction: str, clock_index: int, data_index: int) -> float:
         clock_ramp = ramp(self.grid.constraint_slews_ns[clock_index] * 1e-9)
         data_ramp = ramp(self.grid.constraint_slews_ns[data_index] * 1e-9)

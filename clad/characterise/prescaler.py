@@ -4,7 +4,6 @@ import itertools
 import statistics
 from dataclasses import dataclass
 
-from clad.characterise import search
 from clad.characterise.flipflop import DELAY_SHARE, HOLD_MAX_STEP, LEAKAGE_AVERAGE, LEAKAGE_HOLD, OPTIONS, PUSH_OUT, \
     SETTLED, Bench, CharacterisationError, Run, Stimulus, delivered_charge, quarter, ramp, supply_power, take, \
     window_energy
@@ -321,23 +320,7 @@ class PrescalerBench(Bench):
         return self.follow(job, name, waves, edges, [state[1] for state in states], compared)
 
     def least(self, job: str, what: str, trial, low: float, high: float) -> float:
-        """The least passing value, with the run at the bracket's high end as the reference, so that the
-        high end takes no second run."""
-        reference = trial(high)
-        if reference is None:
-            raise CharacterisationError(f"{self.folder / job}: {what}: the reference run at {high:.4g} s does not capture")
-
-        def passes(value):
-            if value == high:
-                return True
-            found = trial(value)
-            return found is not None and not pushed_out(found, reference)
-
-        try:
-            bracket = search.least_passing(passes, low, high, self.grid.steps, what)
-        except search.SearchError as error:
-            raise CharacterisationError(f"{self.folder / job}: {error}") from None
-        return bracket.passing
+        return self.least_from_reference(job, what, trial, low, high, pushed_out, "does not capture")
 
     def constraint(self, kind: str, direction: str, clock_index: int, mode_index: int) -> float:
         slews = self.grid.constraint_slews(self.cell)
