@@ -243,9 +243,7 @@ error and prints ``flow: step NAME failed``.
 The flow reads the committed typical Liberty, because nothing in it is timing
 driven. A cell that the Liberty lacks only draws a warning from OpenROAD
 (ORD-2011), and before the prescaler's Liberty was committed a trial run with
-a Liberty that held only its pins and area wrote the same DEF. The committed
-Liberty does not hold clad_cmldiv2_1 yet, and the flow routes the block with
-that warning.
+a Liberty that held only its pins and area wrote the same DEF.
 
 Checks around the flow
 ----------------------
@@ -297,8 +295,7 @@ Results
 -------
 
 ``build/block/report.txt`` holds the block's routability figures. The values
-below come from ``make block`` with the CML divider in the netlist, on the
-sources of issue 11 before they were committed.
+below come from ``make block`` in the CI run of commit 1e383b1.
 
 .. list-table::
    :header-rows: 1
@@ -315,10 +312,10 @@ sources of issue 11 before they were committed.
      - 4 clad_tspcdff_1, 1 clad_tspcdiv2_1, 1 clad_dmp23_1, 1 clad_cmldiv2_1,
        12 clad_tap_1, 57 clad_fill_2, 7 clad_fill_1
 
-On that block signoff's routed check passed all 9 of its items in 20 s. It
+In that run signoff's routed check passed all 9 of its items in 109 s. It
 found the block's GDS clean in the kit's KLayout DRC, matched 257 devices in
-LVS, and found every row cell, the prescaler and the CML divider among them,
-used as it is drawn now, in 83 instances.
+LVS, and found every row cell, the prescaler and the CML divider
+among them, used as it is drawn now, in 83 instances.
 
 Faults
 ------

@@ -471,7 +471,10 @@ high, with I and Q low, each the mean power from VDD and CLK's source over
 the last 1 us, and ``cell_leakage_power`` is the mean of the two. signoff's
 arcs check keeps the fixture in its operating points, so it compares these
 figures with the standing power of the biased cell, about 240 uW at
-typ_1p20V_25C with I and Q low, and its leakage items fail.
+typ_1p20V_25C with I and Q low, and its leakage items fail. They stand in
+``signoff/pending``, and ``tests/test_cml_leakage.py`` compares each
+leakage with the supply power of an operating point of the extracted cell
+with IB open, within the same factor of 1.35.
 
 Runs
 ~~~~

@@ -60,7 +60,11 @@ mirror device has the same L, so the mirror ratio is the ratio of widths.
      - 0.5 um
      - 0.5
 
-At 20 uA each latch therefore draws 40 uA and each converter 60 uA.
+At 20 uA each latch therefore draws 40 uA and each converter 60 uA, 220 uA
+in all with the bias current itself. The tails pass somewhat less than their
+ratio, and the supply current measured with CLK stopped low, the 20 uA into
+IB included, is 206.2 uA at typ_1p20V_25C and 153.4 uA at slow_1p08V_125C
+(section Speed and energy).
 
 CLK is a full-swing CMOS input. The inverter XMPC1, XMPC2 and XMNC makes
 CLKB, and a transmission gate XMTN1, XMTN2, XMTP1 and XMTP2 passes CLK to
@@ -273,3 +277,179 @@ strike that pulls both down leaves the slave agreeing with the struck
 master and the phase flips. MP with MN is not a pair, because a strike that
 pulls both outputs of one latch down is common mode and the latch keeps its
 state.
+
+Swing and operating point
+-------------------------
+
+The swing bench (``clad/swing.py``, the document Studies, section CML swing)
+clocks the extracted cell at 250 MHz with 20 uA into IB. The figures below
+come from the CI run of commit 1e383b1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Least swing (V)
+     - Greatest swing (V)
+     - Tail current per latch (uA)
+     - Load (kOhm)
+     - Greatest distance from I x R
+   * - typ_1p20V_25C
+     - 0.4018 (MN)
+     - 0.4043 (MP)
+     - 37.5
+     - 10.73
+     - 0.3% (SN)
+   * - slow_1p08V_125C
+     - 0.3497 (SP)
+     - 0.3524 (MP)
+     - 33.8 to 34.1
+     - 10.55
+     - 2.7% (SN)
+
+Both rows, cml_swing_min at 0.30 V and cml_swing_max at 0.55 V, hold at
+both corners. At slow_1p08V_125C the mirror gate IB sits at 0.59 V and each
+tail device has 0.24 V across it, against a saturation voltage of 0.30 V, so
+the tails run in the linear region and pass 34 uA of the 40 uA that the
+mirror ratio gives. The clock device that carries the current has 0.09 V
+across it and the input device 0.39 V. At the typical corner the tails keep
+0.13 V above their saturation voltage and pass 37.5 uA. The swing falls
+short of I x R by 2% to 3% at the slow corner because the off side of each
+pair still leaks about 0.5 uA through its load.
+
+Speed and energy
+----------------
+
+The speed bench (the document Studies, section Speed and energy) feeds
+20 uA into IB, clocks the cell through a kit sg13g2_buf_4 and loads I with
+one kit sg13g2_inv_1. I and Q must both divide, and each edge of I must be
+followed by an edge of Q in the same direction between a quarter and three
+quarters of an input period later. The figures come from the CI run of
+commit 1e383b1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - highest dividing frequency, extracted (GHz)
+     - 2.89
+     - 1.61
+   * - highest dividing frequency, schematic (GHz)
+     - 5.076
+     - 3.018
+   * - energy per input cycle at 1 GHz (fJ)
+     - 246.1
+     - 176.4
+   * - supply current with CLK stopped low, 20 uA fixture included (uA)
+     - 206.2
+     - 153.4
+
+The schematic figures come from the same bench with the schematic in place
+of the extracted cell, in a scratch run on the cell's first extraction, not
+in CI. Row fmax_cmldiv2 asks for 4.0 GHz at both corners, so it stands in
+``signoff/pending``. Nearly all of the energy is bias current, since the
+energy per cycle is 94% to 100% of the static current times VDD over one
+period.
+
+The loss is wiring capacitance. On a scratch bench with ideal 20 ps clock
+edges, the extracted netlist without its capacitors divided at 5.68 GHz
+typical and 4.31 GHz slow, above the schematic on that bench, and with them
+at 2.99 GHz and 1.7 GHz. The latch outputs MP, MN, SP and SN carry 3.8 fF to
+4.9 fF of wiring each, CLKP and CLKB 4.2 fF to 4.9 fF and the source nodes
+MA, MH, SA and SH 3.7 fF to 6.0 fF, nearly all of it coupling between
+Metal2 tracks 0.44 um apart. About eleven nets cross the latch cores on the
+cell's channel tracks, so no latch output has free tracks beside it. Against
+a 10.7 kOhm load each femtofarad adds about 11 ps to a latch's time constant.
+
+The following were tried with scratch scripts, not kept in the repository.
+
+- On the schematic at the slow corner with ideal clock edges, a plain CLKB
+  inverter with CLK itself on the other clock devices divided 18% below
+  ideal complementary phases (3.16 against 3.85 GHz), and the transmission
+  gate 9% below them (3.75 against 4.10 GHz), each with the converter sizes
+  of its trial.
+- The converters limited every schematic variant, in that the latches alone
+  divided about 1 GHz higher. Wider converter inputs load the latch outputs
+  and lowered the figure, and so did a skewed output inverter. A wider PMOS
+  mirror and three tail fingers raised it, which gave the drawn sizes.
+- Three tail fingers per latch (60 uA) reached 4.04 GHz to 4.31 GHz at the
+  slow corner in three of four trials of load length and cross-pair width,
+  but raised the typical peak-to-peak swing on that bench to 0.58 V to
+  0.69 V, over the 0.55 V row, and were not drawn.
+- On the extracted netlist, twice the tail width with half the load
+  resistance starved the stack at the slow corner and the swing collapsed.
+- In the layout, moving IT off the tracks beside the latch outputs and
+  giving SN a free track either side cut the latch nets' capacitance by 10%
+  and raised the figure by 2% to 5%.
+
+Reaching the row needs the latch, clock and source nets off the shared
+channel tracks, on Metal3 or in a floorplan with the two cores apart, and a
+faster schematic at the slow corner, and is left open with the row.
+
+Characterisation
+----------------
+
+``lib/`` holds the cell at both corners from the project's characteriser on
+the extracted netlist (the document Characterisation, section CML divider).
+The Liberty states the two latches as a statetable on CLK with nodes IM and
+IS, I = IM and Q = IS. IB has no arc. At a CLK slew of 0.04 ns into 4 fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - CLK to I, rise and fall (ns)
+     - 0.541, 0.452
+     - 0.740, 0.693
+   * - CLK capacitance (fF)
+     - 22.2
+     - 22.2
+   * - leakage with IB open, CLK low (pW)
+     - 2736
+     - 30438
+   * - leakage with IB open, CLK high (pW)
+     - 2134
+     - 21270
+
+signoff's arcs check keeps the fixture in its leakage operating point, so
+it measures the biased cell, about 240 uW, and cannot judge leakage with IB
+open. The two leakage items stand in ``signoff/pending`` with a reason
+starting 'tool:', and ``tests/test_cml_leakage.py`` holds the Liberty's
+leakage to an operating point of the extracted cell with IB open, within the
+same factor of 1.35. The energy of I's rise and fall lies within 2.5 fJ of
+zero, because the constant bias current dominates and the rising edge moves
+little charge from VDD, so the arcs check's factor of 1.35 compares noise
+there, and that item stands pending too. Q's energy passes.
+
+Critical charge
+---------------
+
+The critical charge study (the document Studies, section CML divide-by-2)
+strikes the extracted cell at slow_1p08V_125C with 20 uA into IB. In the CI
+run of commit 1e383b1 the least was 2.212 fC, on SP pulled down with IQ at
+01, 0.331 times the kit sg13g2_dfrbpq_1's least of 6.686 fC. No row reads
+the CML cell's figures. The latch outputs are the weak nodes, as in any
+resistor-loaded latch: a struck output must be restored through its 10.7
+kOhm load, and the cross-coupled pair holds the state with only the 0.35 V
+to 0.40 V swing. The pairs MP with SP and MN with SN upset at 4.28 fC and
+5.08 fC together, more than either net alone, so STRIKE.1's spacing is kept
+for them as the design's rule asks, not because they are the weakest.
+
+Bias off and stopped clock
+--------------------------
+
+With IB open every gate-driving net rests at a rail: IB, the tails and
+CLKP at VSS, OFF, the latch outputs, IM, IO, QM and QO at VDD, and ON, I
+and Q at VSS. ``tests/test_cml_leakage.py`` checks I, Q and IB within 10% of
+VSS in its operating points. The supply current is then the leakage above,
+30.4 nA with CLK low at the slow corner, which is above the 8,800 pA of the
+row standby_cmldiv2. That row belongs to the standby bench, which is not
+built yet.
+
+With 20 uA at IB and the clock stopped at either level, one latch is open
+and the other holds through its cross-coupled pair, so the cell keeps its
+state statically and draws its bias current.

@@ -94,10 +94,10 @@ the same way from the first run of the flip-flop, clad_tspcdff_1.
      - Poly resistor loads (rhigh, or rppd where area allows), the swing
        window of rows ``cml_swing_min`` and ``cml_swing_max`` at every
        corner, and a print of the stack's operating point.
-     - The swing bench on the extracted CML cell at both corners. Not built
-       yet: ``clad-project:cell:clad_cmldiv2_1``,
-       ``clad-project:bench:swing``, ``clad:spec:cml_swing_min`` and
-       ``clad:spec:cml_swing_max``.
+     - The swing bench (``clad/swing.py``, signoff bench ``swing``) on the
+       extracted clad_cmldiv2_1 at both corners, with rhigh loads. In the CI
+       run of commit 1e383b1 the least swing was 0.3497 V and the greatest
+       0.4043 V, and the bench logs the stack's operating point.
    * - 6
      - The critical charge study struck mid-phase and missed the sampling
        window. A TSPC probe struck mid-phase did not slip at 100 fC, but
@@ -156,8 +156,12 @@ the same way from the first run of the flip-flop, clad_tspcdff_1.
      - minor
      - ``bias = {IB = "open"}`` with the fixture, no timing arc on IB, and a
        Verilog model that divides with IB at z.
-     - ``signoff run --only logic,arcs`` on clad_cmldiv2_1 at both corners.
-       Not built yet: ``clad-project:cell:clad_cmldiv2_1``.
+     - ``signoff run`` on clad_cmldiv2_1 at both corners with this
+       ``bias`` and fixture. logic passes. arcs passes but for leakage,
+       because signoff keeps the fixture in its leakage operating point, and
+       I's energy, which lies near zero. Those items stand in
+       ``signoff/pending`` with reasons starting 'tool:', and
+       ``tests/test_cml_leakage.py`` holds the leakage with IB open.
    * - 11
      - The CI budget did not close. The stages planned for 8 cores came to 54
        minutes, about 138 minutes on 2 cores. Critical charge was
@@ -210,6 +214,13 @@ left across the tail at 20 uA), an NMOS-input converter reaching 0.26 V,
 OpenSTA and Yosys reading a statetable, and a TSPC flip-flop of about 12 sites
 and 36 um2 against 48.99 um2 for the kit's sg13g2_dfrbpq_1.
 
+The drawn CML divider leaves less across its tails than that probe. In the
+CI run of commit 1e383b1 the swing bench found 0.24 V across each tail
+device at slow_1p08V_125C, below its saturation voltage of 0.30 V, with the
+mirror's L of 0.5 um and 40 uA a latch, so the tails pass 34 uA there. The
+swing still holds its row (document clad_cmldiv2_1, section Swing and
+operating point).
+
 Findings of the second reading
 ------------------------------
 
@@ -217,8 +228,9 @@ A second reading of the plan found three cases that the standby and chain
 benches, as first planned, would pass or could not judge. None of the three
 benches is built yet. Their rules are folded into the Standby leakage and Chain
 sections of Studies and benches. Finding 14 was shown by a short simulation.
-Findings 15 and 16 concern the dividers and the CML cell, which are not drawn
-yet, so no simulation was run for them and they stand on the plan's text.
+Findings 15 and 16 concern the dividers and the CML cell, which were not drawn
+when they were found. No simulation has been run for them yet, so they stand on
+the plan's text.
 
 .. list-table::
    :header-rows: 1

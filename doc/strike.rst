@@ -90,6 +90,9 @@ devices. The layer numbers come from ``LAYERS`` in ``clad/template.py``.
    * - substrate
      - a box 1 um beyond the cell, outside NWell
      - bulk of sg13_lv_nmos
+   * - resistor body
+     - PolyRes, split by NWell
+     - body of rhigh, with NWell or the substrate as its bulk
 
 The two transistors are extracted as four-terminal MOS devices, with NWell as
 the bulk of the PMOS. Both diffusions, both taps and GatPoly connect through
@@ -99,9 +102,15 @@ Metal1 label layer (8/25) names the net of the Metal1 under it, which gives
 the ports their names. Every labelled net of the extracted cell becomes a pin,
 including the rails of a cell without devices.
 
+The rhigh resistor is extracted as a resistor with a bulk terminal, its
+ends where GatPoly leaves the PolyRes body. GatPoly under PolyRes is cut
+from the wiring, so a body cannot join its own ends.
+
 The schematic reader takes the kit's models, called as subcircuits, as the
-same two device classes, with w and l converted to um. It refuses a device
-with m or ng other than 1, or with other than four terminals.
+same device classes, with w and l converted to um. It refuses a transistor
+with m or ng other than 1, or with other than four terminals, and an rhigh
+with m other than 1 or other than three terminals. The comparer holds a
+resistor's w and l to 1%, as signoff's LVS does.
 
 The check then requires, in this order, that
 
@@ -176,7 +185,8 @@ Results
 The flip-flop's figures below come from ``make check-strike`` in the CI run
 of commit dc11089, the divider's from ``make check-strike`` in the CI run of
 commit 862a132, which gave the same flip-flop figures, and the prescaler's
-from ``make check-strike`` in the CI run of commit 42f3e0b. Every cell matched its
+from ``make check-strike`` in the CI run of commit 42f3e0b, and the CML divider's from
+``make check-strike`` in the CI run of commit 1e383b1. Every cell matched its
 schematic and every protected net had diffusion. clad_tap_1, clad_fill_1 and
 clad_fill_2 have no pairs.
 
@@ -254,6 +264,13 @@ clad_fill_2 have no pairs.
      - as for the flip-flop, for each register
      - 3.940
      - 1.940
+   * - clad_cmldiv2_1
+     - MP, SP and MN, SN
+     - Each pair is equal while CLK is low, when the slave copies the holding
+       master, so a strike that pulls both down leaves the slave agreeing with
+       the struck master and the phase flips.
+     - 2.980
+     - 0.980
 
 The first layout of the flip-flop broke the rule on all four pairs, with
 0.210, 1.120, 1.120 and 1.805 um in the same order. X ended the stage 1

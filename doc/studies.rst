@@ -176,14 +176,11 @@ draws about 17% less energy per cycle. The plan quoted 3.7 GHz and 2.26 GHz
 for the sg13g2_dfrbp_1 divide-by-2 on the kit's own netlist without wiring,
 against 3.26 GHz and 1.98 GHz here on its extracted netlist.
 
-The CML divide-by-2 has not run in CI yet. The figures below come from the
-bench with ``--subject cmldiv2`` on the cell's first extracted netlist, with
-the kit cells as extracted in the signoff run of commit 9d61871. Its 19 runs
-took 74 s at typ_1p20V_25C and 82 s at slow_1p08V_125C on one worker. I and Q
-divided in quadrature at every tried fraction. The cell misses the row's
-4.0 GHz at both corners. Its schematic reached 5.076 GHz and 3.018 GHz on the
-same bench, where above 3.018 GHz at the slow corner Q's high level stays
-below 80% of VDD.
+The CML divide-by-2's figures below come from the CI run of commit 1e383b1,
+19 runs a corner. I and Q divided in quadrature at every tried fraction.
+The cell misses the row's 4.0 GHz at both corners. Its schematic reached
+5.076 GHz and 3.018 GHz on the same bench in a scratch run, where above
+3.018 GHz at the slow corner Q's high level stays below 80% of VDD.
 
 .. list-table::
    :header-rows: 1
@@ -192,17 +189,17 @@ below 80% of VDD.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - ``cmldiv2_fmax_ghz``
-     - 2.768
-     - 1.664
+     - 2.89
+     - 1.61
    * - ``cmldiv2_energy_fj``
-     - 247.3
-     - 177.8
+     - 246.1
+     - 176.4
    * - ``cmldiv2_static_ua``
      - 206.2
      - 153.4
    * - ``cmldiv2_static_share_pct``
-     - 100.1
-     - 93.17
+     - 100.5
+     - 93.88
 
 Flip-flop resize study
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -832,12 +829,8 @@ The bench prints ``cmldiv2_least_fc``, ``cmldiv2_least_calm_fc`` and
 ``cmldiv2_ratio_to_kit``, which no row reads, and logs the least of each net
 over its states and times beside the kit flip-flop's.
 
-The figures below come from the bench with ``--subject cmldiv2`` on the
-cell's first extracted netlist at slow_1p08V_125C, beside the kit flip-flop as
-extracted in the signoff run of commit 9d61871, whose least was 6.686 fC as in
-CI. The cell took 628 runs, the unstruck one, 108 trials and 519 searched
-runs, in 286 s on 2 workers, and the kit flip-flop 599 runs in 106 s, while
-other jobs shared the machine.
+The figures below come from the CI run of commit 1e383b1, where the kit
+flip-flop's least was 6.686 fC. The cell took 712 runs.
 
 .. list-table::
    :header-rows: 1
@@ -847,101 +840,101 @@ other jobs shared the machine.
      - Strike and state
      - Before the edge (ps)
      - Over the kit's least
-   * - MP
-     - 2.039
-     - down, IQ at 11
-     - 150
-     - 0.3049
-   * - SN
-     - 2.316
-     - down, IQ at 10
-     - 150
-     - 0.3464
    * - SP
-     - 2.454
+     - 2.212
      - down, IQ at 01
      - 150
-     - 0.3671
-   * - MN
-     - 2.83
-     - down, IQ at 00
-     - 150
-     - 0.4232
-   * - MA
-     - 3.199
-     - down, IQ at 11
-     - 150
-     - 0.4784
-   * - SA
-     - 3.452
+     - 0.3308
+   * - SN
+     - 2.227
      - down, IQ at 10
      - 150
-     - 0.5163
-   * - OFF
-     - 3.571
-     - up, IQ at 00
-     - 50
-     - 0.534
-   * - I
-     - 5.764
+     - 0.333
+   * - MP
+     - 2.332
      - down, IQ at 11
      - 150
-     - 0.8621
+     - 0.3487
+   * - MN
+     - 2.79
+     - down, IQ at 00
+     - 150
+     - 0.4172
+   * - MA
+     - 3.261
+     - down, IQ at 11
+     - 150
+     - 0.4877
+   * - OFF
+     - 3.639
+     - up, IQ at 11
+     - 50
+     - 0.5442
+   * - SA
+     - 4.032
+     - down, IQ at 10
+     - 150
+     - 0.6029
+   * - I
+     - 6.167
+     - down, IQ at 11
+     - 150
+     - 0.9222
    * - Q
      - 6.167
      - down, IQ at 01
      - 150
      - 0.9222
    * - QO
-     - 7.704
+     - 7.398
      - up, IQ at 01
      - 150
-     - 1.152
+     - 1.106
    * - IO
-     - 8.131
-     - up, IQ at 11
+     - 8.758
+     - down, IQ at 00
      - 150
-     - 1.216
+     - 1.31
    * - IB
-     - 9.756
-     - down, IQ at 00
+     - 9.374
+     - down, IQ at 11
      - 50
-     - 1.459
+     - 1.402
    * - ON
-     - 27.57
+     - 26.87
      - down, IQ at 11
      - 50
-     - 4.123
+     - 4.019
    * - MH
-     - 72.34
+     - 63.64
      - down, IQ at 00
      - 150
-     - 10.82
+     - 9.517
    * - SH
-     - 72.34
-     - down, IQ at 10
+     - 70.41
+     - down, IQ at 01
      - 150
-     - 10.82
+     - 10.53
    * - MT
-     - 78.07
-     - down, IQ at 11
+     - 74.32
+     - down, IQ at 00
      - 150
-     - 11.68
+     - 11.11
    * - ST
-     - 79.5
-     - down, IQ at 10
+     - 82.89
+     - down, IQ at 01
      - 150
-     - 11.89
+     - 12.4
    * - MP and SP, charge split
-     - 4.085
+     - 4.284
      - down on both, IQ at 11
-     - 150
-     - 0.611
+     - 5
+     - 0.6407
    * - MN and SN, charge split
-     - 5.112
+     - 5.08
      - down on both, IQ at 00
      - 150
-     - 0.7646
+     - 0.7598
    * - CLKB, CLKP, IM, IT, QM, QT
      - not upset at 100 fC
      -
@@ -954,17 +947,18 @@ other jobs shared the machine.
    * - Figure
      - Value
    * - ``cmldiv2_least_fc``
-     - 2.039 fC, MP pulled down with IQ at 11, struck 150 ps before the edge
+     - 2.212 fC, SP pulled down with IQ at 01, struck 150 ps before the edge
    * - ``cmldiv2_least_calm_fc``
-     - 2.025 fC
+     - 2.197 fC
    * - ``cmldiv2_ratio_to_kit``
-     - 0.3049, which no row reads
+     - 0.3308, which no row reads
 
 The latch outputs and the input pairs' source nodes are the cell's weakest
-nodes, at a third to a half of the kit flip-flop's least. MN, MP and SP,
-struck at the times ranked worst, upset from 3 to 8 fC and stayed calm at
-100 fC, which gave all 15 reversals of the run. In a separate sweep of the
-extracted cell, the low side of a latch, which the bench does not strike,
-upset only with 100 fC, SP with IQ at 10. A not upset entry holds only for the
+nodes, at a third to a half of the kit flip-flop's least. Some latch outputs,
+struck at the times ranked worst, upset from 3 fC to 8 fC and stayed calm at
+100 fC, which the ceiling's checks at 5 fC and 20 fC catch and which gave
+most of the run's reversals. In a separate sweep of the cell's first
+extraction, the low side of a latch, which the bench does not strike, upset
+only with 100 fC, SP with IQ at 10. A not upset entry holds only for the
 times tried. On the schematic the bench gave a least of 2.464 fC, on MP with
-IQ at 11, 0.3685 times the kit flip-flop's.
+IQ at 11, 0.3685 times the kit flip-flop's, in a scratch run.

@@ -10,7 +10,7 @@ Every cell also has VDD and VSS.
 |---|---|---|---|
 | clad_tspcdff_1 | TSPC D flip-flop, rising edge, static at either clock level | D, CLK, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and STRIKE.1, meets both critical charge rows, and is routed in the block |
 | clad_tspcdiv2_1 | TSPC divide-by-2 | CLK, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and STRIKE.1, meets its speed and critical charge rows, and is routed in the block |
-| clad_cmldiv2_1 | static CML master-slave divide-by-2 with full-swing I and Q | CLK, IB, I, Q | not built |
+| clad_cmldiv2_1 | static CML master-slave divide-by-2 with full-swing I and Q | CLK, IB, I, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty and STRIKE.1, meets both swing rows, and is routed in the block; its speed row and three arcs items (leakage with IB open, I's energy) stand in `signoff/pending` |
 | clad_dmp23_1 | TSPC 2/3 dual-modulus prescaler, divides by 3 while MC is high | CLK, MC, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and STRIKE.1, meets its recovery and critical charge rows, and is routed in the block; its speed row stands in `signoff/pending` |
 | clad_inv_1 | inverter | A, Y | not built |
 | clad_buf_2 | buffer, also the block's clock driver | A, X | not built |
@@ -24,6 +24,8 @@ The flip-flop is a positive-edge TSPC register of 29 transistors. The classic ni
 The divide-by-2 is the same register with QB fed back to its first stage, in 27 transistors, with every keeper at the least width of 0.15 um and one more keeper that holds X high after a rising edge until QB rises. Its devices face the gate rows rather than the rails, which keeps its drain wiring short, and its clock and evaluation devices were sized on the extracted netlist. `doc/clad_tspcdiv2_1.rst` describes the cell.
 
 The 2/3 prescaler holds two such registers, in 58 transistors. Register 1 takes B and MC and register 2 takes the NOR of A and B, each through a complementary first stage whose pull-up runs through a CLK device, so it divides by 3 while MC is high and by 2 while MC is low, and its unused state 11 reaches its loop at the first edge. Its high keepers on X share the first stage's pull-up network, so they never meet a pull-down. At 64 sites it is wider than the block's tap pitch, so it ties its own middle strips to the rails. `doc/clad_dmp23_1.rst` describes the cell, with its state table.
+
+The CML divide-by-2 holds two current-mode latches in a loop, each with rhigh poly loads of about 10.7 kOhm in the PMOS band and a tail that mirrors twice the 20 uA bias current entering IB. CLKB comes from an inverter and CLKP from a matched transmission gate, and two converters, each an NMOS pair over a mirrored tail into a PMOS mirror and an inverter, drive I and Q at full swing, Q a quarter of the output period after I. A bias detector turns the cell off while IB is open, holding the mirror gate at VSS and every output at a rail. The cell draws about 206 uA from VDD at the typical corner with the 20 uA fixture. It is 80 sites wide and ties its own strips. The swing bench, `clad/swing.py`, holds its latch outputs to the swing window. `doc/clad_cmldiv2_1.rst` describes the cell.
 
 ## Row template
 
@@ -47,54 +49,55 @@ The kit is looked for under `$PDK_ROOT/ihp-sg13g2`. `make views` copies the buil
 
 `make check` ends with signoff's verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in `signoff/pending`. CI runs `.ci/run`, which calls `make check`. It must end within 60 minutes on a machine of 2 cores, and the plan holds it to 50 minutes, measured with `taskset -c 0,1 bash .ci/run` on a fresh clone.
 
-CI wall time: 2,587 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 42f3e0b with an empty HOME, on this project's machine. The stages of that run are in the Budget section below.
+CI wall time: 3,537 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 1e383b1 with an empty HOME, on this project's machine, 3 s inside the script's stage deadline of 59 minutes and over the plan's 50. The stages of that run are in the Budget section below.
 
 ## Characterisation
 
-`make lib` runs the characteriser, `clad/characterise`, on the netlists that `signoff extract` writes, and puts one Liberty file per corner into `build/lib`. `make views` copies them into `lib/`, and the Verilog models take their delays and limits from the typical file. The flip-flop takes 657 ngspice runs per corner, the divider 185 and the prescaler 373, 2,430 for the library at both corners, in a pool of one worker per core. It prints a line for each cell and corner at every tenth of those runs. `doc/characterisation.rst` gives the method, the grid and the checks of the characteriser.
+`make lib` runs the characteriser, `clad/characterise`, on the netlists that `signoff extract` writes, and puts one Liberty file per corner into `build/lib`. `make views` copies them into `lib/`, and the Verilog models take their delays and limits from the typical file. The flip-flop takes 657 ngspice runs per corner, the divider 185, the prescaler 373 and the CML divider 123, 2,676 for the library at both corners, in a pool of one worker per core. It prints a line for each cell and corner at every tenth of those runs. `doc/characterisation.rst` gives the method, the grid and the checks of the characteriser.
 
 ## Speed
 
-The speed bench, `clad/speed.py`, runs as the signoff bench `speed` at both corners and finds the highest frequency at which a cell divides by two behind a kit sg13g2_buf_4, with its energy per input cycle at 1 GHz. It runs clad_tspcdiv2_1, clad_tspcdff_1 and the kit's sg13g2_dfrbpq_1, the last two each with a kit inverter from Q to D, and the kit's sg13g2_dfrbp_1 with Q_N to D. Division is not monotonic in frequency near the limit, so after its bisection the bench also runs each subject at fixed fractions of the result, from 0.5 to 0.99, and reports the highest tried frequency that divides while every lower tried one divides too. In the CI run of commit 42f3e0b the divider divided up to 4.36 GHz at typ_1p20V_25C and 2.83 GHz at slow_1p08V_125C, above the specification's 2.5 GHz, against 2.83 and 1.72 GHz for the kit sg13g2_dfrbpq_1. The divider failed at 0.99 times its bisection's 4.56 and 2.89 GHz, which lowered its figures to those. The flip-flop divided up to 2.18 and 1.33 GHz, 0.77 times the kit flip-flop. `make study-resize` shows that its faster variants drop its least critical charge below the kit's, so it keeps its sizes for now. The 2/3 prescaler, with MC high, divides by 3 up to 2.89 GHz at typ_1p20V_25C and 1.775 GHz at slow_1p08V_125C, short of the specification's 2.0 GHz, so its row stands in `signoff/pending`. The CML divider is not built yet. `doc/studies.rst`, section Speed and energy, gives the method and every figure.
+The speed bench, `clad/speed.py`, runs as the signoff bench `speed` at both corners and finds the highest frequency at which a cell divides by two behind a kit sg13g2_buf_4, with its energy per input cycle at 1 GHz. It runs clad_tspcdiv2_1, clad_tspcdff_1 and the kit's sg13g2_dfrbpq_1, the last two each with a kit inverter from Q to D, and the kit's sg13g2_dfrbp_1 with Q_N to D. Division is not monotonic in frequency near the limit, so after its bisection the bench also runs each subject at fixed fractions of the result, from 0.5 to 0.99, and reports the highest tried frequency that divides while every lower tried one divides too. In the CI run of commit 42f3e0b the divider divided up to 4.36 GHz at typ_1p20V_25C and 2.83 GHz at slow_1p08V_125C, above the specification's 2.5 GHz, against 2.83 and 1.72 GHz for the kit sg13g2_dfrbpq_1. The divider failed at 0.99 times its bisection's 4.56 and 2.89 GHz, which lowered its figures to those. The flip-flop divided up to 2.18 and 1.33 GHz, 0.77 times the kit flip-flop. `make study-resize` shows that its faster variants drop its least critical charge below the kit's, so it keeps its sizes for now. The 2/3 prescaler, with MC high, divides by 3 up to 2.89 GHz at typ_1p20V_25C and 1.775 GHz at slow_1p08V_125C, short of the specification's 2.0 GHz, so its row stands in `signoff/pending`. The CML divider, with 20 uA into IB, divides up to 2.89 GHz at typ_1p20V_25C and 1.61 GHz at slow_1p08V_125C in the CI run of commit 1e383b1, short of the specification's 4.0 GHz because of the wiring capacitance on its latch nets, so its row stands in `signoff/pending` too. `doc/studies.rst`, section Speed and energy, gives the method and every figure.
 
 ## Hardness
 
-Two studies hold the cells to particle strikes. STRIKE.1, checked by `clad/strike.py`, keeps the source and drain diffusion of the two nets of every protected pair at least 2.0 um apart, and `doc/strike.rst` gives the rule and each pair's distance. The critical charge study, `clad/qcrit.py`, runs as the signoff bench `qcrit` at slow_1p08V_125C and strikes every inner net and the output of the extracted flip-flop, divider and prescaler and of the kit's sg13g2_dfrbpq_1 with a double-exponential current. Every search closes its bracket until the least charge seen to upset is at most 0.25% above the greatest charge seen calm, and the ratio rows read the upper ends. In the CI run of commit 42f3e0b the flip-flop's least critical charge was 7.159 fC at QB (calm at 7.145 fC), 1.071 times the kit flip-flop's 6.686 fC (calm at 6.671 fC), the divider's least was 6.743 fC at X (calm at 6.732 fC), 1.008 times the kit's, and the prescaler's 11.74 fC at X1 (calm at 11.72 fC), 1.756 times the kit's. Each cell's calm end lies above the kit's upper end. The hand check at Q came within 2.8%. `doc/clad_tspcdff_1.rst`, `doc/clad_tspcdiv2_1.rst` and `doc/clad_dmp23_1.rst` give each cell's figures beside the kit's, and `doc/studies.rst` the method.
+Two studies hold the cells to particle strikes. STRIKE.1, checked by `clad/strike.py`, keeps the source and drain diffusion of the two nets of every protected pair at least 2.0 um apart, and `doc/strike.rst` gives the rule and each pair's distance. The critical charge study, `clad/qcrit.py`, runs as the signoff bench `qcrit` at slow_1p08V_125C and strikes every inner net and the output of the extracted flip-flop, divider, prescaler and CML divider and of the kit's sg13g2_dfrbpq_1 with a double-exponential current. Every search of the TSPC cells and the kit flip-flop closes its bracket until the least charge seen to upset is at most 0.25% above the greatest charge seen calm, and the ratio rows read the upper ends. The CML divider, which no row reads, is resolved to 1%. In the CI run of commit 42f3e0b the flip-flop's least critical charge was 7.159 fC at QB (calm at 7.145 fC), 1.071 times the kit flip-flop's 6.686 fC (calm at 6.671 fC), the divider's least was 6.743 fC at X (calm at 6.732 fC), 1.008 times the kit's, and the prescaler's 11.74 fC at X1 (calm at 11.72 fC), 1.756 times the kit's. Each cell's calm end lies above the kit's upper end. The hand check at Q came within 2.8%. The CML divider's least, in the CI run of commit 1e383b1, was 2.212 fC at SP, 0.331 times the kit flip-flop's, since a resistor-loaded latch output holds its state with a swing of only 0.35 V to 0.40 V. `doc/clad_tspcdff_1.rst`, `doc/clad_tspcdiv2_1.rst` and `doc/clad_dmp23_1.rst` give each cell's figures beside the kit's, and `doc/studies.rst` the method.
 
 ## Routed block
 
-`make block` places and routes `block/clad_block.v`, a chain of four flip-flops, a divide-by-2 and the 2/3 prescaler on the block clock, on five rows of `CladSite` with OpenROAD, and signoff's routed check holds its GDS to the kit's DRC and LVS. Taps stand at both ends of every row, and no two neighbouring Metal1 ties to the rails in a row lie more than 20 um apart. The prescaler, 30.72 um wide, ties its own strips and is fixed in the bottom row before placement. The gaps are filled with clad_fill_2 and clad_fill_1. A netlist that names a cell missing from the library, a failed flow step, a broken tap rule or a router violation stops `make block` and leaves no routed view. `doc/block.rst` describes the floorplan, the flow and its checks.
+`make block` places and routes `block/clad_block.v`, a chain of four flip-flops, a divide-by-2, the 2/3 prescaler and the CML divide-by-2 on the block clock, the last with its bias from the block pin IB, on three rows of `CladSite` with OpenROAD, and signoff's routed check holds its GDS to the kit's DRC and LVS. Taps stand at both ends of every row, and no two neighbouring Metal1 ties to the rails in a row lie more than 20 um apart. The prescaler, 30.72 um wide, and the CML divider, 38.40 um wide, tie their own strips and are fixed side by side in the bottom row before placement. The gaps are filled with clad_fill_2 and clad_fill_1. A netlist that names a cell missing from the library, a failed flow step, a broken tap rule or a router violation stops `make block` and leaves no routed view. `doc/block.rst` describes the floorplan, the flow and its checks.
 
 | figure | value |
 |---|---|
-| wire length | 213.9 um |
-| vias | 40 |
+| wire length | 285.2 um |
+| vias | 53 |
 | router violations | 0 |
-| instances | 4 clad_tspcdff_1, 1 clad_tspcdiv2_1, 1 clad_dmp23_1, 14 clad_tap_1, 80 clad_fill_2, 5 clad_fill_1 |
+| instances | 4 clad_tspcdff_1, 1 clad_tspcdiv2_1, 1 clad_dmp23_1, 1 clad_cmldiv2_1, 12 clad_tap_1, 57 clad_fill_2, 7 clad_fill_1 |
 
-These figures come from `make block` in the CI run of commit 42f3e0b.
+These figures come from `make block` in the CI run of commit 1e383b1.
 
 ## Budget
 
-The plan's CI budget is made in core-minutes for 2 cores. The measured figures below come from the run of commit 42f3e0b named above, where each stage ran on both cores, so a stage's core-minutes are at most twice its wall time. signoff runs its checks and benches side by side, so their times overlap inside its total. Stages the plan has that are not built yet are left out.
+The plan's CI budget is made in core-minutes for 2 cores. The measured figures below come from the run of commit 1e383b1 named above, where each stage ran on both cores, so a stage's core-minutes are at most twice its wall time. signoff runs its checks and benches side by side, so their times overlap inside its total. Stages the plan has that are not built yet are left out.
 
 | stage | plan (core-minutes) | measured wall time on 2 cores |
 |---|---|---|
-| Python install and layout | 4 | install 36 s, GDS 3 s |
+| Python install and layout | 4 | install 39 s, GDS 3 s |
 | extraction | 2 | 2 s |
-| characterisation, two corners | 14 | 1,180 s for 2,430 ngspice runs on 2 workers, about 39 core-minutes |
-| routed block flow | 8 | `make block` 8 s, and signoff's routed check 166 s within the signoff run |
-| pytest | 3 | 155 s |
-| template frame through signoff's drc and abutment | | 22 s |
+| characterisation, two corners | 14 | 1,388 s for 2,676 ngspice runs on 2 workers, 246 of them for the CML divider, about 46 core-minutes |
+| routed block flow | 8 | `make block` 14 s, and signoff's routed check 109 s within the signoff run |
+| pytest | 3 | 158 s |
+| template and resistor frames through signoff | | 37 s |
 | STRIKE.1 | | under 1 s |
-| critical charge, slow corner | 20 for the release | 2,350 ngspice runs in 844 s on 2 workers within the signoff run, 426 s of them for the prescaler's 635, about 28 core-minutes |
-| speed and energy bench, both corners | 14, shared with the standby, chain and recovery benches | 92 ngspice runs a corner, 193 s at typ_1p20V_25C and 217 s at slow_1p08V_125C on 2 workers within the signoff run |
-| recovery bench, both corners | shared with the speed bench | 8 ngspice runs a corner, 20 s at typ_1p20V_25C and 11 s at slow_1p08V_125C on 2 workers within the signoff run |
-| `signoff run signoff/clad.toml`, all checks with five faults | 27 | 1,177 s |
+| critical charge, slow corner | 20 for the release | 3,062 ngspice runs in 1,353 s on 2 workers within the signoff run, 529 s of them for the prescaler's 635 and 399 s for the CML divider's 712, about 45 core-minutes |
+| speed and energy bench, both corners | 14, shared with the standby, chain and recovery benches | 111 ngspice runs a corner, 19 of them the CML divider's, 316 s at typ_1p20V_25C and 317 s at slow_1p08V_125C on 2 workers within the signoff run |
+| recovery bench, both corners | shared with the speed bench | 8 ngspice runs a corner, 14 s at typ_1p20V_25C and 12 s at slow_1p08V_125C on 2 workers within the signoff run |
+| swing bench, both corners | shared with the speed bench | 1 ngspice run a corner, 4 s each within the signoff run |
+| `signoff run signoff/clad.toml`, all checks with five faults | 27 | 1,888 s, of which spec 1,785 s, arcs 662 s and logic 484 s side by side |
 
-Against the run of commit 0003d89 (1,883 s in all), the prescaler added 746 characterisation runs, 635 critical charge runs, 18 speed runs a corner and the recovery bench, and signoff's logic and arcs checks took 462 s and 576 s within its run. The critical charge study grew only from 2,152 to 2,350 runs, because every search now strikes 100 fC first and ends a target that stays calm there and at 50 fC and 80 fC after three runs, which cut the three older cells' studies from 2,136 to 1,699 runs with the same figures. The prescaler's setup and hold of MC keep the grid's two outer slews, which cut its characterisation from 613 to 373 runs a corner. The run, 43 minutes in all, stays within the plan's 50 minutes.
+Against the run of commit 42f3e0b (2,587 s in all), the CML divider added 246 characterisation runs, 712 critical charge runs, 19 speed runs a corner, the swing bench's 2 runs, its logic and arcs items and the resistor frame. The run came to 3,537 s, 59 minutes, 3 s inside the stage deadline that `.ci/run` sets at 59 minutes, so the budget no longer closes at the plan's 50 minutes and another run on 2 cores may overrun. The critical charge study is the long pole of the signoff run, at 1,353 s of its spec check's 1,785 s. Rerun alone on one core, a speed run of the CML divider took 4.6 s to 6.0 s against 3.9 s for the TSPC divider and 5.3 s for the kit flip-flop, so the CML divider's speed runs cost about as much as the others'. The next cuts, in this order, are the later strike times of a CML net that stays calm at 100 fC, such as CLKB and CLKP, the CML tail and source nodes in their holding states only, and the flip-flop's setup and hold bisections, which take most of each corner's characterisation. None of these drops a net, a cell or a check.
 
-Characterisation is over its line of the plan. Its bisections for setup, hold and pulse width take 1,116 of each corner's 1,215 runs. The flip-flop's 1,314 runs alone took 608 s in the run of commit 8aa61dc and 536 s in the run of commit dc11089, so the figure varies by about 12% between runs.
+Characterisation is over its line of the plan. Its bisections for setup, hold and pulse width take most of each corner's 1,338 runs. The flip-flop's 1,314 runs alone took 608 s in the run of commit 8aa61dc and 536 s in the run of commit dc11089, so the figure varies by about 12% between runs.
 
 ## Layout tools
 
