@@ -20,9 +20,9 @@ and the slave while CLK is low. The master's input is the slave's output
 crossed, so the loop inverts once per cycle. The schematic is
 ``cells/clad_cmldiv2_1.spice``.
 
-PMOS loads with their gates at VSS were not used, as the plan's section
-Static CML divide-by-2 gives: no such load gives a swing inside the window
-at both corners. The rhigh loads lie in the PMOS band over NWell, which the
+PMOS loads with their gates at VSS were not used. As the clad-prescale
+architecture, section Static CML divide-by-2, gives, no such load keeps the
+swing inside its window at both corners. The rhigh loads lie in the PMOS band over NWell, which the
 kit allows for rhigh, so their bulk terminal is VDD.
 
 Bias
@@ -68,7 +68,9 @@ IB included, is 206.2 uA at typ_1p20V_25C and 153.4 uA at slow_1p08V_125C
 
 CLK is a full-swing CMOS input. The inverter XMPC1, XMPC2 and XMNC makes
 CLKB, and a transmission gate XMTN1, XMTN2, XMTP1 and XMTP2 passes CLK to
-CLKP, so that both phases come through one stage of similar delay. A plain
+CLKP, so that both phases come through one stage of similar delay. The
+transmission gate is gated by ON and OFF, so it conducts only while the cell
+is biased. A plain
 inverter for CLKB with CLK itself on the other clock devices left both
 phases low for the inverter's delay at each falling edge of CLK, and the
 tail node fell towards VSS each time.
@@ -101,9 +103,10 @@ and
 
 Every net that drives a gate then rests at a rail, and the cell draws only
 leakage. XMOFF turns on only while OFF is high, so it takes no bias current
-in normal operation. On power-up with 20 uA at IB, XMOFF is at most
-W 0.15 um by L 1.0 um and takes only part of the current, the rest raises IB,
-XMD then pulls OFF low and XMOFF turns off.
+in normal operation. While OFF is still high as current starts to enter IB,
+XMOFF, W 0.15 um by L 1.0 um, sinks only part of it, so IB rises, XMD pulls
+OFF low and XMOFF turns off. In the schematic's operating point with 20 uA at
+IB, OFF sits at 0.09 V at the typical corner and 0.05 V at the slow one.
 
 Ports
 ~~~~~
@@ -140,8 +143,8 @@ Normal operation
 While CLK is high, the master's clock device XMK1 steers its tail current
 into the input pair, and MP and MN follow the slave outputs crossed. The
 slave's XSK2 steers its current into its cross-coupled pair, which holds SP
-and SN. When CLK falls the roles swap: the master holds and the slave takes
-MP and MN. The phase relation follows.
+and SN. When CLK falls the roles swap, so the master holds and the slave takes
+MP and MN. The table gives the phase relation that follows.
 
 .. list-table::
    :header-rows: 1
@@ -432,11 +435,11 @@ The critical charge study (the document Studies, section CML divide-by-2)
 strikes the extracted cell at slow_1p08V_125C with 20 uA into IB. In the CI
 run of commit 1e383b1 the least was 2.212 fC, on SP pulled down with IQ at
 01, 0.331 times the kit sg13g2_dfrbpq_1's least of 6.686 fC. No row reads
-the CML cell's figures. The latch outputs are the weak nodes, as in any
-resistor-loaded latch: a struck output must be restored through its 10.7
-kOhm load, and the cross-coupled pair holds the state with only the 0.35 V
-to 0.40 V swing. The pairs MP with SP and MN with SN upset at 4.28 fC and
-5.08 fC together, more than either net alone, so STRIKE.1's spacing is kept
+the CML cell's figures. The latch outputs are the weak nodes. A struck
+output is restored only through its 10.7 kOhm load, and the cross-coupled
+pair holds the state with a swing of 0.35 V to 0.40 V. The pairs MP with SP
+and MN with SN upset at 4.28 fC and 5.08 fC split between their two nets,
+more than either net alone needs, so STRIKE.1's spacing is kept
 for them as the design's rule asks, not because they are the weakest.
 
 Bias off and stopped clock
