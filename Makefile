@@ -33,7 +33,7 @@ SOURCES := $(wildcard clad/*.py clad/*/*.py clad/*/*/*.py)
 CHARACTERISER := $(wildcard clad/characterise/*.py) clad/spice.py clad/kit.py clad/files.py clad/progress.py
 LAYOUT_SOURCES := $(filter-out $(wildcard clad/characterise/*.py) clad/spice.py clad/verilog.py clad/block.py \
   clad/strike.py clad/qcrit.py clad/speed.py clad/resize.py clad/bench.py clad/progress.py clad/recovery.py \
-  clad/swing.py,$(SOURCES))
+  clad/swing.py clad/division.py,$(SOURCES))
 GDS = $(CELLS:%=$(BUILD)/gds/%.gds)
 EXTRACTED = $(LOGIC_CELLS:%=$(BUILD)/extracted/%.spice)
 LIB = $(LIB_CORNERS:%=$(BUILD)/lib/clad_%.lib)
