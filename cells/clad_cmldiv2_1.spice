@@ -9,15 +9,17 @@ XMPL OFF VSS VDD VDD sg13_lv_pmos w=0.15u l=1.0u ng=1 m=1
 XMOFF IB OFF VSS VSS sg13_lv_nmos w=0.15u l=1.0u ng=1 m=1
 XMPON ON OFF VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMNON ON OFF VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-* clock phases, CLKP through a transmission gate that matches the CLKB inverter
-XMPC1 CLKB CLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XMPC2 CLKB CLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XMNC CLKB CLK VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XMTN1 CLKP ON CLK VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XMTN2 CLKP ON CLK VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XMTP1 CLKP OFF CLK VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XMTP2 CLKP OFF CLK VDD sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1
-XMCP CLKP OFF VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+* clock phases from two cross-coupled NAND gates, so that a phase rises before the other falls
+XCN CLKN CLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XCP CLKN CLK VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+XPU1 CLKP CLKN VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XPU2 CLKP CLKB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XPD1 CLKP CLKN PS VSS sg13_lv_nmos w=1.3u l=0.13u ng=1 m=1
+XPD2 PS CLKB VSS VSS sg13_lv_nmos w=1.3u l=0.13u ng=1 m=1
+XBU1 CLKB CLK VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XBU2 CLKB CLKP VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 m=1
+XBD1 CLKB CLK BS VSS sg13_lv_nmos w=1.3u l=0.13u ng=1 m=1
+XBD2 BS CLKP VSS VSS sg13_lv_nmos w=1.3u l=0.13u ng=1 m=1
 * master latch, transparent while CLK is high
 XRM1 VDD MP VDD rhigh w=0.5e-6 l=3.2e-6
 XRM2 VDD MN VDD rhigh w=0.5e-6 l=3.2e-6
@@ -28,7 +30,9 @@ XMK2 MH CLKB MT VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 XMI1 MN SN MA VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 XMI2 MP SP MA VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 XMX1 MN MP MH VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XMX2 MP MN MH VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XMX2 MN MP MH VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XMX3 MP MN MH VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XMX4 MP MN MH VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 * slave latch, transparent while CLK is low
 XRS1 VDD SP VDD rhigh w=0.5e-6 l=3.2e-6
 XRS2 VDD SN VDD rhigh w=0.5e-6 l=3.2e-6
@@ -39,7 +43,9 @@ XSK2 SH CLKP ST VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 XSI1 SN MP SA VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 XSI2 SP MN SA VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 XSX1 SN SP SH VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
-XSX2 SP SN SH VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XSX2 SN SP SH VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XSX3 SP SN SH VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
+XSX4 SP SN SH VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1
 * converter from the master latch to I, pulled high while the bias is off
 XIT1 IT IB VSS VSS sg13_lv_nmos w=1.0u l=0.5u ng=1 m=1
 XIT2 IT IB VSS VSS sg13_lv_nmos w=1.0u l=0.5u ng=1 m=1

@@ -258,17 +258,16 @@ class Floorplan:
         return plan
 
 
-# Every other cell of the library is an even number of sites wide, so a row of an
-# odd number of sites always leaves at least one gap that only clad_fill_1 fills.
-# A gap between two taps holds one movable cell at most. Of the rows of an odd number
-# of sites, three rows of 149 make the least core that holds every cell with the
-# movable ones under the global placement's target density of 0.6, at 59.3% of the
-# area left free. Rows of 84, the least that hold the CML divider, would need six.
-# Both self-tied cells stand side by side in the bottom row. With the prescaler at
-# site 2 and the CML divider at site 66 the ties across the gaps beside the end taps
-# and between the two cells lie 10.635, 7.99 and 10.6 um apart, the most even split,
+# Every other cell of the library is an even number of sites wide, except the CML
+# divider's 89, so a row of an odd number of sites leaves a gap that only clad_fill_1
+# fills wherever the CML divider is not. A gap between two taps holds one movable cell
+# at most. Both self-tied cells stand side by side in the bottom row, and rows of 157
+# sites, the least that hold both between the end taps, hold every movable cell under
+# the global placement's target density of 0.6, at 57.0% of the area left free. With
+# the prescaler at site 2 and the CML divider at site 66 the ties across the gaps
+# beside the end taps and between the two cells lie 10.635, 10.6 and 7.27 um apart,
 # and the row needs no other tap.
-FLOORPLAN = Floorplan(rows=3, row_sites=149, margin_sites=10, margin_rows=1,
+FLOORPLAN = Floorplan(rows=3, row_sites=157, margin_sites=10, margin_rows=1,
                       fixed=(Fixed("prescaler", "clad_dmp23_1", row=0, site=2),
                              Fixed("quadrature", "clad_cmldiv2_1", row=0, site=66)))
 

@@ -5,6 +5,7 @@ import dataclasses
 import math
 import os
 import re
+import statistics
 import sys
 import time as clock_time
 from concurrent.futures import ThreadPoolExecutor
@@ -105,6 +106,11 @@ CML_RESOLUTION = 0.01
 # A latch output of the extracted divider upsets from about 3 fC to 30 or 50 fC and stays calm at 80 and
 # 100 fC, so a calm ceiling is checked further down, lowest first.
 CML_CEILING_SHARES = (0.05, 0.2, 0.5, 0.8)
+# The latches sample where CLKP and CLKB cross, which a CLK inverter and two cross-coupled NAND gates put
+# 0.14 ns to 0.22 ns after the CLK pin at the slow corner. An unstruck run measures that lag for rising
+# and falling edges apart, and the pin then switches that much early, so that every strike time falls
+# before the edge the latches see, as it does in a cell clocked straight from its pin.
+CML_PHASES = ("clkp", "clkb")
 
 # hand check
 HAND_NODE = "q"
@@ -162,6 +168,8 @@ class Subject:
     resolution: float = RESOLUTION
     # shares of a calm ceiling that are struck before a target is listed as not upset
     ceiling_shares: tuple = CHECK_SHARES
+    # an inner clock pair, rising with CLK first, whose crossings are the edges the cell samples at
+    phases: tuple = ()
 
     @property
     def inputs(self) -> tuple:
@@ -217,7 +225,7 @@ SUBJECTS = (
             edges=tuple(CML_EDGE.items()), start=CML_START, register=("i", "q"), state_name="IQ", outputs=("i", "q"),
             bias_ua=CML_BIAS_UA, polarity="band", latches=CML_LATCHES, fixed=CML_FIXED, followers=CML_FOLLOWERS,
             per_net=True, phase=True, output_periods=CML_OUTPUT_PERIODS, resolution=CML_RESOLUTION,
-            ceiling_shares=CML_CEILING_SHARES),
+            ceiling_shares=CML_CEILING_SHARES, phases=CML_PHASES),
 )
 
 
@@ -284,14 +292,46 @@ def count_window_ns(ratio: int = 2, periods: int = OUTPUT_PERIODS) -> float:
     return periods * ratio * PERIOD_NS
 
 
-def clock_points(vdd: float, stop_ns: float = STOP_NS) -> str:
+NO_LEAD = (0.0, 0.0)
+
+
+def clock_points(vdd: float, stop_ns: float = STOP_NS, lead_ns: tuple = NO_LEAD) -> str:
+    """CLK as PWL points, each rising and falling edge moved earlier by its share of lead_ns."""
+    rise_lead, fall_lead = lead_ns
+    for lead in lead_ns:
+        if not 0 <= lead < FIRST_EDGE_NS - RAMP_NS:
+            raise BenchError(f"a clock lead of {lead:g} ns lies outside 0 to {FIRST_EDGE_NS - RAMP_NS:g} ns")
     points = [(0.0, 0.0)]
     index = 0
     while (rise := edge_ns(index)) < stop_ns:
         fall = rise + PERIOD_NS / 2
-        points += [(rise, 0.0), (rise + RAMP_NS, vdd), (fall, vdd), (fall + RAMP_NS, 0.0)]
+        points += [(rise - rise_lead, 0.0), (rise - rise_lead + RAMP_NS, vdd), (fall - fall_lead, vdd),
+                   (fall - fall_lead + RAMP_NS, 0.0)]
         index += 1
     return " ".join(f"{t:.4g}n {v:.4g}" for t, v in points)
+
+
+def phase_lags(waves: dict[str, Waveform], phases: tuple, stop_ns: float) -> tuple:
+    """How long after the middle of each CLK edge the inner clock pair crosses, in ns, as the median over
+    the rising edges and over the falling ones of an unstruck run."""
+    rising, falling = (waves[net] for net in phases)
+    difference = Waveform(rising.time, [a - b for a, b in zip(rising.value, falling.value)], "+".join(phases))
+    lags = []
+    for direction, offset in ((RISE, 0.0), (FALL, PERIOD_NS / 2)):
+        found = []
+        for when in crossings(difference, 0.0, direction):
+            index = math.floor((when * 1e9 - offset - FIRST_EDGE_NS - RAMP_NS / 2) / PERIOD_NS)
+            lag = when * 1e9 - (edge_ns(index) + offset + RAMP_NS / 2)
+            if index < 0 or lag >= PERIOD_NS / 2:
+                raise BenchError(f"{'+'.join(phases)} crosses {direction} at {when * 1e9:.4g} ns, not within half"
+                                 " a period after a CLK edge")
+            found.append(lag)
+        edges = sum(1 for index in range(math.ceil(stop_ns / PERIOD_NS) + 1)
+                    if edge_ns(index) + offset + RAMP_NS / 2 + PERIOD_NS / 2 <= stop_ns)
+        if len(found) < max(2, edges):
+            raise BenchError(f"{'+'.join(phases)} crosses {direction} {len(found)} times over {edges} CLK edges")
+        lags.append(statistics.median(found))
+    return tuple(lags)
 
 
 # strike shapes
@@ -405,7 +445,8 @@ def source_name(net: str) -> str:
 
 # decks
 
-def deck(subject: Subject, ports: list[str], nets: list[str], runs: list[Run], settings: dict, short: bool) -> str:
+def deck(subject: Subject, ports: list[str], nets: list[str], runs: list[Run], settings: dict, short: bool,
+         lead_ns: tuple = NO_LEAD) -> str:
     vdd = settings["vdd"]
     data = "d" in subject.inputs
     lines = [
@@ -417,7 +458,7 @@ def deck(subject: Subject, ports: list[str], nets: list[str], runs: list[Run], s
     if data:
         lines.append("vd d 0 0")
     lines += [
-        f"vclk clk 0 pwl({clock_points(vdd, max(run.stop_ns for run in runs))})",
+        f"vclk clk 0 pwl({clock_points(vdd, max(run.stop_ns for run in runs), lead_ns)})",
         instance(subject, ports),
     ]
     if subject.bias_ua:
@@ -855,16 +896,32 @@ class Bench:
                     raise BenchError(f"{subject.cell}: net {net}, which sets or names a state, is not in the netlist")
             planned = ({net for pair in subject.latches for net in pair}
                        | {net for group, *_ in subject.fixed for net in group}
-                       | {net for _, group in subject.followers for net in group})
+                       | {net for _, group in subject.followers for net in group} | set(subject.phases))
             missing = sorted(planned - set(nets))
             if missing:
                 raise BenchError(f"{subject.cell}: net {missing[0]}, which the strike plan names, is not struck in"
                                  " the netlist")
             self.cells[subject.cell] = (ports, nets)
         self.references = {}
+        self.leads = {}
+
+    def lead(self, subject: Subject) -> tuple:
+        """How much early the subject's CLK pin switches, rising and falling, measured once."""
+        if not subject.phases:
+            return NO_LEAD
+        if subject.cell not in self.leads:
+            self.leads[subject.cell] = NO_LEAD
+            waves = self.simulate(subject, [Run(None, subject.states[0], 0.0, 0.0, subject.stop_ns())])[0]
+            self.leads[subject.cell] = phase_lags(waves, subject.phases, subject.stop_ns())
+            rise, fall = self.leads[subject.cell]
+            print(f"qcrit: {subject.cell} samples where {' and '.join(net.upper() for net in subject.phases)} cross,"
+                  f" {rise * 1000:.0f} ps after a rising and {fall * 1000:.0f} ps after a falling edge of CLK,"
+                  " so its CLK switches that much early", file=sys.stderr)
+        return self.leads[subject.cell]
 
     def simulate(self, subject: Subject, runs: list[Run], short: bool = False) -> list[dict[str, Waveform]]:
         """Run a batch of one subject's runs, in decks of at most SESSION_RUNS spread over the workers."""
+        lead = self.lead(subject)
         count = max(self.workers, math.ceil(len(runs) / SESSION_RUNS))
         chunks = [runs[k::count] for k in range(count)]
         chunks = [chunk for chunk in chunks if chunk]
@@ -875,7 +932,7 @@ class Bench:
             index, chunk = index_chunk
             folder = self.folder / f"{subject.label}_{self.sessions}_{index}"
             spice.prepare(folder)
-            (folder / "runs.sp").write_text(deck(subject, ports, nets, chunk, self.settings, short))
+            (folder / "runs.sp").write_text(deck(subject, ports, nets, chunk, self.settings, short, lead))
             try:
                 spice.simulate(folder, "runs.sp")
             except spice.SpiceError as error:

@@ -21,7 +21,7 @@ from clad.template import LAYERS, TEMPLATE, root
 CASES = root() / "tests" / "cases" / "block"
 NETLIST = root() / "block" / "clad_block.v"
 PRESCALER = Ties("clad_dmp23_1", 30.72, (9.845, 14.55, 24.245))
-QUADRATURE = Ties("clad_cmldiv2_1", 38.4, (4.125, 15.96, 31.06))
+QUADRATURE = Ties("clad_cmldiv2_1", 42.72, (4.125, 17.4, 35.62))
 
 
 def built_lefs() -> list[Path]:
@@ -112,7 +112,7 @@ def test_the_ties_are_read_from_the_generators():
 def test_a_mirrored_cell_mirrors_its_ties_about_its_centre():
     assert PRESCALER.placed(False) == (9.845, 14.55, 24.245)
     assert PRESCALER.placed(True) == (6.475, 16.17, 20.875)
-    assert QUADRATURE.placed(True) == (7.34, 22.44, 34.275)
+    assert QUADRATURE.placed(True) == (7.1, 25.32, 38.595)
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
@@ -221,13 +221,13 @@ def test_the_floorplan_fixes_both_self_tied_cells_in_one_row_with_taps_only_at_i
     gaps = sorted(((b - a - 2) * TEMPLATE.site_width for starts in rows[1:] for a, b in zip(starts, starts[1:])),
                   reverse=True)
     assert len(widths) <= len(gaps) and all(width <= gap for width, gap in zip(widths, gaps))
-    # the row's one free site goes where the gaps beside the end taps and between the cells differ least
+    # the row holds the two cells between its end taps with no site to spare
+    sites = {cell: library()[cell].sites for cell in (prescaler.cell, quadrature.cell)}
+    assert prescaler.site == 2 and quadrature.site == prescaler.site + sites[prescaler.cell]
+    assert quadrature.site + sites[quadrature.cell] == FLOORPLAN.row_sites - 2
     chosen = _outer_gaps(FLOORPLAN.row_sites, [(prescaler.site, PRESCALER), (quadrature.site, QUADRATURE)])
-    assert chosen == [10.635, 10.6, 7.99]
+    assert chosen == [10.635, 10.6, 7.27]
     assert max(chosen) <= MAX_TAP_PITCH_UM
-    for prescaler_site, quadrature_site in ((3, 67), (2, 67)):
-        other = _outer_gaps(FLOORPLAN.row_sites, [(prescaler_site, PRESCALER), (quadrature_site, QUADRATURE)])
-        assert max(other) - min(other) > max(chosen) - min(chosen)
 
 
 def test_the_floorplan_script_places_the_planned_taps_and_both_self_tied_cells():

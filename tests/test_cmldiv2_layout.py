@@ -81,7 +81,7 @@ def drawn():
 
 def test_every_schematic_device_is_drawn_once_with_its_nets_and_size(drawn):
     schematic = schematic_devices(SCHEMATIC.read_text())
-    assert len(schematic) == 56
+    assert len(schematic) == 62
     assert differences(drawn, schematic) == []
 
 
@@ -94,8 +94,8 @@ def test_the_loads_lie_in_the_pmos_band_over_nwell_with_vdd_heads_on_the_rail():
 
 @pytest.mark.parametrize("edit, found", [
     (("XMT1 MT IB VSS VSS sg13_lv_nmos w=1.0u", "XMT1 MT IB VSS VSS sg13_lv_nmos w=1.01u"), "not drawn ('XMT1'"),
-    (("XMX2 MP MN MH VSS sg13_lv_nmos w=1.0u l=0.13u", "XMX2 MP MN MH VSS sg13_lv_nmos w=1.0u l=0.14u"),
-     "not drawn ('XMX2'"),
+    (("XMX4 MP MN MH VSS sg13_lv_nmos w=1.0u l=0.13u", "XMX4 MP MN MH VSS sg13_lv_nmos w=1.0u l=0.14u"),
+     "not drawn ('XMX4'"),
     (("XRS1 VDD SP VDD rhigh", "XRS1 VDD SP VSS rhigh"), "not drawn ('XRS1'"),
     (("XIN1 IM MN IT", "XIN1 IM MP IT"), "not drawn ('XIN1'"),
     (("XQNO Q QO VSS VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1\n", ""), "drawn ('XQNO'"),

@@ -18,8 +18,8 @@ CML = next(subject for subject in qcrit.SUBJECTS if subject.cell == qcrit.CML_CE
 KIT = next(subject for subject in qcrit.SUBJECTS if subject.cell == qcrit.KIT_CELL)
 STOP_S = CML.stop_ns() * 1e-9
 WINDOW_S = qcrit.count_window_ns(CML.ratio, CML.output_periods) * 1e-9
-NETS = ["clkb", "clkp", "i", "ib", "im", "io", "it", "ma", "mh", "mn", "mp", "mt", "off", "on", "q", "qm", "qo",
-        "qt", "sa", "sh", "sn", "sp", "st"]
+NETS = ["bs", "clkb", "clkn", "clkp", "i", "ib", "im", "io", "it", "ma", "mh", "mn", "mp", "mt", "off", "on", "ps",
+        "q", "qm", "qo", "qt", "sa", "sh", "sn", "sp", "st"]
 
 
 # a model of the divider's nets
@@ -41,7 +41,7 @@ def levels_at(t, turns, vdd, swing):
     clk, m, s = ramp(t, turns["clk"], 0), ramp(t, turns["m"]), ramp(t, turns["s"])
     i, q = ramp(t, turns["i"]), ramp(t, turns["q"])
     return dict(
-        clkb=vdd * (1 - clk), clkp=vdd * clk, i=vdd * i, q=vdd * q, io=vdd * (1 - i), qo=vdd * (1 - q),
+        clkb=vdd * (1 - clk), clkp=vdd * clk, clkn=vdd * (1 - clk), bs=0.05, ps=0.05, i=vdd * i, q=vdd * q, io=vdd * (1 - i), qo=vdd * (1 - q),
         im=0.41 + 0.14 * i, qm=0.41 + 0.14 * q, mp=vdd - swing * (1 - m), mn=vdd - swing * m,
         sp=vdd - swing * (1 - s), sn=vdd - swing * s, ib=0.6, off=0.05, on=vdd, ma=0.3, mh=0.3, mt=0.24, sa=0.3,
         sh=0.3, st=0.24, it=0.05, qt=0.05)
@@ -89,7 +89,8 @@ def test_every_net_with_diffusion_is_struck_but_the_driven_ones(tmp_path):
     assert ports == ["i", "q", "clk", "ib", "vdd", "vss"] and nets == NETS
     bands = bench.bands[CML.cell]
     assert bands["mp"] == bands["ib"] == bands["mt"] == {"n"} and bands["io"] == bands["clkp"] == {"n", "p"}
-    assert "clk" in bands and "clk" not in nets
+    assert bands["clkn"] == {"n", "p"} and bands["ps"] == bands["bs"] == {"n"}
+    assert "vdd" in bands and "vdd" not in nets and "clk" not in nets
 
 
 def test_a_net_without_diffusion_or_an_unknown_device_stops_the_bench(tmp_path):
@@ -153,8 +154,8 @@ def test_each_net_is_struck_only_where_its_strike_can_upset(tmp_path, monkeypatc
     # each protected pair, pulled down on both nets, can upset only where both are high
     assert targets[("mp+sp", "down+down")].states == ("11",) and targets[("mn+sn", "down+down")].states == ("00",)
     assert [strike.share for strike in targets[("mp+sp", "down+down")].strikes] == [0.5, 0.5]
-    assert len(targets) == 33
-    assert sum(len(target.states) for target in targets.values() if not target.starts) * 6 == 108
+    assert len(targets) == 37
+    assert sum(len(target.states) for target in targets.values() if not target.starts) * 6 == 180
 
 
 def test_the_strike_time_that_leaves_an_output_settled_longest_is_picked_in_either_order():
@@ -170,6 +171,64 @@ def test_the_strike_time_that_leaves_an_output_settled_longest_is_picked_in_eith
     stuck = Waveform(REFERENCE["i"].time, [0.5 * VDD] * len(REFERENCE["i"].time), "i")
     with pytest.raises(BenchError, match="i never holds 1 through a strike"):
         qcrit.settled_start(stuck, 1, every, VDD)
+
+
+# clock lead
+
+def lagged_phases(rise_lags, fall_lags, stop_s=STOP_S):
+    """CLKP and CLKB crossing the given lags after the middle of each rising and falling CLK edge."""
+    turns = []
+    for index, (rise, fall) in enumerate(zip(rise_lags, fall_lags)):
+        turns += [(qcrit.edge_ns(index) + qcrit.RAMP_NS / 2 + rise) * 1e-9,
+                  (qcrit.edge_ns(index + 0.5) + qcrit.RAMP_NS / 2 + fall) * 1e-9]
+    step_s = 5e-12
+    times = [k * step_s for k in range(int(stop_s / step_s) + 2)]
+    clk = [ramp(t, turns, 0) for t in times]
+    return {"clkp": Waveform(times, [VDD * level for level in clk], "clkp"),
+            "clkb": Waveform(times, [VDD * (1 - level) for level in clk], "clkb")}
+
+
+def test_the_clock_moves_each_rising_and_falling_edge_by_its_own_lead():
+    points = qcrit.clock_points(VDD, 1.0, (0.2, 0.1)).split()
+    assert points[:10] == ["0n", "0", "0.1n", "0", "0.15n", "1.08", "0.7n", "1.08", "0.75n", "0"]
+    assert qcrit.clock_points(VDD, 1.0) == qcrit.clock_points(VDD, 1.0, qcrit.NO_LEAD)
+    for lead in ((0.25, 0.0), (0.0, -0.01)):
+        with pytest.raises(BenchError, match="clock lead"):
+            qcrit.clock_points(VDD, 1.0, lead)
+
+
+def test_the_lags_are_the_medians_of_the_rising_and_the_falling_crossings_in_either_order():
+    rises, falls = [0.20, 0.24, 0.22, 0.21, 0.23, 0.22, 0.22], [0.14] * 7
+    for order in (rises, list(reversed(rises))):
+        rise, fall = qcrit.phase_lags(lagged_phases(order, falls), CML.phases, CML.stop_ns())
+        assert rise == pytest.approx(0.22, abs=1e-3) and fall == pytest.approx(0.14, abs=1e-3)
+
+
+def test_phases_that_do_not_cross_once_per_edge_or_cross_late_stop_the_bench():
+    flat = {net: Waveform([0.0, STOP_S], [VDD * (net == "clkb")] * 2, net) for net in CML.phases}
+    with pytest.raises(BenchError, match="crosses rise 0 times"):
+        qcrit.phase_lags(flat, CML.phases, CML.stop_ns())
+    with pytest.raises(BenchError, match="not within half a period after a CLK edge"):
+        qcrit.phase_lags(lagged_phases([0.2, 0.6] + [0.2] * 5, [0.1] * 7), CML.phases, CML.stop_ns())
+
+
+def test_the_lead_is_measured_once_on_an_unstruck_run_and_reaches_the_deck(tmp_path, monkeypatch):
+    bench = qcrit.Bench(settings_for(tmp_path), workers=1, subjects=[CML])
+    calls = []
+
+    def unstruck(subject, runs, short=False):
+        calls.append(runs)
+        return [dict(REFERENCE, **lagged_phases([0.2] * 7, [0.1] * 7)) for _ in runs]
+
+    monkeypatch.setattr(bench, "simulate", unstruck)
+    assert bench.lead(CML) == pytest.approx((0.2, 0.1), abs=1e-3)
+    assert bench.lead(CML) == pytest.approx((0.2, 0.1), abs=1e-3) and len(calls) == 1
+    assert calls[0][0].target is None
+    assert bench.lead(KIT) == qcrit.NO_LEAD
+    ports = ["i", "q", "clk", "ib", "vdd", "vss"]
+    run = qcrit.Run(None, "00", 0.0, 0.0, CML.stop_ns())
+    text = qcrit.deck(CML, ports, ["i", "ib"], [run], settings_for(tmp_path), False, bench.lead(CML))
+    assert "vclk clk 0 pwl(0n 0 0.1n 0 0.15n 1.08 0.7n 1.08 0.75n 0 1.1n 0" in text
 
 
 # reference
@@ -401,6 +460,8 @@ def stand_in_bench(tmp_path, monkeypatch):
     bench = qcrit.Bench(settings_for(tmp_path), workers=1, subjects=[CML])
     ports, _ = bench.cells[CML.cell]
     bench.cells[CML.cell] = (ports, ["i", "ib", "mn", "mp", "sn", "sp"])
+    # the stand-in writes no clock pair to measure a lead from
+    bench.leads[CML.cell] = qcrit.NO_LEAD
     return tools, bench
 
 
@@ -487,12 +548,12 @@ def test_the_schematic_holds_each_state_and_slips_under_a_large_strike(tmp_path)
     settings["folder"].mkdir()
     bench = qcrit.Bench(settings, workers=2, subjects=[CML])
     reference = bench.reference(CML)
-    start = qcrit.strike_start_ps(150, CML.edge("11"))
-    assert bench.sense(CML, "11", "mp", start) == 1 and bench.can_upset(CML, "11", "mp", 1, start)
+    start = qcrit.strike_start_ps(150, CML.edge("10"))
+    assert bench.sense(CML, "10", "mp", start) == 1 and bench.can_upset(CML, "10", "mp", 1, start)
     assert not bench.can_upset(CML, "00", "mp", 1, qcrit.strike_start_ps(150, CML.edge("00")))
     target = qcrit.Target(CML, "down", (qcrit.Strike("mp", 1),), states=("10", "11"))
-    runs = [qcrit.Run(target, "11", start, charge, CML.stop_ns()) for charge in (qcrit.LOWEST_FC, qcrit.HIGHEST_FC)]
+    runs = [qcrit.Run(target, "10", start, charge, CML.stop_ns()) for charge in (qcrit.LOWEST_FC, qcrit.HIGHEST_FC)]
     calm, struck = bench.simulate(CML, runs)
-    assert qcrit.edge_count(reference["11"]["i"], start * 1e-12, start * 1e-12 + WINDOW_S, corner.vdd) == 4
+    assert qcrit.edge_count(reference["10"]["i"], start * 1e-12, start * 1e-12 + WINDOW_S, corner.vdd) == 4
     assert not bench.judge(runs[0], calm)
     assert bench.judge(runs[1], struck)

@@ -305,17 +305,17 @@ def test_the_schematic_has_every_device_by_name():
     assert names["master tail mt"] == ["xmt1", "xmt2"]
     assert names["slave clock sh"] == ["xsk2"]
     assert names["master input mn"] == ["xmi1"]
-    assert names["slave cross sp"] == ["xsx2"]
+    assert names["slave cross sp"] == ["xsx3", "xsx4"]
     assert names["master load mp"] == ["xrm1"]
-    assert sum(map(len, found.values())) == 20
+    assert sum(map(len, found.values())) == 24
 
 
 def test_devices_are_found_by_nets_after_extraction():
     ports, body = swing.check_cells(extracted(SCHEMATIC.read_text()) + "\n" + kit_cells())
     found = swing.find_devices(body)
-    assert sum(map(len, found.values())) == 20
+    assert sum(map(len, found.values())) == 24
     probed = swing.probed_subckt(ports, body, found)
-    assert probed.count("\nvprobe_") == 20
+    assert probed.count("\nvprobe_") == 24
     # each probe sits on the upper net, whichever place the extractor gave it
     for role, devices in found.items():
         for device in devices:
@@ -458,7 +458,7 @@ def test_the_bench_prints_its_figures_and_table(tmp_path, monkeypatch, capsys):
     assert float(figures["tail_headroom_v"]) == pytest.approx(0.2)
     assert float(figures["swing_apart_pct"]) == pytest.approx(5, abs=0.05)
     assert "least MN, greatest SP, furthest from I x R MN at -5.0%, 1 run in" in notes
-    assert len([line for line in notes.splitlines() if re.match(r"swing: x\w+ +(master|slave) ", line)]) == 20
+    assert len([line for line in notes.splitlines() if re.match(r"swing: x\w+ +(master|slave) ", line)]) == 24
     assert (tmp_path / "run" / "swing" / "probed.spice").is_file()
 
 

@@ -27,10 +27,10 @@ module clad_cmldiv2_1 (CLK, IB, I, Q);
     Q <= I;
 
   specify
-    (posedge CLK => (I : !Q)) = (0.5412, 0.4523);
-    (negedge CLK => (Q : I)) = (0.4619, 0.4343);
-    $width(posedge CLK, 0.4395);
-    $width(negedge CLK, 0.3569);
+    (posedge CLK => (I : !Q)) = (0.6956, 0.5965);
+    (negedge CLK => (Q : I)) = (0.6032, 0.5698);
+    $width(posedge CLK, 0.4834);
+    $width(negedge CLK, 0.3300);
   endspecify
 endmodule
 `endcelldefine

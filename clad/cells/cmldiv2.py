@@ -36,12 +36,18 @@ BIAS_N = [drain("OFF"), Gate("IB", 0.5, "MD", l=TAIL_L, linked=True), rail("VSS"
           drain("IB"), Gate("OFF", 0.15, "MOFF", l=1.0), rail("VSS"), Gate("OFF", 0.15, "MNON", linked=True),
           drain("ON")]
 BIAS_P = [drain("OFF"), Gate("VSS", 0.15, "MPL", l=1.0), rail("VDD"), Gate("OFF", 0.3, "MPON"), drain("ON")]
-# CLKB inverter and the CLKP transmission gate, whose drains line up across the channel
-CLOCK_N = [drain("CLKB"), Gate("CLK", 1.2, "MNC"), rail("VSS"), Gate("OFF", 0.15, "MCP"), drain("CLKP"),
-           Gate("ON", 1.0, "MTN1"), drain("CLK"), Gate("ON", 1.0, "MTN2", linked=True), drain("CLKP")]
-INVERTER_P = [rail("VDD"), Gate("CLK", 1.0, "MPC1"), drain("CLKB"), Gate("CLK", 1.0, "MPC2"), rail("VDD")]
-GATE_P = [drain("CLKP"), Gate("OFF", 1.0, "MTP1"), drain("CLK"), Gate("OFF", 1.0, "MTP2", linked=True),
+# CLK inverter, and the two cross-coupled NAND gates that make CLKB and CLKP. Each NAND's
+# pull-ups stand over its pull-downs, gate net over gate net, which the open stack nodes and the
+# shared VSS node pay for in extra diffusion. CLKB's first drain carries extra diffusion as well,
+# which puts the CLK gates, where the pin lands, on a track of the block flow.
+INVERTER_N = [drain("CLKN"), Gate("CLK", 0.6, "CN"), rail("VSS")]
+INVERTER_P = [drain("CLKN"), Gate("CLK", 1.2, "CP"), rail("VDD")]
+CLK_EXTRA = 0.105
+NAND_N = [drain("CLKB", CLK_EXTRA), Gate("CLK", 1.3, "BD1"), Node("BS", extra=0.03), Gate("CLKP", 1.3, "BD2"),
+          Node("VSS", "rail", extra=0.78), Gate("CLKB", 1.3, "PD2"), Node("PS", extra=0.03), Gate("CLKN", 1.3, "PD1"),
           drain("CLKP")]
+BAR_P = [drain("CLKB", CLK_EXTRA), Gate("CLK", 1.5, "BU1"), rail("VDD"), Gate("CLKP", 1.5, "BU2"), drain("CLKB")]
+PHASE_P = [drain("CLKP"), Gate("CLKB", 1.5, "PU2"), rail("VDD"), Gate("CLKN", 1.5, "PU1"), drain("CLKP")]
 # output inverters under their converters' PMOS
 I_OUT = [drain("I"), Gate("IO", 0.4, "INO"), rail("VSS")]
 # Each mirror diode's drain is joined to its gate by Metal1 over the gate, since two vias of one
@@ -59,14 +65,17 @@ S_TAIL = [drain("SH"), Gate("CLKP", 1.0, "SK2"), drain("ST"), Gate("IB", 1.0, "S
           Gate("IB", 1.0, "ST1", l=TAIL_L, linked=True), drain("ST"), Gate("CLKB", 1.0, "SK1"), drain("SA")]
 # The latch cores stand side by side between the converters' input pairs. Each core is
 # symmetric about its input pair's source, and the pairs' gates are ordered so that MP and
-# MN, like SP and SN, span the same length of channel. IT reaches the converter tails by
+# MN, like SP and SN, span the same length of channel. Each cross-coupled device is drawn as
+# two of W 1.0 um either side of a source node of their own. IT reaches the converter tails by
 # Metal1 low in the NMOS band, under the cores, which have no VSS strap, so that no track
 # of IT runs beside the latch outputs.
 I_PAIR = [drain("IO"), Gate("MP", 0.3, "IN2"), Node("IT", "bridged", JOINT_EXTRA), Gate("MN", 0.3, "IN1"), drain("IM")]
-M_CORE = [drain("MH"), Gate("MP", 1.0, "MX1"), drain("MN"), Gate("SN", 1.0, "MI1"), drain("MA"),
-          Gate("SP", 1.0, "MI2"), drain("MP"), Gate("MN", 1.0, "MX2"), drain("MH")]
-S_CORE = [drain("SH"), Gate("SP", 1.0, "SX1"), drain("SN"), Gate("MP", 1.0, "SI1"), drain("SA"),
-          Gate("MN", 1.0, "SI2"), drain("SP"), Gate("SN", 1.0, "SX2"), drain("SH")]
+M_CORE = [drain("MN"), Gate("MP", 1.0, "MX1"), drain("MH"), Gate("MP", 1.0, "MX2"), drain("MN"),
+          Gate("SN", 1.0, "MI1"), drain("MA"), Gate("SP", 1.0, "MI2"), drain("MP"), Gate("MN", 1.0, "MX3"),
+          drain("MH"), Gate("MN", 1.0, "MX4"), drain("MP")]
+S_CORE = [drain("SN"), Gate("SP", 1.0, "SX1"), drain("SH"), Gate("SP", 1.0, "SX2"), drain("SN"),
+          Gate("MP", 1.0, "SI1"), drain("SA"), Gate("MN", 1.0, "SI2"), drain("SP"), Gate("SN", 1.0, "SX3"),
+          drain("SH"), Gate("SN", 1.0, "SX4"), drain("SP")]
 Q_PAIR = [drain("QM"), Gate("SN", 0.3, "QN1"), drain("QT", JOINT_EXTRA), Gate("SP", 0.3, "QN2"), drain("QO")]
 # converter tails, under the slave loads
 TAILS = [drain("IT"), Gate("IB", 1.0, "IT1", l=TAIL_L), rail("VSS"), Gate("IB", 1.0, "IT2", l=TAIL_L, linked=True),
@@ -79,7 +88,7 @@ STEP = round(2 * END_EXTENSION + ACTIV_SPACE, 3)
 FIRST = 0.55
 # I, CLK, IB and Q land on vertical tracks of the block flow
 I_SHIFT = 0.15
-Q_SHIFT = 0.36
+Q_SHIFT = 0.12
 # The two loads of a latch meet at a joint with their drain heads either side of it, and
 # the slave's joint lies far enough from the master's for two loads between them.
 HEAD_OFFSET = round(IMPLANT_SPACE / 2 + IMPLANT_REACH, 3)
@@ -107,14 +116,14 @@ def pack(sequence, first):
     return placed
 
 
-def above(items, net, x, kind=Node):
-    """A PMOS chain whose first node or gate of net lies at x."""
+def above(items, net, x, kind=Node, which=0):
+    """A PMOS chain whose node or gate of net, the first unless which says another, lies at x."""
     probe = facing(Chain("P", 0.0, items))
-    return facing(Chain("P", round(x - position(probe, net, kind), 3), items))
+    return facing(Chain("P", round(x - position(probe, net, kind, which), 3), items))
 
 
-N = pack([("bias", BIAS_N, 0.0), ("clock", CLOCK_N, 0.0), ("i_out", I_OUT, I_SHIFT), ("m_tail", M_TAIL, 0.0),
-          ("s_tail", S_TAIL, 0.0), ("i_pair", I_PAIR, 0.0), ("m_core", M_CORE, 0.0), ("s_core", S_CORE, 0.0)], FIRST)
+N = pack([("bias", BIAS_N, 0.0), ("inverter", INVERTER_N, 0.0), ("nand", NAND_N, 0.0), ("i_out", I_OUT, I_SHIFT),
+          ("m_tail", M_TAIL, 0.0), ("s_tail", S_TAIL, 0.0), ("i_pair", I_PAIR, 0.0), ("m_core", M_CORE, 0.0), ("s_core", S_CORE, 0.0)], FIRST)
 # The master's joint stands over XIN2 and the slave's over XQN1, at least one load pitch apart.
 MASTER_JOINT = round(position(N["i_pair"], "MP", Gate) + HEAD_OFFSET, 3)
 _Q_PROBE = facing(Chain("N", 0.0, Q_PAIR))
@@ -125,8 +134,9 @@ SLAVE_JOINT = round(position(N["q_pair"], "SN", Gate) + HEAD_OFFSET, 3)
 
 P = {
     "bias": above(BIAS_P, "OFF", position(N["bias"], "OFF")),
-    "inverter": above(INVERTER_P, "CLKB", position(N["clock"], "CLKB")),
-    "gate": above(GATE_P, "CLKP", position(N["clock"], "CLKP")),
+    "inverter": above(INVERTER_P, "CLKN", position(N["inverter"], "CLKN")),
+    "bar": above(BAR_P, "CLKB", position(N["nand"], "CLKB")),
+    "phase": above(PHASE_P, "CLKP", position(N["nand"], "CLKP"), which=1),
     "i": above(I_P, "I", position(N["i_out"], "I")),
     "q": above(Q_P, "Q", position(N["q_out"], "Q")),
 }
@@ -141,9 +151,12 @@ RESISTORS = [
 
 # The cell is wider than the block's 20 um tap pitch, so it ties its strips to the rails
 # through Metal1 bars at three VSS nodes whose gates are linked or far, where the PMOS band
-# above is free or holds a load's body. A fourth contact between the latch cores has no bar.
+# above is free or holds a load's body. Two more contacts have no bar. One lies between the CLK
+# inverter and the NAND gates, clear of both jumpers, and one at the master's MA, whose stub
+# runs down to its track over the NMOS band while its neighbours' jumpers keep their distance.
 STRIP_CONTACTS = (position(N["bias"], "VSS", which=1), position(N["s_tail"], "VSS"), position(N["tails"], "VSS"))
-CORE_CONTACT = round(position(N["m_core"], "MH", which=1) + 0.06, 3)
+CLOCK_CONTACT = round(position(N["inverter"], "VSS") + 0.125, 3)
+CORE_CONTACT = position(N["m_core"], "MA")
 # XMPL's gate is tied to VSS by a bar down over XMD's gate to the VSS node beside it
 VSS_GATE = position(P["bias"], "VSS", Gate)
 VSS_NODE = position(N["bias"], "VSS")
@@ -187,13 +200,14 @@ def extra_metal1():
 # Over the cores MP and SP take the two lower channel tracks and MN the fourth, with the
 # static ON between them, and SN runs over the PMOS band with a free track either side, so
 # that neither latch's outputs lie side by side. The clock, converter and bias nets share
-# those tracks left and right of the cores. IB and the master's tail nodes lie over the NMOS
-# band, the slave's over the loads, and IT's track serves the converter tails alone.
+# those tracks left and right of the cores, which leaves the tracks over both bands free at the
+# CLK pin. IB and the master's tail nodes lie over the NMOS band, the slave's over the loads,
+# and IT's track serves the converter tails alone.
 TRACKS = {
     "IB": 0.68, "MH": 1.12, "MA": 1.56, "MT": 1.56, "QT": 1.56,
-    "MP": 2.0, "CLKB": 2.0, "SP": 2.44, "ON": 2.875, "MN": 3.31, "IO": 3.31, "QM": 3.31,
-    "OFF": 3.75, "IM": 3.75, "QO": 3.75,
-    "CLK": 4.2, "ST": 4.2, "SN": 4.2, "CLKP": 4.62, "IT": 4.62, "SH": 5.04, "SA": 5.46,
+    "MP": 2.0, "CLKB": 2.0, "SP": 2.44, "CLKP": 2.44, "ON": 2.875, "MN": 3.31, "IO": 3.31, "QM": 3.31, "CLKN": 3.31,
+    "OFF": 3.75, "IM": 3.75, "QO": 3.75, "CLK": 3.75,
+    "ST": 4.2, "SN": 4.2, "IT": 4.62, "SH": 5.04, "SA": 5.46,
 }
 
 
@@ -204,8 +218,11 @@ def column_pin(net, x):
 
 # IB's pin runs up its drain column, widened to reach the track 0.06 um to its right
 IB_X = position(N["bias"], "IB")
+# CLK's pin runs over the NAND's CLK gates, between CLKB's drain and the open stack node below
+# and up to the VDD strap beside them above
+CLK_X = position(N["nand"], "CLK", Gate)
 PINS = [
-    column_pin("CLK", position(N["clock"], "CLK")),
+    Pin("CLK", ((round(CLK_X - 0.105, 3), 0.70, round(CLK_X + 0.105, 3), 4.555),)),
     column_pin("I", position(N["i_out"], "I")),
     column_pin("Q", position(N["q_out"], "Q")),
     Pin("IB", ((round(IB_X - 0.105, 3), 1.30, round(IB_X + 0.165, 3), 2.04),)),
@@ -213,11 +230,11 @@ PINS = [
 
 CELL = Cell(
     name=NAME,
-    sites=80,
+    sites=89,
     ports=PORTS,
     chains=list(N.values()) + list(P.values()),
     resistors=RESISTORS,
-    strip_contacts=tuple(sorted(STRIP_CONTACTS + (CORE_CONTACT,))),
+    strip_contacts=tuple(sorted(STRIP_CONTACTS + (CLOCK_CONTACT, CORE_CONTACT))),
     facing="channel",
     tracks=TRACKS,
     extra_metal1=extra_metal1(),
