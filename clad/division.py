@@ -13,6 +13,7 @@ from clad import spice
 from clad.bench import BenchError, check_inputs, environment
 from clad.characterise.waveform import FALL, RISE, MeasureError, Waveform, crossings, read_columns
 from clad.progress import Progress
+from clad.speed import swings
 from clad.swing import BUFFER, CELL, INVERTER, PORTS, check_cells
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -27,9 +28,6 @@ SETTLE_CYCLES = 8
 # sixteen output periods
 COUNT_CYCLES = 32
 POINTS_PER_PERIOD = 40
-# division thresholds as shares of VDD
-LOW = 0.2
-HIGH = 0.8
 # a good output period lies within this share of an input period of two input periods
 PERIOD_TOLERANCE = 0.5
 # The holding latch is read this long before each edge of the ideal source starts, at the settled end
@@ -187,30 +185,9 @@ def liberty_path(corner: str) -> Path:
 # faults
 
 def upward_edges(wave: Waveform, vdd: float, start: float, stop: float) -> tuple[list[float], int]:
-    """Times at which the output reaches HIGH after it was last below LOW, and the count of runts, rises
-    from below LOW that turn back below it first."""
-    low, high = LOW * vdd, HIGH * vdd
-    edges = []
-    runts = 0
-    state = None
-    rising = False
-    for t, v in zip(wave.time, wave.value):
-        if t < start:
-            state = "low" if v < low else "high" if v > high else state
-            continue
-        if t > stop:
-            break
-        if v < low:
-            if rising and state == "low":
-                runts += 1
-            state, rising = "low", False
-        elif v > high:
-            if state == "low":
-                edges.append(t)
-            state, rising = "high", False
-        elif state == "low":
-            rising = True
-    return edges, runts
+    """The output's upward edges and its count of runts, by the speed bench's thresholds."""
+    edges, runts = swings(wave, vdd, start, stop)
+    return edges, len(runts)
 
 
 def wrong_periods(edges: list[float], period: float, cycles: int) -> int:

@@ -103,8 +103,8 @@ LATCH_HELD_V = 0.15
 # limit row, so its brackets close to 1%.
 CML_OUTPUT_PERIODS = 2
 CML_RESOLUTION = 0.01
-# A latch output of the extracted divider upsets from about 3 fC to 30 or 50 fC and stays calm at 80 and
-# 100 fC, so a calm ceiling is checked further down, lowest first.
+# A latch output of the extracted divider can upset over a window of charges, from a few fC to some tens
+# of fC, and stay calm at 80 and 100 fC, so a calm ceiling is checked further down, lowest first.
 CML_CEILING_SHARES = (0.05, 0.2, 0.5, 0.8)
 # The latches sample where CLKP and CLKB cross, which a CLK inverter and two cross-coupled NAND gates put
 # 0.14 ns to 0.22 ns after the CLK pin at the slow corner. An unstruck run measures that lag for rising

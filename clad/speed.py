@@ -81,10 +81,12 @@ class DivisionError(BenchError):
 
 # division
 
-def upward_edges(wave: Waveform, vdd: float, start: float, stop: float) -> list[float]:
-    """Times at which Q reaches HIGH after it was last below LOW; a rise that turns back first is a runt."""
+def swings(wave: Waveform, vdd: float, start: float, stop: float) -> tuple[list[float], list[float]]:
+    """Times at which the output reaches HIGH after it was last below LOW, and times at which a rise from
+    below LOW turns back below it first, a runt."""
     low, high = LOW * vdd, HIGH * vdd
     edges = []
+    runts = []
     state = None
     rising_from_low = False
     for t, v in zip(wave.time, wave.value):
@@ -95,7 +97,7 @@ def upward_edges(wave: Waveform, vdd: float, start: float, stop: float) -> list[
             break
         if v < low:
             if rising_from_low and state == "low":
-                raise DivisionError(f"a runt at {t * 1e9:.4g} ns turns back before {HIGH:.0%} of VDD")
+                runts.append(t)
             state, rising_from_low = "low", False
         elif v > high:
             if state == "low":
@@ -103,6 +105,14 @@ def upward_edges(wave: Waveform, vdd: float, start: float, stop: float) -> list[
             state, rising_from_low = "high", False
         elif state == "low":
             rising_from_low = True
+    return edges, runts
+
+
+def upward_edges(wave: Waveform, vdd: float, start: float, stop: float) -> list[float]:
+    """Times at which Q reaches HIGH after it was last below LOW; a rise that turns back first is a runt."""
+    edges, runts = swings(wave, vdd, start, stop)
+    if runts:
+        raise DivisionError(f"a runt at {runts[0] * 1e9:.4g} ns turns back before {HIGH:.0%} of VDD")
     return edges
 
 

@@ -117,12 +117,12 @@ cell has no fixed place.
    * - item
      - value
    * - rows
-     - 3 rows of 149 CladSite sites (71.52 um), every other one flipped so
+     - 3 rows of 157 CladSite sites (75.36 um), every other one flipped so
        that neighbours share rails
    * - core
-     - 4.80 to 76.32 um across and 6.30 to 25.20 um up
+     - 4.80 to 80.16 um across and 6.30 to 25.20 um up
    * - die
-     - 81.12 by 31.50 um
+     - 84.96 by 31.50 um
    * - tracks
      - Metal1 to Metal5 at x = 0.24 + 0.48 k and y = 0.21 + 0.42 k from the
        core origin, as the cells' pins expect
@@ -131,33 +131,33 @@ cell has no fixed place.
        row 0, the bottom row, both in the row's own orientation, fixed before
        placement
    * - taps
-     - clad_tap_1 at sites 0 and 147 of row 0 and at sites 0, 37, 74, 110 and
-       147 of rows 1 and 2, fixed before placement
+     - clad_tap_1 at sites 0 and 155 of row 0 and at sites 0, 39, 78, 116 and
+       155 of rows 1 and 2, fixed before placement
    * - supply
      - Metal1 rails over the cells' rails, joined by five Metal4 straps of
        1.2 um for each of VDD and VSS
 
-The row width is an odd number of sites on purpose. Every other cell is an
-even number of sites wide, so each row keeps at least one gap that only
-clad_fill_1 can fill, and the block therefore always uses both fillers. The
-gaps between taps in rows 1 and 2 are 34 and 35 sites, wide enough for the
-32-site flip-flop, and each holds one movable cell at most.
+The row width is an odd number of sites on purpose. Every cell but the CML
+divider is an even number of sites wide, so rows 1 and 2 each keep at least
+one gap that only clad_fill_1 can fill, and the block therefore always uses
+both fillers. The gaps between taps in rows 1 and 2 are 36 and 37 sites,
+wide enough for the 32-site flip-flop, and each holds one movable cell at
+most.
 
-The prescaler (64 sites) and the CML divider (80 sites) are too wide to stand
+The prescaler (64 sites) and the CML divider (89 sites) are too wide to stand
 between two taps 20 um apart, and both tie their own strips. The floorplan
 places them side by side in row 0 before global placement, and puts taps in
 that row only where their ties leave a gap too long. At sites 2 and 66 the
 gap beside the left end tap, the gap between the two cells and the gap beside
-the right end tap span 10.635, 10.6 and 7.99 um between ties, the most even
-split, and the row needs no tap between its ends. Its one free site, at the
-right end, takes clad_fill_1.
+the right end tap span 10.635, 10.6 and 7.27 um between ties, and the row
+needs no tap between its ends. The two cells and the end taps fill row 0
+with no site to spare.
 
-Of the floorplans whose rows have an odd number of sites, three rows of 149
-give the least core that holds every cell with the movable ones below the
-global placement's target density of 0.6. Rows of 84 sites, the least that
-hold the CML divider and its end taps, would need six, and rows of 113 four.
-On this floorplan global placement finds the movable cells at 59.3% of the
-area left free, its pin allowance included, and keeps its target.
+Rows of 157 sites are the least that hold the two self-tied cells side by
+side between the end taps, and three of them hold every other cell below the
+global placement's target density of 0.6. On this floorplan global placement
+finds the movable cells at 57.0% of the area left free, its pin allowance
+included, and keeps its target.
 
 Tap rule
 --------
@@ -188,9 +188,9 @@ or lies outside the cell, and a contact without a bar to both rails.
      - 9.845, 14.55 and 24.245 um
      - 6.475, 16.17 and 20.875 um
    * - clad_cmldiv2_1
-     - 38.40 um
-     - 4.125, 15.96 and 31.06 um
-     - 7.34, 22.44 and 34.275 um
+     - 42.72 um
+     - 4.125, 17.4 and 35.62 um
+     - 7.1, 25.32 and 38.595 um
 
 The check takes each instance's orientation from the DEF. N and FS keep the
 ties where they are drawn, FN and S mirror them about the cell's centre, and
@@ -295,7 +295,7 @@ Results
 -------
 
 ``build/block/report.txt`` holds the block's routability figures. The values
-below come from ``make block`` in the CI run of commit 1e383b1.
+below come from ``make block`` in the CI run of commit 12be2c0.
 
 .. list-table::
    :header-rows: 1
@@ -303,19 +303,19 @@ below come from ``make block`` in the CI run of commit 1e383b1.
    * - figure
      - value
    * - wire length
-     - 285.2 um (the router printed 285 um)
+     - 275.3 um (the router printed 275 um)
    * - vias
-     - 53
+     - 49
    * - router violations
      - 0
    * - instances
      - 4 clad_tspcdff_1, 1 clad_tspcdiv2_1, 1 clad_dmp23_1, 1 clad_cmldiv2_1,
-       12 clad_tap_1, 57 clad_fill_2, 7 clad_fill_1
+       12 clad_tap_1, 65 clad_fill_2, 6 clad_fill_1
 
-In that run signoff's routed check passed all 9 of its items in 109 s. It
-found the block's GDS clean in the kit's KLayout DRC, matched 257 devices in
-LVS, and found every row cell, the prescaler and the CML divider
-among them, used as it is drawn now, in 83 instances.
+In that run signoff's routed check passed all 9 of its items. It found the
+block's GDS clean in the kit's KLayout DRC, matched 263 devices in LVS, and
+found every row cell, the prescaler and the CML divider among them, used as
+it is drawn now, in 90 instances.
 
 Faults
 ------

@@ -441,10 +441,10 @@ through VDD's source, but it is constant and leaves with the standing
 current. The standing current changes with the state by up to 39 uA at
 typ_1p20V_25C, and the current after the edge is taken off the whole window,
 so a single energy can be negative. Every CLK edge moves I or Q, so the whole
-edge lies in the output's ``internal_power`` and CLK has none. On the
-extracted cell the sum of I's rise and fall lies within 1.5 fJ of zero, where
-signoff's comparison within a factor of 1.35 fails on differences of about
-1 fJ.
+edge lies in the output's ``internal_power`` and CLK has none. That edge
+also switches the CLK inverter and the NAND gates that make the clock
+phases, so on the extracted cell the sum of I's rise and fall is 75.9 fJ at
+typ_1p20V_25C.
 
 Pulse width
 ~~~~~~~~~~~

@@ -63,17 +63,24 @@ mirror device has the same L, so the mirror ratio is the ratio of widths.
 At 20 uA each latch therefore draws 40 uA and each converter 60 uA, 220 uA
 in all with the bias current itself. The tails pass somewhat less than their
 ratio, and the supply current measured with CLK stopped low, the 20 uA into
-IB included, is 206.2 uA at typ_1p20V_25C and 153.4 uA at slow_1p08V_125C
+IB included, is 206.6 uA at typ_1p20V_25C and 154.1 uA at slow_1p08V_125C
 (section Speed and energy).
 
-CLK is a full-swing CMOS input. The inverter XMPC1, XMPC2 and XMNC makes
-CLKB, and a transmission gate XMTN1, XMTN2, XMTP1 and XMTP2 passes CLK to
-CLKP, so that both phases come through one stage of similar delay. The
-transmission gate is gated by ON and OFF, so it conducts only while the cell
-is biased. A plain
-inverter for CLKB with CLK itself on the other clock devices left both
-phases low for the inverter's delay at each falling edge of CLK, and the
-tail node fell towards VSS each time.
+The cross-coupled pair of each latch is twice the width of its input pair,
+two devices of W 1.0 um for each side, so that the pair regenerates with loop
+gain to spare at 125 C with typical loads, where the rhigh loads fall to about
+8.5 kOhm.
+
+CLK is a full-swing CMOS input. The inverter XCN, XCP makes CLKN, and two
+cross-coupled NAND gates make the clock phases. CLKP is the NAND of CLKN and
+CLKB, and CLKB the NAND of CLK and CLKP. Each phase therefore falls only
+after the other has risen, so that at every edge of CLK both clock devices of
+a latch conduct for a gate delay and its tail always has a path. The holding
+latch then keeps most of its differential across the edge, and the
+cross-coupling sharpens the phases when CLK ramps slowly. The phases cross 0.22 ns after a
+rising and 0.14 ns after a falling edge of CLK at slow_1p08V_125C (section
+Critical charge), which adds to the cell's delay from CLK, more to I's than
+to Q's.
 
 Converters
 ~~~~~~~~~~
@@ -98,8 +105,10 @@ and
 - XMOFF pulls IB, the mirror gate, to VSS, so every tail is off;
 - the pull-ups XIU1, XIU2, XQU1 and XQU2, gated by ON, hold IM, IO, QM and
   QO at VDD, so that I and Q rest low;
-- the transmission gate opens and XMCP holds CLKP low;
 - the load resistors hold MP, MN, SP and SN at VDD.
+
+CLKN, CLKP and CLKB come from static CMOS gates and rest at the rails that
+CLK sets.
 
 Every net that drives a gate then rests at a rail, and the cell draws only
 leakage. XMOFF turns on only while OFF is high, so it takes no bias current
@@ -173,7 +182,7 @@ Devices
 ~~~~~~~
 
 Every transistor is a kit 1.2 V device, ``sg13_lv_nmos`` or ``sg13_lv_pmos``,
-with one finger. A tail or clock-phase device wider than 1.0 um is drawn as
+with one finger. A tail or cross-coupled device wider than 1.0 um is drawn as
 several such devices in parallel, each named in the table.
 
 .. list-table::
@@ -203,19 +212,24 @@ several such devices in parallel, each named in the table.
      - PMOS, NMOS
      - 0.3, 0.15
      - 0.13
-   * - XMPC1, XMPC2, XMNC
+   * - XCP, XCN
      - PMOS, NMOS
-     - 1.0 each, 1.2
+     - 1.2, 0.6
      - 0.13
-   * - XMTN1, XMTN2, XMTP1, XMTP2
-     - NMOS, PMOS
+   * - XPU1, XPU2, XBU1, XBU2
+     - PMOS
+     - 1.5 each
+     - 0.13
+   * - XPD1, XPD2, XBD1, XBD2
+     - NMOS
+     - 1.3 each
+     - 0.13
+   * - XMK1, XMK2, XSK1, XSK2, XMI1, XMI2, XSI1, XSI2
+     - NMOS
      - 1.0 each
      - 0.13
-   * - XMCP
-     - NMOS
-     - 0.15
-     - 0.13
-   * - clock, input and cross-coupled pairs of both latches
+   * - XMX1, XMX2 (MN side), XMX3, XMX4 (MP side), XSX1, XSX2 (SN side),
+       XSX3, XSX4 (SP side)
      - NMOS
      - 1.0 each
      - 0.13
@@ -247,29 +261,33 @@ resistor's negative temperature coefficient nearly cancel.
 Layout
 ------
 
-The cell is 80 sites wide, 38.40 um by 6.30 um, 241.92 um2. The generator is
+The cell is 89 sites wide, 42.72 um by 6.30 um, 269.14 um2. The generator is
 ``clad/cells/cmldiv2.py``. The NMOS band holds, from left to right, the bias
-mirror and detector, the CLKB inverter and CLKP transmission gate, the I
-output inverter, the clock pairs and tails of both latches, the I
+mirror and detector, the CLK inverter, the pull-downs of both NAND gates, the
+I output inverter, the clock pairs and tails of both latches, the I
 converter's input pair, the master and slave cores, the Q converter's input
 pair, the converter tails and the Q output inverter. The PMOS band holds the
-PMOS devices above their NMOS partners and the four loads, whose VDD heads
-are strapped to the rail. The two loads of each latch meet over that latch's
-converter input gates, so that each drain head stands over the gate of its
-own net.
+PMOS devices above their NMOS partners, each NAND gate's pull-ups over its
+pull-downs with the same gate nets in each column, and the four loads, whose
+VDD heads are strapped to the rail. The two loads of each latch meet over
+that latch's converter input gates, so that each drain head stands over the
+gate of its own net.
 
-Each latch core is symmetric about its input pair's source. MP and MN span
-the same length of channel, and so do SP and SN. IT reaches the converter
-tails by Metal1 low in the NMOS band, so that no IT track runs beside the
-latch outputs. Some nets take tracks over the PMOS band, as the table
-``TRACKS`` of the generator gives.
+Each latch core is symmetric about its input pair's source. Each side of the
+cross-coupled pair is two devices either side of a source node of its own,
+and MP and MN span the same length of channel, as do SP and SN. IT reaches
+the converter tails by Metal1 low in the NMOS band, so that no IT track runs
+beside the latch outputs. The clock nets keep to the channel tracks, and
+some other nets take tracks over the bands, as the table ``TRACKS`` of the
+generator gives.
 
 The cell is wider than the block's 20 um tap pitch, so three of its inner
-strip contacts carry Metal1 bars to their rails, as in clad_dmp23_1, and a
-fourth between the latch cores has no bar. CLK, I and Q have pins up shared
-drain columns, and IB a short pin at its drain, each over at least two
-crossings of the block flow's tracks. IB is an analog input in the LEF
-(``USE ANALOG``).
+strip contacts carry Metal1 bars to their rails, as in clad_dmp23_1. Two more
+have no bar, one between the CLK inverter and the NAND gates and one at the
+master's MA node. I and Q have pins up shared drain columns, CLK a pin up the
+column of the CLK gates of the NAND gate that makes CLKB, and IB a short pin
+at its drain, each over at least two crossings of the block flow's tracks. IB
+is an analog input in the LEF (``USE ANALOG``).
 
 Protected pairs
 ~~~~~~~~~~~~~~~
@@ -286,7 +304,7 @@ Swing and operating point
 
 The swing bench (``clad/swing.py``, the document Studies, section CML swing)
 clocks the extracted cell at 250 MHz with 20 uA into IB. The figures below
-come from the CI run of commit 1e383b1.
+come from the CI run of commit 12be2c0.
 
 .. list-table::
    :header-rows: 1
@@ -298,27 +316,69 @@ come from the CI run of commit 1e383b1.
      - Load (kOhm)
      - Greatest distance from I x R
    * - typ_1p20V_25C
-     - 0.4018 (MN)
-     - 0.4043 (MP)
-     - 37.5
+     - 0.4050 (MN)
+     - 0.4122 (SN)
+     - 37.6 to 38.4
      - 10.73
-     - 0.3% (SN)
+     - 0.4% (SP)
    * - slow_1p08V_125C
-     - 0.3497 (SP)
-     - 0.3524 (MP)
-     - 33.8 to 34.1
+     - 0.3619 (MN)
+     - 0.3705 (SN)
+     - 34.8 to 35.5
      - 10.55
-     - 2.7% (SN)
+     - 1.6% (SP)
 
 Both rows, cml_swing_min at 0.30 V and cml_swing_max at 0.55 V, hold at
 both corners. At slow_1p08V_125C the mirror gate IB sits at 0.59 V and each
-tail device has 0.24 V across it, against a saturation voltage of 0.30 V, so
-the tails run in the linear region and pass 34 uA of the 40 uA that the
-mirror ratio gives. The clock device that carries the current has 0.09 V
-across it and the input device 0.39 V. At the typical corner the tails keep
-0.13 V above their saturation voltage and pass 37.5 uA. The swing falls
-short of I x R by 2% to 3% at the slow corner because the off side of each
-pair still leaks about 0.5 uA through its load.
+tail device has 0.24 V to 0.28 V across it, against a saturation voltage of
+0.30 V, so the tails run in the linear region and pass 35 uA of the 40 uA
+that the mirror ratio gives. The clock device that carries the current has
+0.09 V to 0.13 V across it and the input device 0.39 V. At the typical corner
+the tails keep 0.13 V above their saturation voltage and pass 38 uA. The
+swing falls short of I x R by 1% to 2% at the slow corner because the off
+side of each pair still leaks about 0.3 uA through its load.
+
+Division
+--------
+
+The division bench (``clad/division.py``, the document Studies, section CML
+division) clocks the extracted cell where its latches regenerate least and
+counts the faults of I and Q over 16 output periods. Each row asks for no
+fault. The least split is the least difference between the holding latch's
+outputs at the end of a clock phase. The figures come from the CI run of
+commit 12be2c0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Clock at CLK
+     - Faults
+     - Least split (V)
+   * - typ_1p20V_25C at 1.08 V and 125 C
+     - 1 GHz from sg13g2_buf_4
+     - 0
+     - 0.226
+   * - slow_1p08V_125C, 10 mismatch samples
+     - 250 MHz from sg13g2_buf_4
+     - 0 in each
+     - 0.318 to 0.379
+   * - slow_1p08V_125C, 10 mismatch samples
+     - 1 GHz from sg13g2_buf_4
+     - 0 in each
+     - 0.240 to 0.316
+   * - slow_1p08V_125C, 10 mismatch samples
+     - 250 MHz of 1 ns ramps
+     - 0 in each
+     - 0.315 to 0.360
+
+The max_transition of CLK in the Liberty is 1 ns at both corners, and the
+last row holds the cell to it. In a scratch run on the extraction of commit
+12be2c0, with the kit's own netlists of sg13g2_buf_4 and sg13g2_inv_1, mismatch
+samples 11 to 60 showed no fault either, at slow_1p08V_125C in all three
+cases, at typ_1p20V_25C with 1 ns ramps, and at 1.08 V and 125 C with typical
+passives at 1 GHz. At typ_1p20V_150C, a corner of the later release, the cell
+divides in all three cases with no fault, in a scratch run of ``signoff sim``.
 
 Speed and energy
 ----------------
@@ -328,7 +388,7 @@ The speed bench (the document Studies, section Speed and energy) feeds
 one kit sg13g2_inv_1. I and Q must both divide, and each edge of I must be
 followed by an edge of Q in the same direction between a quarter and three
 quarters of an input period later. The figures come from the CI run of
-commit 1e383b1.
+commit 12be2c0.
 
 .. list-table::
    :header-rows: 1
@@ -337,36 +397,42 @@ commit 1e383b1.
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - highest dividing frequency, extracted (GHz)
-     - 2.89
-     - 1.61
+     - 2.511
+     - 1.43
    * - highest dividing frequency, schematic (GHz)
-     - 5.076
-     - 3.018
+     - 3.513
+     - 2.134
    * - energy per input cycle at 1 GHz (fJ)
-     - 246.1
-     - 176.4
+     - 305.9
+     - 225.2
    * - supply current with CLK stopped low, 20 uA fixture included (uA)
-     - 206.2
-     - 153.4
+     - 206.6
+     - 154.1
 
 The schematic figures come from the same bench with the schematic in place
-of the extracted cell, in a scratch run on the cell's first extraction, not
-in CI. Row fmax_cmldiv2 asks for 4.0 GHz at both corners, so it stands in
-``signoff/pending``. Nearly all of the energy is bias current, since the
-energy per cycle is 94% to 100% of the static current times VDD over one
-period.
+of the extracted cell, in a scratch run on the extraction of commit 12be2c0,
+not in CI. Row fmax_cmldiv2 asks for 4.0 GHz at both corners, so it stands
+in ``signoff/pending``. At the typical corner division itself stops at
+2.54 GHz. At slow_1p08V_125C the cell still divides at 1.68 GHz, but from
+1.45 GHz Q follows I by less than a quarter of an input period, since CLK to
+I takes longer than CLK to Q (section Characterisation). The static current
+times VDD accounts for 81% of the energy per cycle at the typical corner and
+74% at the slow one, and the switching of the clock gates and converters for
+the rest.
 
-The loss is wiring capacitance. On a scratch bench with ideal 20 ps clock
-edges, the extracted netlist without its capacitors divided at 5.68 GHz
-typical and 4.31 GHz slow, above the schematic on that bench, and with them
-at 2.99 GHz and 1.7 GHz. The latch outputs MP, MN, SP and SN carry 3.8 fF to
-4.9 fF of wiring each, CLKP and CLKB 4.2 fF to 4.9 fF and the source nodes
-MA, MH, SA and SH 3.7 fF to 6.0 fF, nearly all of it coupling between
-Metal2 tracks 0.44 um apart. About eleven nets cross the latch cores on the
-cell's channel tracks, so no latch output has free tracks beside it. Against
-a 10.7 kOhm load each femtofarad adds about 11 ps to a latch's time constant.
+The loss is wiring capacitance. In a scratch run of the speed bench, the
+extracted netlist without its capacitors divided at 4.144 GHz typical and
+2.622 GHz slow, above the schematic. The latch outputs MP, MN, SP and SN
+carry 4.8 fF to 6.2 fF of extracted capacitance each, CLKP and CLKB 6.8 fF
+and 6.9 fF, and the source nodes MA, MH, SA and SH 4.0 fF to 6.5 fF, nearly
+all of it coupling between Metal2 tracks 0.44 um apart. About eleven nets
+cross the latch cores on the cell's channel tracks, so no latch output has
+free tracks beside it. Against a 10.7 kOhm load each femtofarad adds about
+11 ps to a latch's time constant.
 
-The following were tried with scratch scripts, not kept in the repository.
+The following were tried with scratch scripts, not kept in the repository,
+on the cell's first layout, whose cross-coupled devices were single and
+whose clock phases came from an inverter and a transmission gate.
 
 - On the schematic at the slow corner with ideal clock edges, a plain CLKB
   inverter with CLK itself on the other clock devices divided 18% below
@@ -406,50 +472,53 @@ IS, I = IM and Q = IS. IB has no arc. At a CLK slew of 0.04 ns into 4 fF:
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - CLK to I, rise and fall (ns)
-     - 0.541, 0.452
-     - 0.740, 0.693
+     - 0.696, 0.597
+     - 0.920, 0.858
    * - CLK capacitance (fF)
-     - 22.2
-     - 22.2
+     - 10.0
+     - 9.7
    * - leakage with IB open, CLK low (pW)
-     - 2736
-     - 30438
+     - 2992
+     - 31221
    * - leakage with IB open, CLK high (pW)
-     - 2134
-     - 21270
+     - 3033
+     - 31627
 
 signoff's arcs check keeps the fixture in its leakage operating point, so
 it measures the biased cell, about 240 uW, and cannot judge leakage with IB
 open. The two leakage items stand in ``signoff/pending`` with a reason
 starting 'tool:', and ``tests/test_cml_leakage.py`` holds the Liberty's
 leakage to an operating point of the extracted cell with IB open, within the
-same factor of 1.35. The energy of I's rise and fall lies within 2.5 fJ of
-zero, because the constant bias current dominates and the rising edge moves
-little charge from VDD, so the arcs check's factor of 1.35 compares noise
-there, and that item stands pending too. Q's energy passes.
+same factor of 1.35. Each edge of CLK switches the clock gates, whose energy
+lies in the output that the edge moves, so the rise and fall energy of I is
+75.9 fJ at typ_1p20V_25C and 61.9 fJ at slow_1p08V_125C, and both outputs'
+energies pass the arcs check.
 
 Critical charge
 ---------------
 
 The critical charge study (the document Studies, section CML divide-by-2)
-strikes the extracted cell at slow_1p08V_125C with 20 uA into IB. In the CI
-run of commit 1e383b1 the least was 2.212 fC, on SP pulled down with IQ at
-01, 0.331 times the kit sg13g2_dfrbpq_1's least of 6.686 fC. No row reads
-the CML cell's figures. The latch outputs are the weak nodes. A struck
-output is restored only through its 10.7 kOhm load, and the cross-coupled
-pair holds the state with a swing of 0.35 V to 0.40 V. The pairs MP with SP
-and MN with SN upset at 4.28 fC and 5.08 fC split between their two nets,
-more than either net alone needs, so STRIKE.1's spacing is kept
-for them as the design's rule asks, not because they are the weakest.
+strikes the extracted cell at slow_1p08V_125C with 20 uA into IB, with its
+CLK advanced by the lag of its clock phases, 223 ps at rising and 142 ps at
+falling edges in the CI run of commit 12be2c0. In that run the least was
+4.87 fC, on MN pulled down with IQ at 01, 0.728 times the kit
+sg13g2_dfrbpq_1's least of 6.686 fC. No row reads the CML cell's figures. The
+latch outputs are the weak nodes. A struck output is restored only through
+its 10.7 kOhm load, and the cross-coupled pair holds the state with a swing
+of 0.36 V to 0.41 V. The pairs MP with SP and MN with SN upset at 7.60 fC and
+7.92 fC split between their two nets, more than either net alone needs, so
+STRIKE.1's spacing is kept for them as the design's rule asks, not because
+they are the weakest.
 
 Bias off and stopped clock
 --------------------------
 
-With IB open every gate-driving net rests at a rail: IB, the tails and
-CLKP at VSS, OFF, the latch outputs, IM, IO, QM and QO at VDD, and ON, I
-and Q at VSS. ``tests/test_cml_leakage.py`` checks I, Q and IB within 10% of
-VSS in its operating points. The supply current is then the leakage above,
-30.4 nA with CLK low at the slow corner, which is above the 8,800 pA of the
+With IB open every gate-driving net rests at a rail: IB and the tails at
+VSS, OFF, the latch outputs, IM, IO, QM and QO at VDD, ON, I and Q at VSS,
+and CLKN, CLKP and CLKB at the rails that CLK sets.
+``tests/test_cml_leakage.py`` checks I, Q and IB within 10% of VSS in its
+operating points. The supply current is then the leakage above,
+31.6 nA with CLK high at the slow corner, which is above the 8,800 pA of the
 row standby_cmldiv2. That row belongs to the standby bench, which is not
 built yet.
 

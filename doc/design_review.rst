@@ -369,7 +369,7 @@ After the divide-by-2 landed, the landed cells were run again on separate
 benches written apart from the project's. The findings below came from those
 runs rather than from a reading of the plan, and the issue titled "Critical
 charge to one percent, fmax below every failing point, and progress on long
-stages" builds each fix.
+stages" builds the fixes of R3-1 to R3-3.
 
 .. list-table::
    :header-rows: 1
@@ -425,3 +425,10 @@ stages" builds each fix.
        runs, with runs done, runs in all and seconds so far.
      - ``tests/test_progress.py`` counts the lines on fake benches of all
        three, and the CI log shows the characteriser's.
+   * - R3-4
+     - The extracted CML divider stopped dividing at 1.08 V and 125 C with
+       typical loads, and in mismatch samples at slow_1p08V_125C.
+     - blocker
+     - Cross-coupled pairs twice as wide, clock phases from cross-coupled
+       NAND gates.
+     - Bench ``division``, four rows.

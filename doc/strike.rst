@@ -186,7 +186,7 @@ The flip-flop's figures below come from ``make check-strike`` in the CI run
 of commit dc11089, the divider's from ``make check-strike`` in the CI run of
 commit 862a132, which gave the same flip-flop figures, and the prescaler's
 from ``make check-strike`` in the CI run of commit 42f3e0b, and the CML divider's from
-``make check-strike`` in the CI run of commit 1e383b1. Every cell matched its
+``make check-strike`` in the CI run of commit 12be2c0. Every cell matched its
 schematic and every protected net had diffusion. clad_tap_1, clad_fill_1 and
 clad_fill_2 have no pairs.
 
@@ -269,8 +269,8 @@ clad_fill_2 have no pairs.
      - Each pair is equal while CLK is low, when the slave copies the holding
        master, so a strike that pulls both down leaves the slave agreeing with
        the struck master and the phase flips.
-     - 2.980
-     - 0.980
+     - 3.155
+     - 1.155
 
 The first layout of the flip-flop broke the rule on all four pairs, with
 0.210, 1.120, 1.120 and 1.805 um in the same order. X ended the stage 1

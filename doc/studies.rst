@@ -97,8 +97,8 @@ each corner.
 Two second methods run on clad_tspcdiv2_1 at each corner, and each stops the
 bench when it misses. The CML divide-by-2 needs no period check of its own,
 since its outputs are full-swing and judged by the same rule, which the period
-check already covers. Switched capacitance does not fit it, because most of
-its energy is bias current. Its energy at 1 GHz must instead lie within 30%
+check already covers. Switched capacitance does not fit it, because three
+quarters or more of its energy is bias current. Its energy at 1 GHz must instead lie within 30%
 of its static current times VDD over one input period, and the bench prints
 that share as ``cmldiv2_static_share_pct``. The period of Q at 90% of fmax, from its own rising
 crossings of VDD/2, must equal two input periods within 1%. The energy at
@@ -176,11 +176,13 @@ draws about 17% less energy per cycle. The plan quoted 3.7 GHz and 2.26 GHz
 for the sg13g2_dfrbp_1 divide-by-2 on the kit's own netlist without wiring,
 against 3.26 GHz and 1.98 GHz here on its extracted netlist.
 
-The CML divide-by-2's figures below come from the CI run of commit 1e383b1,
-19 runs a corner. I and Q divided in quadrature at every tried fraction.
-The cell misses the row's 4.0 GHz at both corners. Its schematic reached
-5.076 GHz and 3.018 GHz on the same bench in a scratch run, where above
-3.018 GHz at the slow corner Q's high level stays below 80% of VDD.
+The CML divide-by-2's figures below come from the CI run of commit 12be2c0,
+19 runs a corner. At the typical corner division itself stops at 2.54 GHz.
+At the slow corner the cell still divides at 1.68 GHz, but from 1.45 GHz Q
+follows I by less than the quarter of an input period that the bench asks
+for, which sets its figure there. The cell misses the row's 4.0 GHz at both
+corners. Its schematic reached 3.513 GHz and 2.134 GHz on the same bench in a
+scratch run.
 
 .. list-table::
    :header-rows: 1
@@ -189,17 +191,17 @@ The cell misses the row's 4.0 GHz at both corners. Its schematic reached
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - ``cmldiv2_fmax_ghz``
-     - 2.89
-     - 1.61
+     - 2.511
+     - 1.43
    * - ``cmldiv2_energy_fj``
-     - 246.1
-     - 176.4
+     - 305.9
+     - 225.2
    * - ``cmldiv2_static_ua``
-     - 206.2
-     - 153.4
+     - 206.6
+     - 154.1
    * - ``cmldiv2_static_share_pct``
-     - 100.5
-     - 93.88
+     - 81.04
+     - 73.88
 
 Flip-flop resize study
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -315,6 +317,77 @@ extracted resistor at that corner. The bench prints the greatest distance as
    * - ``cml_swing_max``
      - ``swing.swing_max_v``
      - at most 0.55 V
+
+CML division
+------------
+
+The division bench, ``clad/division.py``, runs as the signoff bench
+``division`` where the CML divider's latches regenerate least. It feeds the
+extracted clad_cmldiv2_1 with 20 uA into IB from its own supply, loads I and
+Q with a kit sg13g2_inv_1 each, and runs three cases at each point, each one
+ngspice run of 8 settling and 32 counted input cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Clock at CLK
+     - Frequency
+   * - ``buffered_250mhz``
+     - ideal pulse with 30 ps edges through a kit sg13g2_buf_4
+     - 250 MHz
+   * - ``buffered_1ghz``
+     - the same
+     - 1 GHz
+   * - ``ramp_250mhz``
+     - straight ramps through 50 Ohm, 20% to 80% in the max_transition of
+       pin CLK in the corner's Liberty
+     - 250 MHz
+
+Each case prints ``CASE_faults`` and ``CASE_split_v``. The faults are the
+wrong output periods of I and of Q, their runts across 20% of VDD, and the
+crossings of VDD/2 by I that Q does not follow in the same direction before
+I crosses again. An output's upward edge is where it reaches 80% of VDD after
+it was last below 20%, and of the 16 output periods counted, each interval
+between upward edges that lies within half an input period of two input
+periods is good. The wrong periods are 15 less the good intervals, so a
+window that cuts an output period at either end costs nothing. The split is
+the least difference between the holding latch's outputs, MP and MN at the
+ends of the CLK low phases and SP and SN at the ends of the CLK high phases,
+read 25 ps before each edge of the ideal source. It shows how near the
+latches come to losing their state, and it lets signoff see that mismatch
+acts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+     - Condition
+   * - ``cml_divides_hot``
+     - ``division.buffered_1ghz_faults``
+     - 0
+     - typ_1p20V_25C at 1.08 V and 125 C, typical passives
+   * - ``cml_divides_mismatch_250mhz``
+     - ``division.buffered_250mhz_faults``
+     - 0
+     - slow_1p08V_125C, every one of 10 mismatch samples
+   * - ``cml_divides_mismatch_1ghz``
+     - ``division.buffered_1ghz_faults``
+     - 0
+     - slow_1p08V_125C, every one of 10 mismatch samples
+   * - ``cml_divides_mismatch_ramp``
+     - ``division.ramp_250mhz_faults``
+     - 0
+     - slow_1p08V_125C, every one of 10 mismatch samples
+
+The rows live in ``signoff/clad.toml``, not in the locked limits. Typical
+rhigh loads fall to about 8.5 kOhm at 125 C against 10.5 kOhm with the slow
+corner's wcs resistors, so the typical process at the first release's lowest
+supply and highest temperature leaves the cross-coupled pairs the least loop
+gain. The mismatch samples take the kit's mismatch sections, drawn by
+signoff with fixed seeds.
 
 Standby leakage
 ---------------
@@ -745,11 +818,20 @@ edge 2 and 01 before the falling edge after that. The strikes of a state fall
 before the edge that ends it, so those of 10 and 01 fall before falling edges.
 One unstruck run serves all four states.
 
-The bench strikes every net with source or drain diffusion, 23 nets, and the
+The latches sample where the clock phases CLKP and CLKB cross, which the
+cell's CLK inverter and NAND gates put well after the edge at its CLK pin.
+Before any other run the bench measures that lag on an unstruck run, as the
+median over the rising edges and over the falling ones, and then switches
+CLK that much early at each rising and each falling edge. Every strike time
+then falls before the edge that the latches see, as it does in the TSPC
+cells, whose clock devices take CLK itself. A lag outside 0 to 0.25 ns, or
+phases that do not cross once after every edge, stop the bench.
+
+The bench strikes every net with source or drain diffusion, 26 nets, and the
 protected pairs MP and SP, and MN and SN, from ``PROTECTED_PAIRS`` in
-``clad/cells/cmldiv2.py``. CLK, VDD and VSS are left out, because a voltage
-source of the bench takes the charge struck there, while IB, fed by a current
-source, is struck. A net whose diffusion lies in the NMOS band only is struck
+``clad/cells/cmldiv2.py``. CLK drives gates only, and VDD and VSS are left
+out, because a voltage source of the bench takes the charge struck there,
+while IB, fed by a current source, is struck. A net whose diffusion lies in the NMOS band only is struck
 with current leaving it, since an NMOS junction can only pull its net down. A
 net in both bands is struck by its level, as in the other cells. No net lies
 in the PMOS band only, and the load resistors, on field oxide, add no band.
@@ -769,8 +851,12 @@ in the PMOS band only, and the load resistors, on field oxide, add no band.
      - down on both
      - 11, and 00
      - ranked
-   * - CLKB, CLKP
+   * - CLKB, CLKP, CLKN
      - by level
+     - all four
+     - ranked
+   * - BS, PS, the NAND gates' stack nodes
+     - down
      - all four
      - ranked
    * - MA, MH, MT
@@ -805,9 +891,9 @@ settled at that level through the strike and keeps it longest.
 
 All the times of one net are searched as one. The first is searched as in the
 other cells, 100 fC first, with the bracket closed to 1%, since no row reads
-these figures. A latch output of the extracted cell upsets from about 3 fC to
-between 30 and 50 fC and stays calm at 80 and 100 fC, so a calm 100 fC is
-checked at 5, 20, 50 and 80 fC. Every other time of the net is struck once at
+these figures. A latch output of the extracted cell can upset over a window
+of charges, from a few fC to some tens of fC, and stay calm at 80 and
+100 fC, so a calm 100 fC is checked at 5, 20, 50 and 80 fC. Every other time of the net is struck once at
 the first time's calm end and bisected only where it upsets there, and where
 the first time stayed calm at 100 fC, the other times take the same checks.
 An entry that stays calm is listed as not upset at the charge it was struck
@@ -829,8 +915,8 @@ The bench prints ``cmldiv2_least_fc``, ``cmldiv2_least_calm_fc`` and
 ``cmldiv2_ratio_to_kit``, which no row reads, and logs the least of each net
 over its states and times beside the kit flip-flop's.
 
-The figures below come from the CI run of commit 1e383b1, where the kit
-flip-flop's least was 6.686 fC. The cell took 712 runs.
+The figures below come from the CI run of commit 12be2c0, where the kit
+flip-flop's least was 6.686 fC. The cell took 876 runs.
 
 .. list-table::
    :header-rows: 1
@@ -840,102 +926,87 @@ flip-flop's least was 6.686 fC. The cell took 712 runs.
      - Strike and state
      - Before the edge (ps)
      - Over the kit's least
-   * - SP
-     - 2.212
-     - down, IQ at 01
-     - 150
-     - 0.3308
-   * - SN
-     - 2.227
-     - down, IQ at 10
-     - 150
-     - 0.333
-   * - MP
-     - 2.332
-     - down, IQ at 11
-     - 150
-     - 0.3487
    * - MN
-     - 2.79
+     - 4.87
+     - down, IQ at 01
+     - 5
+     - 0.7283
+   * - MP
+     - 5.394
+     - down, IQ at 11
+     - 150
+     - 0.8067
+   * - SN
+     - 5.512
      - down, IQ at 00
-     - 150
-     - 0.4172
-   * - MA
-     - 3.261
+     - 5
+     - 0.8243
+   * - SP
+     - 5.725
      - down, IQ at 11
-     - 150
-     - 0.4877
-   * - OFF
-     - 3.639
-     - up, IQ at 11
-     - 50
-     - 0.5442
-   * - SA
-     - 4.032
-     - down, IQ at 10
-     - 150
-     - 0.6029
-   * - I
-     - 6.167
-     - down, IQ at 11
-     - 150
-     - 0.9222
+     - 5
+     - 0.8563
    * - Q
-     - 6.167
+     - 6.823
      - down, IQ at 01
      - 150
-     - 0.9222
+     - 1.02
+   * - I
+     - 7.01
+     - down, IQ at 11
+     - 150
+     - 1.048
    * - QO
-     - 7.398
+     - 8.699
      - up, IQ at 01
      - 150
-     - 1.106
+     - 1.301
    * - IO
-     - 8.758
+     - 10.09
+     - up, IQ at 11
+     - 150
+     - 1.509
+   * - MA
+     - 11.02
      - down, IQ at 00
      - 150
-     - 1.31
+     - 1.649
+   * - OFF
+     - 12.35
+     - up, IQ at 00
+     - 50
+     - 1.848
+   * - QM
+     - 13.04
+     - down, IQ at 01
+     - 150
+     - 1.95
    * - IB
-     - 9.374
+     - 13.8
      - down, IQ at 11
      - 50
-     - 1.402
+     - 2.064
+   * - IM
+     - 15.02
+     - down, IQ at 11
+     - 150
+     - 2.247
    * - ON
-     - 26.87
-     - down, IQ at 11
+     - 26.48
+     - down, IQ at 10
      - 50
-     - 4.019
-   * - MH
-     - 63.64
-     - down, IQ at 00
-     - 150
-     - 9.517
-   * - SH
-     - 70.41
-     - down, IQ at 01
-     - 150
-     - 10.53
-   * - MT
-     - 74.32
-     - down, IQ at 00
-     - 150
-     - 11.11
-   * - ST
-     - 82.89
-     - down, IQ at 01
-     - 150
-     - 12.4
+     - 3.96
    * - MP and SP, charge split
-     - 4.284
+     - 7.601
      - down on both, IQ at 11
      - 5
-     - 0.6407
+     - 1.137
    * - MN and SN, charge split
-     - 5.08
+     - 7.915
      - down on both, IQ at 00
-     - 150
-     - 0.7598
-   * - CLKB, CLKP, IM, IT, QM, QT
+     - 5
+     - 1.184
+   * - BS, CLKB, CLKN, CLKP, IT, MH, MT, PS, QT, SA, SH, ST
      - not upset at 100 fC
      -
      -
@@ -947,18 +1018,16 @@ flip-flop's least was 6.686 fC. The cell took 712 runs.
    * - Figure
      - Value
    * - ``cmldiv2_least_fc``
-     - 2.212 fC, SP pulled down with IQ at 01, struck 150 ps before the edge
+     - 4.87 fC, MN pulled down with IQ at 01, struck 5 ps before the edge
    * - ``cmldiv2_least_calm_fc``
-     - 2.197 fC
+     - 4.837 fC
    * - ``cmldiv2_ratio_to_kit``
-     - 0.3308, which no row reads
+     - 0.7283, which no row reads
 
-The latch outputs and the input pairs' source nodes are the cell's weakest
-nodes, at a third to a half of the kit flip-flop's least. Some latch outputs,
-struck at the times ranked worst, upset from 3 fC to 8 fC and stayed calm at
-100 fC, which the ceiling's checks at 5 fC and 20 fC catch and which gave
-most of the run's reversals. In a separate sweep of the cell's first
-extraction, the low side of a latch, which the bench does not strike, upset
-only with 100 fC, SP with IQ at 10. A not upset entry holds only for the
-times tried. On the schematic the bench gave a least of 2.464 fC, on MP with
-IQ at 11, 0.3685 times the kit flip-flop's, in a scratch run.
+The latch outputs are the cell's weakest nodes, at 0.73 to 0.86 times the
+kit flip-flop's least. Latch outputs and MA, struck at the times ranked worst,
+upset from 5.4 fC to 20 fC and stayed calm at 100 fC, which the ceiling's
+checks at 5 fC and 20 fC catch and which gave most of the run's reversals. In
+a separate sweep of the cell's first extraction, the low side of a latch,
+which the bench does not strike, upset only with 100 fC, SP with IQ at 10. A
+not upset entry holds only for the times tried.

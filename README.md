@@ -10,7 +10,7 @@ Every cell also has VDD and VSS.
 |---|---|---|---|
 | clad_tspcdff_1 | TSPC D flip-flop, rising edge, static at either clock level | D, CLK, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and STRIKE.1, meets both critical charge rows, and is routed in the block |
 | clad_tspcdiv2_1 | TSPC divide-by-2 | CLK, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and STRIKE.1, meets its speed and critical charge rows, and is routed in the block |
-| clad_cmldiv2_1 | static CML master-slave divide-by-2 with full-swing I and Q | CLK, IB, I, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty and STRIKE.1, meets both swing rows, and is routed in the block; its speed row and three arcs items (leakage with IB open, I's energy) stand in `signoff/pending` |
+| clad_cmldiv2_1 | static CML master-slave divide-by-2 with full-swing I and Q | CLK, IB, I, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty and STRIKE.1, meets both swing rows and the four division rows, and is routed in the block; its speed row and two arcs items (leakage with IB open) stand in `signoff/pending` |
 | clad_dmp23_1 | TSPC 2/3 dual-modulus prescaler, divides by 3 while MC is high | CLK, MC, Q | drawn and characterised at both corners, passes drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and STRIKE.1, meets its recovery and critical charge rows, and is routed in the block; its speed row stands in `signoff/pending` |
 | clad_inv_1 | inverter | A, Y | not built |
 | clad_buf_2 | buffer, also the block's clock driver | A, X | not built |
@@ -25,7 +25,7 @@ The divide-by-2 is the same register with QB fed back to its first stage, in 27 
 
 The 2/3 prescaler holds two such registers, in 58 transistors. Register 1 takes B and MC and register 2 takes the NOR of A and B, each through a complementary first stage whose pull-up runs through a CLK device, so it divides by 3 while MC is high and by 2 while MC is low, and its unused state 11 reaches its loop at the first edge. Its high keepers on X share the first stage's pull-up network, so they never meet a pull-down. At 64 sites it is wider than the block's tap pitch, so it ties its own middle strips to the rails. `doc/clad_dmp23_1.rst` describes the cell, with its state table.
 
-The CML divide-by-2 holds two current-mode latches in a loop, each with rhigh poly loads of about 10.7 kOhm in the PMOS band and a tail that mirrors twice the 20 uA bias current entering IB. CLKB comes from an inverter and CLKP from a matched transmission gate, and two converters, each an NMOS pair over a mirrored tail into a PMOS mirror and an inverter, drive I and Q at full swing, Q a quarter of the output period after I. A bias detector turns the cell off while IB is open, holding the mirror gate at VSS and every output at a rail. The cell draws about 206 uA from VDD at the typical corner with the 20 uA fixture. It is 80 sites wide and ties its own strips. The swing bench, `clad/swing.py`, holds its latch outputs to the swing window. `doc/clad_cmldiv2_1.rst` describes the cell.
+The CML divide-by-2 holds two current-mode latches in a loop, each with rhigh poly loads of about 10.7 kOhm in the PMOS band and a tail that mirrors twice the 20 uA bias current entering IB. Each side of a latch's cross-coupled pair is two devices of W 1.0 um, twice its input pair. The clock phases come from two cross-coupled NAND gates, so each phase rises before the other falls and the latches keep their state across every clock edge. Two converters, each an NMOS pair over a mirrored tail into a PMOS mirror and an inverter, drive I and Q at full swing, Q a quarter of the output period after I. A bias detector turns the cell off while IB is open, holding the mirror gate at VSS and every output at a rail. The cell draws about 207 uA from VDD at the typical corner with the 20 uA fixture. It is 89 sites wide and ties its own strips. The swing bench, `clad/swing.py`, holds its latch outputs to the swing window, and the division bench, `clad/division.py`, shows it dividing at 1.08 V and 125 C with typical loads and in mismatch samples at slow_1p08V_125C, at 250 MHz and 1 GHz and with CLK ramps at the Liberty's max_transition. `doc/clad_cmldiv2_1.rst` describes the cell.
 
 ## Row template
 
@@ -49,7 +49,7 @@ The kit is looked for under `$PDK_ROOT/ihp-sg13g2`. `make views` copies the buil
 
 `make check` ends with signoff's verdict. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything still failing stands in `signoff/pending`. CI runs `.ci/run`, which calls `make check`. It must end within 60 minutes on a machine of 2 cores, and the plan holds it to 50 minutes, measured with `taskset -c 0,1 bash .ci/run` on a fresh clone.
 
-CI wall time: 3,537 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 1e383b1 with an empty HOME, on this project's machine, 3 s inside the script's stage deadline of 59 minutes and over the plan's 50. The stages of that run are in the Budget section below.
+CI wall time: 2,071 s for `taskset -c 0-3 bash .ci/run` on a fresh clone of commit 12be2c0 with an empty HOME, on this project's machine. The last run on 2 cores, 3,537 s for commit 1e383b1, is in the Budget section below, and no run on 2 cores has been made since.
 
 ## Characterisation
 
@@ -57,24 +57,24 @@ CI wall time: 3,537 s for `taskset -c 0,1 bash .ci/run` on a fresh clone of comm
 
 ## Speed
 
-The speed bench, `clad/speed.py`, runs as the signoff bench `speed` at both corners and finds the highest frequency at which a cell divides by two behind a kit sg13g2_buf_4, with its energy per input cycle at 1 GHz. It runs clad_tspcdiv2_1, clad_tspcdff_1 and the kit's sg13g2_dfrbpq_1, the last two each with a kit inverter from Q to D, and the kit's sg13g2_dfrbp_1 with Q_N to D. Division is not monotonic in frequency near the limit, so after its bisection the bench also runs each subject at fixed fractions of the result, from 0.5 to 0.99, and reports the highest tried frequency that divides while every lower tried one divides too. In the CI run of commit 42f3e0b the divider divided up to 4.36 GHz at typ_1p20V_25C and 2.83 GHz at slow_1p08V_125C, above the specification's 2.5 GHz, against 2.83 and 1.72 GHz for the kit sg13g2_dfrbpq_1. The divider failed at 0.99 times its bisection's 4.56 and 2.89 GHz, which lowered its figures to those. The flip-flop divided up to 2.18 and 1.33 GHz, 0.77 times the kit flip-flop. `make study-resize` shows that its faster variants drop its least critical charge below the kit's, so it keeps its sizes for now. The 2/3 prescaler, with MC high, divides by 3 up to 2.89 GHz at typ_1p20V_25C and 1.775 GHz at slow_1p08V_125C, short of the specification's 2.0 GHz, so its row stands in `signoff/pending`. The CML divider, with 20 uA into IB, divides up to 2.89 GHz at typ_1p20V_25C and 1.61 GHz at slow_1p08V_125C in the CI run of commit 1e383b1, short of the specification's 4.0 GHz because of the wiring capacitance on its latch nets, so its row stands in `signoff/pending` too. `doc/studies.rst`, section Speed and energy, gives the method and every figure.
+The speed bench, `clad/speed.py`, runs as the signoff bench `speed` at both corners and finds the highest frequency at which a cell divides by two behind a kit sg13g2_buf_4, with its energy per input cycle at 1 GHz. It runs clad_tspcdiv2_1, clad_tspcdff_1 and the kit's sg13g2_dfrbpq_1, the last two each with a kit inverter from Q to D, and the kit's sg13g2_dfrbp_1 with Q_N to D. Division is not monotonic in frequency near the limit, so after its bisection the bench also runs each subject at fixed fractions of the result, from 0.5 to 0.99, and reports the highest tried frequency that divides while every lower tried one divides too. In the CI run of commit 42f3e0b the divider divided up to 4.36 GHz at typ_1p20V_25C and 2.83 GHz at slow_1p08V_125C, above the specification's 2.5 GHz, against 2.83 and 1.72 GHz for the kit sg13g2_dfrbpq_1. The divider failed at 0.99 times its bisection's 4.56 and 2.89 GHz, which lowered its figures to those. The flip-flop divided up to 2.18 and 1.33 GHz, 0.77 times the kit flip-flop. `make study-resize` shows that its faster variants drop its least critical charge below the kit's, so it keeps its sizes for now. The 2/3 prescaler, with MC high, divides by 3 up to 2.89 GHz at typ_1p20V_25C and 1.775 GHz at slow_1p08V_125C, short of the specification's 2.0 GHz, so its row stands in `signoff/pending`. The CML divider, with 20 uA into IB, divides up to 2.511 GHz at typ_1p20V_25C and 1.43 GHz at slow_1p08V_125C in the CI run of commit 12be2c0, short of the specification's 4.0 GHz because of the wiring capacitance on its latch nets, so its row stands in `signoff/pending` too. At the slow corner it divides at 1.68 GHz, but above 1.43 GHz Q follows I by less than the quarter of an input period that the bench asks for. `doc/studies.rst`, section Speed and energy, gives the method and every figure.
 
 ## Hardness
 
-Two studies hold the cells to particle strikes. STRIKE.1, checked by `clad/strike.py`, keeps the source and drain diffusion of the two nets of every protected pair at least 2.0 um apart, and `doc/strike.rst` gives the rule and each pair's distance. The critical charge study, `clad/qcrit.py`, runs as the signoff bench `qcrit` at slow_1p08V_125C and strikes every inner net and the output of the extracted flip-flop, divider, prescaler and CML divider and of the kit's sg13g2_dfrbpq_1 with a double-exponential current. Every search of the TSPC cells and the kit flip-flop closes its bracket until the least charge seen to upset is at most 0.25% above the greatest charge seen calm, and the ratio rows read the upper ends. The CML divider, which no row reads, is resolved to 1%. In the CI run of commit 42f3e0b the flip-flop's least critical charge was 7.159 fC at QB (calm at 7.145 fC), 1.071 times the kit flip-flop's 6.686 fC (calm at 6.671 fC), the divider's least was 6.743 fC at X (calm at 6.732 fC), 1.008 times the kit's, and the prescaler's 11.74 fC at X1 (calm at 11.72 fC), 1.756 times the kit's. Each cell's calm end lies above the kit's upper end. The hand check at Q came within 2.8%. The CML divider's least, in the CI run of commit 1e383b1, was 2.212 fC at SP, 0.331 times the kit flip-flop's, since a resistor-loaded latch output holds its state with a swing of only 0.35 V to 0.40 V. `doc/clad_tspcdff_1.rst`, `doc/clad_tspcdiv2_1.rst` and `doc/clad_dmp23_1.rst` give each cell's figures beside the kit's, and `doc/studies.rst` the method.
+Two studies hold the cells to particle strikes. STRIKE.1, checked by `clad/strike.py`, keeps the source and drain diffusion of the two nets of every protected pair at least 2.0 um apart, and `doc/strike.rst` gives the rule and each pair's distance. The critical charge study, `clad/qcrit.py`, runs as the signoff bench `qcrit` at slow_1p08V_125C and strikes every inner net and the output of the extracted flip-flop, divider, prescaler and CML divider and of the kit's sg13g2_dfrbpq_1 with a double-exponential current. Every search of the TSPC cells and the kit flip-flop closes its bracket until the least charge seen to upset is at most 0.25% above the greatest charge seen calm, and the ratio rows read the upper ends. The CML divider, which no row reads, is resolved to 1%. In the CI run of commit 42f3e0b the flip-flop's least critical charge was 7.159 fC at QB (calm at 7.145 fC), 1.071 times the kit flip-flop's 6.686 fC (calm at 6.671 fC), the divider's least was 6.743 fC at X (calm at 6.732 fC), 1.008 times the kit's, and the prescaler's 11.74 fC at X1 (calm at 11.72 fC), 1.756 times the kit's. Each cell's calm end lies above the kit's upper end. The hand check at Q came within 2.8%. The CML divider's least, in the CI run of commit 12be2c0, was 4.87 fC at MN, 0.728 times the kit flip-flop's, since a resistor-loaded latch output holds its state with a swing of only 0.36 V to 0.41 V. `doc/clad_tspcdff_1.rst`, `doc/clad_tspcdiv2_1.rst` and `doc/clad_dmp23_1.rst` give each cell's figures beside the kit's, and `doc/studies.rst` the method.
 
 ## Routed block
 
-`make block` places and routes `block/clad_block.v`, a chain of four flip-flops, a divide-by-2, the 2/3 prescaler and the CML divide-by-2 on the block clock, the last with its bias from the block pin IB, on three rows of `CladSite` with OpenROAD, and signoff's routed check holds its GDS to the kit's DRC and LVS. Taps stand at both ends of every row, and no two neighbouring Metal1 ties to the rails in a row lie more than 20 um apart. The prescaler, 30.72 um wide, and the CML divider, 38.40 um wide, tie their own strips and are fixed side by side in the bottom row before placement. The gaps are filled with clad_fill_2 and clad_fill_1. A netlist that names a cell missing from the library, a failed flow step, a broken tap rule or a router violation stops `make block` and leaves no routed view. `doc/block.rst` describes the floorplan, the flow and its checks.
+`make block` places and routes `block/clad_block.v`, a chain of four flip-flops, a divide-by-2, the 2/3 prescaler and the CML divide-by-2 on the block clock, the last with its bias from the block pin IB, on three rows of `CladSite` with OpenROAD, and signoff's routed check holds its GDS to the kit's DRC and LVS. Taps stand at both ends of every row, and no two neighbouring Metal1 ties to the rails in a row lie more than 20 um apart. The prescaler, 30.72 um wide, and the CML divider, 42.72 um wide, tie their own strips and are fixed side by side in the bottom row before placement. The gaps are filled with clad_fill_2 and clad_fill_1. A netlist that names a cell missing from the library, a failed flow step, a broken tap rule or a router violation stops `make block` and leaves no routed view. `doc/block.rst` describes the floorplan, the flow and its checks.
 
 | figure | value |
 |---|---|
-| wire length | 285.2 um |
-| vias | 53 |
+| wire length | 275.3 um |
+| vias | 49 |
 | router violations | 0 |
-| instances | 4 clad_tspcdff_1, 1 clad_tspcdiv2_1, 1 clad_dmp23_1, 1 clad_cmldiv2_1, 12 clad_tap_1, 57 clad_fill_2, 7 clad_fill_1 |
+| instances | 4 clad_tspcdff_1, 1 clad_tspcdiv2_1, 1 clad_dmp23_1, 1 clad_cmldiv2_1, 12 clad_tap_1, 65 clad_fill_2, 6 clad_fill_1 |
 
-These figures come from `make block` in the CI run of commit 1e383b1.
+These figures come from `make block` in the CI run of commit 12be2c0.
 
 ## Budget
 
@@ -96,6 +96,8 @@ The plan's CI budget is made in core-minutes for 2 cores. The measured figures b
 | `signoff run signoff/clad.toml`, all checks with five faults | 27 | 1,888 s, of which spec 1,785 s, arcs 662 s and logic 484 s side by side |
 
 Against the run of commit 42f3e0b (2,587 s in all), the CML divider added 246 characterisation runs, 712 critical charge runs, 19 speed runs a corner, the swing bench's 2 runs, its logic and arcs items and the resistor frame. The run came to 3,537 s, 59 minutes, 3 s inside the stage deadline that `.ci/run` sets at 59 minutes, so the budget no longer closes at the plan's 50 minutes and another run on 2 cores may overrun. The critical charge study is the long pole of the signoff run, at 1,353 s of its spec check's 1,785 s. Rerun alone on one core, a speed run of the CML divider took 4.6 s to 6.0 s against 3.9 s for the TSPC divider and 5.3 s for the kit flip-flop, so the CML divider's speed runs cost about as much as the others'. The next cuts, in this order, are the later strike times of a CML net that stays calm at 100 fC, such as CLKB and CLKP, the CML tail and source nodes in their holding states only, and the flip-flop's setup and hold bisections, which take most of each corner's characterisation. None of these drops a net, a cell or a check.
+
+Since the run of commit 1e383b1 the repair of the CML divider added the division bench, 33 ngspice runs at 11 points, 164 critical charge runs (876 against 712 for the CML divider) and 6 devices to characterise. In the CI run of commit 12be2c0 on 4 cores, characterisation took 730 s, pytest 276 s and signoff 935 s, of which the spec check took 893 s, the critical charge study 695 s for 3,226 runs and each point of the division bench 18 s to 33 s on 3 workers. The run of commit 1e383b1 on 2 cores came within 3 s of the stage deadline, so a run on 2 cores would now overrun it unless the cuts above are made, and none is made yet.
 
 Characterisation is over its line of the plan. Its bisections for setup, hold and pulse width take most of each corner's 1,338 runs. The flip-flop's 1,314 runs alone took 608 s in the run of commit 8aa61dc and 536 s in the run of commit dc11089, so the figure varies by about 12% between runs.
 
