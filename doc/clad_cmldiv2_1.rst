@@ -77,10 +77,10 @@ CLKB, and CLKB the NAND of CLK and CLKP. Each phase therefore falls only
 after the other has risen, so that at every edge of CLK both clock devices of
 a latch conduct for a gate delay and its tail always has a path. The holding
 latch then keeps most of its differential across the edge, and the
-cross-coupling sharpens the phases when CLK ramps slowly. The phases cross 0.22 ns after a
-rising and 0.14 ns after a falling edge of CLK at slow_1p08V_125C (section
-Critical charge), which adds to the cell's delay from CLK, more to I's than
-to Q's.
+cross-coupling sharpens the phases when CLK ramps slowly. The phases cross
+0.22 ns after a rising and 0.14 ns after a falling edge of CLK at
+slow_1p08V_125C (section Critical charge), which adds to the cell's delay
+from CLK, more to I's than to Q's.
 
 Converters
 ~~~~~~~~~~

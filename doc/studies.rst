@@ -97,11 +97,12 @@ each corner.
 Two second methods run on clad_tspcdiv2_1 at each corner, and each stops the
 bench when it misses. The CML divide-by-2 needs no period check of its own,
 since its outputs are full-swing and judged by the same rule, which the period
-check already covers. Switched capacitance does not fit it, because three
-quarters or more of its energy is bias current. Its energy at 1 GHz must instead lie within 30%
-of its static current times VDD over one input period, and the bench prints
-that share as ``cmldiv2_static_share_pct``. The period of Q at 90% of fmax, from its own rising
-crossings of VDD/2, must equal two input periods within 1%. The energy at
+check already covers. Switched capacitance does not fit it, because most of
+its energy is bias current. Its energy at 1 GHz must instead lie
+within 30% of its static current times VDD over one input period, and the
+bench prints that share as ``cmldiv2_static_share_pct``. The period of Q at
+90% of fmax, from its own rising crossings of VDD/2, must equal two input
+periods within 1%. The energy at
 1 GHz must agree within 30% with the sum over the cell's inner nets and Q of
 C times VDD squared times the net's rising crossings per input cycle, where C
 comes from an AC run of the extracted netlist held at the state the energy
