@@ -9,11 +9,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from clad import spice
+from clad import spice, swing
 from clad.bench import BenchError, check_inputs, environment
-from clad.characterise.waveform import FALL, RISE, MeasureError, Waveform, crossings, read_columns
+from clad.characterise.waveform import MeasureError, Waveform, read_columns
 from clad.progress import Progress
-from clad.speed import swings
+from clad.speed import swings, turns
 from clad.swing import BUFFER, CELL, INVERTER, PORTS, check_cells
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -201,11 +201,6 @@ def wrong_periods(edges: list[float], period: float, cycles: int) -> int:
     return max(0, expected - 1 - good)
 
 
-def turns(wave: Waveform, level: float, start: float, stop: float) -> list[tuple[float, str]]:
-    return sorted([(t, RISE) for t in crossings(wave, level, RISE, start, stop)]
-                  + [(t, FALL) for t in crossings(wave, level, FALL, start, stop)])
-
-
 def out_of_order(lead: Waveform, lag: Waveform, vdd: float, period: float, start: float, stop: float) -> int:
     """Crossings of VDD/2 by lead, up to one input period before stop, that lag does not follow first with
     a crossing in the same direction before lead crosses again.
@@ -249,9 +244,8 @@ def covered(wave: Waveform, stop: float, period: float):
 
 def read_times(start: float, period: float, cycles: int) -> list[tuple[float, str]]:
     """Each phase end after start with the latch that holds there; odd places end a CLK high phase."""
-    before = READ_BEFORE_PS * 1e-12
-    return [(start + index * period / 2 - before, "slave" if index % 2 else "master")
-            for index in range(1, 2 * cycles + 1)]
+    ends = swing.read_times(start - READ_BEFORE_PS * 1e-12, period, cycles)
+    return [(when, "slave" if index % 2 else "master") for index, when in enumerate(ends, start=1)]
 
 
 def splits(waves: dict[str, Waveform], start: float, period: float, cycles: int = COUNT_CYCLES) -> list[Split]:

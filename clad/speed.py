@@ -129,16 +129,17 @@ def divides(wave: Waveform, vdd: float, period: float, start: float, cycles: int
     return all(abs((b - a) - ratio * period) < period / 2 for a, b in zip(edges, edges[1:]))
 
 
+def turns(wave: Waveform, level: float, start: float, stop: float) -> list[tuple[float, str]]:
+    """Crossings of a level in either direction, in time order, each with its direction."""
+    return sorted([(t, RISE) for t in crossings(wave, level, RISE, start, stop)]
+                  + [(t, FALL) for t in crossings(wave, level, FALL, start, stop)])
+
+
 def quadrature(lead: Waveform, lag: Waveform, vdd: float, period: float, start: float, stop: float) -> bool:
     """Whether each crossing of VDD/2 by lead, up to one input period before stop, is followed first by a
     crossing of lag in the same direction, between a quarter and three quarters of an input period later."""
     level = vdd / 2
-
-    def turns(wave, until):
-        return sorted([(t, RISE) for t in crossings(wave, level, RISE, start, until)]
-                      + [(t, FALL) for t in crossings(wave, level, FALL, start, until)])
-
-    leading, lagging = turns(lead, stop - period), turns(lag, stop)
+    leading, lagging = turns(lead, level, start, stop - period), turns(lag, level, start, stop)
     if not leading:
         return False
     for t, direction in leading:
