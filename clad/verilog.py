@@ -41,6 +41,15 @@ def width_checks(cell: liberty.Group) -> str:
                      for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")))
 
 
+def period_check(cell: liberty.Group) -> str:
+    text = cell.one("pin", "CLK").attribute("min_period")
+    try:
+        period = float(text)
+    except ValueError:
+        raise liberty.LibertyError(f"{cell.name} has a min_period of {text}") from None
+    return f"    $period(posedge CLK, {period:.4f});"
+
+
 def preamble(source: Path, slew: float, load: float) -> str:
     return f"""{HEADER} from {source.name}
 // Path delays are that Liberty's at CLK slew {slew:g} ns into {load:g} pF. Each limit is the
@@ -140,6 +149,7 @@ module {name} (CLK, MC, Q);
     (posedge CLK => (Q : !A & !B)) = ({rise:.4f}, {fall:.4f});
 {setup_hold_checks(cell, "MC")}
 {width_checks(cell)}
+{period_check(cell)}
   endspecify
 endmodule
 `endcelldefine

@@ -352,6 +352,72 @@ own edge and by the push-out at the next. The searches from 10, whose edge
 only clears A, stayed below the greater of the other two at every slew and
 corner on the schematic, and are not run.
 
+Steady clock and period
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A single pulse in a slow clock leaves out the path from QB through S to
+register 1, which a steady clock with MC high runs at every third edge, and
+a short high phase makes that path late. A steady clock whose phases are
+the single pulses' widths therefore need not divide. The high width is
+searched a second time at each slew of the index, as the least
+high phase of a steady clock whose low phase is the low width, and the
+Liberty writes the greater of that and the single pulses' high width. The
+low width is the single pulses' alone.
+
+A steady-clock run starts in 00 with MC high and clocks nine rising edges,
+three output periods, the first one low phase after the start. It passes
+where Q follows the states at every edge and no Q edge comes more than 5%
+later than in the run at the bracket's high end. signoff's arcs check holds
+the delay tables to 5% of ngspice, so that bound keeps the tables within
+their tolerance at every clock the Liberty accepts. The bracket runs from one
+ramp to half a period, as for the pulse widths, and its 10 steps resolve it
+to 1.4 ps or finer.
+
+The bisection assumes that a wider phase of either level, and MC low, pass
+wherever its answer does. After it, runs at a quarter, a half and three
+quarters of the way from the answer to the bracket's high end, one with
+twice the low phase, and one with MC low, judged against an MC low run at
+the high end, must also pass, or the characteriser stops. A search thus
+takes 18 runs.
+
+The CLK pin's ``min_period`` is the greatest sum of the high and low widths
+over the index, because ``min_period`` takes no slew. OpenSTA reports it in
+``report_check_types -min_period``, and the Verilog model carries it as
+``$period``. ``tests/test_dmp23_steady_clock.py`` reads the committed
+Liberty at each corner and runs the extracted cell, with 1 fF on Q and CLK
+ramps of the index's first slew, on the two steady clocks at the least
+period it allows, one with the least high phase and one with the least low
+phase. The cell must divide by 3 with MC high and by 2 with MC low over five
+output periods, judged as the speed bench judges division, and must fail
+to divide by 3 at 0.8 of both phases of the first clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at a CLK slew of 0.01 ns
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - least high pulse in a slow clock (ps)
+     - 103.0
+     - 167.2
+   * - least high phase of a steady clock (ps)
+     - 131.4
+     - 215.3
+   * - low width (ps)
+     - 209.1
+     - 332.5
+   * - ``min_period``, from a CLK slew of 0.04 ns (ps)
+     - 361.0
+     - 572.7
+
+The single pulse's figure is that of the Liberty committed before the
+steady-clock search, at commit d8fcf1d, and the others are those of the
+committed Liberty. The ``min_period`` of
+361.0 ps and 572.7 ps lets STA accept up to 2.77 GHz and 1.746 GHz, against
+the 2.89 GHz and 1.775 GHz up to which the extracted cell divided by 3 on
+the speed bench, with a kit sg13g2_buf_4 clock, in the CI run of commit
+42f3e0b.
+
 Leakage
 ~~~~~~~
 
@@ -380,12 +446,16 @@ Runs
    * - 12 pulse widths, 3 slews by 2 levels by 2 starting states
      - 12
      - 144
+   * - 3 steady-clock high widths, one at each slew
+     - 18
+     - 54
    * - 12 leakage states
      - 1
      - 12
 
-The prescaler takes 373 runs per corner, and the library 1,215 per corner and
-2,430 for the two corners.
+The steady-clock searches start once the low widths are known, after the
+other jobs of every cell and corner. The prescaler takes 427 runs per corner,
+and the library 1,269 per corner and 2,538 for the two corners.
 
 CML divider
 -----------
@@ -495,5 +565,5 @@ Runs
      - 1
      - 2
 
-The CML divider takes 123 runs per corner, and the library 1,338 per corner
-and 2,676 for the two corners.
+The CML divider takes 123 runs per corner, and the library 1,392 per corner
+and 2,784 for the two corners.

@@ -464,8 +464,7 @@ Timing
 run on the extracted netlist (the document Characterisation, section
 Prescaler). MC's setup and hold are taken at the edge that leaves state 01,
 the only one at which MC matters. The figures below are those of the
-committed Liberty, which the CI run of commit 42f3e0b rebuilt within
-signoff's 1%. At a CLK slew of 0.04 ns into 4 fF:
+committed Liberty. At a CLK slew of 0.04 ns into 4 fF:
 
 .. list-table::
    :header-rows: 1
@@ -479,12 +478,15 @@ signoff's 1%. At a CLK slew of 0.04 ns into 4 fF:
    * - CLK to Q fall (ps)
      - 209.1
      - 331.7
-   * - least CLK high pulse at 0.01 ns slew (ps)
-     - 103.0
-     - 167.2
-   * - least CLK low pulse at 0.01 ns slew (ps)
+   * - least CLK high phase at 0.01 ns slew (ps)
+     - 131.4
+     - 215.3
+   * - least CLK low phase at 0.01 ns slew (ps)
      - 209.1
      - 332.5
+   * - least CLK period, ``min_period`` (ps)
+     - 361.0
+     - 572.7
    * - greatest MC setup over the table (ps)
      - 374.6
      - 538.4
@@ -501,8 +503,14 @@ signoff's 1%. At a CLK slew of 0.04 ns into 4 fF:
      - 595.2
      - 2880.5
 
-CLK drives both registers, so its capacitance is about twice the
-divider's. The Liberty states the next state as a statetable on CLK and MC,
+The high width is the least high phase at which the cell still divides on
+a steady clock whose low phase is the low width, which is wider than a
+single pulse needs, and ``min_period`` is the greatest sum of the two widths
+over the slews of their index (the document Characterisation, section
+Steady clock and period). The extracted cell divides by 3 and by 2 on the
+steady clocks at the least period that STA then accepts, as
+``tests/test_dmp23_steady_clock.py`` runs them. CLK drives both registers, so its capacitance is about
+twice the divider's. The Liberty states the next state as a statetable on CLK and MC,
 and Q's function is the state of register 2. signoff's arcs check does not
 simulate MC's setup and hold, because from state 01 Q falls whichever MC is
 taken.

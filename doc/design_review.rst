@@ -432,3 +432,10 @@ stages" builds the fixes of R3-1 to R3-3.
      - Cross-coupled pairs twice as wide, clock phases from cross-coupled
        NAND gates.
      - Bench ``division``, four rows.
+   * - R3-5
+     - clad_dmp23_1's single-pulse widths let STA pass a steady clock of
+       103 ps high and 209 ps low, on which the extracted cell did not
+       divide by 3.
+     - major
+     - High width from a steady clock, ``min_period`` on CLK.
+     - ``tests/test_dmp23_steady_clock.py``

@@ -517,6 +517,8 @@ def filled(found):
             found.constraints[kind, direction, i, j] = 5e-11
     for level, i, start in itertools.product(("high", "low"), range(len(grid.pulse_slews(cell))), (0, 1)):
         found.pulses[level, i, start] = 1.5e-10
+    if prescaler:
+        found.steady = {i: 1.6e-10 for i in range(len(grid.pulse_slews(cell)))}
     keys = ([levels + state for levels in itertools.product((0, 1), repeat=2) for state in runner.STATES] if prescaler
             else itertools.product((0, 1), repeat=len(cell.state_pins)))
     for key in keys:

@@ -52,6 +52,8 @@ def results(slower=1):
         found.constraints[kind, direction, i, j] = (40 + 10 * i + j + (kind == "hold") * 100) * 1e-12
     for level, i, start in itertools.product(("high", "low"), range(3), prescaler.PULSE_STARTS):
         found.pulses[level, i, start] = (150 + 10 * i + 20 * start) * 1e-12
+    for i in range(3):
+        found.steady[i] = (160 + 10 * i) * 1e-12
     for number, (levels, state) in enumerate(itertools.product(itertools.product((0, 1), repeat=2), STATES)):
         found.leakage[levels + state] = (400 + 10 * number) * 1e-12
     return found
@@ -137,6 +139,32 @@ def test_pins_arcs_and_constraints_read_back():
     assert high.numbers("index_1") == [0.01, 0.02, 0.04]
     assert high.numbers("values") == [pytest.approx(0.17), pytest.approx(0.18), pytest.approx(0.19)]
     assert top.one("lu_table_template", library.DIVIDER_WIDTH_TEMPLATE).numbers("index_1") == [0.01, 0.02, 0.04]
+    assert float(clock.attribute("min_period")) == pytest.approx(0.38)
+
+
+@pytest.mark.parametrize("steady, written", [(0.25e-9, 0.25), (0.17e-9, 0.18)])
+def test_the_high_width_takes_the_steady_clock_where_it_is_greater(steady, written):
+    found = results()
+    found.steady[1] = steady
+    assert found.pulse("high")[1] == pytest.approx(written)
+    # the low width has no steady-clock search
+    assert found.pulse("low")[1] == pytest.approx(0.18)
+
+
+def test_a_missing_steady_clock_search_stops_the_writer():
+    found = results()
+    del found.steady[2]
+    with pytest.raises(KeyError):
+        library.liberty(CORNER, GRID, [found])
+
+
+@pytest.mark.parametrize("greatest", [0, 2])
+def test_min_period_is_the_greatest_sum_of_the_widths_at_either_end_of_the_index(greatest):
+    found = results()
+    found.steady[greatest] = 0.3e-9
+    assert found.min_period() == pytest.approx(0.3 + (0.17 if greatest == 0 else 0.19))
+    clock = cell_group(library.liberty(CORNER, GRID, [found])).one("pin", "CLK")
+    assert float(clock.attribute("min_period")) == pytest.approx(found.min_period())
 
 
 @pytest.mark.parametrize("slower", [0, 1])
@@ -293,6 +321,16 @@ def test_jobs_and_runs_per_corner():
     assert sum(bench.planned(kind) * count for kind, count in kinds.items()) == 25 + 28 * (2 + grid.steps) + 12
     assert {job[3] for job in jobs if job[2].__name__ == "leakage"} == {
         levels + state for levels in itertools.product((0, 1), repeat=2) for state in STATES}
+    later = list(runner.steady_tasks(bench, results()))
+    assert [job[1] for job in later] == [0, 1, 2] and {job[2].__name__ for job in later} == {"steady"}
+    # each search takes the low width at its own slew, in seconds
+    assert [job[3][1]() for job in later] == [pytest.approx(width * 1e-12) for width in (170, 180, 190)]
+    assert bench.planned("steady") == grid.steps + 2 + prescaler.STEADY_CHECKS
+
+
+def test_only_the_prescaler_has_steady_clock_searches():
+    bench = Bench(FLIP_FLOP, CORNER, "flipflop.spice", "runs", runner.GRID)
+    assert list(runner.steady_tasks(bench, library.FlipFlopResults(FLIP_FLOP, CORNER, runner.GRID, 1.0))) == []
 
 
 def test_the_mode_pin_keeps_its_own_constraint_slews():
@@ -324,6 +362,7 @@ def counting_jobs(monkeypatch, short=None):
         monkeypatch.setattr(bench, "sweep", job("sweep", point))
         for kind in ("constraint", "pulse", "leakage"):
             monkeypatch.setattr(bench, kind, job(kind, 100e-12))
+    monkeypatch.setattr(PrescalerBench, "steady", job("steady", 150e-12))
 
 
 def test_the_characteriser_runs_as_planned(tmp_path, monkeypatch, capsys):
@@ -331,14 +370,15 @@ def test_the_characteriser_runs_as_planned(tmp_path, monkeypatch, capsys):
     counting_jobs(monkeypatch)
     collected, runs = runner.characterise([CORNER], tmp_path, tmp_path, tmp_path / "work", 2, GRID,
                                           cells=("clad_dmp23_1",))
-    planned = 4 + 16 * (GRID.steps + 2) + 12 * (GRID.steps + 2) + 12
+    planned = 4 + 16 * (GRID.steps + 2) + 12 * (GRID.steps + 2) + 12 + 3 * (GRID.steps + 2 + prescaler.STEADY_CHECKS)
     assert runs == {CORNER.name: planned}
     assert f"clad_dmp23_1 at {CORNER.name}: {planned} of {planned} runs" in capsys.readouterr().out
     found, = collected[CORNER.name]
     assert isinstance(found, library.PrescalerResults) and found.area == pytest.approx(184.464)
+    assert found.steady == {0: 150e-12, 1: 150e-12, 2: 150e-12}
 
 
-@pytest.mark.parametrize("short", ["sweep", "constraint", "pulse", "leakage"])
+@pytest.mark.parametrize("short", ["sweep", "constraint", "pulse", "leakage", "steady"])
 def test_one_run_short_stops_the_characteriser(tmp_path, monkeypatch, short):
     fake_views(tmp_path)
     counting_jobs(monkeypatch, short)
@@ -368,11 +408,11 @@ def crossing_times(points, supply, rising):
     return found
 
 
-def behaviour(deck, sample=0.0, narrowest=0.0, late=()):
+def behaviour(deck, sample=0.0, narrowest=0.0, late=(), lateness=0.05, gap=()):
     """What ngspice would write for a prescaler that takes MC at the 50% point of each rising CLK edge
     less sample, with fixed delays and no supply current. An edge whose high phase is narrower than
-    narrowest leaves the state as it was, and one whose high phase lies within the span late makes Q
-    5% late."""
+    narrowest or lies within the span gap leaves the state as it was, and one whose high phase lies
+    within the span late makes Q late by the share lateness."""
     supply = float(re.search(r"^vvdd VDD 0 (\S+)$", deck, re.MULTILINE).group(1))
     stop = float(re.search(r"^tran \S+ (\S+)", deck, re.MULTILINE).group(1))
     vectors = re.search(r"^wrdata \S+ (.*)$", deck, re.MULTILINE).group(1).split()
@@ -383,12 +423,12 @@ def behaviour(deck, sample=0.0, narrowest=0.0, late=()):
     falls = crossing_times(clock, supply, False)
     for middle in crossing_times(clock, supply, True):
         width = min([fall for fall in falls if fall > middle] or [stop]) - middle
-        if width < narrowest:
+        if width < narrowest or gap and gap[0] <= width <= gap[1]:
             continue
         after = advance(state, int(level_at(mode, middle - sample) > supply / 2))
         for column, old, new in (("v(xdut.A)", state[0], after[0]), ("v(Q)", state[1], after[1])):
             if old != new:
-                delay = (RISE_DELAY if new else FALL_DELAY) * (1.05 if late and late[0] <= width <= late[1] else 1)
+                delay = (RISE_DELAY if new else FALL_DELAY) * (1 + lateness if late and late[0] <= width <= late[1] else 1)
                 columns[column] += [(middle + delay - OUTPUT_RAMP / 2, old * supply),
                                     (middle + delay + OUTPUT_RAMP / 2, new * supply)]
         state = after
@@ -527,3 +567,65 @@ def test_a_garbled_or_missing_output_names_the_deck(tmp_path, monkeypatch, case,
         bench.constraint("setup", RISE, 1, 0)
     with pytest.raises(CharacterisationError, match=f"pulse_high_0_1/pulse_high_0_1_0.sp: .*{reason}"):
         bench.pulse("high", 0, 1)
+
+
+# steady clock on a stand-in
+
+LOW = 200e-12
+
+
+def mode_level(deck):
+    return float(re.search(r"^vMC MC 0 pwl\(\S+ (\S+)\)$", deck, re.MULTILINE).group(1))
+
+
+def test_steady_clock_search_finds_the_narrowest_high_phase_in_its_planned_runs(tmp_path, monkeypatch):
+    bench, decks = fake_bench(tmp_path, monkeypatch, lambda deck: behaviour(deck, narrowest=60e-12), FINE)
+    assert 60e-12 <= bench.steady(0, LOW) < 60e-12 + RESOLUTION
+    assert len(decks) == bench.runs == FINE.steps + 2 + prescaler.STEADY_CHECKS
+    # every run starts in 00 and has nine rising edges, one low phase apart from the start
+    for deck in decks:
+        assert ".ic v(xdut.AB)=1.2 v(xdut.A)=0 v(xdut.QB)=1.2 v(xdut.S)=0 v(Q)=0" in deck
+        rises = crossing_times(pwl(deck, "CLK"), SUPPLY, True)
+        falls = crossing_times(pwl(deck, "CLK"), SUPPLY, False)
+        assert len(rises) == prescaler.STEADY_EDGES
+        assert rises[0] == pytest.approx(LOW) or rises[0] == pytest.approx(2 * LOW)
+        assert len({round((rise - fall) * 1e15) for rise, fall in zip(rises[1:], falls)}) == 1
+    assert [mode_level(deck) for deck in decks].count(0) == 2
+
+
+@pytest.mark.parametrize("lateness, least", [(0.049, 60e-12), (0.051, 100e-12)])
+def test_steady_clock_search_allows_q_five_percent_late(tmp_path, monkeypatch, lateness, least):
+    bench, _ = fake_bench(tmp_path, monkeypatch, lambda deck: behaviour(
+        deck, narrowest=60e-12, late=(0.0, 100e-12), lateness=lateness), FINE)
+    assert least <= bench.steady(0, LOW) < least + RESOLUTION
+
+
+def test_steady_clock_search_that_fails_above_its_answer_stops(tmp_path, monkeypatch):
+    # the bisection tries nothing above half its bracket, and the check at three quarters fails
+    bench, _ = fake_bench(tmp_path, monkeypatch, lambda deck: behaviour(
+        deck, narrowest=60e-12, gap=(950e-12, 1000e-12)), FINE)
+    with pytest.raises(CharacterisationError, match="steady_0: high phase of a steady clock: 6.*e-11 s passes .* "
+                                                    "but 9.*e-10 s high .* with MC high does not"):
+        bench.steady(0, LOW)
+
+
+def test_steady_clock_search_that_fails_with_mc_low_stops(tmp_path, monkeypatch):
+    def divides_by_three_only(deck):
+        return behaviour(deck, narrowest=60e-12 if mode_level(deck) else 2e-9)
+
+    bench, _ = fake_bench(tmp_path, monkeypatch, divides_by_three_only, FINE)
+    with pytest.raises(CharacterisationError, match="steady_0: high phase of a steady clock: with MC low the run"):
+        bench.steady(0, LOW)
+
+
+def test_steady_clock_search_without_a_passing_end_names_the_job(tmp_path, monkeypatch):
+    bench, _ = fake_bench(tmp_path, monkeypatch, lambda deck: behaviour(deck, narrowest=2e-9), FINE)
+    with pytest.raises(CharacterisationError, match="steady_1: high phase of a steady clock: the reference run"):
+        bench.steady(1, LOW)
+
+
+def test_a_garbled_steady_clock_run_names_the_deck(tmp_path, monkeypatch):
+    text = (CASES / "garbled.txt").read_text()
+    bench, _ = fake_bench(tmp_path, monkeypatch, lambda deck: text)
+    with pytest.raises(CharacterisationError, match="steady_0/steady_0_0.sp: .*not a number"):
+        bench.steady(0, LOW)

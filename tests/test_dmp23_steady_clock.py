@@ -6,7 +6,8 @@ import pytest
 
 from clad import spice
 from clad.characterise import liberty
-from clad.characterise.waveform import FALL, RISE, MeasureError, Waveform, crossings, read_columns
+from clad.characterise.waveform import MeasureError, read_columns
+from clad.speed import divides
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "clad_dmp23_1"
@@ -17,9 +18,6 @@ LOAD = 1e-15
 # output periods left to settle from the starting state, then output periods judged
 SETTLE = 2
 COUNTED = 5
-# an output period may be off by this share of an input period
-TOLERANCE = 0.25
-BAND = 0.1
 # the clock at this share of the least period that the Liberty allows must already fail
 BELOW = 0.8
 RATIOS = {1: 3, 0: 2}
@@ -58,22 +56,9 @@ def bounds(text: str) -> Bounds:
     return Bounds(slews[0][0] * 1e-9, high * 1e-9, low * 1e-9, period * 1e-9)
 
 
-def misses(output: Waveform, supply: float, period: float, ratio: int, start: float) -> int:
-    """The output periods of COUNTED from start that are not one Q period of ratio input periods: Q
-    rises at VDD/2 once per output period, falls once between, and reaches each rail's band."""
-    rises = crossings(output, supply / 2, RISE, start)
-    wrong = max(0, COUNTED + 1 - len(rises))
-    for first, second in list(zip(rises, rises[1:]))[:COUNTED]:
-        span = output.window(first, second)
-        if (abs(second - first - ratio * period) > TOLERANCE * period
-                or len(crossings(output, supply / 2, FALL, first, second)) != 1
-                or max(span) < (1 - BAND) * supply or min(span) > BAND * supply):
-            wrong += 1
-    return wrong
-
-
-def steady_clock(folder: Path, corner: spice.Corner, bounds: Bounds, high: float, low: float, mode: int) -> int:
-    """The output periods that the extracted cell misses on a steady clock from state 00."""
+def steady_clock(folder: Path, corner: spice.Corner, bounds: Bounds, high: float, low: float, mode: int) -> bool:
+    """Whether the extracted cell divides on a steady clock from state 00, as the speed bench judges it,
+    over COUNTED output periods."""
     if not EXTRACTED.is_file():
         pytest.fail(f"no extracted netlist at {EXTRACTED}; run make extract")
     spice.prepare(folder)
@@ -81,8 +66,9 @@ def steady_clock(folder: Path, corner: spice.Corner, bounds: Bounds, high: float
     ramp = bounds.slew / 0.6
     period = high + low
     ratio = RATIOS[mode]
-    start = low + SETTLE * ratio * period
-    stop = start + (COUNTED + 1) * ratio * period + period
+    # the window starts and ends half an input period before a rising edge
+    start = low + (SETTLE * ratio - 0.5) * period
+    stop = start + (COUNTED + 1) * ratio * period
     deck = "\n".join([
         f"* {CELL} on a steady clock, high {high * 1e12:.1f} ps and low {low * 1e12:.1f} ps",
         corner.model_lines().rstrip(),
@@ -110,7 +96,7 @@ def steady_clock(folder: Path, corner: spice.Corner, bounds: Bounds, high: float
         waves = read_columns(folder / "steady.txt", ["v(CLK)", "v(Q)"])
     except MeasureError as error:
         raise AssertionError(f"{folder / 'steady.sp'}: {error}") from None
-    return misses(waves["v(Q)"], vdd, period, ratio, start)
+    return divides(waves["v(Q)"], vdd, period, start, COUNTED * ratio, ratio)
 
 
 def committed_bounds(name: str) -> Bounds:
@@ -120,39 +106,7 @@ def committed_bounds(name: str) -> Bounds:
     return bounds(path.read_text())
 
 
-# the judge
-
-VDD = 1.2
-PERIOD = 400e-12
-
-
-def divided(ratio=3, high_periods=1, count=12, peak=1.0, step=10e-12):
-    """Q of an ideal divider that rises every ratio input periods and stays high for high_periods."""
-    times = [index * step for index in range(int(count * ratio * PERIOD / step) + 1)]
-    values = []
-    for t in times:
-        phase = (t % (ratio * PERIOD)) / PERIOD
-        values.append(peak * VDD if 0.5 <= phase < 0.5 + high_periods else 0.0)
-    return Waveform(times, values, "v(Q)")
-
-
-def test_a_correct_division_by_three_or_two_misses_nothing():
-    assert misses(divided(3), VDD, PERIOD, 3, 0.0) == 0
-    assert misses(divided(2), VDD, PERIOD, 2, 0.0) == 0
-
-
-def test_division_by_four_misses_every_output_period():
-    assert misses(divided(4, high_periods=2), VDD, PERIOD, 3, 0.0) == COUNTED
-
-
-def test_an_output_that_stops_misses_the_periods_left():
-    assert misses(divided(3, count=4), VDD, PERIOD, 3, 0.0) == COUNTED - 3
-
-
-@pytest.mark.parametrize("peak, wrong", [(0.91, 0), (0.89, COUNTED)])
-def test_q_must_reach_the_band_of_its_high_rail(peak, wrong):
-    assert misses(divided(3, peak=peak), VDD, PERIOD, 3, 0.0) == wrong
-
+# the Liberty's bounds
 
 def liberty_text(high="0.103, 0.108", low="0.209, 0.211", period=None, cell=CELL):
     extra = "" if period is None else f"min_period : {period};"
@@ -196,9 +150,9 @@ def test_the_extracted_cell_divides_at_the_clock_bounds_of_its_liberty(tmp_path,
     corner = spice.corner(name)
     found = committed_bounds(name)
     for index, (high, low) in enumerate(found.clocks()):
-        wrong = steady_clock(tmp_path / str(index), corner, found, high, low, mode)
-        assert wrong == 0, (f"{name}, MC {mode}: a steady clock {high * 1e12:.1f} ps high and {low * 1e12:.1f} ps low"
-                            f" misses {wrong} of {COUNTED} output periods")
+        assert steady_clock(tmp_path / str(index), corner, found, high, low, mode), (
+            f"{name}, MC {mode}: a steady clock {high * 1e12:.1f} ps high and {low * 1e12:.1f} ps low does not"
+            f" divide by {RATIOS[mode]} over {COUNTED} output periods")
 
 
 @pytest.mark.parametrize("name", CORNERS)
@@ -206,5 +160,5 @@ def test_the_bounds_are_tight_enough_that_a_faster_clock_fails(tmp_path, name):
     corner = spice.corner(name)
     found = committed_bounds(name)
     high, low = found.clocks()[0]
-    wrong = steady_clock(tmp_path, corner, found, BELOW * high, BELOW * low, 1)
-    assert wrong > 0, f"{name}: the cell still divides at {BELOW} of the least period that its Liberty allows"
+    assert not steady_clock(tmp_path, corner, found, BELOW * high, BELOW * low, 1), (
+        f"{name}: the cell still divides at {BELOW} of the least period that its Liberty allows")

@@ -94,6 +94,7 @@ def fake_jobs(monkeypatch, short=None):
         monkeypatch.setattr(flipflop.Bench, kind, job(kind))
         monkeypatch.setattr(prescaler.PrescalerBench, kind, job(kind))
         monkeypatch.setattr(cml.CmlBench, kind, job(kind))
+    monkeypatch.setattr(prescaler.PrescalerBench, "steady", job("steady"))
 
 
 def test_the_characteriser_prints_ten_lines_per_cell_and_corner(tmp_path, monkeypatch, capsys):
@@ -102,8 +103,9 @@ def test_the_characteriser_prints_ten_lines_per_cell_and_corner(tmp_path, monkey
     slow = spice.Corner("slow_1p08V_125C", "ss", 1.08, 125)
     _, runs = characteriser.characterise([CORNER, slow], tmp_path, tmp_path, tmp_path / "work", 2, GRID)
     out = capsys.readouterr().out
-    # a prescaler's bisection runs its high end once, as its reference
-    prescaler_runs = 4 + 16 * 6 + 8 * 6 + 12
+    # a prescaler's bisection runs its high end once, as its reference, and each pulse slew has a
+    # steady-clock search with its checks
+    prescaler_runs = 4 + 16 * 6 + 8 * 6 + 12 + 2 * (6 + prescaler.STEADY_CHECKS)
     # and so does the CML divider's, with four sweep points, eight pulse widths and two leakage states
     cml_runs = 4 + 8 * 6 + 2
     for corner in (CORNER, slow):

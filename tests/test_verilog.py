@@ -273,7 +273,7 @@ SETUP_NS = {RISE: ((0.05, 0.06), (0.07, 0.09)), FALL: ((0.11, 0.04), (0.03, 0.02
 HOLD_NS = {RISE: ((0.02, 0.01), (0.0, -0.01)), FALL: ((-0.02, 0.03), (0.01, 0.0))}
 
 
-def prescaler_liberty(folder, setup_ns=SETUP_NS, hold_ns=HOLD_NS):
+def prescaler_liberty(folder, setup_ns=SETUP_NS, hold_ns=HOLD_NS, steady_ns=(0.16, 0.16, 0.16)):
     """A typical Liberty holding only the prescaler, written by the characteriser's writer."""
     found = library.PrescalerResults(PRESCALER, CORNER, PRESCALER_GRID, 184.464)
     for point in itertools.product(range(2), range(2)):
@@ -292,6 +292,8 @@ def prescaler_liberty(folder, setup_ns=SETUP_NS, hold_ns=HOLD_NS):
             found.constraints[kind, direction, i, j] = table[direction][i][j] * 1e-9
     for level, i, start in itertools.product(("high", "low"), range(3), PULSE_STARTS):
         found.pulses[level, i, start] = (0.15 + 0.01 * i + 0.02 * start) * 1e-9
+    for i in range(3):
+        found.steady[i] = steady_ns[i] * 1e-9
     for levels, state in itertools.product(itertools.product((0, 1), repeat=2), STATES):
         found.leakage[levels + state] = 500e-12
     path = folder / "clad_typ_1p20V_25C.lib"
@@ -324,6 +326,23 @@ def test_prescaler_delays_and_limits_come_from_its_liberty(tmp_path, setup_ns, h
     assert "$setuphold(posedge CLK, posedge MC, 0.0900, 0.0200);" in text
     assert "$setuphold(posedge CLK, negedge MC, 0.1100, 0.0300);" in text
     assert "$width(posedge CLK, 0.1900);" in text and "$width(negedge CLK, 0.1900);" in text
+    assert "$period(posedge CLK, 0.3800);" in text
+
+
+@pytest.mark.parametrize("steady_ns, period", [((0.3, 0.16, 0.16), "0.4700"), ((0.16, 0.16, 0.3), "0.4900")])
+def test_prescaler_period_is_the_liberty_min_period(tmp_path, steady_ns, period):
+    text = one_model(tmp_path, prescaler_liberty(tmp_path, steady_ns=steady_ns), "clad_dmp23_1").read_text()
+    assert f"$period(posedge CLK, {period});" in text
+
+
+@pytest.mark.parametrize("replacement, reason", [("", "no attribute min_period"), ("min_period : soon;", "soon")])
+def test_a_prescaler_without_a_readable_min_period_stops_the_writer(tmp_path, replacement, reason):
+    source = prescaler_liberty(tmp_path)
+    text = source.read_text()
+    line = next(line for line in text.splitlines() if "min_period" in line)
+    source.write_text(text.replace(line, replacement))
+    with pytest.raises(liberty.LibertyError, match=reason):
+        write_models(tmp_path / "verilog", source, ["clad_dmp23_1"])
 
 
 def test_a_liberty_without_the_prescaler_stops_the_writer(tmp_path):

@@ -28,8 +28,9 @@ module clad_dmp23_1 (CLK, MC, Q);
     (posedge CLK => (Q : !A & !B)) = (0.1521, 0.2091);
     $setuphold(posedge CLK, posedge MC, 0.1845, 0.2007);
     $setuphold(posedge CLK, negedge MC, 0.3746, -0.0813);
-    $width(posedge CLK, 0.1173);
+    $width(posedge CLK, 0.1399);
     $width(negedge CLK, 0.2211);
+    $period(posedge CLK, 0.3610);
   endspecify
 endmodule
 `endcelldefine

@@ -77,6 +77,30 @@ def tasks(bench: Bench, results: library.FlipFlopResults):
         yield results.leakage, state, bench.leakage, state
 
 
+def steady_tasks(bench: Bench, results: library.FlipFlopResults):
+    """The prescaler's steady-clock searches, which take the low widths that the first jobs find."""
+    if not isinstance(bench.cell, Prescaler):
+        return
+    for i in range(len(bench.grid.pulse_slews(bench.cell))):
+        yield results.steady, i, bench.steady, (i, lambda i=i: results.pulse("low")[i] / library.NS)
+
+
+def run_jobs(pool: ThreadPoolExecutor, jobs):
+    """Run the jobs and store each result under its key, or stop at the first error. An argument that is
+    a callable is called as its job is submitted, so that a job can take what earlier jobs found."""
+    futures = {pool.submit(function, *[argument() if callable(argument) else argument for argument in arguments]):
+               (target, key) for target, key, function, arguments in jobs}
+    done, pending = wait(futures, return_when=FIRST_EXCEPTION)
+    for future in pending:
+        future.cancel()
+    for future in done:
+        error = future.exception()
+        if error is not None:
+            raise error
+    for future, (target, key) in futures.items():
+        target[key] = future.result()
+
+
 def characterise(corners, netlists: Path, lefs: Path, work: Path, workers: int, grid: Grid = GRID,
                  cells=tuple(CELLS)):
     benches, collected = [], {}
@@ -92,26 +116,18 @@ def characterise(corners, netlists: Path, lefs: Path, work: Path, workers: int, 
             benches.append(bench)
             found.append(results)
         collected[corner.name] = found
-    jobs = [job for bench, results in zip(benches, itertools.chain(*collected.values()))
-            for job in tasks(bench, results)]
+    pairs = list(zip(benches, itertools.chain(*collected.values())))
+    jobs = [job for bench, results in pairs for job in tasks(bench, results)]
+    later = [job for bench, results in pairs for job in steady_tasks(bench, results)]
     for bench in benches:
-        planned = sum(bench.planned(function.__name__) for _, _, function, _ in jobs
+        planned = sum(bench.planned(function.__name__) for _, _, function, _ in jobs + later
                       if function.__self__ is bench)
         bench.progress = Progress(f"characterise: {bench.cell.name} at {bench.corner.name}", planned, sys.stdout)
     # the longest jobs first, so that no worker is left with a bisection at the end
     jobs.sort(key=lambda job: job[2].__name__ == "sweep")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(function, *arguments): (target, key)
-                   for target, key, function, arguments in jobs}
-        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
-        for future in pending:
-            future.cancel()
-        for future in done:
-            error = future.exception()
-            if error is not None:
-                raise error
-        for future, (target, key) in futures.items():
-            target[key] = future.result()
+        run_jobs(pool, jobs)
+        run_jobs(pool, later)
     for bench in benches:
         if bench.runs != bench.progress.planned:
             raise CharacterisationError(f"{bench.cell.name} at {bench.corner.name}: {bench.runs} runs where"

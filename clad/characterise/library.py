@@ -113,6 +113,7 @@ class PrescalerResults(FlipFlopResults):
     widths are keyed by the starting state's index in STATES, and the leakage by CLK, MC, A and B."""
 
     cell: Prescaler
+    steady: dict = field(default_factory=dict)
 
     def table(self, key: str, scale: float) -> list[list[float]]:
         # the slower side state at each point, where the point keeps one value for each
@@ -121,9 +122,19 @@ class PrescalerResults(FlipFlopResults):
                 for i in range(len(grid.slews_ns))]
 
     def pulse(self, level: str) -> list[float]:
-        # the width that both starting states need
-        return [max(self.pulses[level, i, start] for start in PULSE_STARTS) * NS
-                for i in range(len(self.grid.pulse_slews(self.cell)))]
+        """The width that both starting states need, and for the high width also a steady clock whose
+        low phase is the low width."""
+        found = []
+        for i in range(len(self.grid.pulse_slews(self.cell))):
+            widths = [self.pulses[level, i, start] for start in PULSE_STARTS]
+            if level == "high":
+                widths.append(self.steady[i])
+            found.append(max(widths) * NS)
+        return found
+
+    def min_period(self) -> float:
+        """The greatest sum of the two widths over the pulse-width index, since min_period takes no slew."""
+        return max(high + low for high, low in zip(self.pulse("high"), self.pulse("low")))
 
     def leakage_states(self) -> dict[tuple[int, int, int], float]:
         """The leakage for each level of CLK, MC and Q. Q low holds in both 00 and 10, so those states
@@ -296,6 +307,8 @@ def clock_pin(writer: Writer, results: FlipFlopResults, energy: bool = True):
     """The clock input with its pulse widths, and its own energy where some edges move no output."""
     cell, grid = results.cell, results.grid
     input_pin(writer, results, cell.clock, "clock_charge", ("clock", "true"))
+    if isinstance(results, PrescalerResults):
+        writer.attribute("min_period", results.min_period())
     writer.open("timing")
     writer.attribute("related_pin", cell.clock, quoted=True)
     writer.attribute("timing_type", "min_pulse_width")

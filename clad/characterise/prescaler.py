@@ -34,6 +34,19 @@ CAPTURE_MAX_STEP = 200e-12
 # The operating point holds 00, and the first edge of an MC capture, which leads to 01 whatever MC is,
 # needs no low phase before it.
 LEAD = 0.1e-9
+# A steady clock with MC high runs the path from QB through S to register 1 at every third edge,
+# which a single pulse in a slow clock leaves out, and a short high phase makes that path late. The
+# high width is therefore searched again on a steady clock of nine edges, three output periods, whose
+# low phase is the low width.
+STEADY_EDGES = 9
+# signoff's arcs check holds the delay tables to 5% of ngspice, so a clock that the Liberty accepts may
+# push Q out by as much against the search's slowest clock, and no more.
+STEADY_PUSH_OUT = 0.05
+# shares of the bracket above the least high phase that must pass as well
+STEADY_ABOVE = (0.25, 0.5, 0.75)
+# runs after the bisection: those above, one with twice the low phase, and MC low at the bracket's
+# high end and at the answer
+STEADY_CHECKS = len(STEADY_ABOVE) + 3
 
 
 def advance(state: tuple[int, int], mode: int) -> tuple[int, int]:
@@ -157,10 +170,14 @@ def response(clock: Waveform, output: Waveform, supply: float, edges, levels) ->
     return found
 
 
-def pushed_out(found: list[float | None], reference: list[float | None]) -> bool:
-    """Whether any Q edge comes more than PUSH_OUT later than in the reference."""
-    return any(late > early * (1 + PUSH_OUT) for late, early in zip(found, reference)
+def pushed_out(found: list[float | None], reference: list[float | None], share: float = PUSH_OUT) -> bool:
+    """Whether any Q edge comes more than the share, PUSH_OUT unless given, later than in the reference."""
+    return any(late > early * (1 + share) for late, early in zip(found, reference)
                if late is not None and early is not None)
+
+
+def steady_pushed_out(found: list[float | None], reference: list[float | None]) -> bool:
+    return pushed_out(found, reference, STEADY_PUSH_OUT)
 
 
 class PrescalerBench(Bench):
@@ -179,6 +196,8 @@ class PrescalerBench(Bench):
 
     def planned(self, job: str) -> int:
         """A bisection runs its high end, which is also its reference, its low end and its steps."""
+        if job == "steady":
+            return self.grid.steps + 2 + STEADY_CHECKS
         return self.grid.steps + 2 if job in ("constraint", "pulse") else 1
 
     def check(self, job: str, waves, when: float | None, state: tuple[int, int]):
@@ -355,6 +374,64 @@ class PrescalerBench(Bench):
             return self.clock_capture(job, f"{job}_{next(count)}", start, level, width, clock_ramp)
 
         return self.least(job, f"{level} pulse from {start[0]}{start[1]}", trial, clock_ramp, 2 * step)
+
+    # steady clock
+
+    def steady_clock(self, job: str, name: str, high: float, low: float, clock_ramp: float,
+                     mode: int) -> list[float | None] | None:
+        """Q's delay at each edge of a steady clock from 00 with MC at the given level, or None where Q
+        does not follow the states."""
+        cell, load = self.cell, self.grid.loads_pf[0] * 1e-12
+        period = high + low
+        stimulus = Stimulus(self.vdd, {cell.clock: 0, cell.mode: mode})
+        # the first edge follows one low phase, and the 50% points of each phase lie its width apart
+        edges = [low - clock_ramp / 2 + period * k for k in range(STEADY_EDGES)]
+        for edge in edges:
+            stimulus.change(cell.clock, edge, 1, clock_ramp)
+            stimulus.change(cell.clock, edge + high, 0, clock_ramp)
+        waves = self.simulate(job, Run(name, stimulus, load, edges[-1] + period, PRESCALER_MAX_STEP, state=START))
+        states = list(itertools.accumulate([mode] * len(edges), advance, initial=START))
+        return self.follow(job, name, waves, edges, [state[1] for state in states], list(range(len(edges))))
+
+    def steady(self, clock_index: int, low: float) -> float:
+        """The least high phase of a steady clock with the given low phase at which the cell divides by 3
+        with no Q edge more than STEADY_PUSH_OUT later than at the bracket's high end.
+
+        The bisection assumes that a wider high phase, a wider low phase and MC low all pass where the
+        answer does. Runs above the answer, one with twice the low phase and one with MC low, each
+        against a reference of its own mode at the high end, check that assumption.
+        """
+        clock_ramp = ramp(self.grid.pulse_slews(self.cell)[clock_index] * 1e-9)
+        step = quarter(clock_ramp, clock_ramp, self.grid.loads_pf[0] * 1e-12)
+        high_end = 2 * step
+        job = f"steady_{clock_index}"
+        count = itertools.count()
+        # the bisection's reference is its run at the high end, which the checks read again
+        references = {}
+
+        def trial(high, low=low, mode=1):
+            if high == high_end and mode in references:
+                return references[mode]
+            delays = self.steady_clock(job, f"{job}_{next(count)}", high, low, clock_ramp, mode)
+            if high == high_end:
+                references[mode] = delays
+            return delays
+
+        what = "high phase of a steady clock"
+        found = self.least_from_reference(job, what, trial, clock_ramp, high_end, steady_pushed_out,
+                                          "does not divide")
+        if trial(high_end, mode=0) is None:
+            raise CharacterisationError(f"{self.folder / job}: {what}: with MC low the run at {high_end:.4g} s "
+                                        f"does not divide")
+        checks = [(found + share * (high_end - found), low, 1) for share in STEADY_ABOVE]
+        checks += [(found, 2 * low, 1), (found, low, 0)]
+        for high, width, mode in checks:
+            delays = trial(high, width, mode)
+            if delays is None or steady_pushed_out(delays, references[mode]):
+                raise CharacterisationError(
+                    f"{self.folder / job}: {what}: {found:.4g} s passes with a {low:.4g} s low phase, but "
+                    f"{high:.4g} s high and {width:.4g} s low with MC {'high' if mode else 'low'} does not")
+        return found
 
     # leakage
 

@@ -53,7 +53,7 @@ CI wall time: 2,071 s for `taskset -c 0-3 bash .ci/run` on a fresh clone of comm
 
 ## Characterisation
 
-`make lib` runs the characteriser, `clad/characterise`, on the netlists that `signoff extract` writes, and puts one Liberty file per corner into `build/lib`. `make views` copies them into `lib/`, and the Verilog models take their delays and limits from the typical file. The flip-flop takes 657 ngspice runs per corner, the divider 185, the prescaler 373 and the CML divider 123, 2,676 for the library at both corners, in a pool of one worker per core. It prints a line for each cell and corner at every tenth of those runs. `doc/characterisation.rst` gives the method, the grid and the checks of the characteriser.
+`make lib` runs the characteriser, `clad/characterise`, on the netlists that `signoff extract` writes, and puts one Liberty file per corner into `build/lib`. `make views` copies them into `lib/`, and the Verilog models take their delays and limits from the typical file. The flip-flop takes 657 ngspice runs per corner, the divider 185, the prescaler 427 and the CML divider 123, 2,784 for the library at both corners, in a pool of one worker per core. It prints a line for each cell and corner at every tenth of those runs. `doc/characterisation.rst` gives the method, the grid and the checks of the characteriser.
 
 ## Speed
 
@@ -99,7 +99,7 @@ Against the run of commit 42f3e0b (2,587 s in all), the CML divider added 246 ch
 
 Since the run of commit 1e383b1 the repair of the CML divider added the division bench, 33 ngspice runs at 11 points, 164 critical charge runs (876 against 712 for the CML divider) and 6 devices to characterise. In the CI run of commit 12be2c0 on 4 cores, characterisation took 730 s, pytest 276 s and signoff 935 s, of which the spec check took 893 s, the critical charge study 695 s for 3,226 runs and each point of the division bench 18 s to 33 s on 3 workers. The run of commit 1e383b1 on 2 cores came within 3 s of the stage deadline, so a run on 2 cores would now overrun it unless the cuts above are made, and none is made yet.
 
-Characterisation is over its line of the plan. Its bisections for setup, hold and pulse width take most of each corner's 1,338 runs. The flip-flop's 1,314 runs alone took 608 s in the run of commit 8aa61dc and 536 s in the run of commit dc11089, so the figure varies by about 12% between runs.
+Since then the prescaler's steady-clock searches for its high width added 108 characterisation runs, 54 a corner, which start once every other job has finished. Characterisation is over its line of the plan. Its bisections for setup, hold and pulse width take most of each corner's 1,392 runs. The flip-flop's 1,314 runs alone took 608 s in the run of commit 8aa61dc and 536 s in the run of commit dc11089, so the figure varies by about 12% between runs.
 
 ## Layout tools
 
