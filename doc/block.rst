@@ -95,7 +95,9 @@ the netlist leaves this instance out until it is.
    * - CLK_Q
      - output
      - Metal3
-     - the clock divided by two, a quarter of its period after CLK_I
+     - the clock divided by two, about a quarter of its period after
+       CLK_I, less the difference between the CML divider's CLK to I and
+       CLK to Q delays
    * - VDD, VSS
      - inout
      - Metal4

@@ -3,7 +3,8 @@ clad_cmldiv2_1
 
 clad_cmldiv2_1 divides its clock by two and gives two full-swing outputs in
 quadrature. I toggles after each rising edge of CLK and Q after each falling
-edge, so Q lags I by a quarter of the output period. The cell runs from a
+edge, so Q comes about a quarter of the output period after I, less the
+difference between the CLK to I and CLK to Q delays. The cell runs from a
 bias current of 20 uA that enters IB. With IB open the cell is off, every
 output rests at a rail and it draws leakage only.
 
@@ -112,9 +113,11 @@ CLK sets.
 
 Every net that drives a gate then rests at a rail, and the cell draws only
 leakage. XMOFF turns on only while OFF is high, so it takes no bias current
-in normal operation. While OFF is still high as current starts to enter IB,
-XMOFF, W 0.15 um by L 1.0 um, sinks only part of it, so IB rises, XMD pulls
-OFF low and XMOFF turns off. In the schematic's operating point with 20 uA at
+in normal operation. At typ_1p20V_25C and slow_1p08V_125C, while OFF is
+still high as current starts to enter IB, XMOFF, W 0.15 um by L 1.0 um,
+sinks only part of it, so IB rises, XMD pulls OFF low and XMOFF turns off.
+At fast_1p32V_m40C XMOFF sinks enough of 20 uA that the cell stays off. In
+the schematic's operating point with 20 uA at
 IB, OFF sits at 0.09 V at the typical corner and 0.05 V at the slow one.
 
 Ports
@@ -131,14 +134,16 @@ Ports
      - clock, full swing
    * - IB
      - input
-     - bias current, 20 uA into the cell; open turns the cell off
+     - bias current, 20 uA into the cell, open turns the cell off; a lower
+       bias can leave the bias detector holding the cell off
    * - I
      - output
      - CLK divided by 2, changing after rising edges of CLK
    * - Q
      - output
-     - CLK divided by 2, changing after falling edges of CLK, a quarter of
-       its period after I
+     - CLK divided by 2, changing after falling edges of CLK, about a
+       quarter of the output period after I, less the difference between
+       the CLK to I and CLK to Q delays
    * - VDD
      - supply
      - 1.2 V
@@ -168,9 +173,10 @@ MP and MN. The table gives the phase relation that follows.
      - holds
      - takes MP, so Q takes I
 
-I is therefore high for one input period and low for the next, and Q is I
-delayed by half an input period, which is a quarter of the output period,
-or 90 degrees. Each single-ended latch output swings between VDD and VDD
+I is therefore high for one input period and low for the next, and Q
+follows I by half an input period less the difference between the CLK to I
+and CLK to Q delays of the Liberty, so the phase falls below 90 degrees as
+the frequency rises. Each single-ended latch output swings between VDD and VDD
 less the tail current times its load.
 
 The cell has no reset. signoff's logic check starts it with MP and SP at VDD

@@ -25,7 +25,7 @@ The divide-by-2 is the same register with QB fed back to its first stage, in 27 
 
 The 2/3 prescaler holds two such registers, in 58 transistors. Register 1 takes B and MC and register 2 takes the NOR of A and B, each through a complementary first stage whose pull-up runs through a CLK device, so it divides by 3 while MC is high and by 2 while MC is low, and its unused state 11 reaches its loop at the first edge. Its high keepers on X share the first stage's pull-up network, so they never meet a pull-down. At 64 sites it is wider than the block's tap pitch, so it ties its own middle strips to the rails. `doc/clad_dmp23_1.rst` describes the cell, with its state table.
 
-The CML divide-by-2 holds two current-mode latches in a loop, each with rhigh poly loads of about 10.7 kOhm in the PMOS band and a tail that mirrors twice the 20 uA bias current entering IB. Each side of a latch's cross-coupled pair is two devices of W 1.0 um, twice its input pair. The clock phases come from two cross-coupled NAND gates, so each phase rises before the other falls and the latches keep their state across every clock edge. Two converters, each an NMOS pair over a mirrored tail into a PMOS mirror and an inverter, drive I and Q at full swing, Q a quarter of the output period after I. A bias detector turns the cell off while IB is open, holding the mirror gate at VSS and every output at a rail. The cell draws about 207 uA from VDD at the typical corner with the 20 uA fixture. It is 89 sites wide and ties its own strips. The swing bench, `clad/swing.py`, holds its latch outputs to the swing window, and the division bench, `clad/division.py`, shows it dividing at 1.08 V and 125 C with typical loads and in mismatch samples at slow_1p08V_125C, at 250 MHz and 1 GHz and with CLK ramps at the Liberty's max_transition. `doc/clad_cmldiv2_1.rst` describes the cell.
+The CML divide-by-2 holds two current-mode latches in a loop, each with rhigh poly loads of about 10.7 kOhm in the PMOS band and a tail that mirrors twice the 20 uA bias current entering IB. Each side of a latch's cross-coupled pair is two devices of W 1.0 um, twice its input pair. The clock phases come from two cross-coupled NAND gates, so each phase rises before the other falls and the latches keep their state across every clock edge. Two converters, each an NMOS pair over a mirrored tail into a PMOS mirror and an inverter, drive I and Q at full swing, Q about a quarter of the output period after I, less the difference between the CLK to I and CLK to Q delays. A bias detector turns the cell off while IB is open, holding the mirror gate at VSS and every output at a rail. The cell draws about 207 uA from VDD at the typical corner with the 20 uA fixture. It is 89 sites wide and ties its own strips. The swing bench, `clad/swing.py`, holds its latch outputs to the swing window, and the division bench, `clad/division.py`, shows it dividing at 1.08 V and 125 C with typical loads and in mismatch samples at slow_1p08V_125C, at 250 MHz and 1 GHz and with CLK ramps at the Liberty's max_transition. `doc/clad_cmldiv2_1.rst` describes the cell.
 
 ## Row template
 
