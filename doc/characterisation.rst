@@ -389,7 +389,11 @@ ramps of the index's first slew, on the two steady clocks at the least
 period it allows, one with the least high phase and one with the least low
 phase. The cell must divide by 3 with MC high and by 2 with MC low over five
 output periods, judged as the speed bench judges division, and must fail
-to divide by 3 at 0.8 of both phases of the first clock.
+to divide by 3 at 0.8 of both phases of the first clock. The search and the
+test load Q with 1 fF. With the Liberty's ``max_capacitance`` of 0.1 pF on
+Q the registers still divide at the least period, but Q, high for one input
+period, does not rise past 80% of VDD, and the test keeps that case as an
+expected failure.
 
 .. list-table::
    :header-rows: 1

@@ -56,7 +56,8 @@ def bounds(text: str) -> Bounds:
     return Bounds(slews[0][0] * 1e-9, high * 1e-9, low * 1e-9, period * 1e-9)
 
 
-def steady_clock(folder: Path, corner: spice.Corner, bounds: Bounds, high: float, low: float, mode: int) -> bool:
+def steady_clock(folder: Path, corner: spice.Corner, bounds: Bounds, high: float, low: float, mode: int,
+                 load: float = LOAD) -> bool:
     """Whether the extracted cell divides on a steady clock from state 00, as the speed bench judges it,
     over COUNTED output periods."""
     if not EXTRACTED.is_file():
@@ -78,7 +79,7 @@ def steady_clock(folder: Path, corner: spice.Corner, bounds: Bounds, high: float
         f"vclk CLK 0 pulse(0 {vdd:g} {low - ramp / 2:.6e} {ramp:.6e} {ramp:.6e} {high - ramp:.6e} {period:.6e})",
         f"vmc MC 0 {mode * vdd:g}",
         f"xdut Q CLK MC VDD VSS {CELL}",
-        f"cload Q 0 {LOAD:g}",
+        f"cload Q 0 {load:g}",
         f".ic v(xdut.AB)={vdd:g} v(xdut.A)=0 v(xdut.QB)={vdd:g} v(xdut.S)=0 v(Q)=0",
         ".option method=gear reltol=1e-4",
         ".control",
@@ -162,3 +163,16 @@ def test_the_bounds_are_tight_enough_that_a_faster_clock_fails(tmp_path, name):
     high, low = found.clocks()[0]
     assert not steady_clock(tmp_path, corner, found, BELOW * high, BELOW * low, 1), (
         f"{name}: the cell still divides at {BELOW} of the least period that its Liberty allows")
+
+
+@pytest.mark.xfail(strict=True, reason="at the least period that the Liberty allows, Q is high for one input period, "
+                   "too short for its rise into the Liberty's max_capacitance to pass 80% of VDD, although the "
+                   "registers still divide; the steady-clock search runs with 1 fF on Q")
+@pytest.mark.parametrize("name", CORNERS)
+def test_q_swings_into_its_max_capacitance_at_the_clock_bounds(tmp_path, name):
+    corner = spice.corner(name)
+    found = committed_bounds(name)
+    path = LIBERTY / f"clad_{name}.lib"
+    load = float(liberty.read(path).one("cell", CELL).one("pin", "Q").attribute("max_capacitance")) * 1e-12
+    high, low = found.clocks()[0]
+    assert steady_clock(tmp_path, corner, found, high, low, 1, load)
