@@ -359,10 +359,10 @@ A single pulse in a slow clock leaves out the path from QB through S to
 register 1, which a steady clock with MC high runs at every third edge, and
 a short high phase makes that path late. A steady clock whose phases are
 the single pulses' widths therefore need not divide. The high width is
-searched a second time at each slew of the index, as the least
-high phase of a steady clock whose low phase is the low width, and the
-Liberty writes the greater of that and the single pulses' high width. The
-low width is the single pulses' alone.
+searched a second time at each slew of the index, as the least high phase
+of a steady clock whose low phase is the low width, and the Liberty writes
+the greater of that and the single pulses' high width. The low width is the
+single pulses' alone.
 
 A steady-clock run starts in 00 with MC high and clocks nine rising edges,
 three output periods, the first one low phase after the start. It passes
@@ -416,7 +416,8 @@ expected failure.
 
 The single pulse's figure is that of the Liberty committed before the
 steady-clock search, at commit d8fcf1d, and the others are those of the
-committed Liberty. The ``min_period`` of
+committed Liberty, which ``make views`` wrote for commit ea3e560. The
+``min_period`` of
 361.0 ps and 572.7 ps lets STA accept up to 2.77 GHz and 1.746 GHz, against
 the 2.89 GHz and 1.775 GHz up to which the extracted cell divided by 3 on
 the speed bench, with a kit sg13g2_buf_4 clock, in the CI run of commit

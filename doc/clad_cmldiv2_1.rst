@@ -117,8 +117,8 @@ in normal operation. At typ_1p20V_25C and slow_1p08V_125C, while OFF is
 still high as current starts to enter IB, XMOFF, W 0.15 um by L 1.0 um,
 sinks only part of it, so IB rises, XMD pulls OFF low and XMOFF turns off.
 At fast_1p32V_m40C XMOFF sinks enough of 20 uA that the cell stays off. In
-the schematic's operating point with 20 uA at
-IB, OFF sits at 0.09 V at the typical corner and 0.05 V at the slow one.
+the schematic's operating point with 20 uA at IB, OFF sits at 0.09 V at the
+typical corner and 0.05 V at the slow one.
 
 Ports
 ~~~~~
@@ -176,8 +176,8 @@ MP and MN. The table gives the phase relation that follows.
 I is therefore high for one input period and low for the next, and Q
 follows I by half an input period less the difference between the CLK to I
 and CLK to Q delays of the Liberty, so the phase falls below 90 degrees as
-the frequency rises. Each single-ended latch output swings between VDD and VDD
-less the tail current times its load.
+the frequency rises. Each single-ended latch output swings between VDD and
+VDD less the tail current times its load.
 
 The cell has no reset. signoff's logic check starts it with MP and SP at VDD
 less 0.4 V and MN and SN at VDD, which is I and Q low, and the Verilog model

@@ -464,7 +464,8 @@ Timing
 run on the extracted netlist (the document Characterisation, section
 Prescaler). MC's setup and hold are taken at the edge that leaves state 01,
 the only one at which MC matters. The figures below are those of the
-committed Liberty. At a CLK slew of 0.04 ns into 4 fF:
+committed Liberty, which ``make views`` wrote for commit ea3e560. At a CLK
+slew of 0.04 ns into 4 fF:
 
 .. list-table::
    :header-rows: 1
@@ -509,11 +510,11 @@ single pulse needs, and ``min_period`` is the greatest sum of the two widths
 over the slews of their index (the document Characterisation, section
 Steady clock and period). The extracted cell divides by 3 and by 2 on the
 steady clocks at the least period that STA then accepts, as
-``tests/test_dmp23_steady_clock.py`` runs them. CLK drives both registers, so its capacitance is about
-twice the divider's. The Liberty states the next state as a statetable on CLK and MC,
-and Q's function is the state of register 2. signoff's arcs check does not
-simulate MC's setup and hold, because from state 01 Q falls whichever MC is
-taken.
+``tests/test_dmp23_steady_clock.py`` runs them. CLK drives both registers,
+so its capacitance is about twice the divider's. The Liberty states the next
+state as a statetable on CLK and MC, and Q's function is the state of
+register 2. signoff's arcs check does not simulate MC's setup and hold,
+because from state 01 Q falls whichever MC is taken.
 
 Critical charge
 ---------------
