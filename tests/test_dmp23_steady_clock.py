@@ -6,6 +6,7 @@ import pytest
 
 from clad import spice
 from clad.characterise import liberty
+from clad.characterise.flipflop import ramp as slew_ramp
 from clad.characterise.waveform import MeasureError, read_columns
 from clad.speed import divides
 
@@ -64,7 +65,7 @@ def steady_clock(folder: Path, corner: spice.Corner, bounds: Bounds, high: float
         pytest.fail(f"no extracted netlist at {EXTRACTED}; run make extract")
     spice.prepare(folder)
     vdd = corner.vdd
-    ramp = bounds.slew / 0.6
+    ramp = slew_ramp(bounds.slew)
     period = high + low
     ratio = RATIOS[mode]
     # the window starts and ends half an input period before a rising edge
